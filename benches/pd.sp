@@ -1,0 +1,46 @@
+Hiplet whole modulator in power-down: en low, clock running, transistors
+* The row's temperature (85 C) and supplies come from signoff. The deck prints the transient
+* average of the vdd current with en low and the clock running (i_analog_ua, which includes the
+* kit cells that stand for the sequencer's output stages); the post script
+* benches/pd_leakage.py adds the sequencer's library leakage from the synthesised netlist and
+* the kit's 100 C Liberty of the same process, and prints i_pd_ua.
+
+.include $ROOT/blocks/hiplet_top.spice
+.param tclk=976.5625n
+
+VDD vdd 0 {vdd}
+Vss vss 0 0
+Vip vip_s 0 0.9
+Vin vin_s 0 0.9
+Rip vip_s vinp 1k
+Rin vin_s vinn 1k
+Vrp vrp_s 0 1.35
+Vrn vrn_s 0 0.45
+Rrp vrp_s vrefp 50
+Rrn vrn_s vrefn 50
+Vclk clk_s 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+Rclk clk_s clk 50
+Ven en_s 0 0
+Ren en_s en 50
+
+Xdut vdd vss vinp vinn vrefp vrefn clk en bs valid hiplet_top
+Xlbs bs vss vss vdd vdd bs_l sky130_fd_sc_hd__inv_1
+Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
+
+.save i(VDD) v(bs) v(valid)
+* max step 20 ns: the clock breakpoints set the fine steps at every edge
+.tran 5n 12u 0 20n
+
+.control
+set num_threads=1
+run
+* average over 7 whole clock cycles (5 T to 12 T), after the power-up transient of the run;
+* the measure starts at +1 so that a failed one prints nothing
+let ivdd = 1
+meas tran ivdd avg i(VDD) from=4.8828125u to=11.71875u
+if ivdd < 1
+  let i_analog_ua = -ivdd * 1e6
+  echo "i_analog_ua = $&i_analog_ua"
+end
+.endc
+.end

@@ -1,0 +1,118 @@
+Hiplet switch bench: Ron against node voltage for each switch type of the macro
+* Supply and temperature come from signoff ({vdd}, the corner's temp).
+* 1. hiplet_bootsw (the block itself): clocked at 1.024 MHz with 2 ns edges through 50 ohm;
+*    in held at V (0.3 to 1.4 V), out at V + 10 mV; Ron = 10 mV / the mean out current over the
+*    last 200 ns of the second on phase (after a real 480 ns off phase).
+*    Off leakage: operating point with ph low, in/out at 0/vdd and vdd/0 (worst |i|).
+* 2. Plain switches with their gates at the rails (operating point, 10 mV across):
+*    NMOS at vcmi (0.25 and 0.3 V) and at refn (0.45 V): nfet_01v8 W = 1 um, L = 0.15 um,
+*      gate at vdd, bulk at vss (the size the integrators adopt for vcmi/refn switches);
+*    PMOS at refp (1.35 V): pfet_01v8 W = 8 um, L = 0.25 um, gate at vss, n-well at vdd
+*      (|Vt| about 1.2 V at ss/-40 C leaves little overdrive at 1.62 V: the width buys Ron;
+*      L = 0.25 um because pfet_01v8 at L = 0.15 um leaks about 57 nA per um of width at
+*      ff/85 C/1.98 V with Vgs = 0, against about 5 pA per um at L = 0.25 um).
+* Prints ron_boot_max_ohm, ron_boot_min_ohm, ron_nvcmi_ohm, ron_nrefn_ohm, ron_prefp_ohm
+* (the worst of each over its range) and ioff_boot_na (the boot switch's worst off leakage).
+
+* Gear integration: trapezoidal rule leaves a step-to-step ringing in the currents read here
+.option method=gear
+.param vin=0.9 vout=0.91 phon=1
+.param vn=0.3 vp=1.35
+
+VDD vdd 0 {vdd}
+Vss vss 0 0
+
+* ---- bootstrapped switch ----
+* phase sources (ideal stimulus through 50 ohm, 2 ns edges); phon=0 holds ph low for the
+* off-leakage operating point
+Vph ph_s 0 pulse(0 {vdd*phon} 100n 2n 2n 478n 976.5625n)
+Vphb phb_s 0 pulse({vdd} {vdd*(1-phon)} 100n 2n 2n 478n 976.5625n)
+Rph ph_s ph 50
+Rphb phb_s ph_b 50
+* ph/ph_b wire and driver-input load (a few fF)
+Cph ph vss 5f
+Cphb ph_b vss 5f
+Vbin bin 0 {vin}
+Vbout bout 0 {vout}
+Xboot vdd vss ph ph_b bin bout hiplet_bootsw
+
+* ---- plain NMOS switch (vcmi / refn) ----
+Vna na 0 {vn}
+Vnb nb 0 {vn+0.01}
+XMn na vdd nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- plain PMOS switch (refp) ----
+Vpa pa 0 {vp}
+Vpb pb 0 {vp-0.01}
+XMp pa vss pb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.csparam vddc={vdd}
+
+.control
+set num_threads=1
+* results are kept in the const plot (let const.x) so that every later analysis sees them
+setplot const
+let rnv = 0
+let rnr = 0
+let rpp = 0
+let ioff = 0
+let rbmax = 0
+let rbmin = 1e12
+* ---- plain switches: operating points ----
+foreach v 0.25 0.3
+  alterparam vn=$v
+  reset
+  op
+  let r = 0.01/abs(i(Vnb))
+  if r > const.rnv
+    let const.rnv = r
+  end
+end
+alterparam vn=0.45
+reset
+op
+let const.rnr = 0.01/abs(i(Vnb))
+let const.rpp = 0.01/abs(i(Vpb))
+* ---- bootstrapped switch: off leakage (ph low), in/out at 0/vdd and vdd/0 ----
+alterparam phon=0
+alterparam vin=0
+alterparam vout=$&vddc
+reset
+op
+let const.ioff = abs(i(Vbout))
+alterparam vin=$&vddc
+alterparam vout=0
+reset
+op
+let i2 = abs(i(Vbout))
+if i2 > const.ioff
+  let const.ioff = i2
+end
+* ---- bootstrapped switch: Ron over 0.3 to 1.4 V (transient, second on phase 1.08-1.56 us,
+* after one real off phase has recharged the boot capacitor) ----
+alterparam phon=1
+foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
+  let vo = $v + 0.01
+  alterparam vin=$v
+  alterparam vout=$&vo
+  reset
+  tran 0.5n 1.58u
+  meas tran ib avg i(Vbout) from=1.35u to=1.55u
+  let r = 0.01/abs(ib)
+  echo "ron_boot_at_$v = $&r"
+  if r > const.rbmax
+    let const.rbmax = r
+  end
+  if r < const.rbmin
+    let const.rbmin = r
+  end
+end
+let ioff_boot_na = const.ioff*1e9
+echo "ron_boot_max_ohm = $&const.rbmax"
+echo "ron_boot_min_ohm = $&const.rbmin"
+echo "ron_nvcmi_ohm = $&const.rnv"
+echo "ron_nrefn_ohm = $&const.rnr"
+echo "ron_prefp_ohm = $&const.rpp"
+echo "ioff_boot_na = $&ioff_boot_na"
+.endc
+.end
