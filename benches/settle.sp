@@ -67,7 +67,8 @@ Rinp inp0 inp 1k
 Vinn inn0 0 PWL(0 {vcm+(-0.000000)} 13671.8750n {vcm+(-0.000000)} 13673.8750n {vcm+(0.450000)})
 Rinn inn0 inn 1k
 
-* INT1 and its real next stage, INT2; INT2 drives a 20 fF stand-in for the comparator's input
+* INT1 and its real next stage, INT2; INT2 drives the comparator (hiplet_comp, its own next
+* stage), whose decisions are not used here: y comes from the bench's dp/dn sources
 X1 vdd1 0 inp inn refp refn vcmi vcmo vref ib1 p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
 + dp dp_b dn dn_b rst rst_b u1p u1n hiplet_int1
 X2 vdd2 0 u1p u1n refp refn vcmi vcmo vref ib2 p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
@@ -75,8 +76,7 @@ X2 vdd2 0 u1p u1n refp refn vcmi vcmo vref ib2 p1 p1_b p1e p1e_b p2 p2_b p2e p2e
 * estimated wire loads between the blocks
 Cw1p u1p 0 4f
 Cw1n u1n 0 4f
-Ccmpp u2p 0 20f
-Ccmpn u2n 0 20f
+Xcmp vdd 0 u2p u2n p1 p2 0 yc dpc dpc_b dnc dnc_b bsc hiplet_comp
 
 .control
 set num_threads=1

@@ -87,7 +87,10 @@ while k < 3
       let bad = bad + 1
     end
     let tv_us[k] = (tv - t_en[k]) * 1e6
-    let cm_mv[k] = max(e1v, e2v) * 1e3
+    let cm_mv[k] = e1v * 1e3
+    if e2v > e1v
+      let cm_mv[k] = e2v * 1e3
+    end
     let tvk = tv_us[k]
     let cmk = cm_mv[k]
     echo "wake $&k: t_valid $&tvk us, cm_err $&cmk mV, vcmo $&vco V"
@@ -95,8 +98,8 @@ while k < 3
   let k = k + 1
 end
 if bad = 0
-  let t_valid_us = max(tv_us)
-  let cm_err_mv = max(cm_mv)
+  let t_valid_us = vecmax(tv_us)
+  let cm_err_mv = vecmax(cm_mv)
   echo "t_valid_us = $&t_valid_us"
   echo "cm_err_mv = $&cm_err_mv"
 end

@@ -12,10 +12,11 @@
 *   an almost whole P2). The burst therefore starts with P2 and ends with a whole P1.
 * - Non-overlap: x1 = NAND(request 1, NOT p2), x2 = NAND(request 2, NOT p1); the feedback is
 *   taken at the driven outputs p1/p2 through small inverters, so the gap holds at the pins.
-* - Delay cells: the timed edges are discharges of a MIM capacitor through a long-channel
-*   NMOS (W 0.42 um), whose current changes only about 20% from ss/-40 C/1.62 V to
-*   ff/85 C/1.98 V while the supply (the swing to the switching point) changes by the same
-*   ratio; PMOS-limited edges, which vary by about 3 times across the corners, are kept fast.
+* - Delay cells: the timed edges are discharges of an nfet gate capacitor through a
+*   long-channel NMOS (W 0.42 um), whose current changes far less across the corners than a
+*   short pfet-limited edge; the gate capacitor (rather than a MIM, which moves by +-15% with
+*   the cap corner) shrinks with the thicker oxide of the slow corner and partly offsets it.
+*   PMOS-limited edges, which vary by about 3 times across the corners, are kept fast.
 *   Cell A (on the turn-on edge, after x falls) sets most of the non-overlap gap; cell E
 *   (on the turn-off edge) delays the main phase behind its early phase (2 to 5 ns).
 * - Outputs: p = NAND(r, vdd) -> 3 inverters, p_e = NAND(q, r) -> 3 inverters (the same
@@ -23,7 +24,7 @@
 *   lead their phase by one small inverter delay).
 * - Power-down (en low, clk running): every gate is static and holds; all devices are at
 *   L >= 0.35 um (pfet_01v8 at 0.15 um leaks about 57 nA/um at ff/85 C, at 0.35 um below
-*   1 pA/um). The MIM capacitors have their bottom plate on vss (its parasitic is shorted).
+*   1 pA/um).
 
 .subckt hiplet_clkgen vdd vss clk en clk_en clk_seq p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
 
@@ -85,15 +86,15 @@ XA1ap   a11 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 p
 XA1an   a11 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A input inverter, minimum
 XA1bp   a12 a11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: fast PMOS recharge of CA on the turn-off edge
 XA1bn   a12 a11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A: long NMOS, timed discharge (sets most of the 5-15 ns gap)
-XCA1    a12 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ delay cell A capacitor, about 12 fF
+XCA1 vss a12 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ delay cell A capacitor: nfet gate, about 20 fF (tracks the oxide, unlike a MIM)
 XA1cp   q1 a12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell A output, minimum (slow input: small short-circuit current)
 XA1cn   q1 a12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A output, minimum (slow input: small short-circuit current)
 * cell E: q falls -> e1 rises (fast) -> r falls through the long NMOS into CE (timed)
-XE1ap   e11 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell E input inverter, minimum
-XE1an   e11 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, minimum
+XE1ap   e11 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
+XE1an   e11 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
 XE1bp   r1 e11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: fast PMOS charge of CE on the turn-on edge
 XE1bn   r1 e11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E: long NMOS, timed discharge (early time 2-5 ns)
-XCE1    r1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ delay cell E capacitor, about 10 fF
+XCE1 vss r1 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.386 as=0.386 pd=3.24 ps=3.24  $ delay cell E capacitor: nfet gate, about 11 fF (tracks the oxide, unlike a MIM)
 * output NANDs: m = NAND(r, vdd) for p1 (r on the top NMOS), me = NAND(q, r) for p1e
 XM1pa   m1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ main phase NAND, same gate as the early one so p rises with p_e
 XM1pb   m1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ main phase NAND, same gate as the early one so p rises with p_e
@@ -145,15 +146,15 @@ XA2ap   a21 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 p
 XA2an   a21 x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A input inverter, minimum
 XA2bp   a22 a21 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: fast PMOS recharge of CA on the turn-off edge
 XA2bn   a22 a21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A: long NMOS, timed discharge (sets most of the 5-15 ns gap)
-XCA2    a22 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ delay cell A capacitor, about 12 fF
+XCA2 vss a22 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ delay cell A capacitor: nfet gate, about 20 fF (tracks the oxide, unlike a MIM)
 XA2cp   q2 a22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell A output, minimum (slow input: small short-circuit current)
 XA2cn   q2 a22 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A output, minimum (slow input: small short-circuit current)
 * cell E: q falls -> e1 rises (fast) -> r falls through the long NMOS into CE (timed)
-XE2ap   e21 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell E input inverter, minimum
-XE2an   e21 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, minimum
+XE2ap   e21 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
+XE2an   e21 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
 XE2bp   r2 e21 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: fast PMOS charge of CE on the turn-on edge
 XE2bn   r2 e21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E: long NMOS, timed discharge (early time 2-5 ns)
-XCE2    r2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ delay cell E capacitor, about 10 fF
+XCE2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.386 as=0.386 pd=3.24 ps=3.24  $ delay cell E capacitor: nfet gate, about 11 fF (tracks the oxide, unlike a MIM)
 * output NANDs: m = NAND(r, vdd) for p2 (r on the top NMOS), me = NAND(q, r) for p2e
 XM2pa   m2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ main phase NAND, same gate as the early one so p rises with p_e
 XM2pb   m2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ main phase NAND, same gate as the early one so p rises with p_e

@@ -14,5 +14,7 @@ decision toward the old state.
 
 **Fix.** Two identical minimum inverters (L = 0.35 um) between each StrongARM output and the
 SR latch input (s_b, r_b keep the NAND-latch polarity). Each StrongARM output now sees one
-inverter gate whose load does not depend on y. Rerun at tt: y = 1 for +1 mV and 0 for -1 mV,
-decided 3.5 ns after p1 rises; ss/-40 C/1.62 V 12.5 ns; ff/85 C/1.98 V 2.4 ns.
+inverter gate whose load does not depend on y. `signoff sim signoff/hiplet.toml comp --corner
+tt,ss,ff`: y = 1 for +1 mV and 0 for -1 mV at every corner, decided 3.5 ns (tt), 13.1 ns
+(ss/-40 C/1.62 V) and 2.4 ns (ff/85 C/1.98 V) after p1 rises. The offset itself (with
+mismatch) has not been run.
