@@ -29,6 +29,7 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 
 .save i(VDD) v(bs) v(valid)
 * max step 20 ns: the clock breakpoints set the fine steps at every edge
+.options bypass=1 klu
 .tran 5n 12u 0 20n
 
 .control

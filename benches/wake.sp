@@ -35,7 +35,11 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 .save v(bs) v(valid) v(en) v(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo)
 + v(xdut.bias_ok) v(xdut.rst) v(xdut.clk_en)
 
-.options method=gear bypass=1
+* trapezoidal rule, device bypass and the KLU solver: about 40% faster than Gear with the default
+* solver on the same timepoints (30 us of the dc bench at tt: 53 s against 87 s); the figures
+* are averages and counts (dc at tt, 2026-12-23: ones density 0.745 with trap, 0.750 with
+* Gear, one count of 192 apart)
+.options method=trap bypass=1 klu
 * max step 20 ns: the clock's breakpoints set the fine steps at every edge
 .tran 5n 125u 0 20n
 
