@@ -43,7 +43,7 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 + v(xdut.vcmo) v(xdut.vcmi)
 
 * trapezoidal rule, device bypass and the KLU solver: about 40% faster than Gear with the default
-* solver on the same timepoints (30 us of the dc bench at tt: 53 s against 87 s); the figures
+* solver, with fewer timepoints (30 us of the dc bench at tt: 53 s against 87 s); the figures
 * are averages and counts (dc at tt, 2026-12-23: ones density 0.745 with trap, 0.750 with
 * Gear, one count of 192 apart)
 .options method=trap bypass=1 klu
