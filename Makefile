@@ -31,6 +31,7 @@ main: rtl
 	signoff sim signoff/hiplet.toml dc --corner tt
 
 test: rtl
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
@@ -40,6 +41,7 @@ switch:
 	bash flow/switch_corners.sh
 
 waves: rtl
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff sim signoff/hiplet.toml dc --corner tt
 	$(PYTHON) docs/plot_waves.py build/signoff/hiplet.sim.dc/spec/dc/tt/modulator.raw docs/waves_tt.png
 

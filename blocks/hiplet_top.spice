@@ -8,7 +8,8 @@
 * Icarus through XSPICE d_cosim. Its three inputs are read from the analog nets by adc_bridges at
 * mid-supply thresholds; its three outputs enter the analog through kit cells at transistor level
 * (sky130_fd_sc_hd buf_2 and inv_1), which stand for the output stages of its flip-flops. The
-* bridges' delays are set to 10 ps so that the kit cells' own delays dominate.
+* input bridges' delays are 10 ps and the output bridges' edges 200 ps, so that the kit cells'
+* own delays and edges dominate.
 
 .subckt hiplet_top vdd vss vinp vinn vrefp vrefn clk en bs valid
 

@@ -37,19 +37,19 @@ each. CI (`.ci/run`) repeats that run on a fresh clone.
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
 | ones_density (dc, +0.5 FS, 192 cycles after valid) | 0.72 to 0.78 | 0.745 (143 of 192) | tt, ss, ff (equal) | schematic | met |
-| ones_negative_tt (dcneg, -0.5 FS) | 0.22 to 0.28 | 0.250 (48 of 192) | tt | schematic | met |
-| i_active (dc) | <= 50 uA | 36.6 uA | tt | schematic | met |
+| ones_negative_tt (dcneg, -0.5 FS) | 0.22 to 0.28 | 0.245 (47 of 192) | tt | schematic | met |
+| i_active (dc) | <= 50 uA | 37.6 uA | tt | schematic | met |
 | i_powerdown (pd: transistors + sequencer library leakage) | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | schematic + 100 C Liberty | met |
 | i_powerdown_stretch | <= 0.2 uA | 0.281 uA | ff, 85 C, 1.98 V | schematic + 100 C Liberty | missed (stretch) |
-| t_valid (wake: first wake, re-wake, supply ramp) | <= 25 us | 18.0 us | ss | schematic | met |
-| cm_at_valid (wake) | <= 30 mV | 12.1 mV | tt | schematic | met |
-| cm_at_valid_mismatch (wake, 3 seeds) | <= 30 mV | 17.4 mV | tt, sample 2 | schematic | met |
+| t_valid (wake: first wake, re-wake, supply ramp) | <= 25 us | 17.1 us | ss | schematic | met |
+| cm_at_valid (wake) | <= 30 mV | 11.5 mV | tt | schematic | met |
+| cm_at_valid_mismatch (wake, 3 seeds) | <= 30 mV | 12.6 mV | tt, sample 3 | schematic | met |
 | held_low (wake) | 0 cycles | 0 | tt, ss, ff | schematic | met |
 | settle_int1 (settle, x = -FS, y = +1, input CM 0.85/0.90/0.95 V) | <= 450 ns | 415 ns | ss, 85 C, 1.62 V | schematic (the row asks for extracted: layout not drawn) | met on the schematic |
 | ota_gain (gain) | >= 60 dB | 70.3 dB | ff, 85 C, 1.62 V | schematic (the row asks for extracted) | met on the schematic |
 | pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 87.3 / 72.8 deg | ff, -40 C | schematic | met |
 | pm_dm2 / pm_cm2 (stab, both phases) | >= 60 / 45 deg | 85.0 / 69.9 deg | ff, -40 C / ss, -40 C, 1.62 V | schematic | met |
-| bias_startup (startup: en step and supply ramp) | <= 10 us | 4.52 us | ss, -40 C, 1.62 V | schematic | met |
+| bias_startup (startup: en step and supply ramp) | <= 10 us | 5.14 us | ss, -40 C, 1.62 V | schematic | met |
 | sndr_peak, sndr_peak_stretch (model) | >= 78 / 84 dB | not measured | | model not built | pending |
 | model_agreement (dc) | <= 0.02 | not measured | | model not built | pending |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | see limits | not measured | | not built | pending |
@@ -65,28 +65,29 @@ The project's own rows (block budgets and review cases), same run:
 | clkgen_early_min / clkgen_early_max (clkgen) | >= 2 / <= 5 ns | 2.71 / 4.04 ns | ff / ss |
 | clkgen_runt (clkgen) | 0 | 0 | tt, ss, ff |
 
-Block currents at tt printed by the same run's benches (not rows): bias 5.3 to 7.7 uA over
+Block currents at tt printed by the same run's benches (not rows): bias 6.1 to 8.9 uA over
 the startup bench's four supply and temperature ends (`i_bias_ua`; the plan's budget is 3 uA:
-three 1 uA outputs and two 1 uA reference buffers), clock generator 4.02 uA with its 200 fF
+three 1 uA outputs and the two reference buffers, 1 and 2 uA), clock generator 4.02 uA with its 200 fF
 bench loads (`i_clkgen_ua`, budget 3 uA), comparator 0.53 uA (`i_comp_ua`, budget 1 uA).
 Above budget but within the 50 uA row: the integrators (about 21 and 6.6 uA in an ad-hoc
 transient of the integrator designer at tt, against 18 and 6 uA: a PMOS pair here gives at
 most about 17 uS per uA, so gm >= 75 uS needs more than 8 uA of tail).
 
 Whole-modulator run times in that run (8 runs at once on 8 cores, one ngspice thread each):
-dc 494 to 515 s for 220 us (ss: 494 s), dcneg 510 s, wake 195 to 229 s for 125 us.
+dc 513 to 537 s for 220 us (ss: 513 s), dcneg 510 s, wake 202 to 230 s for 125 us.
 
 ![Whole-modulator waveforms at tt](docs/waves_tt.png)
 
 The plot (`make waves`'s script, `docs/plot_waves.py`, on the dc bench's tt run of the same
-`signoff run`) shows the wake-up (en at 1 us, bias_ok at 4.6 us, clk_en at 7.3 us, int_rst
+`signoff run`) shows the wake-up (en at 1 us, bias_ok at 4.8 us, clk_en at 7.3 us, int_rst
 falling at 13.2 us, valid at 17.1 us), both integrators' outputs, their common modes with
 vcmo and vcmi, and four cycles of phases, comparator, bs and outputs. Read from it: the
 outputs float up to vdd while the OTAs are off and are pulled to vcmo by the CMFB within
-the reset; vcmi dips to about 20 mV at about 11 us while that happens (the summing nodes,
-tied to vcmi in reset, are pulled down through Ci) and is back at 0.27 V before int_rst
-falls; each P2 starts with the wrong-way kick of up to about 0.45 V differential that the
-settle bench measures (kick_mv).
+the reset; vcmi dips to 0.10 V at 10.3 us while that happens (the summing nodes, tied to
+vcmi in reset, are pulled down through Ci; docs/notes/bias-vcmi-wake-recovery.md) and is at
+0.257 V, 20 mV low, when int_rst falls; u1 spans -0.35 to +0.56 V differential while
+converting, each P2 starting with the wrong-way kick that the settle bench measures
+(kick_mv, 438 to 481 mV there).
 
 ## Set-up and use
 

@@ -73,3 +73,25 @@ All digital signals swing 0 to vdd (1.62 to 1.98 V). "x_b" is the complement of 
 Wires the leaves, the co-simulated sequencer's kit-cell outputs and the pins
 (vdd vss vinp vinn vrefp vrefn clk en, bs valid). Benches .include it; it is not a listed
 cell.
+
+## Departures from the plan, and why
+
+- Comparator timing: hiplet_comp takes p1 (the gated analog phase) where the plan lists clk,
+  so that it evaluates only while the phases run.
+- No boosted clocks: every switch at a mid-rail node, including the four CMFB refresh
+  switches at vcmo in each integrator, is an instance of hiplet_bootsw. They draw charge from
+  vcmo each cycle, so hiplet_bias buffers vcmo and vcmi (unity-gain OTAs).
+- hiplet_bootsw: every gate-to-channel voltage stays within vdd, but the gate pull-down
+  cascode's drain-to-source and the n+ junction of the boosted gate node see up to
+  v(in) + vdd (about 2.1 V and 3.1 V) while the switch is on, with no current through them.
+  Keeping them within vdd would need an isolated well; listed in signoff/pending
+  (bootsw_stress).
+- Budgets measured above the plan's (the README gives the runs): bias 5.3 to 7.7 uA against
+  3 uA (three 1 uA outputs and two reference buffers), INT1 about 21 uA against 18 uA (gm of
+  75 uS needs more than 8 uA of tail in this kit), INT2 about 6.6 uA against 6 uA, the clock
+  generator 4.0 uA with 200 fF bench loads against 3 uA. The macro's active current stays
+  under the 50 uA row.
+- The integrators' files hold a `hiplet_intN_core` subcircuit with the summing-node and
+  CMFB-control nets split into two pins each, so that the gain and stab benches can break
+  the loops; `hiplet_intN` joins them. An extracted integrator will have no such core: the
+  AC benches need another loop-breaking point before the layout step.

@@ -9,9 +9,9 @@ whether it is met there is in signoff/pending and the README's results table.
 | id | finding (short) | test or run that covers it | state |
 |---|---|---|---|
 | R1 | INT1 settling budget ignored the P2 kick and the slew charge | settle bench (row settle_int1), largest step x = -FS, y = +1, with the wrong-way kick (kick_mv) and the summing-node minimum (vsum_min_v) read from its waveform | runs in CI on the schematic at ss and ff, both supply and both temperature ends: worst 415 ns at ss/85 C/1.62 V, kick up to 481 mV; the row asks for the extracted layout, which is not drawn yet (signoff/pending: hiplet_int1_layout) |
-| R2 | Reset pinned the outputs on VCMO with the CM loop open; OTA inputs floated | reset in hiplet_int1/int2 is a differential short plus inputs to vcmi, CMFB running from clk_en; wake bench (rows cm_at_valid, cm_at_valid_mismatch) | runs in CI at every corner and with 3 mismatch seeds at tt: worst 12.1 mV and 17.4 mV against 30 mV |
+| R2 | Reset pinned the outputs on VCMO with the CM loop open; OTA inputs floated | reset in hiplet_int1/int2 is a differential short plus inputs to vcmi, CMFB running from clk_en; wake bench (rows cm_at_valid, cm_at_valid_mismatch) | runs in CI at every corner and with 3 mismatch seeds at tt: worst 11.5 mV and 12.6 mV against 30 mV |
 | R3 | Power-down: decimator and clocked logic broke the budget | pd bench (row i_powerdown): transient vdd current with the clock running plus the sequencer's library leakage (benches/pd_leakage.py, tested in tests/test_pd_leakage.py); clk AND en is the clock generator's first gate | runs in CI at 85 C, both supply ends, every process: worst 0.281 uA (0.278 uA of it the sequencer's worst-state Liberty leakage); the decimator's leakage line waits for the decimator and the datasheet (signoff/pending) |
-| R4 | No power-on reset and no bias-good signal | wake bench's supply-ramp wake (rows t_valid, cm_at_valid), startup bench (row bias_startup) with its en step and supply ramp | runs in CI: t_valid worst 18.0 us, bias_startup worst 4.52 us |
+| R4 | No power-on reset and no bias-good signal | wake bench's supply-ramp wake (rows t_valid, cm_at_valid), startup bench (row bias_startup) with its en step and supply ramp | runs in CI: t_valid worst 17.1 us, bias_startup worst 5.14 us |
 | R5 | INT2's DAC capacitor pumped common-mode charge | hiplet_int2's split, pre-set Cd2 halves; gain and stab benches in both phases; INT2's output common mode (u2cm_v) printed by the dc bench | runs in CI; u2cm_v 0.714 to 0.764 V over the dc runs, within 7 mV of u1cm_v; INT2's input common mode is not printed yet |
 | R6 | INT2's holding-phase loop was not checked | stab bench, integrating and holding phase (rows pm_dm2, pm_cm2 take the worse) | runs in CI: worst 85.0 and 69.9 deg |
 | R7 | Quantisation noise budgeted too low | model bench (rows sndr_peak, sndr_peak_stretch) | none yet: the Python model is not built (signoff/pending) |
