@@ -186,17 +186,19 @@ while k lt length(t)
   end
   let k = k + 1
 end
-* supply voltage at bias_ok's last rise (bias_ok above half the supply, after being below)
+* supply voltage at bias_ok's first rise (bias_ok above half the supply, once vdd is above
+* 0.3 V), provided bias_ok is high at the end: an early pulse that falls again must count,
+* so the last rise is not the one to read
 let hi = (v(bias_ok) gt 0.5*vd)*(vd gt 0.3)
-let k = length(t) - 1
+let k = 0
 let vok = -1
-if hi[k] gt 0.5
-  while k gt 0
-    if hi[k-1] lt 0.5
+if hi[length(t)-1] gt 0.5
+  while k lt length(t)
+    if hi[k] gt 0.5
       let vok = vd[k]
       break
     end
-    let k = k - 1
+    let k = k + 1
   end
 end
 echo "case c: replica tail 90% at vdd = $&vtail V, bias_ok rises at vdd = $&vok V, final tail $&itf A"
