@@ -73,8 +73,14 @@ Above budget but within the 50 uA row: the integrators (about 21 and 6.6 uA in a
 transient of the integrator designer at tt, against 18 and 6 uA: a PMOS pair here gives at
 most about 17 uS per uA, so gm >= 75 uS needs more than 8 uA of tail).
 
-Whole-modulator run times in that run (8 runs at once on 8 cores, one ngspice thread each):
-dc 513 to 537 s for 220 us (ss: 513 s), dcneg 510 s, wake 202 to 230 s for 125 us.
+Whole-modulator run times (one ngspice thread each; the plan allows 10 min for 220 us at ss):
+in that run, 8 runs at once on 8 cores, dc 513 to 537 s for 220 us (ss: 513 s), dcneg 510 s,
+wake 202 to 230 s for 125 us; alone with one other run, dc at ss 520 s (netlist before the vcmi
+buffer's tail was doubled). CI on a fresh clone
+(`.ci/run`, empty HOME, 2026-12-23) gave every figure of the table above again (values.csv
+identical), SIGNOFF OPEN, 895 s in all; its dc runs took 705 to 716 s (ss: 705 s), over the
+10 min, on the same 8-way load: the bound held with two runs on the machine and in two of
+three 8-way runs, not in the last (signoff/pending: sim_time_ss).
 
 ![Whole-modulator waveforms at tt](docs/waves_tt.png)
 

@@ -15,3 +15,8 @@ Fix: maximum step 50 ns (the sources' breakpoints still set fine steps at every 
 solver, bypass) against 53 s (trap, bypass, KLU). The 220 us dc bench then took 8 min 23 s at
 tt and 8 min 40 s at ss, one ngspice thread each, two runs at once on an otherwise idle
 machine. Ones density at tt: 0.745 with trap against 0.750 with Gear (one count of 192).
+
+Still open: under CI's load (eight runs at once on eight cores) the same dc run at ss took
+513 s, 586 s and 705 s in three whole runs on 2026-12-23; the last is over the 10 min.
+Fewer timepoints per clock edge (fewer devices switching in the clock generator and the
+bootstrapped switches) is the next lever.
