@@ -78,9 +78,9 @@ in that run, 8 runs at once on 8 cores, dc 513 to 537 s for 220 us (ss: 513 s), 
 wake 202 to 230 s for 125 us; alone with one other run, dc at ss 520 s (netlist before the vcmi
 buffer's tail was doubled). CI on a fresh clone
 (`.ci/run`, empty HOME, 2026-12-23) gave every figure of the table above again (values.csv
-identical), SIGNOFF OPEN, 895 to 899 s in all over its last two runs; their dc runs took 669
+identical), SIGNOFF OPEN, 895 and 899 s in all in two of its runs; their dc runs took 669
 to 716 s (ss: 705 and 669 s), over the 10 min, on the same 8-way load: the bound held with
-two runs on the machine and in two of four 8-way runs, not in the last two
+two runs on the machine and in two of four 8-way runs, not in those two CI runs
 (signoff/pending: sim_time_ss).
 
 ![Whole-modulator waveforms at tt](docs/waves_tt.png)

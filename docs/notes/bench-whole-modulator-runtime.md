@@ -17,7 +17,7 @@ tt and 8 min 40 s at ss, one ngspice thread each, two runs at once on an otherwi
 machine. Ones density at tt: 0.745 with trap against 0.750 with Gear (one count of 192).
 
 Still open: under CI's load (eight runs at once on eight cores) the same dc run at ss took
-513 s, 586 s, 705 s and 669 s in four whole runs on 2026-12-23; the last two are over the
+513 s, 586 s, 705 s and 669 s in four whole runs on 2026-12-23; the last two (CI on a fresh clone) are over the
 10 min.
 Fewer timepoints per clock edge (fewer devices switching in the clock generator and the
 bootstrapped switches) is the next lever.
