@@ -1,0 +1,94 @@
+* The wake bench's measurement (included at the end of benches/wake.sp, and by the tests in
+* tests/test_wake_measure.py on decks with known waveforms). It needs the saved vectors v(vdd),
+* v(valid), v(bs), v(xdut.u1p), v(xdut.u1n), v(xdut.u2p), v(xdut.u2n), v(xdut.vcmo), and the
+* wake bench's timing: wakes whose valid is sought in 4-40, 42-70 and 75-125 us, timed from
+* 4.002, 42.002 and 95 us, and en low in cycles 1 to 3 and 41 to 42.
+* Figures (the worst of the three wakes): t_valid_us, cm_err_mv (worst |output common mode -
+* vcmo| of either integrator at valid's rise), pd_highs (samples with bs or valid high while en
+* is low); a line for each wake with its own figures. Every measure starts at -1: a failed one
+* keeps it, and no figure is printed from it.
+.control
+* .param values are not vectors in .control: the same number again
+let tclk = 976.5625e-9
+let vth = 0.5 * v(vdd)[0]
+let u1cm = (v(xdut.u1p) + v(xdut.u1n)) / 2
+let u2cm = (v(xdut.u2p) + v(xdut.u2n)) / 2
+let e1 = abs(u1cm - v(xdut.vcmo))
+let e2 = abs(u2cm - v(xdut.vcmo))
+* every measure starts at -1: a failed measure keeps it, and no figure is printed from it
+let bad = 0
+let t_en = vector(3)
+let t_en[0] = 4.002e-6
+let t_en[1] = 42.002e-6
+let t_en[2] = 95e-6
+let t_from = vector(3)
+let t_from[0] = 4e-6
+let t_from[1] = 42e-6
+let t_from[2] = 75e-6
+let t_to = vector(3)
+let t_to[0] = 40e-6
+let t_to[1] = 70e-6
+let t_to[2] = 125e-6
+let tv_us = vector(3)
+let cm_mv = vector(3)
+let k = 0
+while k < 3
+  let a = t_from[k]
+  let b = t_to[k]
+  let tv = -1
+  meas tran tv when v(valid)=vth rise=1 from=$&a to=$&b
+  if tv < 0
+    echo "ERROR: valid did not rise in wake $&k"
+    let bad = bad + 1
+  else
+    let e1v = -1
+    let e2v = -1
+    let vco = -1
+    meas tran e1v find e1 at=$&tv
+    meas tran e2v find e2 at=$&tv
+    meas tran vco find v(xdut.vcmo) at=$&tv
+    if (e1v < 0) | (e2v < 0) | (vco < 0)
+      echo "ERROR: common mode not read at valid in wake $&k"
+      let bad = bad + 1
+    end
+    let tv_us[k] = (tv - t_en[k]) * 1e6
+    let cm_mv[k] = e1v * 1e3
+    if e2v > e1v
+      let cm_mv[k] = e2v * 1e3
+    end
+    let tvk = tv_us[k]
+    let cmk = cm_mv[k]
+    echo "wake $&k: t_valid $&tvk us, cm_err $&cmk mV, vcmo $&vco V"
+  end
+  let k = k + 1
+end
+if bad = 0
+  let t_valid_us = vecmax(tv_us)
+  let cm_err_mv = vecmax(cm_mv)
+  echo "t_valid_us = $&t_valid_us"
+  echo "cm_err_mv = $&cm_err_mv"
+end
+* held low: one sample a cycle, in mid-P2 (m*tclk + tclk/4), while en is low: cycles 1 to 3
+* before wake 0, and cycles 41 and 42 in wake 1's gap
+let highs = 0
+let badh = 0
+foreach m 1 2 3 41 42
+  let ts = $m * tclk + 0.25 * tclk
+  let bsk = -1
+  let vak = -1
+  meas tran bsk find v(bs) at=$&ts
+  meas tran vak find v(valid) at=$&ts
+  if (bsk < -0.5) | (vak < -0.5)
+    let badh = badh + 1
+  end
+  if (bsk > vth) | (vak > vth)
+    let highs = highs + 1
+  end
+end
+if badh = 0
+  let pd_highs = highs
+  echo "pd_highs = $&pd_highs"
+else
+  echo "ERROR: bs or valid could not be read while en was low"
+end
+.endc

@@ -1,0 +1,109 @@
+"""Tests of the wake bench's measurement (benches/measure_wake.inc) on decks with known waveforms.
+
+valid rises once in each of the three wake windows at a known time; the integrators' output
+common modes are stepped so that each wake has a known error against vcmo (0.75 V), the larger
+one on u2 in one wake and on u1 in another; bs and valid are low, or high on purpose, at the
+five samples taken while en is low.
+"""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+T = 976.5625e-9
+NGSPICE = shutil.which("ngspice")
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(level0, changes):
+    """A piecewise-constant PWL: level0, then (time, level) steps with 1 ns edges."""
+    pts = [(0, level0)]
+    for t, v in changes:
+        pts += [(t, pts[-1][1]), (t + 1e-9, v)]
+    return pwl(pts)
+
+
+def deck(rises=(22.002e-6, 57.002e-6, 105e-6), u1_err=(5e-3, 20e-3, 1e-3), u2_err=(12e-3, 3e-3, 1e-3),
+         bs_high_at=None, valid_high_at=None):
+    """valid rises at each time in `rises` (None: not in that wake) and falls at 40 and 70 us."""
+    valid = [(t, 1.8) for t in rises if t is not None]
+    valid += [(40e-6, 0.0), (70e-6, 0.0)]
+    if valid_high_at is not None:
+        valid += [(valid_high_at - 50e-9, 1.8), (valid_high_at + 50e-9, 0.0)]
+    valid.sort()
+    # common modes: each wake's error holds from 2 us before its valid to 2 us after
+    u1 = [(t - 2e-6, 0.75 + e) for t, e in zip(rises, u1_err) if t is not None]
+    u2 = [(t - 2e-6, 0.75 + e) for t, e in zip(rises, u2_err) if t is not None]
+    u1 = sorted(u1 + [(t + 2e-6, 0.75) for t in rises if t is not None])
+    u2 = sorted(u2 + [(t + 2e-6, 0.75) for t in rises if t is not None])
+    bs = [] if bs_high_at is None else [(bs_high_at - 50e-9, 1.8), (bs_high_at + 50e-9, 0.0)]
+    return "\n".join([
+        "known waveforms for the wake measurement",
+        "VDD vdd 0 1.8",
+        f"Vvalid valid 0 {steps(0.0, valid)}",
+        f"Vbs bs 0 {steps(0.0, bs)}",
+        ".subckt fake_top",
+        f"Vu1p u1p 0 {steps(0.75, u1)}",
+        f"Vu1n u1n 0 {steps(0.75, u1)}",
+        f"Vu2p u2p 0 {steps(0.75, u2)}",
+        f"Vu2n u2n 0 {steps(0.75, u2)}",
+        "Vcmo vcmo 0 0.75",
+        ".ends",
+        "Xdut fake_top",
+        ".save v(vdd) v(bs) v(valid) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo)",
+        ".tran 20n 125u 0 20n",
+        ".control",
+        "run",
+        ".endc",
+        f".include {ROOT}/benches/measure_wake.inc",
+        ".end",
+        "",
+    ])
+
+
+def run(tmp_path, text):
+    if NGSPICE is None:
+        pytest.fail("ngspice is not installed: the measurement cannot be tested")
+    p = tmp_path / "w.sp"
+    p.write_text(text)
+    r = subprocess.run([NGSPICE, "-b", str(p)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    return r, dict(re.findall(r"^(\w+) = (\S+)$", r.stdout, re.M))
+
+
+def test_known_wakes(tmp_path):
+    # t_valid: 18.0, 15.0, 10.0 us; worst cm error: wake 0 on u2 (12 mV), wake 1 on u1 (20 mV)
+    r, f = run(tmp_path, deck())
+    assert float(f["t_valid_us"]) == pytest.approx(18.0, abs=0.01), r.stdout[-2000:]
+    assert float(f["cm_err_mv"]) == pytest.approx(20.0, abs=0.01)
+    assert float(f["pd_highs"]) == 0
+
+
+def test_worst_wake_in_the_other_order(tmp_path):
+    # the slowest wake last and the largest error on u2, in wake 2
+    _, f = run(tmp_path, deck(rises=(18.002e-6, 57.002e-6, 115e-6), u1_err=(5e-3, 2e-3, 7e-3),
+                              u2_err=(3e-3, 4e-3, 25e-3)))
+    assert float(f["t_valid_us"]) == pytest.approx(20.0, abs=0.01)
+    assert float(f["cm_err_mv"]) == pytest.approx(25.0, abs=0.01)
+
+
+def test_error_below_vcmo_counts(tmp_path):
+    _, f = run(tmp_path, deck(u1_err=(-15e-3, 2e-3, 1e-3), u2_err=(3e-3, 4e-3, 1e-3)))
+    assert float(f["cm_err_mv"]) == pytest.approx(15.0, abs=0.01)
+
+
+def test_missing_wake_prints_no_figure(tmp_path):
+    r, f = run(tmp_path, deck(rises=(22.002e-6, None, 105e-6)))
+    assert "t_valid_us" not in f and "cm_err_mv" not in f
+    assert "ERROR: valid did not rise in wake 1" in r.stdout
+
+
+@pytest.mark.parametrize("kw", [{"bs_high_at": 2 * T + 0.25 * T}, {"valid_high_at": 41 * T + 0.25 * T}])
+def test_high_while_en_low_is_counted(tmp_path, kw):
+    _, f = run(tmp_path, deck(**kw))
+    assert float(f["pd_highs"]) == 1
