@@ -3,8 +3,12 @@
 #   make main      the whole modulator at typical on transistors (dc bench), printing its figures
 #   make test      the project's own tests (pytest)
 #   make signoff   `signoff run` on each configuration in signoff/ (verdict on the last line)
-#   make switch    switch bench at tt, ss and ff; records docs/results/switch.md
-#   make waves     whole-modulator waveform plot at typical (docs/waves_tt.png)
+#   make switch    switch bench at tt, ss and ff; records doc/results/switch.md
+#   make waves     whole-modulator waveform plot at typical (doc/waves_tt.png)
+#   make crossings the shortest bench of each block at the crossings of the ranges, once,
+#                  outside CI; records doc/results/crossings.md
+#   make layout    the drawn first integrator and its bootstrapped switch (build/layout/*.gds)
+#   make layout-png  a PNG of the drawn first integrator from that GDS (doc/layout_int1.png)
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
@@ -13,9 +17,12 @@ RTL := rtl/hiplet_seq.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl main test signoff switch waves clean
+# klayout.db runs under the kit's Python (PYTHON_EXE) where it is set
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-all: rtl
+.PHONY: all rtl main test signoff switch waves crossings clean layout layout-png
+
+all: rtl layout
 
 rtl: build/rtl/hiplet_seq.vvp build/rtl/hiplet_seq_stat.json
 
@@ -27,23 +34,33 @@ build/rtl/hiplet_seq_stat.json build/rtl/hiplet_seq_hd.v &: $(RTL) flow/synth_se
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -c flow/synth_seq.tcl
 
-main: rtl
+main: rtl layout
 	signoff sim signoff/hiplet.toml dc --corner tt
 
 test: rtl
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 switch:
 	bash flow/switch_corners.sh
 
-waves: rtl
+crossings: rtl layout
+	bash flow/crossings.sh
+
+waves: rtl layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff sim signoff/hiplet.toml dc --corner tt
-	$(PYTHON) docs/plot_waves.py build/signoff/hiplet.sim.dc/spec/dc/tt/modulator.raw docs/waves_tt.png
+	$(PYTHON) doc/plot_waves.py build/signoff/hiplet.sim.dc/spec/dc/tt/modulator.raw doc/waves_tt.png
+
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT_PY) layout/hiplet_int1.py build/layout/hiplet_int1.gds
+
+layout-png: layout
+	$(KLAYOUT_PY) layout/render_png.py build/layout/hiplet_int1.gds hiplet_int1 doc/layout_int1.png 720
 
 clean:
 	rm -rf build

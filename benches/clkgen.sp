@@ -21,7 +21,16 @@ Vce cens 0 pwl(0 0 1966.6250n 0 1967.6250n {vdd} 5872.8750n {vdd} 5873.8750n 0)
 Rce cens clk_en 50
 Ven ens 0 pwl(0 {vdd} 7135.9375n {vdd} 7137.9375n 0)
 Ren ens en 50
-Xdut vdd vss clk en clk_en clk_seq p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b hiplet_clkgen
+Xdut vdd vss clk en clk_en clk_seq p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b ibc hiplet_clkgen
+* the macro's own bias (its ibc output feeds the delay cells); en high from the start, the
+* core's started state given to the operating point as the startup bench does; its own
+* supply, so that i(VDD) stays the clock generator's
+VDDB vddb 0 {vdd}
+Xbias vddb vss en ib1 ib2 vcmi vcmo vcmfb_ref bias_ok ibc hiplet_bias
+.nodeset v(xbias.vgn)=0.55 v(xbias.vgp)={vdd-1.0} v(xbias.sn)=0
+XDl1 ib1 ib1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDl2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDl3 vcmfb_ref vcmfb_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CL_p1 p1 vss 200f
 CL_p1_b p1_b vss 200f
 CL_p1e p1e vss 200f

@@ -40,6 +40,9 @@ Cdnb dn_b vss 100f
 Cbs bs vss 50f
 Xlbs bs vss vss vddl vddl bs_l sky130_fd_sc_hd__inv_1
 
+* tight tolerances: at the default reltol (1e-3, about 1.8 mV on these nodes) a decision on a few
+* mV is decided by the solver (doc/notes/comp-bench-solver-tolerance.md)
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .save i(VDD) v(vdd) v(y) v(inp) v(inn) v(sp) v(sn) v(p1) v(dp) v(dn) v(dp_b) v(dn_b) v(bs)
 .tran 0.05n 6859.3750n
 

@@ -1,178 +1,84 @@
-* gain: DC gain of the integrators' OTAs with their integrator load, loop broken for AC
-* INT1 (hiplet_int1_core) loaded by INT2 (hiplet_int2_core, its real next stage), INT2 loaded by
-* a 20 fF stand-in for the comparator's input, with every switch static in the on/off state of
-* one phase: P2 (integrating) and P1 (holding), chosen by the parameter ph1 (0 or 1).
-* The cores are the integrators' own circuits with their loop-break pins held apart here
-* (hiplet_int1/hiplet_int2 join them), so the loops can be opened for AC without moving the
-* operating point.
-*
-* Operating point: the integrators' summing nodes and CMFB control nodes have no DC path of
-* their own (capacitors). Each gets its DC law through a 1e12 H inductor (a short at DC, open
-* above a few Hz): summing node = output - (vcmo - vcmi) (the closed-loop level), CMFB control
-* = vcmfb_ref + output common mode - vcmo (the dynamic CMFB's steady state). The gate of each
-* bootstrapped switch that is on gets in + 0.85 vdd the same way (its boot capacitor has no DC
-* state). These are measurement apparatus of the bench, not parts of the circuit.
-*
-* Gain: the OTA's differential gain v(out)/v(gate) at 1 Hz, where the DC-law inductors leave
-* the loop open and the capacitors are negligible against the OTA's output resistance, driven
-* by the differential 0 V sources at the gates (the stab bench's break points). a0_db is INT1's
-* OTA, the lower of P2 and P1; a0_int2_db is INT2's.
-
-Vdd vdd 0 {vdd}
-.param ph1=0
+* gain: DC gain of the integrators' OTAs with their integrator load, from the virtual-ground error
+* INT1 and INT2 by their pins (loop-break pins joined as in hiplet_top), INT2 driving the
+* comparator; ib1, ib2, vcmi, vcmo and vcmfb_ref from hiplet_bias (en high, on the bench's vdd);
+* each integrator on its own supply source. A transient of the integrators switching as in
+* conversion, with x = 0 and a planned y sequence: after 2 reset cycles and 10 cycles that leave
+* u1 at 0, u1 steps to +0.225, +0.45, +0.225, 0, -0.225 V (cycles 12 to 16) and back to 0.
+* The OTA's gain over the output swing is read from the summing nodes (pins sp/sn) against the
+* outputs (benches/measure_gain.inc): A = -d(u)/d(v(sp) - v(sn)) between u1 = +0.45 and -0.225 V,
+* at the end of P2, where the integrator has settled (a0_db INT1's, a0_int2_db INT2's), and, for
+* the record, at the end of P1 (a0_hold_db, a0_int2_hold_db: the holding phase, where what the
+* P1 start disturbs has not all settled at ss/-40 C). Everything is read on pins, so it holds for
+* an extracted INT1.
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7
+* supplies: one source for each integrator (its current is read), one for the bias and the comparator
+Vdd1 vdd1 0 {vdd}
+Vdd2 vdd2 0 {vdd}
+Vdd0 vdd 0 {vdd}
+* the macro's bias, en high through 50 ohm; ammeters (0 V) in the integrators' bias inputs
+Ven en0 0 {vdd}
+Ren en0 en 50
+Xb vdd 0 en ib1 ib2 vcmi vcmo vref bias_ok ibc hiplet_bias
+* ibc loaded by its next stage, the clock generator's diode
+XDibc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cbok bias_ok 0 5f
+Vib1 ib1 ib1i 0
+Vib2 ib2 ib2i 0
 * references through 50 ohm
 Vrp refp0 0 1.35
 Rrp refp0 refp 50
 Vrn refn0 0 0.45
 Rrn refn0 refn 50
-* OTA input and output common modes (bench sources through 50 ohm)
-Vci vcmi0 0 0.27
-Rci vcmi0 vcmi 50
-Vco vcmo0 0 0.75
-Rco vcmo0 vcmo 50
-* vcmfb_ref: replica diode (nfet_01v8 W=2 L=2) fed 1 uA
-Iref vdd vref 1u
-XMref vref vref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bias currents, 1 uA each
-Iib1 vdd ib1 1u
-Iib2 vdd ib2 1u
-* analog input at its 0.9 V common mode through 1 kohm
+* phases: T = 976.5625 ns, P1 = clk high; p1 5 ns after the clock edge to 5 ns before mid-period,
+* p2 5 ns after mid-period to 5 ns before the next edge (10 ns non-overlap), p1e/p2e fall 3 ns
+* early; 1.5 ns edges, each through 50 ohm
+Vp1 p10 0 PULSE(0 {vdd} 5n 1.5n 1.5n 476.7813n 976.5625n)
+Rp1 p10 p1 50
+Vp1b p1b0 0 PULSE({vdd} 0 5n 1.5n 1.5n 476.7813n 976.5625n)
+Rp1b p1b0 p1_b 50
+Vp1e p1e0 0 PULSE(0 {vdd} 5n 1.5n 1.5n 473.7813n 976.5625n)
+Rp1e p1e0 p1e 50
+Vp1eb p1eb0 0 PULSE({vdd} 0 5n 1.5n 1.5n 473.7813n 976.5625n)
+Rp1eb p1eb0 p1e_b 50
+Vp2 p20 0 PULSE(0 {vdd} 493.2813n 1.5n 1.5n 476.7813n 976.5625n)
+Rp2 p20 p2 50
+Vp2b p2b0 0 PULSE({vdd} 0 493.2813n 1.5n 1.5n 476.7813n 976.5625n)
+Rp2b p2b0 p2_b 50
+Vp2e p2e0 0 PULSE(0 {vdd} 493.2813n 1.5n 1.5n 473.7813n 976.5625n)
+Rp2e p2e0 p2e 50
+Vp2eb p2eb0 0 PULSE({vdd} 0 493.2813n 1.5n 1.5n 473.7813n 976.5625n)
+Rp2eb p2eb0 p2e_b 50
+* DAC selects dp = y AND p2, dn = (NOT y) AND p2, through 50 ohm: y = +1,-1 (reset), +1,-1,-1,+1,
+* +1,-1,-1,+1,+1,-1 (cycles 2 to 11), -1,-1,+1,+1,+1,-1 (cycles 12 to 17)
+Vdp dp0 0 PWL(0 0 493.2812n 0 494.7812n {vdd} 971.5625n {vdd} 973.0625n 0 2446.4062n 0 2447.9062n {vdd} 2924.6875n {vdd} 2926.1875n 0 5376.0937n 0 5377.5937n {vdd} 5854.3750n {vdd} 5855.8750n 0 6352.6562n 0 6354.1562n {vdd} 6830.9375n {vdd} 6832.4375n 0 9282.3437n 0 9283.8437n {vdd} 9760.6250n {vdd} 9762.1250n 0 10258.9062n 0 10260.4062n {vdd} 10737.1875n {vdd} 10738.6875n 0 14165.1562n 0 14166.6562n {vdd} 14643.4375n {vdd} 14644.9375n 0 15141.7187n 0 15143.2187n {vdd} 15620.0000n {vdd} 15621.5000n 0 16118.2812n 0 16119.7812n {vdd} 16596.5625n {vdd} 16598.0625n 0)
+Rdp dp0 dp 50
+Vdpb dpb0 0 PWL(0 {vdd} 493.2812n {vdd} 494.7812n 0 971.5625n 0 973.0625n {vdd} 2446.4062n {vdd} 2447.9062n 0 2924.6875n 0 2926.1875n {vdd} 5376.0937n {vdd} 5377.5937n 0 5854.3750n 0 5855.8750n {vdd} 6352.6562n {vdd} 6354.1562n 0 6830.9375n 0 6832.4375n {vdd} 9282.3437n {vdd} 9283.8437n 0 9760.6250n 0 9762.1250n {vdd} 10258.9062n {vdd} 10260.4062n 0 10737.1875n 0 10738.6875n {vdd} 14165.1562n {vdd} 14166.6562n 0 14643.4375n 0 14644.9375n {vdd} 15141.7187n {vdd} 15143.2187n 0 15620.0000n 0 15621.5000n {vdd} 16118.2812n {vdd} 16119.7812n 0 16596.5625n 0 16598.0625n {vdd})
+Rdpb dpb0 dp_b 50
+Vdn dn0 0 PWL(0 0 1469.8437n 0 1471.3437n {vdd} 1948.1250n {vdd} 1949.6250n 0 3422.9687n 0 3424.4687n {vdd} 3901.2500n {vdd} 3902.7500n 0 4399.5312n 0 4401.0312n {vdd} 4877.8125n {vdd} 4879.3125n 0 7329.2187n 0 7330.7187n {vdd} 7807.5000n {vdd} 7809.0000n 0 8305.7812n 0 8307.2812n {vdd} 8784.0625n {vdd} 8785.5625n 0 11235.4687n 0 11236.9687n {vdd} 11713.7500n {vdd} 11715.2500n 0 12212.0312n 0 12213.5312n {vdd} 12690.3125n {vdd} 12691.8125n 0 13188.5937n 0 13190.0937n {vdd} 13666.8750n {vdd} 13668.3750n 0 17094.8437n 0 17096.3437n {vdd} 17573.1250n {vdd} 17574.6250n 0)
+Rdn dn0 dn 50
+Vdnb dnb0 0 PWL(0 {vdd} 1469.8437n {vdd} 1471.3437n 0 1948.1250n 0 1949.6250n {vdd} 3422.9687n {vdd} 3424.4687n 0 3901.2500n 0 3902.7500n {vdd} 4399.5312n {vdd} 4401.0312n 0 4877.8125n 0 4879.3125n {vdd} 7329.2187n {vdd} 7330.7187n 0 7807.5000n 0 7809.0000n {vdd} 8305.7812n {vdd} 8307.2812n 0 8784.0625n 0 8785.5625n {vdd} 11235.4687n {vdd} 11236.9687n 0 11713.7500n 0 11715.2500n {vdd} 12212.0312n {vdd} 12213.5312n 0 12690.3125n 0 12691.8125n {vdd} 13188.5937n {vdd} 13190.0937n 0 13666.8750n 0 13668.3750n {vdd} 17094.8437n {vdd} 17096.3437n 0 17573.1250n 0 17574.6250n {vdd})
+Rdnb dnb0 dn_b 50
+* reset for the first 2 cycles, released in the gap before P1
+Vrst rst0 0 PWL(0 {vdd} 1951.6250n {vdd} 1953.1250n 0)
+Rrst rst0 rst 50
+Vrstb rstb0 0 PWL(0 0 1951.6250n 0 1953.1250n {vdd})
+Rrstb rstb0 rst_b 50
+* analog input at its 0.9 V common mode (x = 0) through 1 kohm per side
 Vin0 in0 0 0.9
 Rinp in0 inp 1k
 Rinn in0 inn 1k
-* phases, static: ph1 = 1 holds P1 (p1, p1e high), ph1 = 0 holds P2 (p2, p2e high, dp high)
-Vp1 p1 0 {ph1*vdd}
-Vp1b p1_b 0 {(1-ph1)*vdd}
-Vp1e p1e 0 {ph1*vdd}
-Vp1eb p1e_b 0 {(1-ph1)*vdd}
-Vp2 p2 0 {(1-ph1)*vdd}
-Vp2b p2_b 0 {ph1*vdd}
-Vp2e p2e 0 {(1-ph1)*vdd}
-Vp2eb p2e_b 0 {ph1*vdd}
-Vdp dp 0 {(1-ph1)*vdd}
-Vdpb dp_b 0 {ph1*vdd}
-Vdn dn 0 0
-Vdnb dn_b 0 {vdd}
-Vrst rst 0 0
-Vrstb rst_b 0 {vdd}
 
-X1 vdd 0 inp inn refp refn vcmi vcmo vref ib1 p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
-+ dp dp_b dn dn_b rst rst_b u1p u1n s1p s1n g1p g1n c1c c1g hiplet_int1_core
-X2 vdd 0 u1p u1n refp refn vcmi vcmo vref ib2 p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
-+ dp dp_b dn dn_b rst rst_b u2p u2n s2p s2n g2p g2n c2c c2g hiplet_int2_core
-* hiplet_int1 and hiplet_int2 themselves, unpowered (every pin at 0 V): their cell files hold the
-* cores above, and signoff supplies a cell's file only to a deck that instantiates the cell
-Xpark1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hiplet_int1
-Xpark2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hiplet_int2
-* wire loads between the blocks and the comparator's input stand-in
+* INT1 and its real next stage, INT2, each with its loop-break pins joined as in hiplet_top
+* (summing nodes s1p/s1n, CMFB control c1); INT2 drives the comparator (hiplet_comp, its own
+* next stage), whose decisions are not used here: y comes from the bench's dp/dn sources
+X1 vdd1 0 inp inn refp refn vcmi vcmo vref ib1i p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
++ dp dp_b dn dn_b rst rst_b u1p u1n s1p s1n s1p s1n c1 c1 hiplet_int1
+X2 vdd2 0 u1p u1n refp refn vcmi vcmo vref ib2i p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
++ dp dp_b dn dn_b rst rst_b u2p u2n s2p s2n s2p s2n c2 c2 hiplet_int2
+* estimated wire loads between the blocks
 Cw1p u1p 0 4f
 Cw1n u1n 0 4f
-Ccmpp u2p 0 20f
-Ccmpn u2n 0 20f
+Xcmp vdd 0 u2p u2n p1 p2 0 yc dpc dpc_b dnc dnc_b bsc hiplet_comp
 
-* ---- DC laws (1e12 H: a short at DC, open for AC)
-E1lp d1lp 0 vol='v(u1p)-v(vcmo)+v(vcmi)'
-L1lp d1lp s1p 1e12
-E1ln d1ln 0 vol='v(u1n)-v(vcmo)+v(vcmi)'
-L1ln d1ln s1n 1e12
-E1lc d1lc 0 vol='v(vref)+0.5*(v(u1p)+v(u1n))-v(vcmo)'
-L1lc d1lc c1c 1e12
-E2lp d2lp 0 vol='v(u2p)-v(vcmo)+v(vcmi)'
-L2lp d2lp s2p 1e12
-E2ln d2ln 0 vol='v(u2n)-v(vcmo)+v(vcmi)'
-L2ln d2ln s2n 1e12
-E2lc d2lc 0 vol='v(vref)+0.5*(v(u2p)+v(u2n))-v(vcmo)'
-L2lc d2lc c2c 1e12
-* ---- bootstrapped switches that are on: gate at in + 0.85 vdd (off ones: their own pull-down)
-Eb0 db0 0 vol='ph1*(v(u1p)+0.85*v(vdd))'
-Lb0 db0 x1.xsrpo.g 1e12
-Eb1 db1 0 vol='ph1*(v(u1n)+0.85*v(vdd))'
-Lb1 db1 x1.xsrno.g 1e12
-Eb2 db2 0 vol='ph1*(v(inp)+0.85*v(vdd))'
-Lb2 db2 x1.xsip.g 1e12
-Eb3 db3 0 vol='ph1*(v(inn)+0.85*v(vdd))'
-Lb3 db3 x1.xsin.g 1e12
-Eb4 db4 0 vol='(1-ph1)*(v(vcmo)+0.85*v(vdd))'
-Lb4 db4 x1.xsrpv.g 1e12
-Eb5 db5 0 vol='(1-ph1)*(v(vcmo)+0.85*v(vdd))'
-Lb5 db5 x1.xsrnv.g 1e12
-Eb6 db6 0 vol='ph1*(v(u2p)+0.85*v(vdd))'
-Lb6 db6 x2.xsrpo.g 1e12
-Eb7 db7 0 vol='ph1*(v(u2n)+0.85*v(vdd))'
-Lb7 db7 x2.xsrno.g 1e12
-Eb8 db8 0 vol='ph1*(v(u1p)+0.85*v(vdd))'
-Lb8 db8 x2.xsip.g 1e12
-Eb9 db9 0 vol='ph1*(v(u1n)+0.85*v(vdd))'
-Lb9 db9 x2.xsin.g 1e12
-Eb10 db10 0 vol='(1-ph1)*(v(vcmo)+0.85*v(vdd))'
-Lb10 db10 x2.xsrpv.g 1e12
-Eb11 db11 0 vol='(1-ph1)*(v(vcmo)+0.85*v(vdd))'
-Lb11 db11 x2.xsrnv.g 1e12
-Eb12 db12 0 vol='(1-ph1)*(v(x2.bp)+0.85*v(vdd))'
-Lb12 db12 x2.xssh.g 1e12
-
-* ---- Tian injection sources (0 V / 0 A at DC)
-V1tp g1p s1p dc 0 ac 0
-V1tn g1n s1n dc 0 ac 0
-I1tp 0 s1p dc 0 ac 0
-I1tn 0 s1n dc 0 ac 0
-V1tc c1g c1c dc 0 ac 0
-I1tc 0 c1c dc 0 ac 0
-V2tp g2p s2p dc 0 ac 0
-V2tn g2n s2n dc 0 ac 0
-I2tp 0 s2p dc 0 ac 0
-I2tn 0 s2n dc 0 ac 0
-V2tc c2g c2c dc 0 ac 0
-I2tc 0 c2c dc 0 ac 0
-.control
-set num_threads=1
-alterparam ph1=0
-reset
-op
-alter @v1tp[acmag]=1
-alter @v1tn[acmag]=1
-alter @v1tn[acphase]=180
-ac lin 1 1 1
-let a0_1p2 = db(abs((v(u1p)-v(u1n))/(v(g1p)-v(g1n))))
-set a0_1p2 = "$&a0_1p2"
-alter @v1tp[acmag]=0
-alter @v1tn[acmag]=0
-alter @v2tp[acmag]=1
-alter @v2tn[acmag]=1
-alter @v2tn[acphase]=180
-ac lin 1 1 1
-let a0_2p2 = db(abs((v(u2p)-v(u2n))/(v(g2p)-v(g2n))))
-set a0_2p2 = "$&a0_2p2"
-alter @v2tp[acmag]=0
-alter @v2tn[acmag]=0
-alterparam ph1=1
-reset
-op
-alter @v1tp[acmag]=1
-alter @v1tn[acmag]=1
-alter @v1tn[acphase]=180
-ac lin 1 1 1
-let a0_1p1 = db(abs((v(u1p)-v(u1n))/(v(g1p)-v(g1n))))
-set a0_1p1 = "$&a0_1p1"
-alter @v1tp[acmag]=0
-alter @v1tn[acmag]=0
-alter @v2tp[acmag]=1
-alter @v2tn[acmag]=1
-alter @v2tn[acphase]=180
-ac lin 1 1 1
-let a0_2p1 = db(abs((v(u2p)-v(u2n))/(v(g2p)-v(g2n))))
-set a0_2p1 = "$&a0_2p1"
-alter @v2tp[acmag]=0
-alter @v2tn[acmag]=0
-set w1 = $a0_1p2
-if $a0_1p1 < $a0_1p2
-  set w1 = $a0_1p1
-end
-set w2 = $a0_2p2
-if $a0_2p1 < $a0_2p2
-  set w2 = $a0_2p1
-end
-echo "a0_db = $w1"
-echo "a0_int2_db = $w2"
-.endc
+.include $ROOT/benches/measure_gain.inc
 .end

@@ -32,7 +32,9 @@ VENC enc 0 PWL(0 {ens0} 2u {ens0} 2.002u 1)
 BEN en_s 0 V = v(vdd)*v(enc)
 REN en_s en 50
 
-XDUT vdd vss en ib1 ib2 vcmi vcmo vcmfb_ref bias_ok hiplet_bias
+XDUT vdd vss en ib1 ib2 vcmi vcmo vcmfb_ref bias_ok ibc hiplet_bias
+* ibc into the clock generator's diode (nfet_01v8 W = 1, L = 1)
+XD3 ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loads: integrators' NMOS diode units, ammeters in their sources
 XD1 ib1 ib1 m1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

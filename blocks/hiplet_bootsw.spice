@@ -1,16 +1,4 @@
-* hiplet_bootsw: constant-Vgs bootstrapped NMOS switch (Abo-Gray style).
-* Ports: vdd vss ph ph_b in out. On while ph is high: the switch gate g sits at about
-* v(in) + 0.9*vdd (0.90 to 0.94 vdd over the corners); off while ph is low: g held at vss.
-* Off phase (ph low, ph_b high): the boot capacitor Cb is charged to vdd (ct through Mct,
-* cb through Mcb); g is pulled to vss through the cascode Mgc/Mgd; x sits at vdd so Mtg is off.
-* On phase (ph high): Mxk pulls x to cb, Mtg connects ct to g, Min connects cb to in, and
-* Mxb (gate g) then keeps x at cb, so ct = g = in + vdd*Cb/(Cb+Cg) and x = in.
-* Every gate-to-channel and drain-to-source voltage stays within vdd except the cascode Mgc's
-* drain-to-source and the n+ junctions on g (Mgc drain, to the substrate), which see up to
-* v(in) + vdd while the switch is on and no current flows through them.
-* Both PMOS n-wells (Mct, Mtg) are tied to ct, the highest node of the cell (at turn-off ct
-* dips ~0.25 V below vdd for about 1 ns before Mct restores it: a slight forward bias only).
-* No static current in either phase (only subthreshold leakage).
+* hiplet_bootsw: constant-Vgs bootstrapped NMOS switch; see blocks/README.md.
 .subckt hiplet_bootsw vdd vss ph ph_b in out
 * main switch: W for Ron <= 3 kohm at ss/-40 C/1.62 V with in = 1.4 V (body effect ~0.35 V);
 * L = 0.18 (slightly above minimum) to cut off-state leakage at ff/85 C
@@ -18,8 +6,7 @@ XMsw in g out vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=
 * boot capacitor 7x7 um MIM, ~100 fF: about 6x the gate-node capacitance (Cg ~ 15 fF),
 * so g - in ~ 0.9 vdd; kept small since its bottom plate is charged from in each cycle
 XCb ct cb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* bottom-plate parasitic of Cb, 15% of 100 fF (Cb's bottom plate is on cb)
-Ccbp cb vss 15f
+* (no bottom-plate or wire capacitors here: the cell is drawn, and its extraction supplies them)
 * top-plate precharge: PMOS from vdd to ct, gate at g (on while g is low, off while g = ct);
 * minimum width: it only tops up the charge lost to the gate node in one off phase (~0.5 us).
 * L = 0.35 um: while the switch is held on (reset shorts stay on for tens of us) it is the
@@ -44,7 +31,4 @@ XMxb x g cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps
 * boosted; minimum width, they only discharge ~20 fF in a few ns
 XMgc g vdd gm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMgd gm ph_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire loads of the internal nets (short, inside the cell)
-Cwg g vss 1f
-Cwct ct vss 1f
 .ends hiplet_bootsw

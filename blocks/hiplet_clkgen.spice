@@ -1,32 +1,7 @@
-* hiplet_clkgen: root clock gate, clk_en retiming, non-overlapping phases with early phases,
-* drivers for 200 fF per output.
-*
-* Ports: vdd vss clk en clk_en clk_seq p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
-* - clk_seq = clk AND en (the first gate, NAND ck_n = NOT(clk AND en)): with en low nothing
-*   downstream of it toggles; clk_seq feeds the sequencer.
-* - clk_en (from the sequencer, changes shortly after a rising clk_seq edge) is retimed by a
-*   NAND D latch transparent while clk_seq is low, giving en_l that changes only after a
-*   falling edge. P1 is requested by clk AND en_l (en_l never changes while clk is high: no
-*   runt P1); P2 by NOT clk AND (en AND en_l AND clk_en) (clk_en falls while clk is high,
-*   so no P2 starts after the last P1; en_l rises after a falling edge, so the first phase is
-*   an almost whole P2). The burst therefore starts with P2 and ends with a whole P1.
-* - Non-overlap: x1 = NAND(request 1, NOT p2), x2 = NAND(request 2, NOT p1); the feedback is
-*   taken at the driven outputs p1/p2 through small inverters, so the gap holds at the pins.
-* - Delay cells: the timed edges are discharges of an nfet gate capacitor through a
-*   long-channel NMOS (W 0.42 um), whose current changes far less across the corners than a
-*   short pfet-limited edge; the gate capacitor (rather than a MIM, which moves by +-15% with
-*   the cap corner) shrinks with the thicker oxide of the slow corner and partly offsets it.
-*   PMOS-limited edges, which vary by about 3 times across the corners, are kept fast.
-*   Cell A (on the turn-on edge, after x falls) sets most of the non-overlap gap; cell E
-*   (on the turn-off edge) delays the main phase behind its early phase (2 to 5 ns).
-* - Outputs: p = NAND(r, vdd) -> 3 inverters, p_e = NAND(q, r) -> 3 inverters (the same
-*   gates, so p_e rises with p), complements from the NAND output through 2 inverters (they
-*   lead their phase by one small inverter delay).
-* - Power-down (en low, clk running): every gate is static and holds; all devices are at
-*   L >= 0.35 um (pfet_01v8 at 0.15 um leaks about 57 nA/um at ff/85 C, at 0.35 um below
-*   1 pA/um).
-
-.subckt hiplet_clkgen vdd vss clk en clk_en clk_seq p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
+* hiplet_clkgen: root clock gate, clk_en retiming, non-overlapping and early phases, drivers; see blocks/README.md.
+.subckt hiplet_clkgen vdd vss clk en clk_en clk_seq p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b ibc
+* ---- bias of the starved delay paths: diode for ibc (2 Iu from hiplet_bias, 0.5 uA at tt)
+XBd     ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ibc diode; its copies below carry ibc each
 
 * ---- root gate ck_n = NAND(clk, en); en on the bottom NMOS, so with en low the stack node
 * is not pumped by clk. clk_i = NOT ck_n drives the P1 request; clk_seq through three
@@ -85,16 +60,30 @@ XX1nc   X1_s2 f2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2
 XA1ap   a11 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell A input inverter, minimum
 XA1an   a11 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A input inverter, minimum
 XA1bp   a12 a11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: fast PMOS recharge of CA on the turn-off edge
-XA1bn   a12 a11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A: long NMOS, timed discharge (sets most of the 5-15 ns gap)
-XCA1 vss a12 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ delay cell A capacitor: nfet gate, about 20 fF (tracks the oxide, unlike a MIM)
+XA1bn   a12 a11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A: long NMOS, timed discharge (sets most of the 5-15 ns gap)
+XCA1 vss a12 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ delay cell A capacitor: nfet gate, about 20 fF (tracks the oxide, unlike a MIM)
+XA1sw   a12 a11 a1s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A: switch of the starved path, on with the long NMOS
+XA1c1   a1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA1c2   a1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA1c3   a1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA1c4   a1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA1c5   a1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA1c6   a1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
 XA1cp   q1 a12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell A output, minimum (slow input: small short-circuit current)
 XA1cn   q1 a12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A output, minimum (slow input: small short-circuit current)
 * cell E: q falls -> e1 rises (fast) -> r falls through the long NMOS into CE (timed)
-XE1ap   e11 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
+XE1ap   e11 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
 XE1an   e11 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
 XE1bp   r1 e11 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: fast PMOS charge of CE on the turn-on edge
-XE1bn   r1 e11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E: long NMOS, timed discharge (early time 2-5 ns)
-XCE1 vss r1 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.386 as=0.386 pd=3.24 ps=3.24  $ delay cell E capacitor: nfet gate, about 11 fF (tracks the oxide, unlike a MIM)
+XE1bn   r1 e11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E: long NMOS, timed discharge (early time 2-5 ns)
+XCE1 vss r1 vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=1 ad=0.255 as=0.255 pd=2.34 ps=2.34  $ delay cell E capacitor: nfet gate, about 11 fF (tracks the oxide, unlike a MIM)
+XE1sw   r1 e11 e1s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E: switch of the starved path, on with the long NMOS
+XE1c1   e1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE1c2   e1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE1c3   e1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE1c4   e1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE1c5   e1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE1c6   e1s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
 * output NANDs: m = NAND(r, vdd) for p1 (r on the top NMOS), me = NAND(q, r) for p1e
 XM1pa   m1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ main phase NAND, same gate as the early one so p rises with p_e
 XM1pb   m1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ main phase NAND, same gate as the early one so p rises with p_e
@@ -145,16 +134,30 @@ XX2nc   X2_s2 f1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2
 XA2ap   a21 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell A input inverter, minimum
 XA2an   a21 x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A input inverter, minimum
 XA2bp   a22 a21 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: fast PMOS recharge of CA on the turn-off edge
-XA2bn   a22 a21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A: long NMOS, timed discharge (sets most of the 5-15 ns gap)
-XCA2 vss a22 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ delay cell A capacitor: nfet gate, about 20 fF (tracks the oxide, unlike a MIM)
+XA2bn   a22 a21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A: long NMOS, timed discharge (sets most of the 5-15 ns gap)
+XCA2 vss a22 vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38  $ delay cell A capacitor: nfet gate, about 20 fF (tracks the oxide, unlike a MIM)
+XA2sw   a22 a21 a2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A: switch of the starved path, on with the long NMOS
+XA2c1   a2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA2c2   a2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA2c3   a2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA2c4   a2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA2c5   a2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
+XA2c6   a2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell A: starved path, a copy of the ibc diode (as in cell E)
 XA2cp   q2 a22 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell A output, minimum (slow input: small short-circuit current)
 XA2cn   q2 a22 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell A output, minimum (slow input: small short-circuit current)
 * cell E: q falls -> e1 rises (fast) -> r falls through the long NMOS into CE (timed)
-XE2ap   e21 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
+XE2ap   e21 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
 XE2an   e21 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E input inverter, PMOS 0.42 um: its pfet-limited rise offsets part of the long NMOS spread across corners
 XE2bp   r2 e21 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: fast PMOS charge of CE on the turn-on edge
-XE2bn   r2 e21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E: long NMOS, timed discharge (early time 2-5 ns)
-XCE2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.386 as=0.386 pd=3.24 ps=3.24  $ delay cell E capacitor: nfet gate, about 11 fF (tracks the oxide, unlike a MIM)
+XE2bn   r2 e21 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E: long NMOS, timed discharge (early time 2-5 ns)
+XCE2 vss r2 vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=1 ad=0.255 as=0.255 pd=2.34 ps=2.34  $ delay cell E capacitor: nfet gate, about 11 fF (tracks the oxide, unlike a MIM)
+XE2sw   r2 e21 e2s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ delay cell E: switch of the starved path, on with the long NMOS
+XE2c1   e2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE2c2   e2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE2c3   e2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE2c4   e2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE2c5   e2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
+XE2c6   e2s ibc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay cell E: starved path, a copy of the ibc diode: its current rises with temperature and is flat with supply, against the long NMOS
 * output NANDs: m = NAND(r, vdd) for p2 (r on the top NMOS), me = NAND(q, r) for p2e
 XM2pa   m2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ main phase NAND, same gate as the early one so p rises with p_e
 XM2pb   m2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ main phase NAND, same gate as the early one so p rises with p_e

@@ -1,34 +1,21 @@
-* hiplet_comp: StrongARM latch comparator with NAND SR latch, DAC selects and bitstream output.
-*
-* Ports: vdd vss inp inn p1 p2 out_en y dp dp_b dn dn_b bs
-* - inp/inn: INT2's outputs (common mode about 0.75 V, each side 0.4 to 1.1 V).
-* - p1 high: the StrongARM evaluates; p1 low: it is precharged (both outputs high), and the
-*   NAND SR latch holds y through P2.
-* - y = 1 when v(inp) > v(inn).
-* - dp = y AND p2, dn = (NOT y) AND p2, dp_b/dn_b their complements; each drives up to 100 fF.
-* - bs = y AND out_en, buffered for 50 fF.
-* Power-down (p1, p2, out_en low): the StrongARM is precharged, its tail is off (L = 0.5 um
-* keeps the only leaking path small); every static gate uses L = 0.35 um against leakage at
-* ff/85 C (pfet_01v8 at L = 0.15 um leaks about 57 nA/um there, at 0.35 um below 1 pA/um).
-* Sizes: 1 mV is decided in a few ns even at ss/-40 C/1.62 V, far inside the 100 ns budget, so
-* the input pair is kept small (W = 1 um) for a small kick-back into INT2's outputs, and the
-* drivers are sized for edges of a few ns, not faster, to keep the dynamic current low.
-
+* hiplet_comp: StrongARM comparator with SR latch, DAC selects and bitstream output; see blocks/README.md.
 .subckt hiplet_comp vdd vss inp inn p1 p2 out_en y dp dp_b dn dn_b bs
 
 * ---- StrongARM latch. sa_a falls (and y rises) when v(inp) > v(inn).
 * tail: W = 1 um gives a few hundred uA at the start of P1 (ns-scale evaluation); L = 0.5 um as it
 * is the only off device on a vdd-to-vss path in precharge (power-down leakage).
 XMt  tail p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tail: up to a few hundred uA while p1 is high (ns evaluation); L 0.5 um, the only leaking path in precharge
-* input pair: W = 1 um, L = 0.15 um; small for low kick-back (Cgd about 0.3 fF) and low
-* precharge energy; its offset (a few mV) is shaped by the loop like the quantisation error.
-XM1  di_a inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input pair: small for low kick-back; offset shaped by the loop
-XM2  di_b inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input pair: small for low kick-back; offset shaped by the loop
+* input pair: W = 1 um, L = 0.35 um: 9.3 mV threshold sigma a device (13 mV for the pair), the
+* bulk of the offset; W kept at 1 um (Cgd overlap: kick-back into INT2), L long for matching.
+XM1  di_a inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input pair: L 0.35 um for offset (13 mV sigma for the pair); W 1 um for low kick-back
+XM2  di_b inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input pair: L 0.35 um for offset (13 mV sigma for the pair); W 1 um for low kick-back
 * cross-coupled NMOS: the regeneration pair; minimum-width, L = 0.15 um (no static Vds in
-* precharge: drains and sources are both pulled to vdd).
+* precharge: drains and sources are both pulled to vdd). Its 44 mV threshold sigma a device
+* reaches the input times 0.035 (about 2 mV for the pair).
 XM3  sa_a sa_b di_a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ regeneration NMOS: small node capacitance; no static Vds in precharge
 XM4  sa_b sa_a di_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ regeneration NMOS: small node capacitance; no static Vds in precharge
 * cross-coupled PMOS: restore the winning side to vdd; W = 0.5 um keeps the node capacitance low.
+* Its 21 mV threshold sigma a device reaches the input times 0.045 (about 1.4 mV for the pair).
 XM5  sa_a sa_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ restoring PMOS: small node capacitance; no static Vds in precharge
 XM6  sa_b sa_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ restoring PMOS: small node capacitance; no static Vds in precharge
 * precharge switches (on while p1 is low): minimum width, hundreds of ns to reset the nodes.

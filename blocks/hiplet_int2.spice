@@ -1,33 +1,5 @@
-* hiplet_int2: second integrator of the Hiplet modulator.
-* The folded-cascode OTA of hiplet_int1 (PMOS input pair in its own n-well tied to its common
-* source, NMOS folding sinks and cascodes, cascoded PMOS sources, dynamic SC CMFB) at about a
-* third of its current, in a bottom-plate-sampled integrator with a bipolar DAC:
-*   u2[n+1] = u2[n] + 0.25 u1[n] - 0.125 y[n] FS
-* Cs2 0.125 pF, Ci2 0.5 pF (4 units of Cs2), Cd2 0.0625 pF per side as two 31.25 fF halves.
-* Ports: see blocks/README.md (inp/inn carry u1 from hiplet_int1).
-*
-* The circuit is hiplet_int2_core; hiplet_int2 only joins its loop-break pins (sp/gp, sn/gn:
-* summing-node side / OTA-gate side; cmc/cmg: CMFB-capacitor side / sink-gate side), which the
-* gain and stab benches hold apart to inject test signals.
-*
-* Currents at tt (ib = 1 uA in): tail 1.9 uA, folding branches 1.9 uA each, bias 2 x 0.47 uA:
-* about 6.5 uA from vdd. With ib = 0 every mirror is off.
-*
-* Phases: P1: Cs2 bottom plates sample u1 (bootstrapped); the DAC halves are pre-set to opposite
-* references (p side: a at refn, b at refp; n side: a at refp, b at refn); top plates to vcmi
-* on p1e. P2: Cs2 bottom plates shorted together (bootstrapped: no common-mode charge), every
-* DAC half to refp (p side) / refn (n side) when dp and the other way when dn; top plates to the
-* summing nodes on p2e. CMFB: Cr across Cc in P1, recharged between vcmo and vcmfb_ref in P2.
-* Reset (rst): bootstrapped short across the outputs, summing nodes tied to vcmi.
-
+* hiplet_int2: second integrator (INT1's OTA at about a quarter of its current, bipolar DAC); see blocks/README.md.
 .subckt hiplet_int2 vdd vss inp inn refp refn vcmi vcmo vcmfb_ref ib
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b outp outn
-Xc vdd vss inp inn refp refn vcmi vcmo vcmfb_ref ib
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b outp outn
-+ sump sumn sump sumn cm cm hiplet_int2_core
-.ends hiplet_int2
-
-.subckt hiplet_int2_core vdd vss inp inn refp refn vcmi vcmo vcmfb_ref ib
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b outp outn
 + sp sn gp gn cmc cmg
 
@@ -165,7 +137,7 @@ Ccinb outn vss 75f
 * ================= reset =================
 XMRSp sp rst vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRSn sn rst vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSRS vdd vss rst rst_b outp outn hiplet_bootsw
+XRS vdd vss rst rst_b p1 p1_b p2 p2_b outp outn hiplet_rstsw
 
 * ================= estimated wire loads =================
 Cwsp sp vss 3f
@@ -180,4 +152,4 @@ Cwbp bp vss 3f
 Cwbn bn vss 3f
 Cwtp tp vss 3f
 Cwtn tn vss 3f
-.ends hiplet_int2_core
+.ends hiplet_int2

@@ -14,18 +14,20 @@
 .subckt hiplet_top vdd vss vinp vinn vrefp vrefn clk en bs valid
 
 * ---- clock generator: root gate clk AND en, non-overlapping phases, early phases
-Xclk vdd vss clk en clk_en clk_seq p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b hiplet_clkgen
+Xclk vdd vss clk en clk_en clk_seq p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b ibc hiplet_clkgen
 
 * ---- bias: beta-multiplier, start-up, power-down, references and bias_ok
-Xbias vdd vss en ib1 ib2 vcmi vcmo vcmfb_ref bias_ok hiplet_bias
+Xbias vdd vss en ib1 ib2 vcmi vcmo vcmfb_ref bias_ok ibc hiplet_bias
 
-* ---- first integrator: input x, output u1
+* ---- first integrator: input x, output u1; its loop-break pins joined (sp=gp, sn=gn, cmc=cmg)
 Xint1 vdd vss vinp vinn vrefp vrefn vcmi vcmo vcmfb_ref ib1
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b u1p u1n hiplet_int1
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b u1p u1n
++ s1p s1n s1p s1n c1 c1 hiplet_int1
 
-* ---- second integrator: input u1, output u2
+* ---- second integrator: input u1, output u2; loop-break pins joined
 Xint2 vdd vss u1p u1n vrefp vrefn vcmi vcmo vcmfb_ref ib2
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b u2p u2n hiplet_int2
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b u2p u2n
++ s2p s2n s2p s2n c2 c2 hiplet_int2
 
 * ---- comparator: y = sign(u2), DAC selects timed by p2, bs = y AND valid
 Xcomp vdd vss u2p u2n p1 p2 valid y dp dp_b dn dn_b bs hiplet_comp

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Runs the switch bench (Ron against node voltage for each switch type) at tt, ss and ff and
-# records what each run printed in docs/results/switch.md, failures too. `make switch` calls it.
+# records what each run printed in doc/results/switch.md, failures too. `make switch` calls it.
 set -u
-out=docs/results/switch.md
+out=doc/results/switch.md
 {
   echo "# Switch bench: Ron against node voltage, every switch type"
   echo

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the whole-modulator waveforms of one dc-bench run (docs/waves_tt.png).
+"""Plot the whole-modulator waveforms of one dc-bench run (doc/waves_tt.png).
 
 Usage: plot_waves.py RUN/modulator.raw OUT.png
 Reads the ngspice binary raw file that benches/modulator_dc.inc writes and draws: the wake-up

@@ -1,0 +1,151 @@
+Hiplet design review table
+==========================
+
+Each finding of the plan's design review (R1 to R9), of the review of the first cut (R10 to
+R14 and its lesser points) and of the second review of the plan (C1 to C3), with its failing
+case, its severity, the fix (or the reason for none), and the test or run of this project
+that covers it, with its state. "Runs in CI" means the bench is a row of
+``signoff run signoff/hiplet.toml`` (or ``signoff/hiplet_int1.toml``) at the corners the row
+names; whether it is met there is in ``signoff/pending`` and the README's results table,
+which name the run. Figures below come from the run the README's results table names unless
+the entry names another.
+
+Severity: high (a limit of the specification fails or the macro does not work), medium (a
+figure loses its margin or a check cannot see a failure), low (a watch item).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 30 37
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it, and its state
+   * - R1
+     - INT1 settling with the P2 kick and the slew charge: x = -FS, y = +1, 485 to 700 ns
+       against 450 ns
+     - high
+     - OTA1 sized from the slew charge (tail, folding branches, gm)
+     - settle bench (row settle_int1), largest step, kick excursion (kick_mv) read on its
+       waveform. STATE_R1
+   * - R2
+     - reset pinned the outputs on VCMO with the CM loop open; OTA inputs floated
+     - high
+     - reset = differential short plus OTA inputs tied to vcmi, CMFB running from clk_en
+     - wake bench (rows cm_at_valid, cm_at_valid_mismatch) at every corner. STATE_R2
+   * - R3
+     - power-down: decimator and clocked logic broke the budget
+     - high
+     - clk AND en as the clock generator's first gate; decimator on its own supply (not built)
+     - pd bench (row i_powerdown) with the sequencer's library leakage (benches/pd_leakage.py,
+       tests/test_pd_leakage.py). STATE_R3
+   * - R4
+     - no power-on reset and no bias-good signal
+     - high
+     - bias_ok from hiplet_bias; the sequencer's reset is en AND bias_ok
+     - wake bench's supply-ramp wake (rows t_valid, cm_at_valid); startup bench (row
+       bias_startup). STATE_R4
+   * - R5
+     - INT2's DAC capacitor pumped common-mode charge
+     - medium
+     - Cd2 split into pre-set halves; Cs2 bottom plates shorted in P2
+     - gain and stab benches in both phases; u2cm_v printed by the dc bench. STATE_R5
+   * - R6
+     - INT2's holding-phase loop was not checked
+     - high
+     - the stability rows take the worse of both phases
+     - stab bench (rows pm_dm2, pm_cm2). STATE_R6
+   * - R7
+     - quantisation noise budgeted 5 to 25 times too low
+     - medium
+     - plan restated (ideal-loop SQNR about 84.5 dB; expected peak SNDR 80 to 81 dB)
+     - model bench (rows sndr_peak, sndr_peak_stretch): not built yet (signoff/pending:
+       model)
+   * - R8
+     - VCMI's two bounds contradicted each other
+     - medium
+     - rule restated: the summing node stays above -0.2 V at 85 C for the real kick
+     - settle bench's summing-node minimum, project row vsum_min. STATE_R8
+   * - R9
+     - switches at the outputs dead at slow-cold
+     - high
+     - every switch at the outputs or VCMO bootstrapped (hiplet_bootsw)
+     - switch bench (project row bootsw_ron) and every whole-modulator row at ss.
+       STATE_R9
+   * - R10
+     - block benches biased from ideal sources: settle at ss/-40 C/1.62 V 444 ns with the
+       real bias against 350 ns with the bench's 1 uA
+     - high
+     - settle, gain, stab, noise, offset, clkgen and the other block benches take their
+       bias from hiplet_bias; OTA1 resized for the slow cold current
+     - settle_int1, ota_gain and the stability rows with the real bias. STATE_R10
+   * - R11
+     - the reset short loses its boost in a long power-down; u1 and u2 start railed
+     - high
+     - hiplet_rstsw: a PMOS short on rst_b with no stored boost (outputs near vdd in
+       power-down) and two bootstrapped shorts, one in each phase, refreshed every phase
+     - sleep bench (project rows sleep_u_release, sleep_first_bits, at every corner and with
+       3 mismatch samples). STATE_R11
+   * - R12
+     - AC benches reached inside the integrator; an extracted cell has no core
+     - high
+     - loop-break pins on hiplet_int1/hiplet_int2 (joined in hiplet_top); benches hold the
+       cells by their pins; the two inner nets the stab bench sets are labelled in the
+       drawn cell
+     - gain, stab and settle on the extracted hiplet_int1. STATE_R12
+   * - R13
+     - OTA noise budget too low (kick limiter and sink/source noise factor)
+     - medium
+     - noise bench of INT1 (.noise in P2 with the sampled-noise expression); kick limiter
+       removed, sinks and sources sized for noise
+     - noise bench (project rows on its figures). STATE_R13
+   * - R14
+     - the model agreement row has no path to its parameters
+     - medium
+     - the dc bench is to run the short block characterisations itself
+     - not built yet (signoff/pending: model, model_agreement)
+   * - C1
+     - on a slow supply ramp, valid could rise before the OTAs have headroom
+     - high
+     - bias_ok needs a replica of OTA1's input stage with its full tail current
+     - startup bench's 1 ms ramp (project row bias_ok_not_early). STATE_C1
+   * - C2
+     - the bias start-up figure passed when the bias never started
+     - high
+     - the startup bench takes its final value from a separately solved started operating
+       point and prints no t_bias_us unless the run ends there with bias_ok high
+     - row bias_startup, and the planted fault bias_startup_swapped (start-up device with
+       gate and drain swapped). STATE_C2
+   * - C3
+     - the input common-mode range was never simulated at its ends
+     - medium
+     - settle bench at input common modes 0.85, 0.90 and 0.95 V
+     - row settle_int1 (the worst of the three). STATE_C3
+   * - L1
+     - comparator offset 10 to 20 mV sigma makes comp_1mv meaningless under mismatch
+     - low
+     - comp_1mv is run without mismatch (its about text says so); the offset is its own row
+     - comp_offset bench (project row comp_offset_sigma, 8 samples). STATE_L1
+   * - L2
+     - the off NMOS switches on the summing nodes see Vgs up to 0.2 V during the kick
+     - low
+     - the kick is bounded by the summing-node row (the same -0.2 V rule)
+     - settle bench's vsum_min row. STATE_L2
+   * - L3
+     - the settle step starts from u1 = 0 while u1 spans -0.35 to +0.56 V in conversion
+     - low
+     - STATE_L3_FIX
+     - settle bench. STATE_L3
+   * - L4
+     - vcmi at int_rst release (20 mV low at tt) is measured nowhere
+     - low
+     - STATE_L4_FIX
+     - STATE_L4
+   * - L5
+     - the clock generator's early-phase margin at the supply and temperature ends is 0.02 to
+       0.07 ns; its rows ran at the three corners only
+     - medium
+     - the clock generator's delay cells get a current-starved path from hiplet_bias (ibc)
+       beside the long NMOS, so that the delays move less with supply and temperature
+     - clkgen rows at the supply and temperature ends. STATE_L5

@@ -1,0 +1,142 @@
+"""Tests of the sleep bench's measurement (benches/measure_sleep.inc) on decks with known waveforms.
+
+en rises at 2 us (the bench's timing). rst falls once after that at a known time, where u1 and u2
+(differential) hold known values; an earlier fall of rst, before en, must not count. bs carries a
+known bit pattern, one bit a cycle from valid's rise, whose longest run of equal bits and ones
+count in the first 32 cycles are known.
+"""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+T = 976.5625e-9
+NGSPICE = shutil.which("ngspice")
+VDD = 1.8
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(level0, changes):
+    """A piecewise-constant PWL: level0, then (time, level) steps with 1 ns edges."""
+    pts = [(0, level0)]
+    for t, v in sorted(changes):
+        pts += [(t, pts[-1][1]), (t + 1e-9, v)]
+    return pwl(pts)
+
+
+def deck(t_rel=15e-6, u1=3e-3, u2=-7e-3, t_valid=19e-6, bits=None, early_fall=None, tstop=56e-6):
+    """rst: high from 0.5 us, falls at t_rel (None: never); u1, u2: differential values held from
+    1 us before t_rel to 1 us after it (about 0.4 V elsewhere); valid rises at t_valid (None:
+    never); bits: bs levels, one a cycle from t_valid."""
+    rst = [(0.5e-6, VDD)]
+    if early_fall is not None:
+        rst += [(early_fall, 0.0), (early_fall + 0.2e-6, VDD)]
+    if t_rel is not None:
+        rst += [(t_rel, 0.0)]
+    far = 0.4
+    if t_rel is not None:
+        u1c = [(t_rel - 1e-6, u1), (t_rel + 1e-6, far)]
+        u2c = [(t_rel - 1e-6, u2), (t_rel + 1e-6, far)]
+    else:
+        u1c, u2c = [], []
+    # u1p/u1n carry +-u/2 about 0.75 V
+    lines_u = []
+    for name, ch in (("u1", u1c), ("u2", u2c)):
+        lines_u.append(f"V{name}p {name}p 0 {steps(0.75 + far / 2, [(t, 0.75 + v / 2) for t, v in ch])}")
+        lines_u.append(f"V{name}n {name}n 0 {steps(0.75 - far / 2, [(t, 0.75 - v / 2) for t, v in ch])}")
+    valid = [] if t_valid is None else [(t_valid, VDD)]
+    bs = []
+    if t_valid is not None and bits is not None:
+        # each bit from 20 ns after its cycle starts (y settles early in P1)
+        bs = [(t_valid + k * T + 20e-9, VDD * b) for k, b in enumerate(bits)]
+    return "\n".join([
+        "known waveforms for the sleep measurement",
+        f"VDD vdd 0 {VDD}",
+        f"Vvalid valid 0 {steps(0.0, valid)}",
+        f"Vbs bs 0 {steps(0.0, bs)}",
+        ".subckt fake_top",
+        f"Vrst rst 0 {steps(0.0, rst)}",
+        *lines_u,
+        ".ends",
+        "Xdut fake_top",
+        ".save v(vdd) v(bs) v(valid) v(xdut.rst) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)",
+        f".tran 20n {tstop:.6e} 0 20n",
+        ".control",
+        "run",
+        ".endc",
+        f".include {ROOT}/benches/measure_sleep.inc",
+        ".end",
+        "",
+    ])
+
+
+def run(tmp_path, text):
+    if NGSPICE is None:
+        pytest.fail("ngspice is not installed: the measurement cannot be tested")
+    p = tmp_path / "s.sp"
+    p.write_text(text)
+    r = subprocess.run([NGSPICE, "-b", str(p)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    return r, dict(re.findall(r"^(\w+) = (\S+)$", r.stdout, re.M))
+
+
+# 40 bits: within the first 32 the longest run is 4 ones (bits 9 to 12); bits 29 to 39 are all
+# zeros, of which only 29 to 31 (a run of 3) lie within the 32
+BITS_A = [1, 0, 1, 0, 0, 1, 0, 1, 0, 1, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1] + [0] * 11
+# the other order: the longest run (5 zeros) at bits 25 to 29, a run of 3 ones early
+BITS_B = [1, 1, 1, 0, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0, 1, 1, 0, 0, 0, 0, 0, 1, 0] + [1] * 8
+
+
+def test_known_release_and_bits(tmp_path):
+    r, f = run(tmp_path, deck(bits=BITS_A))
+    assert float(f["u1_rel_mv"]) == pytest.approx(3.0, abs=0.01), r.stdout[-2000:]
+    assert float(f["u2_rel_mv"]) == pytest.approx(-7.0, abs=0.01)
+    assert float(f["u_rel_mv"]) == pytest.approx(7.0, abs=0.01)
+    assert float(f["run_max"]) == 4
+    assert float(f["ones32"]) == sum(BITS_A[:32])
+
+
+def test_worst_in_the_other_order(tmp_path):
+    # the larger magnitude on u1 (negative), the longest run late in the 32 bits
+    _, f = run(tmp_path, deck(u1=-9e-3, u2=2e-3, bits=BITS_B))
+    assert float(f["u_rel_mv"]) == pytest.approx(9.0, abs=0.01)
+    assert float(f["u1_rel_mv"]) == pytest.approx(-9.0, abs=0.01)
+    assert float(f["run_max"]) == 5
+    assert float(f["ones32"]) == sum(BITS_B[:32])
+
+
+def test_alternating_bits_give_one(tmp_path):
+    _, f = run(tmp_path, deck(bits=[1, 0] * 20))
+    assert float(f["run_max"]) == 1
+    assert float(f["ones32"]) == 16
+
+
+def test_fall_before_en_does_not_count(tmp_path):
+    # rst pulses low at 1 us (en still low), with u1 and u2 at 0.4 V then
+    _, f = run(tmp_path, deck(early_fall=1.0e-6, bits=BITS_A))
+    assert float(f["u_rel_mv"]) == pytest.approx(7.0, abs=0.01)
+
+
+def test_no_release_prints_no_state(tmp_path):
+    r, f = run(tmp_path, deck(t_rel=None, bits=BITS_A))
+    assert "u1_rel_mv" not in f and "u2_rel_mv" not in f and "u_rel_mv" not in f
+    assert "ERROR: int_rst did not fall" in r.stdout
+    assert float(f["run_max"]) == 4
+
+
+def test_no_valid_prints_no_bits(tmp_path):
+    r, f = run(tmp_path, deck(t_valid=None))
+    assert "run_max" not in f and "ones32" not in f
+    assert "ERROR: valid did not rise" in r.stdout
+
+
+def test_run_too_short_prints_no_bits(tmp_path):
+    # valid at 30 us: the 32nd bit's sample (61.0 us) lies after the run's end (56 us)
+    r, f = run(tmp_path, deck(t_valid=30e-6, bits=BITS_A))
+    assert "run_max" not in f
+    assert "ERROR: the run ends before 32 cycles after valid" in r.stdout

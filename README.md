@@ -83,15 +83,15 @@ to 716 s (ss: 705 and 669 s), over the 10 min, on the same 8-way load: the bound
 two runs on the machine and in two of four 8-way runs, not in those two CI runs
 (signoff/pending: sim_time_ss).
 
-![Whole-modulator waveforms at tt](docs/waves_tt.png)
+![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
-The plot (`make waves`'s script, `docs/plot_waves.py`, on the dc bench's tt run of the same
+The plot (`make waves`'s script, `doc/plot_waves.py`, on the dc bench's tt run of the same
 `signoff run`) shows the wake-up (en at 1 us, bias_ok at 4.8 us, clk_en at 7.3 us, int_rst
 falling at 13.2 us, valid at 17.1 us), both integrators' outputs, their common modes with
 vcmo and vcmi, and four cycles of phases, comparator, bs and outputs. Read from it: the
 outputs float up to vdd while the OTAs are off and are pulled to vcmo by the CMFB within
 the reset; vcmi dips to 0.10 V at 10.3 us while that happens (the summing nodes, tied to
-vcmi in reset, are pulled down through Ci; docs/notes/bias-vcmi-wake-recovery.md) and is at
+vcmi in reset, are pulled down through Ci; doc/notes/bias-vcmi-wake-recovery.md) and is at
 0.257 V, 20 mV low, when int_rst falls; u1 spans -0.35 to +0.56 V differential while
 converting, each P2 starting with the wrong-way kick that the settle bench measures
 (kick_mv, 438 to 481 mV there).
@@ -109,8 +109,8 @@ On a fresh machine, from a clone:
     make test      # the project's own tests
 
 Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`),
-`make switch` (switch bench at tt, ss and ff, recorded in `docs/results/switch.md`),
-`make waves` (the whole-modulator waveform plot, `docs/waves_tt.png`). CI is `.ci/run`.
+`make switch` (switch bench at tt, ss and ff, recorded in `doc/results/switch.md`),
+`make waves` (the whole-modulator waveform plot, `doc/waves_tt.png`). CI is `.ci/run`.
 
 ## Repository
 
@@ -122,5 +122,5 @@ Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`
 | flow/ | the sequencer's synthesis script, the switch-bench corner script |
 | signoff/ | `hiplet.toml` (cells, benches, the project's rows), the locked limits, `pending` |
 | tests/ | pytest tests; `cases/` holds inputs written here |
-| docs/ | `review.md` (review findings and their tests), `notes/` (design failures, cause and fix), `results/`, plots |
+| doc/ | `review.md` (review findings and their tests), `notes/` (design failures, cause and fix), `results/`, plots |
 | model/, layout/ | the Python model and the first integrator's layout script: not built yet (see `signoff/pending`) |

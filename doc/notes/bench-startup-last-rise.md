@@ -3,7 +3,7 @@
 Seen: reading benches/startup.sp against its row (bias_ok_not_early: bias_ok rises only after
 the replica of OTA1's input stage has 90% of its tail current), the 1 ms ramp case took the
 supply voltage at bias_ok's last rise. An early pulse that falls and rises again, as the
-first cut of hiplet_bias produced at 0.68 V on that ramp (docs/notes/bias-ok-early-at-low-supply.md),
+first cut of hiplet_bias produced at 0.68 V on that ramp (doc/notes/bias-ok-early-at-low-supply.md),
 would read as a pass.
 
 Cause: the measure scanned backwards from the end of the run for the last low-to-high step.

@@ -12,3 +12,6 @@ and these decks named only the cores.
 (every pin at 0 V), so that their files, which define the cores, are supplied. Open point: once
 INT1 is drawn and extracted, the extracted hiplet_int1 will have no core with break pins; the
 AC benches will then need the break carried into the layout's netlist (or another method).
+
+Later (2026-12-23): the cores are gone. hiplet_int1 and hiplet_int2 carry the loop-break pins
+themselves (joined in hiplet_top), and the AC benches hold the cells by their pins.

@@ -1,0 +1,33 @@
+# Layout of the first integrator
+
+![hiplet_int1 layout](layout_int1.png)
+
+*hiplet_int1 as drawn by layout/hiplet_int1.py, about 204 x 260 um; rendered from the GDS
+(build/layout/hiplet_int1.gds) by `make layout-png`, with the kit's layer colours and the
+labels hidden.*
+
+From the bottom: the NMOS folding sinks (28 units of W = 2 um, L = 2 um, interdigitated by
+drain pairs about shared vss strips, centroids 0.14 pair pitch apart, dummies at both ends);
+the NMOS cascodes, the bias stacks and the ib diode; the PMOS input pair in its own n-well on
+ts (16 fingers of 5 um, drain pairs in the order ABABBABA, both sides centred alike, dummies at
+both ends); the PMOS mirror (the reference diode, 26 tail units and 17 + 17 top-source units,
+drain pairs common-centroid over two diffusions, the odd top-source units at the two inner
+ends, dummies at both ends); the PMOS cascodes, the cascode bias diode, the refp switches and
+hiplet_rstsw's static short and gates; the NMOS switches (CMFB control side, top plates,
+reset, refn), hiplet_rstsw's NMOS and the two res_high_po (w = 0.35 um, l = 19 um) between
+the Cs1 bottom plates and their reference switches; the Cs1/Ci1 array (two rows of seven
+17.17 um MIM units: in each row one Cs1 unit at the centre, two Ci1 units of each side
+alternating about it, a vss dummy at each end, the second row the mirror of the first, so that
+Ci1p and Ci1n share one centroid); Cc and Cr; the eight bootstrapped switches (hiplet_bootsw,
+a cell of its own) in two rows.
+
+Each source/drain strip drops a metal2 stub to a metal3 track in the channel under its row,
+each gate run raises one to the channel above; metal4 spines on the right join a net's tracks.
+A MIM unit's bottom plate reaches its channel through a via2 tab, its top plate through a
+metal4 strip; no wire crosses another net's plate. Differential partners are kept apart by a
+vss track or spine. Every row has a tap strip under it. The ports are labelled on their
+spines (metal4); the bootstrapped switches' gates are labelled on metal2 with their flattened
+schematic names (xsrpo_g, xsrno_g, xsrpv_g, xsrnv_g, xsip_g, xsin_g, xrs_xs1_g, xrs_xs2_g).
+
+Checks: `make layout`, then `signoff run signoff/hiplet_int1.toml --only drc,lvs,pex`
+(or `signoff extract signoff/hiplet_int1.toml hiplet_int1` for the extracted netlist).
