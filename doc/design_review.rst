@@ -28,34 +28,34 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - high
      - OTA1 sized from the slew charge (tail, folding branches, gm)
      - settle bench (row settle_int1), largest step, kick excursion (kick_mv) read on its
-       waveform. STATE_R1
+       waveform. Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.
    * - R2
      - reset pinned the outputs on VCMO with the CM loop open; OTA inputs floated
      - high
      - reset = differential short plus OTA inputs tied to vcmi, CMFB running from clk_en
-     - wake bench (rows cm_at_valid, cm_at_valid_mismatch) at every corner. STATE_R2
+     - wake bench (rows cm_at_valid, cm_at_valid_mismatch) at every corner. Runs in ci; figure in the readme's results table.
    * - R3
      - power-down: decimator and clocked logic broke the budget
      - high
      - clk AND en as the clock generator's first gate; decimator on its own supply (not built)
      - pd bench (row i_powerdown) with the sequencer's library leakage (benches/pd_leakage.py,
-       tests/test_pd_leakage.py). STATE_R3
+       tests/test_pd_leakage.py). Runs in ci; figure in the readme's results table; the decimator's leakage line waits for the decimator (signoff/pending: sinc3, datasheet).
    * - R4
      - no power-on reset and no bias-good signal
      - high
      - bias_ok from hiplet_bias; the sequencer's reset is en AND bias_ok
      - wake bench's supply-ramp wake (rows t_valid, cm_at_valid); startup bench (row
-       bias_startup). STATE_R4
+       bias_startup). Runs in ci; figure in the readme's results table.
    * - R5
      - INT2's DAC capacitor pumped common-mode charge
      - medium
      - Cd2 split into pre-set halves; Cs2 bottom plates shorted in P2
-     - gain and stab benches in both phases; u2cm_v printed by the dc bench. STATE_R5
+     - gain and stab benches in both phases; u2cm_v printed by the dc bench. Runs in ci; figure in the readme's results table (INT2's input common mode is not printed).
    * - R6
      - INT2's holding-phase loop was not checked
      - high
      - the stability rows take the worse of both phases
-     - stab bench (rows pm_dm2, pm_cm2). STATE_R6
+     - stab bench (rows pm_dm2, pm_cm2). Runs in ci; figure in the readme's results table.
    * - R7
      - quantisation noise budgeted 5 to 25 times too low
      - medium
@@ -66,40 +66,40 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - VCMI's two bounds contradicted each other
      - medium
      - rule restated: the summing node stays above -0.2 V at 85 C for the real kick
-     - settle bench's summing-node minimum, project row vsum_min. STATE_R8
+     - settle bench's summing-node minimum, project row vsum_min. Project row vsum_min (at least -0.2 V, both supply and both temperature ends at every corner); the kick capacitors were replaced by 20 kohm res_high_po in series with Cs1's bottom plates (doc/notes); runs in CI; figure in the README's results table; crossings: worst -0.101 V at ss/-40 C/1.98 V.
    * - R9
      - switches at the outputs dead at slow-cold
      - high
      - every switch at the outputs or VCMO bootstrapped (hiplet_bootsw)
      - switch bench (project row bootsw_ron) and every whole-modulator row at ss.
-       STATE_R9
+       Project row bootsw_ron, on the extracted hiplet_bootsw in signoff/hiplet_int1.toml and signoff/hiplet.toml; runs in CI; figure in the README's results table.
    * - R10
      - block benches biased from ideal sources: settle at ss/-40 C/1.62 V 444 ns with the
        real bias against 350 ns with the bench's 1 uA
      - high
      - settle, gain, stab, noise, offset, clkgen and the other block benches take their
        bias from hiplet_bias; OTA1 resized for the slow cold current
-     - settle_int1, ota_gain and the stability rows with the real bias. STATE_R10
+     - settle_int1, ota_gain and the stability rows with the real bias. Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.0
    * - R11
      - the reset short loses its boost in a long power-down; u1 and u2 start railed
      - high
      - hiplet_rstsw: a PMOS short on rst_b with no stored boost (outputs near vdd in
        power-down) and two bootstrapped shorts, one in each phase, refreshed every phase
      - sleep bench (project rows sleep_u_release, sleep_first_bits, at every corner and with
-       3 mismatch samples). STATE_R11
+       3 mismatch samples). Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.1
    * - R12
      - AC benches reached inside the integrator; an extracted cell has no core
      - high
      - loop-break pins on hiplet_int1/hiplet_int2 (joined in hiplet_top); benches hold the
        cells by their pins; the two inner nets the stab bench sets are labelled in the
        drawn cell
-     - gain, stab and settle on the extracted hiplet_int1. STATE_R12
+     - gain, stab and settle on the extracted hiplet_int1. Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.2
    * - R13
      - OTA noise budget too low (kick limiter and sink/source noise factor)
      - medium
      - noise bench of INT1 (.noise in P2 with the sampled-noise expression); kick limiter
        removed, sinks and sources sized for noise
-     - noise bench (project rows on its figures). STATE_R13
+     - noise bench (project rows on its figures). Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.3
    * - R14
      - the model agreement row has no path to its parameters
      - medium
@@ -109,43 +109,43 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - on a slow supply ramp, valid could rise before the OTAs have headroom
      - high
      - bias_ok needs a replica of OTA1's input stage with its full tail current
-     - startup bench's 1 ms ramp (project row bias_ok_not_early). STATE_C1
+     - startup bench's 1 ms ramp (project row bias_ok_not_early). Runs in ci; figure in the readme's results table.
    * - C2
      - the bias start-up figure passed when the bias never started
      - high
      - the startup bench takes its final value from a separately solved started operating
        point and prints no t_bias_us unless the run ends there with bias_ok high
      - row bias_startup, and the planted fault bias_startup_swapped (start-up device with
-       gate and drain swapped). STATE_C2
+       gate and drain swapped). Runs in CI; the fault bias_startup_swapped is run by signoff's faults check; in an ad-hoc run of the patched copy (startup bench at tt) the bias never started and no t_bias_us was printed.
    * - C3
      - the input common-mode range was never simulated at its ends
      - medium
      - settle bench at input common modes 0.85, 0.90 and 0.95 V
-     - row settle_int1 (the worst of the three). STATE_C3
+     - row settle_int1 (the worst of the three). Runs in ci; figure in the readme's results table.
    * - L1
      - comparator offset 10 to 20 mV sigma makes comp_1mv meaningless under mismatch
      - low
      - comp_1mv is run without mismatch (its about text says so); the offset is its own row
-     - comp_offset bench (project row comp_offset_sigma, 8 samples). STATE_L1
+     - comp_offset bench (project row comp_offset_sigma, 8 samples). comp_offset_sigma met after the input pair went to L 0.35 um (15.9 mV sigma at tt, signoff sim, 2026-12-23; doc/notes/comp-offset-above-estimate.md); runs in CI; figure in the README's results table.
    * - L2
      - the off NMOS switches on the summing nodes see Vgs up to 0.2 V during the kick
      - low
      - the kick is bounded by the summing-node row (the same -0.2 V rule)
-     - settle bench's vsum_min row. STATE_L2
+     - settle bench's vsum_min row. Runs in ci; figure in the readme's results table.
    * - L3
      - the settle step starts from u1 = 0 while u1 spans -0.35 to +0.56 V in conversion
      - low
-     - STATE_L3_FIX
-     - settle bench. STATE_L3
+     - the settle step starts from u1 at the top of its conversion range (about 0.56 V)
+     - settle bench. Runs in ci; figure in the readme's results table.
    * - L4
      - vcmi at int_rst release (20 mV low at tt) is measured nowhere
      - low
-     - STATE_L4_FIX
-     - STATE_L4
+     - none yet
+     - Not measured by any bench yet; the wake bench's common-mode row (cm_at_valid) covers the integrators' outputs, not vcmi.
    * - L5
      - the clock generator's early-phase margin at the supply and temperature ends is 0.02 to
        0.07 ns; its rows ran at the three corners only
      - medium
      - the clock generator's delay cells get a current-starved path from hiplet_bias (ibc)
        beside the long NMOS, so that the delays move less with supply and temperature
-     - clkgen rows at the supply and temperature ends. STATE_L5
+     - clkgen rows at the supply and temperature ends. Runs in CI at the three corners and the supply and temperature ends; before CI, signoff sim at tt, ss, ff x 1.62/1.98 V x -40/85 C gave early 2.49 to 4.66 ns and gap 7.02 to 13.37 ns (doc/notes/clkgen-early-margin-ends.md); crossings all met (doc/results/crossings.md).

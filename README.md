@@ -27,74 +27,62 @@ locked in `signoff/hiplet.limits.toml`.
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/hiplet.toml -j 8`, 2026-12-23, on
-the schematic netlists (hand-written SPICE with junction areas and estimated wire loads; no
-layout is drawn yet), the sequencer co-simulated in Icarus. "Worst" is the poorest value over
-the corners the row names; the locked corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and
-ff (1.98 V, 85 C), and rows with supply and temperature ends add 1.62/1.98 V x -40/85 C at
-each. CI (`.ci/run`) repeats that run on a fresh clone.
+Every figure below comes from one run: `.ci/run` on a fresh clone (empty HOME, CI=true),
+2026-12-23, which ran `signoff run` on `signoff/hiplet.toml` (SIGNOFF OPEN: 32 of 41 spec items
+passed, the rest in `signoff/pending`; the planted fault caught) and `signoff/hiplet_int1.toml`
+(SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules, LVS match, extraction, its
+two rows, the layout fault caught), 1884 s in all. Netlists: hiplet_int1 and hiplet_bootsw
+extracted from the drawn layout (capacitance only); the other blocks schematic (junction areas,
+estimated wire loads); the sequencer co-simulated in Icarus. Corners: tt (1.8 V, 27 C), ss
+(1.62 V, -40 C), ff (1.98 V, 85 C); rows with supply and temperature ends add 1.62/1.98 V x
+-40/85 C at each.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
-| ones_density (dc, +0.5 FS, 192 cycles after valid) | 0.72 to 0.78 | 0.745 (143 of 192) | tt, ss, ff (equal) | schematic | met |
-| ones_negative_tt (dcneg, -0.5 FS) | 0.22 to 0.28 | 0.245 (47 of 192) | tt | schematic | met |
-| i_active (dc) | <= 50 uA | 37.6 uA | tt | schematic | met |
-| i_powerdown (pd: transistors + sequencer library leakage) | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | schematic + 100 C Liberty | met |
-| i_powerdown_stretch | <= 0.2 uA | 0.281 uA | ff, 85 C, 1.98 V | schematic + 100 C Liberty | missed (stretch) |
-| t_valid (wake: first wake, re-wake, supply ramp) | <= 25 us | 17.1 us | ss | schematic | met |
-| cm_at_valid (wake) | <= 30 mV | 11.5 mV | tt | schematic | met |
-| cm_at_valid_mismatch (wake, 3 seeds) | <= 30 mV | 12.6 mV | tt, sample 3 | schematic | met |
-| held_low (wake) | 0 cycles | 0 | tt, ss, ff | schematic | met |
-| settle_int1 (settle, x = -FS, y = +1, input CM 0.85/0.90/0.95 V) | <= 450 ns | 415 ns | ss, 85 C, 1.62 V | schematic (the row asks for extracted: layout not drawn) | met on the schematic |
-| ota_gain (gain) | >= 60 dB | 70.3 dB | ff, 85 C, 1.62 V | schematic (the row asks for extracted) | met on the schematic |
-| pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 87.3 / 72.8 deg | ff, -40 C | schematic | met |
-| pm_dm2 / pm_cm2 (stab, both phases) | >= 60 / 45 deg | 85.0 / 69.9 deg | ff, -40 C / ss, -40 C, 1.62 V | schematic | met |
-| bias_startup (startup: en step and supply ramp) | <= 10 us | 5.14 us | ss, -40 C, 1.62 V | schematic | met |
-| sndr_peak, sndr_peak_stretch (model) | >= 78 / 84 dB | not measured | | model not built | pending |
-| model_agreement (dc) | <= 0.02 | not measured | | model not built | pending |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | see limits | not measured | | not built | pending |
+| ones_density (dc, +0.5 FS) | 0.72 to 0.78 | 0.755 (145 of 192) | tt, ss, ff (equal) | INT1 extracted | met |
+| ones_negative_tt (dcneg, -0.5 FS) | 0.22 to 0.28 | 0.255 | tt | INT1 extracted | met |
+| i_active (dc) | <= 50 uA | 48.4 uA | tt | INT1 extracted | met (1.6 uA margin, doc/notes/macro-active-current-margin.md) |
+| i_powerdown (pd, + sequencer library leakage) | <= 1 uA | 0.664 uA | ss, 85 C, 1.98 V | INT1 extracted + 100 C Liberty | met |
+| i_powerdown_stretch | <= 0.2 uA | 0.664 uA | ss, 85 C, 1.98 V | as above | missed (stretch) |
+| t_valid (wake) | <= 25 us | 17.97 us | ss | INT1 extracted | met |
+| cm_at_valid / cm_at_valid_mismatch (wake) | <= 30 mV | 17.9 / 23.1 mV | tt / tt sample 1 | INT1 extracted | met |
+| held_low (wake) | 0 | 0 | every run | INT1 extracted | met |
+| settle_int1 (x = -FS, y = +1 from u1 = +0.56 V, input CM 0.85/0.90/0.95 V) | <= 450 ns | 360.5 ns | ss, -40 C, 1.62 V | extracted | met (20% margin) |
+| ota_gain (gain, virtual-ground error at the end of P2) | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted | met |
+| pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 86.0 / 66.7 deg | ff -40 C 1.98 V / ss -40 C 1.98 V | extracted | met |
+| pm_dm2 / pm_cm2 | >= 60 / 45 deg | 84.7 / 67.9 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | INT2 schematic | met |
+| bias_startup | <= 10 us | 5.37 us | ss, -40 C, 1.62 V | schematic | met |
+| sndr_peak, sndr_peak_stretch, model_agreement | | not measured | | model not built | pending |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | | not measured | | not built | pending |
 
-The project's own rows (block budgets and review cases), same run:
+The project's own rows, same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| bootsw_ron (switch) | <= 3000 ohm | 2129 ohm | ss, 85 C, 1.62 V |
-| bias_ok_not_early (startup, 1 ms ramp to 1.62 V) | >= 0 V | 0.033 V | ff, 85 C, 1.62 V |
-| comp_decide / comp_1mv (comp) | <= 100 ns / 1 | 13.1 ns / 1 | ss |
-| clkgen_gap_min / clkgen_gap_max (clkgen) | >= 5 / <= 15 ns | 7.68 / 12.09 ns | ff / ss |
-| clkgen_early_min / clkgen_early_max (clkgen) | >= 2 / <= 5 ns | 2.71 / 4.04 ns | ff / ss |
-| clkgen_runt (clkgen) | 0 | 0 | tt, ss, ff |
+| bootsw_ron (switch, extracted hiplet_bootsw) | <= 3000 ohm | 2592 ohm | ss, 85 C, 1.62 V |
+| clkgen_gap_min / _max (at the supply and temperature ends) | >= 5 / <= 15 ns | 7.02 / 13.37 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
+| clkgen_early_min / _max (same) | >= 2 / <= 5 ns | 2.49 / 4.66 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
+| comp_decide, comp_1mv | <= 100 ns, 1 | 8.22 ns, 1 | ss |
+| comp_offset_sigma (8 seeds) | <= 33 mV | 15.9 mV | tt |
+| ota1_offset (3 seeds) | within 4.7 mV | 2.97 mV | tt, sample 2 |
+| sleep_u_release (long power-down wake; and 3 seeds) | <= 25 mV | 0.26 mV | tt, sample 2 |
+| sleep_first_bits (and 3 seeds) | <= 3 | 2 | every run |
+| vsum_min (settle, summing-node minimum) | >= -0.2 V | -0.101 V | ss, -40 C, 1.98 V |
+| ota1_noise_thermal / _flicker (noise, estimate from .noise) | <= 8 / 12 uV | no figure on the extracted cell | pending |
+| int1_cm (hiplet_int1.toml, extracted) and bias_ok_not_early, int1_ratio | see signoff/ | met | |
 
-Block currents at tt printed by the same run's benches (not rows): bias 6.1 to 8.9 uA over
-the startup bench's four supply and temperature ends (`i_bias_ua`; the plan's budget is 3 uA:
-three 1 uA outputs and the two reference buffers, 1 and 2 uA), clock generator 4.02 uA with its 200 fF
-bench loads (`i_clkgen_ua`, budget 3 uA), comparator 0.53 uA (`i_comp_ua`, budget 1 uA).
-Above budget but within the 50 uA row: the integrators (about 21 and 6.6 uA in an ad-hoc
-transient of the integrator designer at tt, against 18 and 6 uA: a PMOS pair here gives at
-most about 17 uS per uA, so gm >= 75 uS needs more than 8 uA of tail).
-
-Whole-modulator run times (one ngspice thread each; the plan allows 10 min for 220 us at ss):
-in that run, 8 runs at once on 8 cores, dc 513 to 537 s for 220 us (ss: 513 s), dcneg 510 s,
-wake 202 to 230 s for 125 us; alone with one other run, dc at ss 520 s (netlist before the vcmi
-buffer's tail was doubled). CI on a fresh clone
-(`.ci/run`, empty HOME, 2026-12-23) gave every figure of the table above again (values.csv
-identical), SIGNOFF OPEN, 895 and 899 s in all in two of its runs; their dc runs took 669
-to 716 s (ss: 705 and 669 s), over the 10 min, on the same 8-way load: the bound held with
-two runs on the machine and in two of four 8-way runs, not in those two CI runs
-(signoff/pending: sim_time_ss).
+Whole-modulator run times in that run (8 at once, one ngspice thread each): dc 601 to 731 s
+(ss 731 s, over the plan's 10 min: signoff/pending sim_time_ss), wake 286 to 315 s.
 
 ![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
-The plot (`make waves`'s script, `doc/plot_waves.py`, on the dc bench's tt run of the same
-`signoff run`) shows the wake-up (en at 1 us, bias_ok at 4.8 us, clk_en at 7.3 us, int_rst
-falling at 13.2 us, valid at 17.1 us), both integrators' outputs, their common modes with
-vcmo and vcmi, and four cycles of phases, comparator, bs and outputs. Read from it: the
-outputs float up to vdd while the OTAs are off and are pulled to vcmo by the CMFB within
-the reset; vcmi dips to 0.10 V at 10.3 us while that happens (the summing nodes, tied to
-vcmi in reset, are pulled down through Ci; doc/notes/bias-vcmi-wake-recovery.md) and is at
-0.257 V, 20 mV low, when int_rst falls; u1 spans -0.35 to +0.56 V differential while
-converting, each P2 starting with the wrong-way kick that the settle bench measures
-(kick_mv, 438 to 481 mV there).
+The waveform plot is from the previous step's dc run at tt (schematic netlists, first-cut
+integrators and clock generator; `make waves` remakes it); it was not remade in this step.
+
+The drawn first integrator: doc/layout.md (a PNG made from the GDS by `make layout-png`).
+The crossings of the ranges (slow and cold at high supply, fast and hot at low supply,
+passives against the transistors), run once outside CI by `make crossings` on 2026-12-23:
+every row of the six benches met at the four crossings (doc/results/crossings.md).
 
 ## Set-up and use
 
@@ -109,6 +97,8 @@ On a fresh machine, from a clone:
     make test      # the project's own tests
 
 Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`),
+`make layout` (the drawn first integrator and its bootstrapped switch, GDS under build/),
+`make layout-png` (doc/layout_int1.png from that GDS), `make crossings` (doc/results/crossings.md),
 `make switch` (switch bench at tt, ss and ff, recorded in `doc/results/switch.md`),
 `make waves` (the whole-modulator waveform plot, `doc/waves_tt.png`). CI is `.ci/run`.
 
@@ -117,10 +107,11 @@ Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`
 | folder | what |
 |---|---|
 | blocks/ | one subcircuit a file; `hiplet_top.spice` wires the macro |
-| benches/ | plain ngspice decks, one a locked bench, and the pd bench's leakage step |
+| benches/ | plain ngspice decks (the locked benches and the project's own), their measurement includes and post scripts |
 | rtl/ | the wake-up sequencer (SystemVerilog) |
-| flow/ | the sequencer's synthesis script, the switch-bench corner script |
-| signoff/ | `hiplet.toml` (cells, benches, the project's rows), the locked limits, `pending` |
-| tests/ | pytest tests; `cases/` holds inputs written here |
+| flow/ | the sequencer's synthesis script, the switch-bench corner script, the crossings configuration and script |
+| signoff/ | `hiplet.toml` (cells, benches, the project's rows, faults), `hiplet_int1.toml` (the drawn cells: DRC, LVS, extraction, a row each), the locked limits, `pending` |
+| tests/ | pytest tests of the measurement code; `cases/` holds inputs written here, `faults/` the planted-fault patches |
 | doc/ | `review.md` (review findings and their tests), `notes/` (design failures, cause and fix), `results/`, plots |
-| model/, layout/ | the Python model and the first integrator's layout script: not built yet (see `signoff/pending`) |
+| layout/ | `hiplet_int1.py`: the klayout.db script that draws hiplet_int1 and hiplet_bootsw |
+| model/ | the Python model: not built yet (see `signoff/pending`) |
