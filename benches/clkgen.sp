@@ -42,7 +42,12 @@ CL_p2e_b p2e_b vss 200f
 CL_cs clk_seq vss 20f
 
 .save i(VDD) v(vdd) v(p1) v(p1_b) v(p1e) v(p1e_b) v(p2) v(p2_b) v(p2e) v(p2e_b) v(clk) v(clk_seq) v(clk_en)
-.tran 0.05n 8789.0625n
+* solver: a 1 ns maximum step (the sources' breakpoints and the truncation-error control set
+* fine steps at every edge), KLU, truncation error held tighter (trtol 1, reltol 1e-4) than the
+* defaults so that the timed edges land within a few ps of a 0.05 ns fixed step
+* (doc/notes/bench-block-runtime.md); no bypass (it moved the power-down current by 12%)
+.options method=trap klu reltol=1e-4 trtol=1
+.tran 0.05n 8789.0625n 0 1n
 
 .control
 set num_threads=1

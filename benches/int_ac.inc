@@ -7,6 +7,10 @@
 * pin gets its DC law through a 1e12 H inductor. The one list of inner nets (gates of the
 * bootstrapped switches that are on in a phase, inside a loop or its load) is marked below.
 .param ph1=0
+* operating point: 1e14 ohm from every node to ground (no figure moves) and the starting values
+* below; with a low-noise resize of INT1 (longer sinks) the default start diverged at ss/-40 C/1.62 V
+* or found a second solution (doc/notes/bench-noise-op-start.md)
+.options rshunt=1e14
 * supplies: one source for each integrator (its current is read), one for the bias
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
@@ -15,6 +19,12 @@ Vdd0 vdd 0 {vdd}
 Ven en0 0 {vdd}
 Ren en0 en 50
 Xb vdd 0 en ib1 ib2 vcmi vcmo vref bias_ok ibc hiplet_bias
+* the bias core's started state given to the operating point (as the startup bench does)
+.nodeset v(xb.vgn)=0.55 v(xb.vgp)={vdd-1.0} v(xb.sn)=0
+* and the integrators' pins near their working points (outputs at vcmo, summing and gate pins at
+* vcmi, sink gates near vcmfb_ref)
+.nodeset v(u1p)=0.75 v(u1n)=0.75 v(u2p)=0.75 v(u2n)=0.75 v(s1p)=0.28 v(s1n)=0.28 v(g1p)=0.28
++ v(g1n)=0.28 v(s2p)=0.28 v(s2n)=0.28 v(g2p)=0.28 v(g2n)=0.28 v(c1g)=0.65 v(c2g)=0.65
 * ibc loaded by its next stage, the clock generator's diode
 XDibc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cbok bias_ok 0 5f

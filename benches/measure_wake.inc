@@ -1,12 +1,15 @@
 * The wake bench's measurement (included at the end of benches/wake.sp, and by the tests in
 * tests/test_wake_measure.py on decks with known waveforms). It needs the saved vectors v(vdd),
-* v(valid), v(bs), v(xdut.u1p), v(xdut.u1n), v(xdut.u2p), v(xdut.u2n), v(xdut.vcmo), and the
-* wake bench's timing: wakes whose valid is sought in 4-40, 42-70 and 75-125 us, timed from
-* 4.002, 42.002 and 95 us, and en low in cycles 1 to 3 and 41 to 42.
+* v(valid), v(bs), v(xdut.u1p), v(xdut.u1n), v(xdut.u2p), v(xdut.u2n), v(xdut.vcmo),
+* v(xdut.rst), v(xdut.vcmi), and the wake bench's timing: wakes whose valid (and int_rst's
+* release) is sought in 4-40, 42-70 and 75-125 us, timed from 4.002, 42.002 and 95 us, and en
+* low in cycles 1 to 3 and 41 to 42.
 * Figures (the worst of the three wakes): t_valid_us, cm_err_mv (worst |output common mode -
-* vcmo| of either integrator at valid's rise), pd_highs (samples with bs or valid high while en
-* is low); a line for each wake with its own figures. Every measure starts at -1: a failed one
-* keeps it, and no figure is printed from it.
+* vcmo| of either integrator at valid's rise), vcmi_rel_mv (worst |vcmi - its settled value|
+* when rst falls through vdd/2 at int_rst's release; settled = vcmi's average over the last 2
+* cycles of the wake's window), pd_highs (samples with bs or valid high while en is low); a line
+* for each wake with its own figures. Every measure starts at -1: a failed one keeps it, and no
+* figure is printed from it.
 .control
 * .param values are not vectors in .control: the same number again
 let tclk = 976.5625e-9
@@ -67,6 +70,41 @@ if bad = 0
   let cm_err_mv = vecmax(cm_mv)
   echo "t_valid_us = $&t_valid_us"
   echo "cm_err_mv = $&cm_err_mv"
+end
+* vcmi at int_rst's release (rst falling through vdd/2, the first fall in the wake's window)
+* against its settled value, the average over the last 2 cycles of the same window
+let vrel_mv = vector(3)
+let badv = 0
+let k = 0
+while k < 3
+  let a = t_from[k]
+  let b = t_to[k]
+  let b0 = b - 2 * tclk
+  let tr = -1
+  meas tran tr when v(xdut.rst)=vth fall=1 from=$&a to=$&b
+  if tr < 0
+    echo "ERROR: rst did not fall in wake $&k; vcmi at release not measured"
+    let badv = badv + 1
+  else
+    let vir = -1
+    let vis = -1
+    meas tran vir find v(xdut.vcmi) at=$&tr
+    meas tran vis avg v(xdut.vcmi) from=$&b0 to=$&b
+    if (vir < 0) | (vis < 0)
+      echo "ERROR: vcmi not read in wake $&k"
+      let badv = badv + 1
+    else
+      let vrel_mv[k] = (vir - vis) * 1e3
+      let vrk = vrel_mv[k]
+      let trk = tr * 1e6
+      echo "wake $&k: int_rst released at $&trk us, vcmi $&vir V, $&vrk mV from its settled $&vis V"
+    end
+  end
+  let k = k + 1
+end
+if badv = 0
+  let vcmi_rel_mv = vecmax(abs(vrel_mv))
+  echo "vcmi_rel_mv = $&vcmi_rel_mv"
 end
 * held low: one sample a cycle, in mid-P2 (m*tclk + tclk/4), while en is low: cycles 1 to 3
 * before wake 0, and cycles 41 and 42 in wake 1's gap

@@ -49,6 +49,10 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* ngspice lowers trtol from its default 7 to 1 for the whole circuit when XSPICE devices (the
+* sequencer's bridges and co-simulation) are present; xtrtol keeps the default: about 3 times
+* fewer timepoints (40 us of the dc run at ss: 6540 against 20630, 81 s against 132 s)
+set xtrtol=7
 run
 write modulator.raw
 .endc

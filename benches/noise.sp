@@ -31,6 +31,8 @@ set bad = 0
 foreach ph 0 1
   alterparam ph1=$ph
   reset
+  let rat = 0
+  let cmm = 1e3
   op
   let rat = -i(vdd1)/i(vib1)
   let cmm = (0.5*(v(u1p)+v(u1n)) - v(vcmo))*1000

@@ -11,13 +11,15 @@ one line 'noisephase ph1=0 beta = B cg_ff = G ci_ff = C' (P2) and one with ph1=1
     thermal^2 = ((1 + r)^2 t2 + r^2 t1) / OSR     (t: wideband thermal variance of OTA1's devices)
     flicker^2 = ((1 + r) sqrt(f2) - r sqrt(f1))^2 (f: in-band flicker variance of OTA1's devices)
 
-A generator counts as OTA1's when its device is one of hiplet_int1's OTA devices (x1.xmi, x1.xmm*,
-x1.xmpd, x1.xmpcd, the tail x1.xmt<n>, the pair x1.xmp1/2, the top sources x1.xms[pn]<n>, the
-cascodes x1.xmpc1/2 and x1.xmnc1/2, the sinks x1.xmk[pn]<n>); flicker is the '1overf' generator,
-thermal every other one. Any other device under x1 must be one of its switches (top-plate,
-reference, reset and CMFB switches, bootstrapped and reset-short subcircuits, the bottom-plate
-resistors): a device that is neither, or a file with no OTA device, fails the run (the names no
-longer match the circuit). Prints ota1_thermal_est_uv and ota1_flicker_est_uv; exits non-zero,
+A generator counts as OTA1's when its device, inside the bench's instance x1 of hiplet_int1, is a
+MOS transistor of channel length 0.5 um or more: OTA1's devices (pair, tail, sources, sinks,
+cascodes, bias diodes and their dummies) are all that long, and every switch of the integrator
+(top-plate, reference, reset and CMFB switches, the bootstrapped switches and the reset short) is
+0.15 to 0.35 um. The resistors (the kick resistors) and capacitors are left out. The lengths are read from the netlist that the run simulated
+(run.sp and the files it includes from its own folder), so the split holds for the schematic and
+for the extracted layout, whose devices are renumbered. A generator whose device is not in that
+netlist, a netlist without hiplet_int1, or files with no OTA device fail the run.
+Prints ota1_thermal_est_uv and ota1_flicker_est_uv; exits non-zero,
 printing no figure, when anything is missing or cannot be read.
 """
 import math
@@ -26,8 +28,8 @@ import re
 import sys
 
 OSR = 128
-OTA = re.compile(r"^x1\.(xmi|xmm\w+|xmpd|xmpcd|xmt\d+|xmp[12]|xms[pn]\d+|xmpc[12]|xmnc[12]|xmk[pn]\d+)$")
-SWITCH = re.compile(r"^x1\.(xmt[12][pn]|xmpr[pn]|xmnr[pn]|xmrs[pn]|xmr[pn][cr]|xs\w+\..*|xrs\..*|xrb[pn]\w*)$")
+OTA_MIN_L = 0.5                   # um: OTA1's devices are this long or longer, its switches shorter
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I | re.M)
 TOTAL = re.compile(r"^v\(onoise_total\.(.+)\)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -82,8 +84,71 @@ def generator(name):
     return ".".join(parts[1:-1]), parts[-1]
 
 
-def ota_variances(values):
-    """(thermal, flicker) variance in V^2 of OTA1's generators in one integrated-noise file."""
+def subckts(text):
+    """{subcircuit: [(instance, cell, {parameter: value})]} of the X lines of each .subckt in a
+    SPICE text (lower case, continuation lines joined)."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            current = cells.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            if not nodes:
+                raise NoiseError(f"instance line without a cell: {line!r}")
+            current.append((words[0], nodes[-1], params))
+    return cells
+
+
+def devices(cells, cell="hiplet_int1", prefix=""):
+    """{path inside the instance of cell: (kind, channel length in um)} of every kit device under
+    it (kind mos, res or cap), through the project's own subcircuits."""
+    if cell not in cells:
+        raise NoiseError(f"no subcircuit {cell} in the netlist of the run")
+    found = {}
+    for inst, child, params in cells[cell]:
+        path = prefix + inst
+        if child in cells:
+            found.update(devices(cells, child, path + "."))
+        elif child.startswith("sky130_fd_pr__"):
+            kind = "mos" if "fet" in child else "res" if "res" in child else "cap" if "cap" in child else None
+            if kind is None:
+                raise NoiseError(f"device {path} is of a kit cell {child} that the split does not know")
+            length = params.get("l")
+            if kind == "mos" and (length is None or not re.fullmatch(NUMBER, length)):
+                raise NoiseError(f"transistor {path} has no numeric length (l={length})")
+            found[path] = (kind, float(length) if kind == "mos" else None)
+        else:
+            raise NoiseError(f"instance {path} is of a cell {child} that is neither the project's nor the kit's")
+    return found
+
+
+def netlist(run_dir, read):
+    """The devices of hiplet_int1 in the netlist of the run: run.sp and the files that it includes
+    from its own folder (the kit's model files, named by absolute paths, are not read)."""
+    text = read("run.sp")
+    parts = [text]
+    for name in INCLUDE.findall(text):
+        name = name.strip("\"'")
+        if not os.path.isabs(name):
+            parts.append(read(name))
+    return devices(subckts("\n".join(parts)))
+
+
+def ota_variances(values, devs):
+    """(thermal, flicker) variance in V^2 of OTA1's generators in one integrated-noise file; devs:
+    the devices of hiplet_int1 under the bench's instance x1 (see netlist)."""
     thermal = flicker = 0.0
     seen = 0
     for name, rms in values.items():
@@ -93,14 +158,18 @@ def ota_variances(values):
         device, kind = found
         if not device.startswith("x1."):
             continue
-        if OTA.match(device):
+        path = device[3:]
+        if path not in devs and "." in path:
+            path = path.rsplit(".", 1)[0]       # a kit subcircuit's inner element (r0 of a resistor)
+        if path not in devs:
+            raise NoiseError(f"device {device} of the noise file is not in hiplet_int1's netlist")
+        dev_kind, length = devs[path]
+        if dev_kind == "mos" and length >= OTA_MIN_L:
             seen += 1
             if kind == "1overf":
                 flicker += rms * rms
             else:
                 thermal += rms * rms
-        elif not SWITCH.match(device):
-            raise NoiseError(f"device {device} is neither an OTA device nor a switch of hiplet_int1")
     if seen == 0:
         raise NoiseError("no OTA device of hiplet_int1 in the noise file")
     return thermal, flicker
@@ -132,12 +201,12 @@ def cp_over_cs(ph):
     return (ci * (1 / b1 - 1) + cg) / (ci * (1 / b2 - 1 / b1))
 
 
-def estimate(r, wide2, wide1, band2, band1):
-    """(thermal rms V, flicker rms V) from Cp/Cs and the four files' values."""
-    t2, _ = ota_variances(wide2)
-    t1, _ = ota_variances(wide1)
-    _, f2 = ota_variances(band2)
-    _, f1 = ota_variances(band1)
+def estimate(r, devs, wide2, wide1, band2, band1):
+    """(thermal rms V, flicker rms V) from Cp/Cs, hiplet_int1's devices and the four files' values."""
+    t2, _ = ota_variances(wide2, devs)
+    t1, _ = ota_variances(wide1, devs)
+    _, f2 = ota_variances(band2, devs)
+    _, f1 = ota_variances(band1, devs)
     thermal = ((1 + r) ** 2 * t2 + r * r * t1) / OSR
     flicker = ((1 + r) * math.sqrt(f2) - r * math.sqrt(f1)) ** 2
     return math.sqrt(thermal), math.sqrt(flicker)
@@ -157,7 +226,8 @@ def main():
         r = cp_over_cs(ph)
         files = [read_raw(load(f"noise_{kind}_{ph}.raw")) for kind, ph in
                  (("wide", "p2"), ("wide", "p1"), ("band", "p2"), ("band", "p1"))]
-        thermal, flicker = estimate(r, *files)
+        devs = netlist(run_dir, load)
+        thermal, flicker = estimate(r, devs, *files)
     except NoiseError as e:
         print(f"ERROR: {e}")
         return 1

@@ -113,6 +113,9 @@ Rcm ecm c1 {1 + (1-op1)*1e15}
 
 * tight tolerances: the steps are read to about 20 uV of 0.225 V
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
+* solver: KLU and device bypass (the tolerances above still bound each step)
+* (doc/notes/bench-block-runtime.md)
+.options method=trap klu bypass=1
 .save v(vdd) v(u1p) v(u1n) v(dp) v(dn) v(refp) v(refn) v(vcmo) v(bias_ok) i(Vdd1)
 .include $ROOT/benches/measure_offset.inc
 .end

@@ -8,9 +8,14 @@ The leakage of each cell is the largest of its state-dependent leakage_power val
 cell_leakage_power in the kit's 100 C Liberty of the run's process (an upper bound at 85 C, as
 the plan takes it), divided by that Liberty's nominal voltage.
 
-Reads $SIGNOFF_DIR/run.log (the line 'i_analog_ua = number'), build/rtl/hiplet_seq_stat.json
+Reads $SIGNOFF_DIR/run.log (the lines 'i_analog_ua = number', and 'i_early_ua', 'i_late_ua':
+the averages over the first and last 3 cycles of the deck's window), build/rtl/hiplet_seq_stat.json
 (cell counts, written by `make rtl`) and the Liberty. Prints i_seq_leak_ua and i_pd_ua.
-Exits non-zero when anything is missing or cannot be read: no figure is printed then.
+The transistor current counts only when it has settled: the early and late averages agree
+within SETTLED_REL of the larger plus SETTLED_ABS_UA (a start away from the operating point
+relaxes over many microseconds and reads high).
+Exits non-zero when anything is missing, cannot be read or has not settled: no figure is
+printed then.
 """
 import json
 import os
@@ -30,14 +35,31 @@ class LeakageError(Exception):
     pass
 
 
+SETTLED_REL = 0.1
+SETTLED_ABS_UA = 0.001
+
+
+def logged_value(log_text, name):
+    """The single 'name = number' line of the deck's log."""
+    found = re.findall(r"^" + re.escape(name) + r"\s*=\s*(\S+)\s*$", log_text, re.M)
+    if len(found) != 1:
+        raise LeakageError(f"expected one '{name} = number' line, found {len(found)}")
+    if not re.fullmatch(NUMBER, found[0]):
+        raise LeakageError(f"{name} is not a number: {found[0]!r}")
+    return float(found[0])
+
+
 def analog_current_ua(log_text):
     """The single 'i_analog_ua = number' line of the deck's log."""
-    found = re.findall(r"^i_analog_ua\s*=\s*(\S+)\s*$", log_text, re.M)
-    if len(found) != 1:
-        raise LeakageError(f"expected one 'i_analog_ua = number' line, found {len(found)}")
-    if not re.fullmatch(NUMBER, found[0]):
-        raise LeakageError(f"i_analog_ua is not a number: {found[0]!r}")
-    return float(found[0])
+    return logged_value(log_text, "i_analog_ua")
+
+
+def check_settled(early_ua, late_ua):
+    """Fails when the early and late averages of the window differ by more than the bound."""
+    bound = SETTLED_REL * max(abs(early_ua), abs(late_ua)) + SETTLED_ABS_UA
+    if abs(early_ua - late_ua) > bound:
+        raise LeakageError(f"the vdd current has not settled: {early_ua:.6g} uA over the first "
+                           f"cycles, {late_ua:.6g} uA over the last (bound {bound:.3g} uA)")
 
 
 def cell_counts(stat_json_text):
@@ -91,7 +113,9 @@ def main():
         lib = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/lib",
                            LIBERTY_OF_PROCESS[process])
         with open(os.path.join(run_dir, "run.log")) as f:
-            i_analog = analog_current_ua(f.read())
+            log = f.read()
+        i_analog = analog_current_ua(log)
+        check_settled(logged_value(log, "i_early_ua"), logged_value(log, "i_late_ua"))
         with open("build/rtl/hiplet_seq_stat.json") as f:
             counts = cell_counts(f.read())
         with open(lib) as f:

@@ -13,6 +13,10 @@
 * of 0.85, 0.90 and 0.95 V (OTA1's input common mode moves by 0.9 V - vcm).
 .param vcm=0.9
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
+* solver: KLU and device bypass (the tolerances above still bound each step); the maximum step
+* stays 2 ns (benches/measure_settle.inc): 5 ns moved t_settle by 2.3 ns at ff
+* (doc/notes/bench-block-runtime.md)
+.options method=trap klu bypass=1
 * supplies: one source for each integrator (its current is read), one for the bias and the comparator
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}

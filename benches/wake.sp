@@ -6,6 +6,8 @@ Hiplet whole modulator: wake-up, second burst and supply ramp with en high, tran
 * Figures (the worst of the three wakes):
 *   t_valid_us  time from en rising (wakes 0, 1) or from the end of the ramp (wake 2) to valid rising
 *   cm_err_mv   worst |output common mode - vcmo| of either integrator at valid's rise
+*   vcmi_rel_mv worst |vcmi - its settled value| at int_rst's release (rst falling through
+*               vdd/2); settled = vcmi's average over the last 2 cycles of the same wake
 *   pd_highs    cycles in which bs or valid is high while en is low (sampled every cycle in
 *               mid-P2 before wake 0 and in the en-low gap before wake 1: five samples)
 * and, for reading, a line for each wake with its own figures and vcmo at its valid. They are
@@ -34,7 +36,7 @@ Xlbs bs vss vss vdd vdd bs_l sky130_fd_sc_hd__inv_1
 Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 
 .save v(bs) v(valid) v(en) v(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo)
-+ v(xdut.bias_ok) v(xdut.rst) v(xdut.clk_en)
++ v(xdut.bias_ok) v(xdut.rst) v(xdut.clk_en) v(xdut.vcmi)
 
 * trapezoidal rule, device bypass and the KLU solver: about 40% faster than Gear with the default
 * solver, with fewer timepoints (30 us of the dc bench at tt: 53 s against 87 s); no run of

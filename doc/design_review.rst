@@ -28,34 +28,37 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - high
      - OTA1 sized from the slew charge (tail, folding branches, gm)
      - settle bench (row settle_int1), largest step, kick excursion (kick_mv) read on its
-       waveform. Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.
+       waveform; the step starts from u1 at the top of its conversion range (0.56 V). Runs in CI
+       on the extracted hiplet_int1 at every corner, both supply and both temperature ends;
+       figure in the README's results table.
    * - R2
      - reset pinned the outputs on VCMO with the CM loop open; OTA inputs floated
      - high
      - reset = differential short plus OTA inputs tied to vcmi, CMFB running from clk_en
-     - wake bench (rows cm_at_valid, cm_at_valid_mismatch) at every corner. Runs in ci; figure in the readme's results table.
+     - wake bench (rows cm_at_valid, cm_at_valid_mismatch) at every corner. Runs in CI; figure in the README's results table.
    * - R3
      - power-down: decimator and clocked logic broke the budget
      - high
      - clk AND en as the clock generator's first gate; decimator on its own supply (not built)
      - pd bench (row i_powerdown) with the sequencer's library leakage (benches/pd_leakage.py,
-       tests/test_pd_leakage.py). Runs in ci; figure in the readme's results table; the decimator's leakage line waits for the decimator (signoff/pending: sinc3, datasheet).
+       tests/test_pd_leakage.py); the bench starts from the power-down operating point and prints
+       no figure unless its average has settled (doc/notes/pd-current-ss.md). Runs in CI; figure in the README's results table; the decimator's leakage line waits for the decimator (signoff/pending: sinc3, datasheet).
    * - R4
      - no power-on reset and no bias-good signal
      - high
      - bias_ok from hiplet_bias; the sequencer's reset is en AND bias_ok
      - wake bench's supply-ramp wake (rows t_valid, cm_at_valid); startup bench (row
-       bias_startup). Runs in ci; figure in the readme's results table.
+       bias_startup). Runs in CI; figure in the README's results table.
    * - R5
      - INT2's DAC capacitor pumped common-mode charge
      - medium
      - Cd2 split into pre-set halves; Cs2 bottom plates shorted in P2
-     - gain and stab benches in both phases; u2cm_v printed by the dc bench. Runs in ci; figure in the readme's results table (INT2's input common mode is not printed).
+     - gain and stab benches in both phases; u2cm_v printed by the dc bench. Runs in CI; figure in the README's results table (INT2's input common mode is not printed).
    * - R6
      - INT2's holding-phase loop was not checked
      - high
      - the stability rows take the worse of both phases
-     - stab bench (rows pm_dm2, pm_cm2). Runs in ci; figure in the readme's results table.
+     - stab bench (rows pm_dm2, pm_cm2). Runs in CI; figure in the README's results table.
    * - R7
      - quantisation noise budgeted 5 to 25 times too low
      - medium
@@ -79,27 +82,35 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - high
      - settle, gain, stab, noise, offset, clkgen and the other block benches take their
        bias from hiplet_bias; OTA1 resized for the slow cold current
-     - settle_int1, ota_gain and the stability rows with the real bias. Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.0
+     - settle_int1, ota_gain and the stability rows with the real bias. Runs in CI on
+       the extracted hiplet_int1 at the corners of their rows; figures in the README's results table.
    * - R11
      - the reset short loses its boost in a long power-down; u1 and u2 start railed
      - high
      - hiplet_rstsw: a PMOS short on rst_b with no stored boost (outputs near vdd in
        power-down) and two bootstrapped shorts, one in each phase, refreshed every phase
      - sleep bench (project rows sleep_u_release, sleep_first_bits, at every corner and with
-       3 mismatch samples). Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.1
+       3 mismatch samples). Runs in CI on the extracted hiplet_int1; figures in the README's
+       results table.
    * - R12
      - AC benches reached inside the integrator; an extracted cell has no core
      - high
      - loop-break pins on hiplet_int1/hiplet_int2 (joined in hiplet_top); benches hold the
        cells by their pins; the two inner nets the stab bench sets are labelled in the
        drawn cell
-     - gain, stab and settle on the extracted hiplet_int1. Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.2
+     - gain, stab and settle on the extracted hiplet_int1 (by its pins). Runs in CI;
+       figures in the README's results table.
    * - R13
      - OTA noise budget too low (kick limiter and sink/source noise factor)
      - medium
-     - noise bench of INT1 (.noise in P2 with the sampled-noise expression); kick limiter
-       removed, sinks and sources sized for noise
-     - noise bench (project rows on its figures). Runs in CI on the extracted hiplet_int1 at ss and ff, both supply and both temperature ends; the step starts from u1 at the top of its conversion range (0.56 V); runs in CI; figure in the README's results table.3
+     - noise bench of INT1 (.noise in both phases with the sampled-noise expression); kick
+       capacitors replaced by resistors; a low-noise resize (long sinks, raised cascode
+       gates, longer PMOS units, wider pair) was drawn and tried, and reverted: it broke the
+       common mode at valid (doc/notes/int-low-noise-resize.md)
+     - noise bench (project rows ota1_noise_thermal, ota1_noise_flicker; the split by device
+       length reads the extracted cell). Runs in CI on the extracted hiplet_int1: missed after
+       three recorded attempts (signoff sim, 2026-12-23: worst 26.4 uV thermal, 28.3 uV
+       flicker against 8 and 12 uV; doc/notes/int-noise-over-budget.md); in signoff/pending.
    * - R14
      - the model agreement row has no path to its parameters
      - medium
@@ -109,7 +120,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - on a slow supply ramp, valid could rise before the OTAs have headroom
      - high
      - bias_ok needs a replica of OTA1's input stage with its full tail current
-     - startup bench's 1 ms ramp (project row bias_ok_not_early). Runs in ci; figure in the readme's results table.
+     - startup bench's 1 ms ramp (project row bias_ok_not_early). Runs in CI; figure in the README's results table.
    * - C2
      - the bias start-up figure passed when the bias never started
      - high
@@ -121,7 +132,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - the input common-mode range was never simulated at its ends
      - medium
      - settle bench at input common modes 0.85, 0.90 and 0.95 V
-     - row settle_int1 (the worst of the three). Runs in ci; figure in the readme's results table.
+     - row settle_int1 (the worst of the three). Runs in CI; figure in the README's results table.
    * - L1
      - comparator offset 10 to 20 mV sigma makes comp_1mv meaningless under mismatch
      - low
@@ -131,17 +142,19 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - the off NMOS switches on the summing nodes see Vgs up to 0.2 V during the kick
      - low
      - the kick is bounded by the summing-node row (the same -0.2 V rule)
-     - settle bench's vsum_min row. Runs in ci; figure in the readme's results table.
+     - settle bench's vsum_min row. Runs in CI; figure in the README's results table.
    * - L3
      - the settle step starts from u1 = 0 while u1 spans -0.35 to +0.56 V in conversion
      - low
      - the settle step starts from u1 at the top of its conversion range (about 0.56 V)
-     - settle bench. Runs in ci; figure in the readme's results table.
+     - settle bench. Runs in CI; figure in the README's results table.
    * - L4
      - vcmi at int_rst release (20 mV low at tt) is measured nowhere
      - low
-     - none yet
-     - Not measured by any bench yet; the wake bench's common-mode row (cm_at_valid) covers the integrators' outputs, not vcmi.
+     - the wake bench prints vcmi_rel_mv, the worst over its three wakes of vcmi's distance
+       from its settled value when int_rst falls; no row (the plan gives it no limit)
+     - wake bench, figure vcmi_rel_mv (tests/test_wake_measure.py). signoff sim, 2026-12-23:
+       24.5 mV at tt, 17.4 mV at ss (from the first wake, below the settled value); printed in CI.
    * - L5
      - the clock generator's early-phase margin at the supply and temperature ends is 0.02 to
        0.07 ns; its rows ran at the three corners only

@@ -25,6 +25,33 @@ def raw(entries):
     return "\n".join(lines) + "\n"
 
 
+# The netlist that the run simulated: run.sp includes the cells from its own folder (and the kit's
+# models by absolute paths, which are not read). hiplet_int1 holds OTA devices (L >= 0.5 um), a
+# switch (L = 0.15), a resistor and a bootstrapped switch, a project subcircuit with its own
+# short devices; the extracted form names its devices X0, X1, ...
+RUN_SP = "* run\n.include /nowhere/models.spice\n.include cells.spice\nX1 a b hiplet_int1\n.end\n"
+CELLS = """* cells
+.subckt hiplet_bootsw in out vss
+XMsw in g out vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMc g g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
+.ends hiplet_bootsw
+.subckt hiplet_int1 a b
+XMP1 fp gp ts ts sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4
++ pd=120.58 ps=120.58
+XMP2 fn gn ts ts sky130_fd_pr__pfet_01v8 w=60 l=0.5
+XMKp3 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
+XMKn12 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
+XMT2p tp p2e sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XRBp bp brp vss sky130_fd_pr__res_high_po w=0.35 l=19
+XSRpo vdd vss p1 p1_b outp crpo hiplet_bootsw
+.ends hiplet_int1
+.subckt hiplet_int2 a b
+XMP1 fp gp ts ts sky130_fd_pr__pfet_01v8 w=16 l=0.5
+XMKp1 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
+.ends hiplet_int2
+"""
+
+
 def gens(ota_thermal, ota_flicker):
     """Two OTA devices sharing the given variances, and noise that must be left out: a switch of
     x1, a device of x2, and each device's own total (no generator part)."""
@@ -33,7 +60,7 @@ def gens(ota_thermal, ota_flicker):
         f"m.x1.xmp1.{MOS}.id": t, f"m.x1.xmkp3.{MOS}.1overf": f,
         f"m.x1.xmkn12.{MOS}.rd": t, f"m.x1.xmp2.{MOS}.1overf": f,
         f"m.x1.xmp1.{MOS}": 1.0,
-        f"m.x1.xmt2p.{MOS}.id": 5e-3, f"m.x1.xsrpo.xmsw.{MOS}.id": 5e-3,
+        f"m.x1.xmt2p.{MOS}.id": 5e-3, f"m.x1.xsrpo.xmsw.{MOS}.id": 5e-3, "r.x1.xrbp.r0.rn": 5e-3,
         f"m.x2.xmp1.{MOS}.id": 5e-3, f"m.x2.xmkp1.{MOS}.1overf": 5e-3,
     }
 
@@ -44,8 +71,10 @@ LOG = ("noisephase ph1=0 beta = 0.75 cg_ff = 50 ci_ff = 2400\n"
 R = 0.59375
 
 
-def write(tmp_path, log=LOG, t2=5e-8, t1=2e-8, f2=1e-10, f1=4e-10, extra=None):
+def write(tmp_path, log=LOG, t2=5e-8, t1=2e-8, f2=1e-10, f1=4e-10, extra=None, cells=CELLS):
     (tmp_path / "run.log").write_text(log)
+    (tmp_path / "run.sp").write_text(RUN_SP)
+    (tmp_path / "cells.spice").write_text(cells)
     for name, (t, f) in {"wide_p2": (t2, 1e-9), "wide_p1": (t1, 1e-9),
                          "band_p2": (1e-12, f2), "band_p1": (1e-12, f1)}.items():
         g = gens(t, f)
@@ -94,11 +123,55 @@ def test_phases_weigh_differently(tmp_path):
 def test_unknown_device_fails(tmp_path):
     write(tmp_path, extra={f"m.x1.x99.{MOS}.id": 1e-4})
     r, f = run(tmp_path)
-    assert r.returncode != 0 and not f and "neither an OTA device nor a switch" in r.stdout
+    assert r.returncode != 0 and not f and "not in hiplet_int1's netlist" in r.stdout
+
+
+def test_extracted_names_split_by_length(tmp_path):
+    # the extracted cell renumbers its devices: the split goes by channel length alone
+    extracted = CELLS.replace("XMP1 ", "X0 ").replace("XMP2 ", "X1 ").replace("XMKp3 ", "X2 ")
+    extracted = extracted.replace("XMKn12 ", "X3 ").replace("XMT2p ", "X4 ")
+    names = {"xmp1": "x0", "xmp2": "x1", "xmkp3": "x2", "xmkn12": "x3", "xmt2p": "x4"}
+    write(tmp_path, cells=extracted)
+    for f in tmp_path.glob("noise_*.raw"):
+        text = f.read_text()
+        for a, b in names.items():
+            text = text.replace(f"x1.{a}.", f"x1.{b}.")
+        f.write_text(text)
+    r, fig = run(tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    thermal = math.sqrt(((1 + R) ** 2 * 5e-8 + R * R * 2e-8) / 128)
+    assert fig["ota1_thermal_est_uv"] == pytest.approx(thermal * 1e6, rel=1e-3)
+
+
+def test_long_switch_would_count(tmp_path):
+    # a switch drawn 0.5 um long would be counted as the OTA's: the rule is the length
+    write(tmp_path, cells=CELLS.replace("w=2 l=0.15", "w=2 l=0.5"))
+    r, f = run(tmp_path)
+    thermal = math.sqrt(((1 + R) ** 2 * (5e-8 + 2.5e-5) + R * R * (2e-8 + 2.5e-5)) / 128)
+    assert f["ota1_thermal_est_uv"] == pytest.approx(thermal * 1e6, rel=1e-3)
+
+
+def test_missing_netlist_fails(tmp_path):
+    write(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    r, f = run(tmp_path)
+    assert r.returncode != 0 and not f
+
+
+def test_netlist_without_int1_fails(tmp_path):
+    write(tmp_path, cells=CELLS.replace("hiplet_int1", "hiplet_intx"))
+    r, f = run(tmp_path)
+    assert r.returncode != 0 and not f and "no subcircuit hiplet_int1" in r.stdout
+
+
+def test_transistor_without_length_fails(tmp_path):
+    write(tmp_path, cells=CELLS.replace("w=60 l=0.5 ad", "w=60 ad"))
+    r, f = run(tmp_path)
+    assert r.returncode != 0 and not f
 
 
 def test_no_ota_device_fails(tmp_path):
-    (tmp_path / "run.log").write_text(LOG)
+    write(tmp_path)
     for name in ("wide_p2", "wide_p1", "band_p2", "band_p1"):
         (tmp_path / f"noise_{name}.raw").write_text(raw({f"m.x1.xmt2p.{MOS}.id": 1e-4}))
     r, f = run(tmp_path)

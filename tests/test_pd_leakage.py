@@ -72,8 +72,11 @@ def _run_main(tmp_path, log, process="tt", stat=True):
                           capture_output=True, text=True)
 
 
+SETTLED = "i_analog_ua = 0.1\ni_early_ua = 0.1\ni_late_ua = 0.1\n"
+
+
 def test_main_adds_leakage_to_the_analog_current(tmp_path):
-    r = _run_main(tmp_path, "i_analog_ua = 0.1\n")
+    r = _run_main(tmp_path, SETTLED)
     assert r.returncode == 0, r.stderr
     assert "i_seq_leak_ua = 0.045" in r.stdout
     assert "i_pd_ua = 0.145" in r.stdout
@@ -81,7 +84,35 @@ def test_main_adds_leakage_to_the_analog_current(tmp_path):
 
 @pytest.mark.parametrize("case", ["no_line", "unknown_process", "no_stat"])
 def test_main_fails_without_a_figure(tmp_path, case):
-    r = _run_main(tmp_path, "" if case == "no_line" else "i_analog_ua = 0.1\n",
+    r = _run_main(tmp_path, "" if case == "no_line" else SETTLED,
                   process="nokit" if case == "unknown_process" else "tt", stat=case != "no_stat")
     assert r.returncode != 0
     assert "i_pd_ua" not in r.stdout
+
+
+@pytest.mark.parametrize("early, late", [(1.0, 1.0), (1.0, 0.905), (0.905, 1.0), (0.0011, 0.0019),
+                                         (0.0019, 0.0011)])
+def test_settled_current_passes(early, late):
+    # within 10% of the larger plus 1 nA
+    pl.check_settled(early, late)
+
+
+@pytest.mark.parametrize("early, late", [(0.628, 0.356), (0.356, 0.628), (1.0, 0.895),
+                                         (0.895, 1.0), (0.0005, 0.0021), (0.0021, 0.0005)])
+def test_current_still_relaxing_fails(early, late):
+    # (0.628, 0.356): the false operating point at ss/85 C/1.98 V, decaying in the window
+    with pytest.raises(pl.LeakageError, match="not settled"):
+        pl.check_settled(early, late)
+
+
+@pytest.mark.parametrize("log", [
+    "i_analog_ua = 0.49\ni_early_ua = 0.63\ni_late_ua = 0.36\n",   # still relaxing
+    "i_analog_ua = 0.1\ni_early_ua = 0.1\n",                        # late average missing
+    "i_analog_ua = 0.1\ni_late_ua = 0.1\n",                         # early average missing
+    "i_analog_ua = 0.1\ni_early_ua = x\ni_late_ua = 0.1\n",          # garbled
+])
+def test_main_prints_no_figure_unless_settled(tmp_path, log):
+    r = _run_main(tmp_path, log)
+    assert r.returncode != 0
+    assert "i_pd_ua" not in r.stdout
+    assert "i_seq_leak_ua" not in r.stdout

@@ -3,7 +3,8 @@
 valid rises once in each of the three wake windows at a known time; the integrators' output
 common modes are stepped so that each wake has a known error against vcmo (0.75 V), the larger
 one on u2 in one wake and on u1 in another; bs and valid are low, or high on purpose, at the
-five samples taken while en is low.
+five samples taken while en is low. rst falls once in each window (int_rst's release) and vcmi
+stands a known step away from that window's settled value around it.
 """
 import re
 import shutil
@@ -30,8 +31,12 @@ def steps(level0, changes):
 
 
 def deck(rises=(22.002e-6, 57.002e-6, 105e-6), u1_err=(5e-3, 20e-3, 1e-3), u2_err=(12e-3, 3e-3, 1e-3),
-         bs_high_at=None, valid_high_at=None):
-    """valid rises at each time in `rises` (None: not in that wake) and falls at 40 and 70 us."""
+         bs_high_at=None, valid_high_at=None, releases=(12e-6, 50e-6, 99e-6),
+         vcmi_settled=(0.28, 0.27, 0.29), vcmi_dev=(0.0, 0.0, 0.0)):
+    """valid rises at each time in `rises` (None: not in that wake) and falls at 40 and 70 us;
+    rst is high from the start, at 40 us and at 70 us, and falls at each time in `releases`
+    (None: not in that wake); vcmi is vcmi_settled[k] in wake k's window, and vcmi_settled[k] +
+    vcmi_dev[k] from 1 us before to 1 us after that wake's release."""
     valid = [(t, 1.8) for t in rises if t is not None]
     valid += [(40e-6, 0.0), (70e-6, 0.0)]
     if valid_high_at is not None:
@@ -43,6 +48,12 @@ def deck(rises=(22.002e-6, 57.002e-6, 105e-6), u1_err=(5e-3, 20e-3, 1e-3), u2_er
     u1 = sorted(u1 + [(t + 2e-6, 0.75) for t in rises if t is not None])
     u2 = sorted(u2 + [(t + 2e-6, 0.75) for t in rises if t is not None])
     bs = [] if bs_high_at is None else [(bs_high_at - 50e-9, 1.8), (bs_high_at + 50e-9, 0.0)]
+    rst = sorted([(t, 0.0) for t in releases if t is not None] + [(40e-6, 1.8), (70e-6, 1.8)])
+    vcmi = [(40e-6, vcmi_settled[1]), (70e-6, vcmi_settled[2])]
+    for t, v0, dv in zip(releases, vcmi_settled, vcmi_dev):
+        if t is not None:
+            vcmi += [(t - 1e-6, v0 + dv), (t + 1e-6, v0)]
+    vcmi.sort()
     return "\n".join([
         "known waveforms for the wake measurement",
         "VDD vdd 0 1.8",
@@ -54,9 +65,12 @@ def deck(rises=(22.002e-6, 57.002e-6, 105e-6), u1_err=(5e-3, 20e-3, 1e-3), u2_er
         f"Vu2p u2p 0 {steps(0.75, u2)}",
         f"Vu2n u2n 0 {steps(0.75, u2)}",
         "Vcmo vcmo 0 0.75",
+        f"Vrst rst 0 {steps(1.8, rst)}",
+        f"Vcmi vcmi 0 {steps(vcmi_settled[0], vcmi)}",
         ".ends",
         "Xdut fake_top",
-        ".save v(vdd) v(bs) v(valid) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo)",
+        ".save v(vdd) v(bs) v(valid) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo)"
+        " v(xdut.rst) v(xdut.vcmi)",
         ".tran 20n 125u 0 20n",
         ".control",
         "run",
@@ -107,3 +121,34 @@ def test_missing_wake_prints_no_figure(tmp_path):
 def test_high_while_en_low_is_counted(tmp_path, kw):
     _, f = run(tmp_path, deck(**kw))
     assert float(f["pd_highs"]) == 1
+
+
+def test_vcmi_at_release(tmp_path):
+    # 20 mV low in wake 0 (against 0.28 V), 5 mV high in wake 1, 8 mV low in wake 2
+    r, f = run(tmp_path, deck(vcmi_dev=(-20e-3, 5e-3, -8e-3)))
+    assert float(f["vcmi_rel_mv"]) == pytest.approx(20.0, abs=0.05), r.stdout[-2000:]
+    lines = re.findall(r"^wake (\d): int_rst released at (\S+) us, vcmi (\S+) V, (\S+) mV from its settled (\S+) V",
+                       r.stdout, re.M)
+    got = {int(k): [float(x) for x in rest] for k, *rest in lines}
+    assert got[0] == pytest.approx([12.0, 0.26, -20.0, 0.28], abs=0.01)
+    assert got[1] == pytest.approx([50.0, 0.275, 5.0, 0.27], abs=0.01)
+    assert got[2] == pytest.approx([99.0, 0.282, -8.0, 0.29], abs=0.01)
+
+
+def test_vcmi_worst_wake_in_the_other_order(tmp_path):
+    # the largest departure last and above the settled value; the earlier ones smaller
+    _, f = run(tmp_path, deck(vcmi_dev=(-6e-3, -3e-3, 31e-3)))
+    assert float(f["vcmi_rel_mv"]) == pytest.approx(31.0, abs=0.05)
+
+
+def test_vcmi_settled_value_is_the_wakes_own(tmp_path):
+    # vcmi at each release equals the previous window's settled value: 10 mV and 20 mV off its own
+    _, f = run(tmp_path, deck(vcmi_settled=(0.28, 0.27, 0.29), vcmi_dev=(0.0, 0.01, -0.02)))
+    assert float(f["vcmi_rel_mv"]) == pytest.approx(20.0, abs=0.05)
+
+
+def test_missing_release_prints_no_vcmi_figure(tmp_path):
+    r, f = run(tmp_path, deck(releases=(12e-6, None, 99e-6), vcmi_dev=(-20e-3, 0.0, 0.0)))
+    assert "vcmi_rel_mv" not in f
+    assert "ERROR: rst did not fall in wake 1" in r.stdout
+    assert float(f["t_valid_us"]) == pytest.approx(18.0, abs=0.01)
