@@ -27,27 +27,28 @@ locked in `signoff/hiplet.limits.toml`.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone (empty HOME, CI=true),
-2026-12-23, which ran `signoff run` on `signoff/hiplet.toml` (SIGNOFF OPEN: 32 of 41 spec items
-passed, the rest in `signoff/pending`; the planted fault caught) and `signoff/hiplet_int1.toml`
-(SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules, LVS match, extraction, its
-two rows, the layout fault caught), 1884 s in all. Netlists: hiplet_int1 and hiplet_bootsw
-extracted from the drawn layout (capacitance only); the other blocks schematic (junction areas,
-estimated wire loads); the sequencer co-simulated in Icarus. Corners: tt (1.8 V, 27 C), ss
-(1.62 V, -40 C), ff (1.98 V, 85 C); rows with supply and temperature ends add 1.62/1.98 V x
--40/85 C at each.
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit d42a605 (empty
+HOME, CI=true), 2026-12-23, which ran `signoff run` on `signoff/hiplet.toml` (SIGNOFF OPEN: 32
+of 41 spec items passed, the rest in `signoff/pending`; the planted fault caught) and
+`signoff/hiplet_int1.toml` (SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules, LVS
+match, extraction, its two rows, the layout fault caught), 1473 s in all. Netlists: hiplet_int1
+and hiplet_bootsw extracted from the drawn layout (capacitance only); the other blocks
+schematic (junction areas, estimated wire loads); the sequencer co-simulated in Icarus.
+Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); rows with supply and
+temperature ends add 1.62/1.98 V x -40/85 C at each. (signoff's table says "on the
+schematic" for every row of signoff/hiplet.toml; its runs hold the extracted hiplet_int1.)
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
-| ones_density (dc, +0.5 FS) | 0.72 to 0.78 | 0.755 (145 of 192) | tt, ss, ff (equal) | INT1 extracted | met |
+| ones_density (dc, +0.5 FS) | 0.72 to 0.78 | 0.760 (146 of 192) | ff (tt, ss 0.750) | INT1 extracted | met |
 | ones_negative_tt (dcneg, -0.5 FS) | 0.22 to 0.28 | 0.255 | tt | INT1 extracted | met |
-| i_active (dc) | <= 50 uA | 48.4 uA | tt | INT1 extracted | met (1.6 uA margin, doc/notes/macro-active-current-margin.md) |
-| i_powerdown (pd, + sequencer library leakage) | <= 1 uA | 0.664 uA | ss, 85 C, 1.98 V | INT1 extracted + 100 C Liberty | met |
-| i_powerdown_stretch | <= 0.2 uA | 0.664 uA | ss, 85 C, 1.98 V | as above | missed (stretch) |
+| i_active (dc) | <= 50 uA | 48.3 uA | tt | INT1 extracted | met (1.7 uA margin, doc/notes/macro-active-current-margin.md) |
+| i_powerdown (pd, + sequencer library leakage) | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | INT1 extracted + 100 C Liberty | met |
+| i_powerdown_stretch | <= 0.2 uA | 0.281 uA | ff, 85 C, 1.98 V | as above | missed (stretch) |
 | t_valid (wake) | <= 25 us | 17.97 us | ss | INT1 extracted | met |
 | cm_at_valid / cm_at_valid_mismatch (wake) | <= 30 mV | 17.9 / 23.1 mV | tt / tt sample 1 | INT1 extracted | met |
 | held_low (wake) | 0 | 0 | every run | INT1 extracted | met |
-| settle_int1 (x = -FS, y = +1 from u1 = +0.56 V, input CM 0.85/0.90/0.95 V) | <= 450 ns | 360.5 ns | ss, -40 C, 1.62 V | extracted | met (20% margin) |
+| settle_int1 (x = -FS, y = +1 from u1 = +0.56 V, input CM 0.85/0.90/0.95 V) | <= 450 ns | 360.6 ns | ss, -40 C, 1.62 V | extracted | met (20% margin) |
 | ota_gain (gain, virtual-ground error at the end of P2) | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted | met |
 | pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 86.0 / 66.7 deg | ff -40 C 1.98 V / ss -40 C 1.98 V | extracted | met |
 | pm_dm2 / pm_cm2 | >= 60 / 45 deg | 84.7 / 67.9 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | INT2 schematic | met |
@@ -60,19 +61,26 @@ The project's own rows, same run:
 | row | limit | worst | where |
 |---|---|---|---|
 | bootsw_ron (switch, extracted hiplet_bootsw) | <= 3000 ohm | 2592 ohm | ss, 85 C, 1.62 V |
-| clkgen_gap_min / _max (at the supply and temperature ends) | >= 5 / <= 15 ns | 7.02 / 13.37 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
+| clkgen_gap_min / _max (at the supply and temperature ends) | >= 5 / <= 15 ns | 7.01 / 13.37 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
 | clkgen_early_min / _max (same) | >= 2 / <= 5 ns | 2.49 / 4.66 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
 | comp_decide, comp_1mv | <= 100 ns, 1 | 8.22 ns, 1 | ss |
 | comp_offset_sigma (8 seeds) | <= 33 mV | 15.9 mV | tt |
 | ota1_offset (3 seeds) | within 4.7 mV | 2.97 mV | tt, sample 2 |
+| int1_ratio (Cs1/Ci1 against 0.25, 3 seeds) | within 1 % | -0.12 % | tt, sample 2 |
 | sleep_u_release (long power-down wake; and 3 seeds) | <= 25 mV | 0.26 mV | tt, sample 2 |
 | sleep_first_bits (and 3 seeds) | <= 3 | 2 | every run |
 | vsum_min (settle, summing-node minimum) | >= -0.2 V | -0.101 V | ss, -40 C, 1.98 V |
-| ota1_noise_thermal / _flicker (noise, estimate from .noise) | <= 8 / 12 uV | no figure on the extracted cell | pending |
-| int1_cm (hiplet_int1.toml, extracted) and bias_ok_not_early, int1_ratio | see signoff/ | met | |
+| ota1_noise_thermal (noise, estimate from .noise) | <= 8 uV | 26.4 uV | ff, 85 C, 1.98 V: missed after three recorded attempts (signoff/pending) |
+| ota1_noise_flicker (same) | <= 12 uV | 28.3 uV | ss, 85 C, 1.62 V: missed after three recorded attempts (signoff/pending) |
+| int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 6.6 mV | ss |
+| bias_ok_not_early | >= 0 V | 0.033 V | ff, 85 C, 1.62 V |
 
-Whole-modulator run times in that run (8 at once, one ngspice thread each): dc 601 to 731 s
-(ss 731 s, over the plan's 10 min: signoff/pending sim_time_ss), wake 286 to 315 s.
+Printed without a row: the wake bench's vcmi_rel_mv (vcmi's distance from its settled value
+when int_rst falls, worst of three wakes), 24.5 mV at tt, 17.4 mV at ss, 5.7 mV at ff (below
+the settled value, first wake).
+
+Whole-modulator run times in that run (8 at once, one ngspice thread each): dc 342 to 400 s
+(ss 357 s, within the plan's 10 min), dcneg 329 s, wake 344 to 396 s.
 
 ![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
