@@ -84,8 +84,14 @@ Whole-modulator run times in that run (8 at once, one ngspice thread each): dc 3
 
 ![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
-The waveform plot is from the previous step's dc run at tt (schematic netlists, first-cut
-integrators and clock generator; `make waves` remakes it); it was not remade in this step.
+The waveform plot: the dc bench at tt, `signoff sim signoff/hiplet.toml dc --corner tt`,
+2026-12-23, on commit 20889e0 (hiplet_int1 extracted, the other blocks schematic), plotted by
+`python3 doc/plot_waves.py` from its modulator.raw. `make waves` ran the simulation but stopped
+before the plot: `signoff sim` exits non-zero while the dc bench prints no model_error (the
+model is not built), so the plot command was run by hand. Read on the plot: en at 1 us,
+bias_ok at 4.9 us, clk_en at 7.3 us, int_rst falling at 13.1 us, valid at 17.1 us; u1 within
+-0.3 to +0.6 V and u2 within -0.2 to +0.2 V differential; both output common modes on vcmo
+(0.75 V) by about 15 us.
 
 The drawn first integrator: doc/layout.md (a PNG made from the GDS by `make layout-png`).
 The crossings of the ranges (slow and cold at high supply, fast and hot at low supply,
