@@ -15,12 +15,12 @@ A generator counts as OTA1's when its device, inside the bench's instance x1 of 
 MOS transistor of channel length 0.5 um or more: OTA1's devices (pair, tail, sources, sinks,
 cascodes, bias diodes and their dummies) are all that long, and every switch of the integrator
 (top-plate, reference, reset and CMFB switches, the bootstrapped switches and the reset short) is
-0.15 to 0.35 um. The resistors (the kick resistors) and capacitors are left out. The lengths are read from the netlist that the run simulated
-(run.sp and the files it includes from its own folder), so the split holds for the schematic and
-for the extracted layout, whose devices are renumbered. A generator whose device is not in that
-netlist, a netlist without hiplet_int1, or files with no OTA device fail the run.
-Prints ota1_thermal_est_uv and ota1_flicker_est_uv; exits non-zero,
-printing no figure, when anything is missing or cannot be read.
+0.15 to 0.35 um. The resistors (the kick resistors) and capacitors are left out. The lengths are
+read from the netlist that the run simulated (run.sp and the files it includes from its own
+folder), so the split holds for the schematic and for the extracted layout, whose devices are
+renumbered. A generator whose device is not in that netlist, a netlist without hiplet_int1, or
+files with no OTA device fail the run. Prints ota1_thermal_est_uv and ota1_flicker_est_uv;
+exits non-zero, printing no figure, when anything is missing or cannot be read.
 """
 import math
 import os
@@ -134,9 +134,10 @@ def devices(cells, cell="hiplet_int1", prefix=""):
     return found
 
 
-def netlist(run_dir, read):
+def netlist(read):
     """The devices of hiplet_int1 in the netlist of the run: run.sp and the files that it includes
-    from its own folder (the kit's model files, named by absolute paths, are not read)."""
+    from its own folder, each read by read(name) (the kit's model files, named by absolute paths,
+    are not read)."""
     text = read("run.sp")
     parts = [text]
     for name in INCLUDE.findall(text):
@@ -226,7 +227,7 @@ def main():
         r = cp_over_cs(ph)
         files = [read_raw(load(f"noise_{kind}_{ph}.raw")) for kind, ph in
                  (("wide", "p2"), ("wide", "p1"), ("band", "p2"), ("band", "p1"))]
-        devs = netlist(run_dir, load)
+        devs = netlist(load)
         thermal, flicker = estimate(r, devs, *files)
     except NoiseError as e:
         print(f"ERROR: {e}")

@@ -151,13 +151,6 @@ def test_long_switch_would_count(tmp_path):
     assert f["ota1_thermal_est_uv"] == pytest.approx(thermal * 1e6, rel=1e-3)
 
 
-def test_missing_netlist_fails(tmp_path):
-    write(tmp_path)
-    (tmp_path / "cells.spice").unlink()
-    r, f = run(tmp_path)
-    assert r.returncode != 0 and not f
-
-
 def test_netlist_without_int1_fails(tmp_path):
     write(tmp_path, cells=CELLS.replace("hiplet_int1", "hiplet_intx"))
     r, f = run(tmp_path)
@@ -178,9 +171,11 @@ def test_no_ota_device_fails(tmp_path):
     assert r.returncode != 0 and not f
 
 
-def test_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["noise_band_p1.raw", "cells.spice", "run.sp"])
+def test_missing_file_fails(tmp_path, name):
+    # a noise file, the cells' netlist or the deck itself missing: no figure
     write(tmp_path)
-    (tmp_path / "noise_band_p1.raw").unlink()
+    (tmp_path / name).unlink()
     r, f = run(tmp_path)
     assert r.returncode != 0 and not f
 
