@@ -11,8 +11,16 @@ Hiplet switch bench: Ron against node voltage for each switch type of the macro
 *      (|Vt| about 1.2 V at ss/-40 C leaves little overdrive at 1.62 V: the width buys Ron;
 *      L = 0.25 um because pfet_01v8 at L = 0.15 um leaks about 57 nA per um of width at
 *      ff/85 C/1.98 V with Vgs = 0, against about 5 pA per um at L = 0.25 um).
+*    Stress, in the same runs: the largest voltage across any device terminal pair of the cell
+*    that holds a boosted node (g, ct), read on the cell's labelled inner nets g, gm, ct, cb, x.
+*    Exempt, as the plan allows: gate to bulk of the NMOS devices whose gate is g (Msw, Min,
+*    Mxb), which exceed vdd only while their channels conduct, and the n-well of ct to the
+*    substrate (a well junction, no device's terminals; see blocks/README.md).
+*    stress_on: over the second on phase but its edges (1.10 to 1.55 us); stress_edge: over
+*    both edges of it and the off phase before it (0.58 to 1.58 us).
 * Prints ron_boot_max_ohm, ron_boot_min_ohm, ron_nvcmi_ohm, ron_nrefn_ohm, ron_prefp_ohm
-* (the worst of each over its range) and ioff_boot_na (the boot switch's worst off leakage).
+* (the worst of each over its range), ioff_boot_na (the boot switch's worst off leakage),
+* stress_on_max_v, stress_on_over_vdd_mv (stress_on_max_v less vdd) and stress_edge_max_v.
 
 * Gear integration: trapezoidal rule leaves a step-to-step ringing in the currents read here
 .option method=gear
@@ -58,6 +66,9 @@ let rpp = 0
 let ioff = 0
 let rbmax = 0
 let rbmin = 1e12
+let son = 0
+let sedge = 0
+let vdds = vddc
 * ---- plain switches: operating points ----
 foreach v 0.25 0.3
   alterparam vn=$v
@@ -96,7 +107,7 @@ foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
   alterparam vin=$v
   alterparam vout=$&vo
   reset
-  tran 0.5n 1.58u
+  tran 0.5n 1.58u 0 0.05n
   meas tran ib avg i(Vbout) from=1.35u to=1.55u
   let r = 0.01/abs(ib)
   echo "ron_boot_at_$v = $&r"
@@ -106,6 +117,33 @@ foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
   if r < const.rbmin
     let const.rbmin = r
   end
+* device terminal pairs on g and ct: Mgc (g-gm drain to source and to its p-well, g-vdd),
+* Mct (ct-vdd, g-vdd), Mtg (ct-g, ct-x, g-x), Min and Mxb (g-cb, g-in, g-x), Msw (g-in,
+* g-out), Cb (ct-cb)
+  let d1 = v(xboot.g) - v(xboot.gm)
+  let d2 = v(xboot.g) - v(vdd)
+  let d3 = v(xboot.ct) - v(vdd)
+  let d4 = v(xboot.ct) - v(xboot.g)
+  let d5 = v(xboot.ct) - v(xboot.x)
+  let d6 = v(xboot.g) - v(xboot.x)
+  let d7 = v(xboot.g) - v(xboot.cb)
+  let d8 = v(xboot.g) - v(bin)
+  let d9 = v(xboot.g) - v(bout)
+  let d10 = v(xboot.ct) - v(xboot.cb)
+  foreach pr d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
+    meas tran shi max $pr from=1.10u to=1.55u
+    meas tran slo min $pr from=1.10u to=1.55u
+    meas tran ehi max $pr from=0.58u to=1.58u
+    meas tran elo min $pr from=0.58u to=1.58u
+    let s = max(abs(shi), abs(slo))
+    let e = max(abs(ehi), abs(elo))
+    if s > const.son
+      let const.son = s
+    end
+    if e > const.sedge
+      let const.sedge = e
+    end
+  end
 end
 let ioff_boot_na = const.ioff*1e9
 echo "ron_boot_max_ohm = $&const.rbmax"
@@ -114,5 +152,9 @@ echo "ron_nvcmi_ohm = $&const.rnv"
 echo "ron_nrefn_ohm = $&const.rnr"
 echo "ron_prefp_ohm = $&const.rpp"
 echo "ioff_boot_na = $&ioff_boot_na"
+let over = (const.son - const.vdds)*1000
+echo "stress_on_max_v = $&const.son"
+echo "stress_on_over_vdd_mv = $&over"
+echo "stress_edge_max_v = $&const.sedge"
 .endc
 .end

@@ -27,8 +27,12 @@ XMxu x ph vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 
 * across them while off (leakage path x -> cb -> vss)
 XMxk x ph cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMxb x g cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* gate pull-down while off: cascode Mgc (gate vdd) limits Mgd's drain to vdd - Vt while g is
-* boosted; minimum width, they only discharge ~20 fF in a few ns
-XMgc g vdd gm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate pull-down while off: cascode Mgc (gate vdd) over Mgd. While on, Mgu holds Mgc's source gm
+* at vdd, so Mgc's drain-to-source is g - vdd (about v(in) - 0.1 vdd, not v(in) + Vt); Mgc sits
+* in an isolated p-well (deep n-well on vdd) tied to gm, so the n+ junction on g sees the same
+* and not g to the substrate. Minimum width: they only discharge ~20 fF in a few ns
+XMgc g vdd gm gm sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMgd gm ph_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gm pull-up while on; minimum width (it charges a few fF); L = 0.35 um, it holds vdd while off
+XMgu gm ph_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends hiplet_bootsw

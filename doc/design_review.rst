@@ -76,6 +76,9 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - every switch at the outputs or VCMO bootstrapped (hiplet_bootsw)
      - switch bench (project row bootsw_ron) and every whole-modulator row at ss.
        Project row bootsw_ron, on the extracted hiplet_bootsw in signoff/hiplet_int1.toml and signoff/hiplet.toml; runs in CI; figure in the README's results table.
+       The plan's rule that the switch keep its device voltages within vdd: project row
+       bootsw_stress (while on, signoff/hiplet.toml, extracted; the cascode Mgc in an
+       isolated p-well, doc/notes); runs in CI; figure in the README's results table.
    * - R10
      - block benches biased from ideal sources: settle at ss/-40 C/1.62 V 444 ns with the
        real bias against 350 ns with the bench's 1 uA

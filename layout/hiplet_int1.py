@@ -32,7 +32,7 @@ CC_SIDE, CB_SIDE = 15.66, 7.0                       # Cc = Cr, boot capacitor
 RB_W, RB_L = 0.35, 19.0                             # res_high_po between Cs1 and its reference switches
 
 # ---- SKY130 layers (GDS number, datatype) -------------------------------------------------------
-LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), psdm=(94, 20), nsdm=(93, 44), poly=(66, 20),
+LAYERS = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), psdm=(94, 20), nsdm=(93, 44), poly=(66, 20),
               licon=(66, 44), npc=(95, 20), li=(67, 20), mcon=(67, 44), m1=(68, 20), via=(68, 44),
               m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44), m4=(71, 20), capm=(89, 44),
               rpm=(86, 20), polyres=(66, 13),
@@ -41,6 +41,9 @@ LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), psdm=(94, 20), nsdm=(
 SD = 0.42          # source/drain strip width
 GAP = 0.9          # between diffusion islands
 WELL_GAP = 2.2     # between islands in n-wells of different nets
+DNW_NW = 4.5       # deep n-well to an n-well of another net (nwell.7)
+DNW_IN, DNW_OUT = 1.03, 0.4   # the n-well ring reaches this far inside and outside the deep n-well
+HOLE_DIFF = 0.5    # diffusion inside the ring's hole to the ring (n+ diff to n-well: 0.34)
 PITCH = 0.8        # metal3 track pitch in a channel
 SPINE = 0.8        # metal4 spine pitch
 BAR = 0.3          # gate bar starts this far above the diffusion; it is 0.35 tall
@@ -187,7 +190,9 @@ class Block:
     def row(self, items, p=False, x0=0.0, guard=False, low_order=None, high_order=None,
             high_extra=(), risers=False):
         """items: ("mos", strips, gates, w, l), ("tap", net, h) or ("res", net, net, l); ("well", net) opens
-        an n-well for the PMOS islands and taps after it, ("sub",) closes it. guard: a tap strip under
+        an n-well for the PMOS islands and taps after it, ("sub",) closes it; ("iso", net) opens an
+        isolated p-well for the NMOS islands and taps after it: a deep n-well whose n-well ring
+        (net) goes on into the ("well", net) that must follow. guard: a tap strip under
         the islands. high_extra: more tracks at the top of the upper channel. risers: a net on both
         channels gets a metal2 riser between two islands (else the spines join them)."""
         strip_nets = list(dict.fromkeys(n for it in items if it[0] == "mos" for n in it[1] if n[0] != "~"))
@@ -204,7 +209,21 @@ class Block:
         low = self.track_y(strip_nets, self.y + 0.5, PITCH)
         y0 = self.y + 0.5 + PITCH * (len(strip_nets) - 1) + 1.3
         x, sterms, gterms, wells, well, gaps = x0, [], [], [], None, []
+        iso, hole = None, None
         for it in items:
+            if it[0] == "iso":
+                if well:
+                    wells.append((well, wx, x - GAP))
+                dnw_x1 = x - GAP + 0.4 + DNW_NW
+                hole = [dnw_x1 + DNW_IN, None]
+                x, well, p, iso = hole[0] + HOLE_DIFF, None, False, it[1]
+                continue
+            if it[0] == "well" and iso:
+                assert it[1] == iso, "the well after an isolated p-well is its ring's net"
+                hole[1] = x - GAP + HOLE_DIFF
+                x = hole[1] + 0.5
+                well, wx, p = None, x, True
+                continue
             if it[0] in ("well", "sub"):
                 if well or (it[0] == "well" and x > x0):
                     x += WELL_GAP - GAP
@@ -230,6 +249,18 @@ class Block:
             wells.append((well, wx, x - GAP))
         for net, a, b in wells:
             self.box("nwell", a - 0.4, y0 - (1.1 if guard else 0.4), b + 0.4, y0 + wmax + 0.4)
+        if iso:
+            # deep n-well from the hole's left edge less DNW_IN to the last island plus DNW_OUT;
+            # the n-well covers it all (and DNW_OUT beyond) but the hole
+            assert hole[1] and not guard, "an isolated p-well needs its ring's well after it"
+            hy = (y0 - HOLE_DIFF, y0 + wmax + HOLE_DIFF)
+            d = (hole[0] - DNW_IN, hy[0] - DNW_IN, x - GAP + 0.4, hy[1] + DNW_IN)
+            self.box("dnwell", *d)
+            o = (d[0] - DNW_OUT, d[1] - DNW_OUT, d[2] + DNW_OUT, d[3] + DNW_OUT)
+            self.box("nwell", o[0], o[1], hole[0], o[3])
+            self.box("nwell", hole[1], o[1], o[2], o[3])
+            self.box("nwell", hole[0], o[1], hole[1], hy[0])
+            self.box("nwell", hole[0], hy[1], hole[1], o[3])
         if guard:
             for net, a, b in wells if p else [("vss", x0, x - GAP)]:
                 xv = next(g for g in gaps if g > a)
@@ -390,8 +421,8 @@ def unit_islands(units, source, gate_of):
 
 
 def bootsw(layout):
-    """One row: the NMOS islands, Mtg and Mct in the ct well, Mxu in a vdd well; the boot capacitor
-    above it. Wiring on g and ct divides the boost, so both stay next to the row: g on the
+    """One row: the NMOS islands, Mtg and Mct in the ct well, the cascode Mgc in an isolated p-well
+    (deep n-well, its ring on vdd), Mxu and Mgu in the ring's well; the boot capacitor above it. Wiring on g and ct divides the boost, so both stay next to the row: g on the
     nearest track of each channel, and the capacitor's plates straight down to the lower channel
     (cb by a metal2 stub between two islands, ct by a metal4 stub over the row)."""
     b = Block(layout, "hiplet_bootsw")
@@ -399,13 +430,16 @@ def bootsw(layout):
            ("mos", ["out", "in"], ["g"], 1.0, 0.18),
            ("mos", ["in", "cb", "vss"], ["g", "ph_b"], 0.84, 0.15),
            ("mos", ["cb", "x", "cb"], ["ph", "g"], 0.42, 0.35),
-           ("mos", ["vss", "~gm", "g"], ["ph_b", "vdd"], 0.42, 0.15),
+           ("mos", ["vss", "gm"], ["ph_b"], 0.42, 0.15),
            ("well", "ct"),
            ("mos", ["g", "ct"], ["x"], 1.0, 0.35),
            ("mos", ["ct", "vdd"], ["g"], 0.42, 0.35),
            ("tap", "ct", 0.84),
+           ("iso", "vdd"),
+           ("tap", "gm", 0.42),
+           ("mos", ["gm", "g"], ["vdd"], 0.42, 0.15),
            ("well", "vdd"),
-           ("mos", ["vdd", "x"], ["ph"], 0.42, 0.35),
+           ("mos", ["x", "vdd", "gm"], ["ph", "ph_b"], 0.42, 0.35),
            ("tap", "vdd", 0.84)], risers=True,
           low_order=["out", "in", "vss", "vdd", "x", "cb", "ct", "g"], high_order=["g", "x", "ph", "ph_b", "vdd"])
     cb = [t[2] for t in b.tracks["cb"]]
@@ -429,7 +463,13 @@ def bootsw(layout):
     b.tracks["ct"].append(("m3", b.low["ct"], xc, xc))
     b.y = y0 + CB_SIDE + 1.0
     b.finish(["vdd", "vss", "ph", "ph_b", "in", "out"], bottom_ports=True, only_ports=True)
+    for net in INNER:          # inner nets that the switch bench reads, labelled on a track
+        layer, y, xa, *_ = b.tracks[net][0]
+        b.label("m3label", net, xa, y)
     return b
+
+
+INNER = ("g", "gm", "ct", "cb", "x")
 
 
 def alternate(d, s, fingers):

@@ -57,8 +57,8 @@ Ports: vdd vss clk en clk_en clk_seq p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b ibc
 ## hiplet_bootsw
     .subckt hiplet_bootsw vdd vss ph ph_b in out
 - Constant-Vgs NMOS switch: on while ph is high (gate about in + vdd), off while ph is low.
-  Ron at most 3 kohm for in from 0.3 to 1.4 V at ss, -40 C, 1.62 V. Every gate-channel and
-  junction voltage stays within vdd. Used for every switch at a mid-rail node: the input
+  Ron at most 3 kohm for in from 0.3 to 1.4 V at ss, -40 C, 1.62 V. While on, every gate-channel
+  and junction voltage stays within vdd, with the exceptions the circuit notes give. Used for every switch at a mid-rail node: the input
   sampling, integrator outputs, INT2's input, the CMFB refresh at the output side and VCMO,
   and the reset shorts.
 
@@ -70,10 +70,15 @@ v(in) + 0.9*vdd (0.90 to 0.94 vdd over the corners); off while ph is low: g held
 Off phase (ph low, ph_b high): the boot capacitor Cb is charged to vdd (ct through Mct,
 cb through Mcb); g is pulled to vss through the cascode Mgc/Mgd; x sits at vdd so Mtg is off.
 On phase (ph high): Mxk pulls x to cb, Mtg connects ct to g, Min connects cb to in, and
-Mxb (gate g) then keeps x at cb, so ct = g = in + vdd*Cb/(Cb+Cg) and x = in.
-Every gate-to-channel and drain-to-source voltage stays within vdd except the cascode Mgc's
-drain-to-source and the n+ junctions on g (Mgc drain, to the substrate), which see up to
-v(in) + vdd while the switch is on and no current flows through them.
+Mxb (gate g) then keeps x at cb, so ct = g = in + vdd*Cb/(Cb+Cg) and x = in; Mgu holds gm,
+the cascode's source, at vdd.
+While on, every gate-to-channel, drain-to-source and source/drain-to-body voltage stays within
+vdd (switch bench, project row bootsw_stress). Mgc sits in an isolated p-well (deep n-well on
+vdd) tied to gm, so its drain on g sees g - vdd and no n+ on g faces the substrate. Exceptions:
+gate to bulk of Msw, Min and Mxb (gate g) while their channels conduct, and the n-well of ct to
+the substrate (v(in) + 0.9 vdd while on: a well junction, not a pair of device terminals). At
+the turn-off edge, for under a nanosecond, Mgc carries up to v(in) + Vt drain to source while
+it discharges g.
 Both PMOS n-wells (Mct, Mtg) are tied to ct, the highest node of the cell (at turn-off ct
 dips ~0.25 V below vdd for about 1 ns before Mct restores it: a slight forward bias only).
 No static current in either phase (only subthreshold leakage).

@@ -2,7 +2,7 @@
 
 ![hiplet_int1 layout](layout_int1.png)
 
-*hiplet_int1 as drawn by layout/hiplet_int1.py, about 204 x 260 um; rendered from the GDS
+*hiplet_int1 as drawn by layout/hiplet_int1.py, about 204 x 261 um; rendered from the GDS
 (build/layout/hiplet_int1.gds) by `make layout-png`, with the kit's layer colours and the
 labels hidden.*
 
@@ -19,7 +19,8 @@ the Cs1 bottom plates and their reference switches; the Cs1/Ci1 array (two rows 
 17.17 um MIM units: in each row one Cs1 unit at the centre, two Ci1 units of each side
 alternating about it, a vss dummy at each end, the second row the mirror of the first, so that
 Ci1p and Ci1n share one centroid); Cc and Cr; the eight bootstrapped switches (hiplet_bootsw,
-a cell of its own) in two rows.
+a cell of its own, about 37 x 23 um, with its gate pull-down cascode in an isolated p-well: a
+deep n-well whose n-well ring on vdd also holds the two PMOS of the vdd well) in two rows.
 
 Each source/drain strip drops a metal2 stub to a metal3 track in the channel under its row,
 each gate run raises one to the channel above; metal4 spines on the right join a net's tracks.
