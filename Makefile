@@ -44,7 +44,7 @@ test: rtl
 signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-switch:
+switch: layout
 	bash flow/switch_corners.sh
 
 crossings: rtl layout

@@ -250,8 +250,8 @@ class Block:
         for net, a, b in wells:
             self.box("nwell", a - 0.4, y0 - (1.1 if guard else 0.4), b + 0.4, y0 + wmax + 0.4)
         if iso:
-            # deep n-well from the hole's left edge less DNW_IN to the last island plus DNW_OUT;
-            # the n-well covers it all (and DNW_OUT beyond) but the hole
+            # deep n-well from the hole's left edge less DNW_IN to 0.4 um past the last island (no
+            # p+ straddles it); the n-well covers it all, and DNW_OUT beyond, but the hole
             assert hole[1] and not guard, "an isolated p-well needs its ring's well after it"
             hy = (y0 - HOLE_DIFF, y0 + wmax + HOLE_DIFF)
             d = (hole[0] - DNW_IN, hy[0] - DNW_IN, x - GAP + 0.4, hy[1] + DNW_IN)
@@ -422,9 +422,10 @@ def unit_islands(units, source, gate_of):
 
 def bootsw(layout):
     """One row: the NMOS islands, Mtg and Mct in the ct well, the cascode Mgc in an isolated p-well
-    (deep n-well, its ring on vdd), Mxu and Mgu in the ring's well; the boot capacitor above it. Wiring on g and ct divides the boost, so both stay next to the row: g on the
-    nearest track of each channel, and the capacitor's plates straight down to the lower channel
-    (cb by a metal2 stub between two islands, ct by a metal4 stub over the row)."""
+    (deep n-well, its ring on vdd), Mxu and Mgu in the ring's well; the boot capacitor above it.
+    Wiring on g and ct divides the boost, so both stay next to the row: g on the nearest track of
+    each channel, and the capacitor's plates straight down to the lower channel (cb by a metal2
+    stub between two islands, ct by a metal4 stub over the row)."""
     b = Block(layout, "hiplet_bootsw")
     b.row([("tap", "vss", 0.84),
            ("mos", ["out", "in"], ["g"], 1.0, 0.18),
