@@ -156,8 +156,8 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - low
      - the wake bench prints vcmi_rel_mv, the worst over its three wakes of vcmi's distance
        from its settled value when int_rst falls; no row (the plan gives it no limit)
-     - wake bench, figure vcmi_rel_mv (tests/test_wake_measure.py). signoff sim, 2026-12-23:
-       24.5 mV at tt, 17.4 mV at ss (from the first wake, below the settled value); printed in CI.
+     - wake bench, figure vcmi_rel_mv (tests/test_wake_measure.py). CI run on b64e007, 2026-12-23:
+       24.2 mV at tt, 16.8 mV at ss (from the first wake, below the settled value); printed in CI.
    * - L5
      - the clock generator's early-phase margin at the supply and temperature ends is 0.02 to
        0.07 ns; its rows ran at the three corners only

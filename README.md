@@ -27,11 +27,11 @@ locked in `signoff/hiplet.limits.toml`.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit d42a605 (empty
-HOME, CI=true), 2026-12-23, which ran `signoff run` on `signoff/hiplet.toml` (SIGNOFF OPEN: 32
-of 41 spec items passed, the rest in `signoff/pending`; the planted fault caught) and
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit b64e007 (empty
+HOME, CI=true), 2026-12-23, which ran `signoff run` on `signoff/hiplet.toml` (SIGNOFF OPEN: 33
+of 42 spec items passed, the rest in `signoff/pending`; the planted fault caught) and
 `signoff/hiplet_int1.toml` (SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules, LVS
-match, extraction, its two rows, the layout fault caught), 1473 s in all. Netlists: hiplet_int1
+match, extraction, its two rows, the layout fault caught), 1545 s in all. Netlists: hiplet_int1
 and hiplet_bootsw extracted from the drawn layout (capacitance only); the other blocks
 schematic (junction areas, estimated wire loads); the sequencer co-simulated in Icarus.
 Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); rows with supply and
@@ -40,17 +40,17 @@ schematic" for every row of signoff/hiplet.toml; its runs hold the extracted hip
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
-| ones_density (dc, +0.5 FS) | 0.72 to 0.78 | 0.760 (146 of 192) | ff (tt, ss 0.750) | INT1 extracted | met |
+| ones_density (dc, +0.5 FS) | 0.72 to 0.78 | 0.755 (145 of 192) | tt, ss and ff alike | INT1 extracted | met |
 | ones_negative_tt (dcneg, -0.5 FS) | 0.22 to 0.28 | 0.255 | tt | INT1 extracted | met |
-| i_active (dc) | <= 50 uA | 48.3 uA | tt | INT1 extracted | met (1.7 uA margin, doc/notes/macro-active-current-margin.md) |
+| i_active (dc) | <= 50 uA | 48.6 uA | tt | INT1 extracted | met (1.4 uA margin, doc/notes/macro-active-current-margin.md) |
 | i_powerdown (pd, + sequencer library leakage) | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | INT1 extracted + 100 C Liberty | met |
 | i_powerdown_stretch | <= 0.2 uA | 0.281 uA | ff, 85 C, 1.98 V | as above | missed (stretch) |
 | t_valid (wake) | <= 25 us | 17.97 us | ss | INT1 extracted | met |
-| cm_at_valid / cm_at_valid_mismatch (wake) | <= 30 mV | 17.9 / 23.1 mV | tt / tt sample 1 | INT1 extracted | met |
+| cm_at_valid / cm_at_valid_mismatch (wake) | <= 30 mV | 17.9 / 19.1 mV | tt / tt sample 3 | INT1 extracted | met |
 | held_low (wake) | 0 | 0 | every run | INT1 extracted | met |
-| settle_int1 (x = -FS, y = +1 from u1 = +0.56 V, input CM 0.85/0.90/0.95 V) | <= 450 ns | 360.6 ns | ss, -40 C, 1.62 V | extracted | met (20% margin) |
+| settle_int1 (x = -FS, y = +1 from u1 = +0.56 V, input CM 0.85/0.90/0.95 V) | <= 450 ns | 361.1 ns | ss, -40 C, 1.62 V | extracted | met (20% margin) |
 | ota_gain (gain, virtual-ground error at the end of P2) | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted | met |
-| pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 86.0 / 66.7 deg | ff -40 C 1.98 V / ss -40 C 1.98 V | extracted | met |
+| pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 86.1 / 67.0 deg | ff -40 C 1.98 V / ff -40 C 1.62 V | extracted | met |
 | pm_dm2 / pm_cm2 | >= 60 / 45 deg | 84.7 / 67.9 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | INT2 schematic | met |
 | bias_startup | <= 10 us | 5.37 us | ss, -40 C, 1.62 V | schematic | met |
 | sndr_peak, sndr_peak_stretch, model_agreement | | not measured | | model not built | pending |
@@ -60,27 +60,43 @@ The project's own rows, same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| bootsw_ron (switch, extracted hiplet_bootsw) | <= 3000 ohm | 2592 ohm | ss, 85 C, 1.62 V |
+| bootsw_ron (switch, extracted hiplet_bootsw) | <= 3000 ohm | 2633 ohm | ss, 85 C, 1.62 V |
+| bootsw_stress (switch, extracted; largest device terminal pair on g and ct while on, less vdd) | <= 0 mV | -175 mV (1.44 V) | ss, 85 C, 1.62 V |
 | clkgen_gap_min / _max (at the supply and temperature ends) | >= 5 / <= 15 ns | 7.01 / 13.37 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
 | clkgen_early_min / _max (same) | >= 2 / <= 5 ns | 2.49 / 4.66 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
 | comp_decide, comp_1mv | <= 100 ns, 1 | 8.22 ns, 1 | ss |
 | comp_offset_sigma (8 seeds) | <= 33 mV | 15.9 mV | tt |
-| ota1_offset (3 seeds) | within 4.7 mV | 2.97 mV | tt, sample 2 |
-| int1_ratio (Cs1/Ci1 against 0.25, 3 seeds) | within 1 % | -0.12 % | tt, sample 2 |
-| sleep_u_release (long power-down wake; and 3 seeds) | <= 25 mV | 0.26 mV | tt, sample 2 |
+| ota1_offset (3 seeds) | within 4.7 mV | 4.06 mV | tt, sample 3 |
+| int1_ratio (Cs1/Ci1 against 0.25, 3 seeds) | within 1 % | -0.14 % | tt, sample 3 |
+| sleep_u_release (long power-down wake; and 3 seeds) | <= 25 mV | 0.22 mV | tt, sample 1 |
 | sleep_first_bits (and 3 seeds) | <= 3 | 2 | every run |
 | vsum_min (settle, summing-node minimum) | >= -0.2 V | -0.101 V | ss, -40 C, 1.98 V |
 | ota1_noise_thermal (noise, estimate from .noise) | <= 8 uV | 26.4 uV | ff, 85 C, 1.98 V: missed after three recorded attempts (signoff/pending) |
 | ota1_noise_flicker (same) | <= 12 uV | 28.3 uV | ss, 85 C, 1.62 V: missed after three recorded attempts (signoff/pending) |
-| int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 6.6 mV | ss |
+| int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 2.6 mV | tt |
 | bias_ok_not_early | >= 0 V | 0.033 V | ff, 85 C, 1.62 V |
 
 Printed without a row: the wake bench's vcmi_rel_mv (vcmi's distance from its settled value
-when int_rst falls, worst of three wakes), 24.5 mV at tt, 17.4 mV at ss, 5.7 mV at ff (below
-the settled value, first wake).
+when int_rst falls, worst of three wakes), 24.2 mV at tt, 16.8 mV at ss, 5.8 mV at ff (below
+the settled value, first wake); the switch bench's stress_edge_max_v (the same pairs over the
+turn-on and turn-off edges, where the cascode Mgc carries up to v(in) + Vt for under a
+nanosecond while it discharges g), 1.70 to 2.14 V, worst at ss, -40 C, 1.98 V (1.81 V at
+1.62 V; doc/notes/bootsw-cascode-stress.md).
 
-Whole-modulator run times in that run (8 at once, one ngspice thread each): dc 342 to 400 s
-(ss 357 s, within the plan's 10 min), dcneg 329 s, wake 344 to 396 s.
+The mismatch rows (ota1_offset, int1_ratio, cm_at_valid_mismatch, sleep_u_release) gave other
+values than the run before this one with the same seeds; ota1_offset's worst went from 2.97 to
+4.06 mV (0.64 mV inside its 4.7 mV). Their runs hold the extracted hiplet_int1, whose device
+order follows the drawn layout, and the layout of the bootstrapped switch changed. Read from
+`signoff sim signoff/hiplet.toml offset --corner tt --schematic --samples 3` (2026-12-23), run
+on the schematic with the switch before this change, with that switch plus one unconnected
+dummy nfet, and with the new switch: vos_ota1_mv is the same in all three (worst -4.58 mV,
+sample 2, 0.12 mV inside the limit), while int1_ratio moves with the dummy device alone (worst
+-0.053 to -0.043 %): the kit's mismatch draws follow the netlist's device order. Three seeds
+of the input offset thus land between 0.12 and 1.7 mV inside the limit depending on that
+order (a watch item, not a row).
+
+Whole-modulator run times in that run (8 at once, one ngspice thread each): dc 313 to 364 s
+(ss 364 s, within the plan's 10 min), dcneg 338 s, wake 380 to 415 s.
 
 ![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
@@ -95,8 +111,10 @@ bias_ok at 4.9 us, clk_en at 7.3 us, int_rst falling at 13.1 us, valid at 17.1 u
 
 The drawn first integrator: doc/layout.md (a PNG made from the GDS by `make layout-png`).
 The crossings of the ranges (slow and cold at high supply, fast and hot at low supply,
-passives against the transistors), run once outside CI by `make crossings` on 2026-12-23:
-every row of the six benches met at the four crossings (doc/results/crossings.md).
+passives against the transistors), run outside CI by `make crossings` on 2026-12-23, again
+on commit f7be8e7 after the bootstrapped switch's change (it sits in the switch, settle and
+gain benches): every row of the six benches, bootsw_stress with them, met at the four
+crossings (doc/results/crossings.md).
 
 ## Set-up and use
 
@@ -126,6 +144,6 @@ Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`
 | flow/ | the sequencer's synthesis script, the switch-bench corner script, the crossings configuration and script |
 | signoff/ | `hiplet.toml` (cells, benches, the project's rows, faults), `hiplet_int1.toml` (the drawn cells: DRC, LVS, extraction, a row each), the locked limits, `pending` |
 | tests/ | pytest tests of the measurement code; `cases/` holds inputs written here, `faults/` the planted-fault patches |
-| doc/ | `review.md` (review findings and their tests), `notes/` (design failures, cause and fix), `results/`, plots |
+| doc/ | `design_review.rst` (review findings and their tests), `layout.md`, `notes/` (design failures, cause and fix), `results/`, plots |
 | layout/ | `hiplet_int1.py`: the klayout.db script that draws hiplet_int1 and hiplet_bootsw |
 | model/ | the Python model: not built yet (see `signoff/pending`) |

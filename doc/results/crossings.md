@@ -33,3 +33,200 @@ row comp_decide, met on the schematic: 7.0681 ns (at most 100) at x_ss_cold_hi t
 row comp_1mv, met on the schematic: 1 (at least 1) at x_ss_cold_hi temp=-40.0 vdd=1.98
 Not a sign-off. Schematic of hiplet_comp, sky130_fd_sc_hd__inv_1; runs in build/signoff/crossings.sim.comp/spec
 ```
+
+## hiplet_clkgen, x_ss_cold_hi: `signoff sim flow/crossings.toml clkgen --corner x_ss_cold_hi --at vdd=1.98 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+clkgen x_ss_cold_hi temp=-40.0 vdd=1.98: vd=1.98, t_p1r=3.9325e-06, t_p1er=3.9325e-06, t_p1f=4.4123e-06, t_p1ef=4.409e-06, t_p2r=4.4214e-06, t_p2er=4.4214e-06, t_p2f=4.9e-06, t_p2ef=4.8967e-06, t_p1r2=4.909e-06, ed_p1_r=1.1202e-09, ed_p1_f=5.8323e-10, ed_p1b_r=1.1058e-09, ed_p1b_f=5.7677e-10, ed_p1e_r=1.1208e-09, ed_p1e_f=5.8452e-10, ed_p1eb_r=1.1051e-09, ed_p1eb_f=5.7662e-10, ed_p2_r=1.1208e-09, ed_p2_f=5.8314e-10, ed_p2b_r=1.1055e-09, ed_p2b_f=5.7634e-10, ed_p2e_r=1.1206e-09, ed_p2e_f=5.8458e-10, ed_p2eb_r=1.1051e-09, ed_p2eb_f=5.7706e-10, w_p1_1=4.8066e-07, w_p1_2=4.8066e-07, w_p1_3=4.8066e-07, w_p1_4=4.8066e-07 and 37 more
+row clkgen_gap_min, met on the schematic: 9.055 ns (at least 5) at x_ss_cold_hi temp=-40.0 vdd=1.98
+row clkgen_gap_max, met on the schematic: 9.057 ns (at most 15) at x_ss_cold_hi temp=-40.0 vdd=1.98
+row clkgen_early_min, met on the schematic: 3.293 ns (at least 2) at x_ss_cold_hi temp=-40.0 vdd=1.98
+row clkgen_early_max, met on the schematic: 3.294 ns (at most 5) at x_ss_cold_hi temp=-40.0 vdd=1.98
+row clkgen_runt, met on the schematic: 0 (at most 0) at x_ss_cold_hi temp=-40.0 vdd=1.98
+Not a sign-off. Schematic of hiplet_clkgen, hiplet_bias; runs in build/signoff/crossings.sim.clkgen/spec
+```
+
+## hiplet_int1, x_ss_cold_hi: `signoff sim flow/crossings.toml settle --corner x_ss_cold_hi --at vdd=1.98 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+settle x_ss_cold_hi temp=-40.0 vdd=1.98: sp0=0.11629..0.19779, sn0=0.12781..0.2089, ufin=0.11542..0.11687, ustart=0.56117..0.56255, ib1=7.8962e-07..7.8972e-07, iint1=-2.2855e-05..-2.2844e-05, t_settle_ns=345.55, vsum_min_v=-0.10132, kick_mv=322.23
+row settle_int1, met on the schematic: 345.551 ns (at most 450) at x_ss_cold_hi temp=-40.0 vdd=1.98
+row vsum_min, met on the schematic: -0.101324 V (at least -0.2) at x_ss_cold_hi temp=-40.0 vdd=1.98
+Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.settle/spec
+```
+
+## hiplet_int1+hiplet_int2, x_ss_cold_hi: `signoff sim flow/crossings.toml gain --corner x_ss_cold_hi --at vdd=1.98 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+gain x_ss_cold_hi temp=-40.0 vdd=1.98: mu1=-0.22294..0.45558, me1=-0.00011236..5.8673e-05, mu2=0.10701..0.28223, me2=-8.8283e-05..-3.3215e-05, ib1=7.8961e-07, iint1=-2.2719e-05, cmo=0.018757, a0_db=72.394, a0_int2_db=70.197, a0_hold_db=72.036, a0_int2_hold_db=70.101
+row ota_gain, met on the schematic: 72.3937 dB (at least 60) at x_ss_cold_hi temp=-40.0 vdd=1.98
+Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.gain/spec
+```
+
+## hiplet_bias, x_ff_hot_lo: `signoff sim flow/crossings.toml startup --corner x_ff_hot_lo --at vdd=1.62 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+startup x_ff_hot_lo temp=85.0 vdd=1.62: i_bias_ua=10.475, ib1_ua=1.3359, vcmi_v=0.28214, vcmo_v=0.75982, vcmfb_ref_v=0.60694, bias_ok_op_v=1.62, t_ok_after_en_us=2.7385, t_vcm_5mv_us=5.7157, ib1_err_at_ok_pct=18.289, ipd=-2.6458e-10, i_pd_na=0.26458, t_bias_us=3.8457, bias_ok_early_v=0.033253
+row bias_startup, met on the schematic: 3.84572 us (at most 10) at x_ff_hot_lo temp=85.0 vdd=1.62
+row bias_ok_not_early, met on the schematic: 0.0332526 V (at least 0) at x_ff_hot_lo temp=85.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_bias, sky130_fd_sc_hd__inv_1; runs in build/signoff/crossings.sim.startup/spec
+```
+
+## hiplet_bootsw, x_ff_hot_lo: `signoff sim flow/crossings.toml switch --corner x_ff_hot_lo --at vdd=1.62 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+switch x_ff_hot_lo temp=85.0 vdd=1.62: ib=-6.9128e-06..-4.8089e-06, shi=1.0374e-08..1.3935, slo=1.0373e-08..1.3935, ehi=0.073697..1.704, elo=-1.6423..1.3098, ron_boot_max_ohm=2079.5, ron_boot_min_ohm=1446.6, ron_nvcmi_ohm=1319.2, ron_nrefn_ohm=1765.8, ron_prefp_ohm=1138.4, ioff_boot_na=0.0036109, stress_on_max_v=1.3935, stress_on_over_vdd_mv=-226.48, stress_edge_max_v=1.704
+row bootsw_ron, met: 2079.47 ohm (at most 3000) at x_ff_hot_lo temp=85.0 vdd=1.62
+row bootsw_stress, met: -226.484 mV (at most 0) at x_ff_hot_lo temp=85.0 vdd=1.62
+Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.switch/spec
+```
+
+## hiplet_comp, x_ff_hot_lo: `signoff sim flow/crossings.toml comp --corner x_ff_hot_lo --at vdd=1.62 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+comp x_ff_hot_lo temp=85.0 vdd=1.62: vd=1.62, yend1=1.62, yend2=1.3553e-07, yend3=1.62, yend4=1.3786e-07, yend5=1.62, ty1=9.8829e-07, ty2=1.9649e-06, ty5=4.8945e-06, kmax_inp1=0.0026862, kmin_inp1=-0.0029913, kmax_inn1=0.0026801, kmin_inn1=-0.0030322, kmax_inp2=0.0026801, kmin_inp2=-0.0030287, kmax_inn2=0.0026862, kmin_inn2=-0.0029881, kdmax1=0.0007642, kdmin1=-0.00036399, kdmax2=0.0003636, kdmin2=-0.00076425, ivdd=-4.8553e-07, ipd=-2.9704e-10, t_decide_ns=2.758, ok_1mv=1, ok_large=1, kick_mv=3.0322, kick_diff_mv=0.76425, i_comp_ua=0.48553, i_comp_pd_na=0.29704 and 1 more
+row comp_decide, met on the schematic: 2.758 ns (at most 100) at x_ff_hot_lo temp=85.0 vdd=1.62
+row comp_1mv, met on the schematic: 1 (at least 1) at x_ff_hot_lo temp=85.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_comp, sky130_fd_sc_hd__inv_1; runs in build/signoff/crossings.sim.comp/spec
+```
+
+## hiplet_clkgen, x_ff_hot_lo: `signoff sim flow/crossings.toml clkgen --corner x_ff_hot_lo --at vdd=1.62 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+clkgen x_ff_hot_lo temp=85.0 vdd=1.62: vd=1.62, t_p1r=3.9331e-06, t_p1er=3.9331e-06, t_p1f=4.413e-06, t_p1ef=4.4097e-06, t_p2r=4.4219e-06, t_p2er=4.4219e-06, t_p2f=4.9007e-06, t_p2ef=4.8975e-06, t_p1r2=4.9097e-06, ed_p1_r=1.4668e-09, ed_p1_f=8.9002e-10, ed_p1b_r=1.4473e-09, ed_p1b_f=8.7917e-10, ed_p1e_r=1.4662e-09, ed_p1e_f=8.9147e-10, ed_p1eb_r=1.4465e-09, ed_p1eb_f=8.7912e-10, ed_p2_r=1.4668e-09, ed_p2_f=8.9006e-10, ed_p2b_r=1.4472e-09, ed_p2b_f=8.7881e-10, ed_p2e_r=1.4663e-09, ed_p2e_f=8.9223e-10, ed_p2eb_r=1.4464e-09, ed_p2eb_f=8.7899e-10, w_p1_1=4.81e-07, w_p1_2=4.81e-07, w_p1_3=4.81e-07, w_p1_4=4.8101e-07 and 37 more
+row clkgen_gap_min, met on the schematic: 8.932 ns (at least 5) at x_ff_hot_lo temp=85.0 vdd=1.62
+row clkgen_gap_max, met on the schematic: 8.936 ns (at most 15) at x_ff_hot_lo temp=85.0 vdd=1.62
+row clkgen_early_min, met on the schematic: 3.245 ns (at least 2) at x_ff_hot_lo temp=85.0 vdd=1.62
+row clkgen_early_max, met on the schematic: 3.246 ns (at most 5) at x_ff_hot_lo temp=85.0 vdd=1.62
+row clkgen_runt, met on the schematic: 0 (at most 0) at x_ff_hot_lo temp=85.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_clkgen, hiplet_bias; runs in build/signoff/crossings.sim.clkgen/spec
+```
+
+## hiplet_int1, x_ff_hot_lo: `signoff sim flow/crossings.toml settle --corner x_ff_hot_lo --at vdd=1.62 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+settle x_ff_hot_lo temp=85.0 vdd=1.62: sp0=0.19644..0.27688, sn0=0.20131..0.28195, ufin=0.11428..0.11617, ustart=0.56193..0.56369, ib1=1.3334e-06..1.3335e-06, iint1=-3.7994e-05..-3.7964e-05, t_settle_ns=216.28, vsum_min_v=0.0021709, kick_mv=237.01
+row settle_int1, met on the schematic: 216.278 ns (at most 450) at x_ff_hot_lo temp=85.0 vdd=1.62
+row vsum_min, met on the schematic: 0.0021709 V (at least -0.2) at x_ff_hot_lo temp=85.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.settle/spec
+```
+
+## hiplet_int1+hiplet_int2, x_ff_hot_lo: `signoff sim flow/crossings.toml gain --corner x_ff_hot_lo --at vdd=1.62 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+gain x_ff_hot_lo temp=85.0 vdd=1.62: mu1=-0.22397..0.45453, me1=-0.00013432..6.3928e-05, mu2=0.073116..0.23305, me2=-8.1752e-05..-2.4869e-05, ib1=1.3334e-06, iint1=-3.7931e-05, cmo=0.0081812, a0_db=70.716, a0_int2_db=69.19, a0_hold_db=70.684, a0_int2_hold_db=69.046
+row ota_gain, met on the schematic: 70.7156 dB (at least 60) at x_ff_hot_lo temp=85.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.gain/spec
+```
+
+## hiplet_bias, x_ff_rc_high: `signoff sim flow/crossings.toml startup --corner x_ff_rc_high --at vdd=1.98 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+startup x_ff_rc_high temp=85.0 vdd=1.98: i_bias_ua=8.0958, ib1_ua=1.0148, vcmi_v=0.27842, vcmo_v=0.75343, vcmfb_ref_v=0.58835, bias_ok_op_v=1.98, t_ok_after_en_us=4.6195, t_vcm_5mv_us=6.6325, ib1_err_at_ok_pct=5.718, ipd=-3.1807e-10, i_pd_na=0.31807, t_bias_us=4.7925, bias_ok_early_v=0.03257
+row bias_startup, met on the schematic: 4.7925 us (at most 10) at x_ff_rc_high temp=85.0 vdd=1.98
+row bias_ok_not_early, met on the schematic: 0.0325699 V (at least 0) at x_ff_rc_high temp=85.0 vdd=1.98
+Not a sign-off. Schematic of hiplet_bias, sky130_fd_sc_hd__inv_1; runs in build/signoff/crossings.sim.startup/spec
+```
+
+## hiplet_bootsw, x_ff_rc_high: `signoff sim flow/crossings.toml switch --corner x_ff_rc_high --at vdd=1.98 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+switch x_ff_rc_high temp=85.0 vdd=1.98: ib=-9.2576e-06..-7.9818e-06, shi=7.8061e-09..1.7641, slo=7.8057e-09..1.7641, ehi=0.084105..2.0366, elo=-1.9985..1.6205, ron_boot_max_ohm=1252.8, ron_boot_min_ohm=1080.2, ron_nvcmi_ohm=939.21, ron_nrefn_ohm=1070.8, ron_prefp_ohm=1337.4, ioff_boot_na=0.0043585, stress_on_max_v=1.7641, stress_on_over_vdd_mv=-215.9, stress_edge_max_v=2.0366
+row bootsw_ron, met: 1252.85 ohm (at most 3000) at x_ff_rc_high temp=85.0 vdd=1.98
+row bootsw_stress, met: -215.895 mV (at most 0) at x_ff_rc_high temp=85.0 vdd=1.98
+Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.switch/spec
+```
+
+## hiplet_comp, x_ff_rc_high: `signoff sim flow/crossings.toml comp --corner x_ff_rc_high --at vdd=1.98 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+comp x_ff_rc_high temp=85.0 vdd=1.98: vd=1.98, yend1=1.98, yend2=1.3646e-07, yend3=1.98, yend4=1.2545e-07, yend5=1.98, ty1=9.8816e-07, ty2=1.9648e-06, ty5=4.8944e-06, kmax_inp1=0.0029392, kmin_inp1=-0.0032051, kmax_inn1=0.0029315, kmin_inn1=-0.003249, kmax_inp2=0.0029316, kmin_inp2=-0.0032458, kmax_inn2=0.0029392, kmin_inn2=-0.003202, kdmax1=0.00076014, kdmin1=-0.00049146, kdmax2=0.0004916, kdmin2=-0.00076013, ivdd=-6.1013e-07, ipd=-3.2506e-10, t_decide_ns=2.634, ok_1mv=1, ok_large=1, kick_mv=3.249, kick_diff_mv=0.76014, i_comp_ua=0.61013, i_comp_pd_na=0.32506 and 1 more
+row comp_decide, met on the schematic: 2.634 ns (at most 100) at x_ff_rc_high temp=85.0 vdd=1.98
+row comp_1mv, met on the schematic: 1 (at least 1) at x_ff_rc_high temp=85.0 vdd=1.98
+Not a sign-off. Schematic of hiplet_comp, sky130_fd_sc_hd__inv_1; runs in build/signoff/crossings.sim.comp/spec
+```
+
+## hiplet_clkgen, x_ff_rc_high: `signoff sim flow/crossings.toml clkgen --corner x_ff_rc_high --at vdd=1.98 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+clkgen x_ff_rc_high temp=85.0 vdd=1.98: vd=1.98, t_p1r=3.9309e-06, t_p1er=3.9309e-06, t_p1f=4.4117e-06, t_p1ef=4.4087e-06, t_p2r=4.4197e-06, t_p2er=4.4197e-06, t_p2f=4.8995e-06, t_p2ef=4.8965e-06, t_p1r2=4.9075e-06, ed_p1_r=1.0046e-09, ed_p1_f=7.1375e-10, ed_p1b_r=9.9204e-10, ed_p1b_f=7.0308e-10, ed_p1e_r=1.0044e-09, ed_p1e_f=7.1419e-10, ed_p1eb_r=9.9053e-10, ed_p1eb_f=7.0332e-10, ed_p2_r=1.0049e-09, ed_p2_f=7.1376e-10, ed_p2b_r=9.9198e-10, ed_p2b_f=7.0311e-10, ed_p2e_r=1.0042e-09, ed_p2e_f=7.142e-10, ed_p2eb_r=9.9052e-10, ed_p2eb_f=7.0347e-10, w_p1_1=4.816e-07, w_p1_2=4.816e-07, w_p1_3=4.816e-07, w_p1_4=4.816e-07 and 37 more
+row clkgen_gap_min, met on the schematic: 7.966 ns (at least 5) at x_ff_rc_high temp=85.0 vdd=1.98
+row clkgen_gap_max, met on the schematic: 7.968 ns (at most 15) at x_ff_rc_high temp=85.0 vdd=1.98
+row clkgen_early_min, met on the schematic: 3.021 ns (at least 2) at x_ff_rc_high temp=85.0 vdd=1.98
+row clkgen_early_max, met on the schematic: 3.021 ns (at most 5) at x_ff_rc_high temp=85.0 vdd=1.98
+row clkgen_runt, met on the schematic: 0 (at most 0) at x_ff_rc_high temp=85.0 vdd=1.98
+Not a sign-off. Schematic of hiplet_clkgen, hiplet_bias; runs in build/signoff/crossings.sim.clkgen/spec
+```
+
+## hiplet_int1, x_ff_rc_high: `signoff sim flow/crossings.toml settle --corner x_ff_rc_high --at vdd=1.98 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+settle x_ff_rc_high temp=85.0 vdd=1.98: sp0=0.14626..0.22773, sn0=0.15608..0.23777, ufin=0.1139..0.11536, ustart=0.55798..0.55932, ib1=1.0133e-06..1.0133e-06, iint1=-2.9262e-05..-2.9248e-05, t_settle_ns=341.31, vsum_min_v=-0.055199, kick_mv=278.38
+row settle_int1, met on the schematic: 341.31 ns (at most 450) at x_ff_rc_high temp=85.0 vdd=1.98
+row vsum_min, met on the schematic: -0.0551991 V (at least -0.2) at x_ff_rc_high temp=85.0 vdd=1.98
+Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.settle/spec
+```
+
+## hiplet_int1+hiplet_int2, x_ff_rc_high: `signoff sim flow/crossings.toml gain --corner x_ff_rc_high --at vdd=1.98 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+gain x_ff_rc_high temp=85.0 vdd=1.98: mu1=-0.22443..0.45403, me1=-0.00014718..7.3526e-05, mu2=0.090516..0.26594, me2=-0.00010261..-3.4201e-05, ib1=1.0133e-06, iint1=-2.9166e-05, cmo=0.016064, a0_db=70.015, a0_int2_db=68.386, a0_hold_db=69.808, a0_int2_hold_db=68.266
+row ota_gain, met on the schematic: 70.0153 dB (at least 60) at x_ff_rc_high temp=85.0 vdd=1.98
+Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.gain/spec
+```
+
+## hiplet_bias, x_ss_rc_low: `signoff sim flow/crossings.toml startup --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+startup x_ss_rc_low temp=-40.0 vdd=1.62: i_bias_ua=8.0454, ib1_ua=1.0333, vcmi_v=0.27711, vcmo_v=0.74475, vcmfb_ref_v=0.70216, bias_ok_op_v=1.62, t_ok_after_en_us=3.5397, t_vcm_5mv_us=5.3627, ib1_err_at_ok_pct=11.543, ipd=-7.8994e-11, i_pd_na=0.078994, t_bias_us=4.3027, bias_ok_early_v=0.042717
+row bias_startup, met on the schematic: 4.30267 us (at most 10) at x_ss_rc_low temp=-40.0 vdd=1.62
+row bias_ok_not_early, met on the schematic: 0.0427174 V (at least 0) at x_ss_rc_low temp=-40.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_bias, sky130_fd_sc_hd__inv_1; runs in build/signoff/crossings.sim.startup/spec
+```
+
+## hiplet_bootsw, x_ss_rc_low: `signoff sim flow/crossings.toml switch --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+switch x_ss_rc_low temp=-40.0 vdd=1.62: ib=-7.4123e-06..-4.1097e-06, shi=7.7632e-10..1.3897, slo=7.7612e-10..1.3897, ehi=0.071685..1.7799, elo=-1.6663..1.3386, ron_boot_max_ohm=2433.3, ron_boot_min_ohm=1349.1, ron_nvcmi_ohm=1319.2, ron_nrefn_ohm=2081, ron_prefp_ohm=1922.2, ioff_boot_na=0.00162, stress_on_max_v=1.3897, stress_on_over_vdd_mv=-230.3, stress_edge_max_v=1.7799
+row bootsw_ron, met: 2433.29 ohm (at most 3000) at x_ss_rc_low temp=-40.0 vdd=1.62
+row bootsw_stress, met: -230.3 mV (at most 0) at x_ss_rc_low temp=-40.0 vdd=1.62
+Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.switch/spec
+```
+
+## hiplet_comp, x_ss_rc_low: `signoff sim flow/crossings.toml comp --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+comp x_ss_rc_low temp=-40.0 vdd=1.62: vd=1.62, yend1=1.62, yend2=2.3429e-08, yend3=1.62, yend4=2.1398e-08, yend5=1.62, ty1=9.9378e-07, ty2=1.9702e-06, ty5=4.9001e-06, kmax_inp1=0.0018975, kmin_inp1=-0.0016864, kmax_inn1=0.0018899, kmin_inn1=-0.0017646, kmax_inp2=0.0018899, kmin_inp2=-0.0017609, kmax_inn2=0.0018975, kmin_inn2=-0.0016826, kdmax1=0.00052254, kdmin1=-0.00039094, kdmax2=0.00039058, kdmin2=-0.00052295, ivdd=-4.6698e-07, ipd=-1.7444e-10, t_decide_ns=8.2218, ok_1mv=1, ok_large=1, kick_mv=1.8975, kick_diff_mv=0.52295, i_comp_ua=0.46698, i_comp_pd_na=0.17444 and 1 more
+row comp_decide, met on the schematic: 8.2218 ns (at most 100) at x_ss_rc_low temp=-40.0 vdd=1.62
+row comp_1mv, met on the schematic: 1 (at least 1) at x_ss_rc_low temp=-40.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_comp, sky130_fd_sc_hd__inv_1; runs in build/signoff/crossings.sim.comp/spec
+```
+
+## hiplet_clkgen, x_ss_rc_low: `signoff sim flow/crossings.toml clkgen --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+clkgen x_ss_rc_low temp=-40.0 vdd=1.62: vd=1.62, t_p1r=3.9383e-06, t_p1er=3.9383e-06, t_p1f=4.4151e-06, t_p1ef=4.4109e-06, t_p2r=4.4274e-06, t_p2er=4.4274e-06, t_p2f=4.9025e-06, t_p2ef=4.8983e-06, t_p1r2=4.9148e-06, ed_p1_r=2.1286e-09, ed_p1_f=7.5868e-10, ed_p1b_r=2.0993e-09, ed_p1b_f=7.5144e-10, ed_p1e_r=2.1276e-09, ed_p1e_f=7.5941e-10, ed_p1eb_r=2.1012e-09, ed_p1eb_f=7.5037e-10, ed_p2_r=2.126e-09, ed_p2_f=7.5867e-10, ed_p2b_r=2.1001e-09, ed_p2b_f=7.5039e-10, ed_p2e_r=2.1234e-09, ed_p2e_f=7.595e-10, ed_p2eb_r=2.1012e-09, ed_p2eb_f=7.5057e-10, w_p1_1=4.7825e-07, w_p1_2=4.7825e-07, w_p1_3=4.7825e-07, w_p1_4=4.7825e-07 and 37 more
+row clkgen_gap_min, met on the schematic: 12.268 ns (at least 5) at x_ss_rc_low temp=-40.0 vdd=1.62
+row clkgen_gap_max, met on the schematic: 12.27 ns (at most 15) at x_ss_rc_low temp=-40.0 vdd=1.62
+row clkgen_early_min, met on the schematic: 4.236 ns (at least 2) at x_ss_rc_low temp=-40.0 vdd=1.62
+row clkgen_early_max, met on the schematic: 4.236 ns (at most 5) at x_ss_rc_low temp=-40.0 vdd=1.62
+row clkgen_runt, met on the schematic: 0 (at most 0) at x_ss_rc_low temp=-40.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_clkgen, hiplet_bias; runs in build/signoff/crossings.sim.clkgen/spec
+```
+
+## hiplet_int1, x_ss_rc_low: `signoff sim flow/crossings.toml settle --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+settle x_ss_rc_low temp=-40.0 vdd=1.62: sp0=0.20515..0.28559, sn0=0.2092..0.28979, ufin=0.11486..0.11673, ustart=0.56244..0.56416, ib1=1.0309e-06..1.031e-06, iint1=-2.9169e-05..-2.9119e-05, t_settle_ns=211.91, vsum_min_v=-0.036215, kick_mv=286.46
+row settle_int1, met on the schematic: 211.912 ns (at most 450) at x_ss_rc_low temp=-40.0 vdd=1.62
+row vsum_min, met on the schematic: -0.0362155 V (at least -0.2) at x_ss_rc_low temp=-40.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.settle/spec
+```
+
+## hiplet_int1+hiplet_int2, x_ss_rc_low: `signoff sim flow/crossings.toml gain --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
+
+```
+gain x_ss_rc_low temp=-40.0 vdd=1.62: mu1=-0.22301..0.45525, me1=-0.001071..0.00039996, mu2=0.075891..0.2356, me2=-6.6924e-05..-2.1298e-05, ib1=1.0309e-06, iint1=-2.9076e-05, cmo=0.0067032, a0_db=72.793, a0_int2_db=71.076, a0_hold_db=53.205, a0_int2_hold_db=70.9
+row ota_gain, met on the schematic: 72.7934 dB (at least 60) at x_ss_rc_low temp=-40.0 vdd=1.62
+Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.gain/spec
+```
