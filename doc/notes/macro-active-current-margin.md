@@ -13,3 +13,9 @@ paths add ibc (0.5 uA) and a little switching current.
 on the extracted cell at its worst corner (360 ns against 450 ns; 10% asked), so OTA1's
 units could be trimmed back by a few units in the next step if the margin on current is
 wanted; that change goes through the layout script's unit counts and LVS.
+
+**Later.** After the bootstrapped switch gained its gm pull-up and isolated p-well
+(bootsw-cascode-stress.md), the CI run on commit b64e007 (2026-12-23, `.ci/run` on a fresh
+clone, INT1 and the switch extracted) gave i_active_ua = 48.60 at tt: 0.3 uA more, from the
+gm node now swinging to vdd and the p-well's capacitance in every switch of the macro; 1.4 uA
+of margin.
