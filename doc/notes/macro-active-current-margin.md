@@ -16,6 +16,6 @@ wanted; that change goes through the layout script's unit counts and LVS.
 
 **Later.** After the bootstrapped switch gained its gm pull-up and isolated p-well
 (bootsw-cascode-stress.md), the CI run on commit b64e007 (2026-12-23, `.ci/run` on a fresh
-clone, INT1 and the switch extracted) gave i_active_ua = 48.60 at tt: 0.3 uA more, from the
-gm node now swinging to vdd and the p-well's capacitance in every switch of the macro; 1.4 uA
-of margin.
+clone, INT1 and the switch extracted) gave i_active_ua = 48.60 at tt: 0.3 uA more; 1.4 uA of margin. The
+cause is not separated by a run; the likely one is the switched charge of the gm node, which
+now swings to vdd, and of the p-well's capacitance in each switch of the macro.
