@@ -100,19 +100,20 @@ Whole-modulator run times in that run (8 at once, one ngspice thread each): dc 3
 
 ![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
-The waveform plot: the dc bench at tt, `signoff sim signoff/hiplet.toml dc --corner tt`,
-2026-12-23, on commit 20889e0 (hiplet_int1 extracted, the other blocks schematic), plotted by
-`python3 doc/plot_waves.py` from its modulator.raw. `make waves` ran the simulation but stopped
-before the plot: `signoff sim` exits non-zero while the dc bench prints no model_error (the
-model is not built), so the plot command was run by hand. Read on the plot: en at 1 us,
-bias_ok at 4.9 us, clk_en at 7.3 us, int_rst falling at 13.1 us, valid at 17.1 us; u1 within
--0.3 to +0.6 V and u2 within -0.2 to +0.2 V differential; both output common modes on vcmo
-(0.75 V) by about 15 us.
+The waveform plot: the dc bench at tt of the CI run named above (commit b64e007, hiplet_int1
+and hiplet_bootsw extracted, the other blocks schematic), plotted by
+`python3 doc/plot_waves.py` from that run's modulator.raw (`make waves`, when it was last run, on
+commit 20889e0, ran the simulation and stopped before the plot: `signoff sim` exits non-zero
+while the dc bench prints no model_error, the model not being built; not run again since). Read on the plot: en at 1 us, bias_ok at 4.9 us,
+clk_en at 7.3 us, int_rst falling at 13.1 us, valid at 17.1 us; u1 within -0.3 to +0.6 V and
+u2 within -0.2 to +0.2 V differential; both output common modes on vcmo (0.75 V) by about
+15 us, vcmi at about 0.28 V; in the four-cycle zoom p1 and p2 do not overlap.
 
 The drawn first integrator: doc/layout.md (a PNG made from the GDS by `make layout-png`).
 The crossings of the ranges (slow and cold at high supply, fast and hot at low supply,
 passives against the transistors), run outside CI by `make crossings` on 2026-12-23, again
-on commit f7be8e7 after the bootstrapped switch's change (it sits in the switch, settle and
+after the bootstrapped switch's change, on the sources of commit f7be8e7 (run before that
+commit was made; the files it reads were already as committed) (it sits in the switch, settle and
 gain benches): every row of the six benches, bootsw_stress with them, met at the four
 crossings (doc/results/crossings.md).
 
