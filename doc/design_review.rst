@@ -165,3 +165,49 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - the clock generator's delay cells get a current-starved path from hiplet_bias (ibc)
        beside the long NMOS, so that the delays move less with supply and temperature
      - clkgen rows at the supply and temperature ends. Runs in CI at the three corners and the supply and temperature ends; before CI, signoff sim at tt, ss, ff x 1.62/1.98 V x -40/85 C gave early 2.49 to 4.66 ns and gap 7.02 to 13.37 ns (doc/notes/clkgen-early-margin-ends.md); crossings all met (doc/results/crossings.md).
+   * - R15
+     - after a long power-down the common mode at valid misses 30 mV (sleep bench at ss: INT1's
+       output common mode 205 mV above vcmo when int_rst falls, 35.4 mV off at valid, 51.5 mV
+       in sample 1), because the OTAs are biased while the phases that run the CMFB are gated
+     - high
+     - open: to be repaired in the step after the model (the CMFB settled before int_rst falls:
+       phases or the CMFB refresh running from bias_ok, outputs clamped to vcmo while gated, or
+       a common-mode-good count)
+     - none yet: the sleep bench prints no cm_err_mv and no row holds it; the locked row
+       cm_at_valid is judged by the wake bench, which starts from a DC operating point
+   * - R16
+     - the Cs1/Ci1 array is not common-centroid (Cs1p in row A only, Cs1n in row B only; no
+       dummy row above or below)
+     - medium
+     - open: to be repaired in the step after the model (each row a half of Cs1p and Cs1n,
+       one centroid, dummies around)
+     - none yet for the centroid; int1_ratio (3 samples) and LVS run in CI on the present array
+   * - R17
+     - the clock generator's rows are judged on 200 fF per phase, not the loads the macro
+       presents (extracted INT1 alone: about 182 fF on p1, 38 fF on p1e and p2e)
+     - medium
+     - open: to be repaired in the step after the model (each phase loaded with its real next
+       stages, or the timing read from a whole-modulator run)
+     - none yet: the clkgen rows run in CI on the bench's 200 fF loads
+   * - R18
+     - held_low can hardly fail: the wake bench samples bs and valid at five instants, none in
+       the second burst's en-low stretch or the supply ramp
+     - medium
+     - open: to be repaired in the step after the model (the largest of v(bs) and v(valid) over
+       every en-low window, with a test that pulses bs inside a window)
+     - none yet: row held_low runs in CI with the five-instant measure
+   * - R19
+     - vcmo dips about 60 mV at each phase edge (0.691 V minimum, 0.737 V mean at tt with the
+       sleep bench's tolerances), hidden by the dc bench's xtrtol 7 and 50 ns step
+     - medium
+     - open: to be repaired in the step after the model (a stiffer vcmo or boosted clock for the
+       constant-level switches; the common mode judged against vcmo's settled value too)
+     - none yet: no bench prints vcmo's minimum or cycle mean
+   * - R20
+     - the 78 dB row has about half a dB of margin with the measured OTA1 noise
+     - high
+     - open: to be repaired in the step after the model (lower OTA1 noise without more current);
+       the model now measures the margin
+     - model bench (rows sndr_peak, sndr_peak_stretch) at the worst corner with 3 samples,
+       its noise terms from the noise characterisation it runs itself; runs in CI (figures in
+       the README's results table); the noise rows stay missed after three recorded attempts
