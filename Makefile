@@ -1,5 +1,9 @@
 # Hiplet: build, main job, tests and sign-off.
-#   make rtl       the sequencer for co-simulation (Icarus) and its sky130_fd_sc_hd netlist (Yosys)
+#   make rtl       the sequencer for co-simulation (Icarus) and its sky130_fd_sc_hd netlist (Yosys),
+#                  and the sinc3 decimator's simulation (Icarus)
+#   make logic     the logic bench: sequencer bench and reset test (RTL and gates), decimator bench
+#   make flow      the sequencer and the decimator through the kit's stock OpenROAD flow (about
+#                  5 minutes on 2 cores), printing slack, violations and the decimator's leakage
 #   make main      the whole modulator at typical on transistors (dc bench), printing its figures
 #   make test      the project's own tests (pytest)
 #   make signoff   `signoff run` on each configuration in signoff/ (verdict on the last line)
@@ -14,17 +18,18 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 RTL := rtl/hiplet_seq.sv
+SINC3 := rtl/hiplet_sinc3.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # klayout.db runs under the kit's Python (PYTHON_EXE) where it is set
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl main test signoff switch waves crossings clean layout layout-png
+.PHONY: all rtl main test signoff switch waves crossings clean layout layout-png logic flow
 
 all: rtl layout
 
-rtl: build/rtl/hiplet_seq.vvp build/rtl/hiplet_seq_stat.json
+rtl: build/rtl/hiplet_seq.vvp build/rtl/hiplet_seq_stat.json build/rtl/hiplet_sinc3.vvp
 
 build/rtl/hiplet_seq.vvp: $(RTL)
 	@mkdir -p build/rtl
@@ -33,6 +38,16 @@ build/rtl/hiplet_seq.vvp: $(RTL)
 build/rtl/hiplet_seq_stat.json build/rtl/hiplet_seq_hd.v &: $(RTL) flow/synth_seq.tcl
 	@mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -c flow/synth_seq.tcl
+
+build/rtl/hiplet_sinc3.vvp: $(SINC3)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(SINC3)
+
+logic: rtl
+	signoff sim signoff/hiplet.toml logic --out build/sim-logic
+
+flow:
+	signoff sim signoff/hiplet.toml flow --out build/sim-flow
 
 main: rtl layout
 	signoff sim signoff/hiplet.toml dc --corner tt
