@@ -43,8 +43,8 @@ def pcm_of(y):
     return max(-(1 << (PCM_W - 1)), min((1 << (PCM_W - 1)) - 1, q))
 
 
-def run_words(bits):
-    """Flagged words (index in the run, pcm) of one run of valid-high samples."""
+def run_outputs(bits):
+    """Flagged sinc3 outputs (index in the run, y) of one run of valid-high samples."""
     bits = np.asarray(bits)
     if bits.ndim != 1 or not np.isin(bits, (0, 1)).all():
         raise StreamError("bits must be a 1-D sequence of 0 and 1")
@@ -56,9 +56,14 @@ def run_words(bits):
         n = R * (m + 1) - 1
         lo = max(0, n - len(h) + 1)
         y = int(np.dot(h[: n - lo + 1], x[lo : n + 1][::-1]))
-        words.append((n, pcm_of(y)))
+        words.append((n, y))
         m += 1
     return words
+
+
+def run_words(bits):
+    """Flagged words (index in the run, pcm) of one run of valid-high samples."""
+    return [(n, pcm_of(y)) for n, y in run_outputs(bits)]
 
 
 def expected(valid, bs):

@@ -61,7 +61,7 @@ module tb_sinc3;
     ncyc = 0;
     while (!$feof(fd)) begin
       r = $fscanf(fd, "%d %d\n", v, b);
-      if (r != 2) begin
+      if (r != 2 || $isunknown({v, b}) || (v != 0 && v != 1) || (b != 0 && b != 1)) begin
         $display("tb_sinc3: garbled line %0d of %s", ncyc + 1, stim_path);
         $fatal(1);
       end
@@ -77,7 +77,7 @@ module tb_sinc3;
     nexp = 0;
     while (!$feof(fd)) begin
       r = $fscanf(fd, "%d %d\n", c, w);
-      if (r != 2) begin
+      if (r != 2 || $isunknown({c, w})) begin
         $display("tb_sinc3: garbled line %0d of %s", nexp + 1, exp_path);
         $fatal(1);
       end
