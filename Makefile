@@ -1,6 +1,6 @@
 # Hiplet: build, main job, tests and sign-off.
 #   make rtl       the sequencer for co-simulation (Icarus) and its sky130_fd_sc_hd netlist (Yosys),
-#                  and the sinc3 decimator's simulation (Icarus)
+#                  and the sinc3 decimator's simulation (Icarus) and netlist (Yosys)
 #   make logic     the logic bench: sequencer bench and reset test (RTL and gates), decimator bench
 #   make flow      the sequencer and the decimator through the kit's stock OpenROAD flow (about
 #                  5 minutes on 2 cores), printing slack, violations and the decimator's leakage
@@ -29,7 +29,8 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
 all: rtl layout
 
-rtl: build/rtl/hiplet_seq.vvp build/rtl/hiplet_seq_stat.json build/rtl/hiplet_sinc3.vvp
+rtl: build/rtl/hiplet_seq.vvp build/rtl/hiplet_seq_stat.json build/rtl/hiplet_sinc3.vvp \
+	build/rtl/hiplet_sinc3_hd.v
 
 build/rtl/hiplet_seq.vvp: $(RTL)
 	@mkdir -p build/rtl
@@ -42,6 +43,10 @@ build/rtl/hiplet_seq_stat.json build/rtl/hiplet_seq_hd.v &: $(RTL) flow/synth_se
 build/rtl/hiplet_sinc3.vvp: $(SINC3)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(SINC3)
+
+build/rtl/hiplet_sinc3_hd.v build/rtl/hiplet_sinc3_stat.json &: $(SINC3) flow/synth_sinc3.tcl
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth_sinc3.log -c flow/synth_sinc3.tcl
 
 logic: rtl
 	signoff sim signoff/hiplet.toml logic --out build/sim-logic

@@ -9,7 +9,8 @@
 //   - pcm_valid high for one cycle, 128 cycles apart within a run of valid, the first 383
 //     cycles after the run's first sample;
 //   - pcm unchanged between words, 0 and pcm_valid low while valid is low;
-//   - outputs that change on clk's falling edge only (the SoC reads them on the rising edge);
+//   - outputs that change on clk's falling edge only (the SoC reads them on the rising edge):
+//     those read 50 ns after the falling edge hold at the check;
 //   - no unknown output after the first cycle;
 //   - as many words seen as expected.
 // Prints "sinc3_failures = N" and "sinc3 words checked: N".
@@ -106,7 +107,7 @@ module tb_sinc3;
       end
       if (!valid) run_start = -1;
       @(negedge clk);
-      #1;
+      #50;  // the gate netlist's unit delays have settled
       out_fall = {pcm, pcm_valid};
       @(posedge clk);
       #1;

@@ -18,3 +18,9 @@ edge only). The rising-edge copy now gives 6981 failures; the design gives 0.
 Also: Icarus's $fscanf reads "x" as a number for %d, so a garbled stimulus line was taken as
 an unknown bit; the bench now stops (exit non-zero, no figure) on any value other than 0 or 1
 (tests/test_logic_bench.py).
+
+Then, run on the decimator's gate netlist (build/rtl/hiplet_sinc3_hd.v, the kit's functional
+models with unit delays), the same check gave 6981 failures: the outputs, read 1 ns after the
+falling edge, were still those of the cycle before (the flip-flop's unit delay ends at the same
+instant). They are now read 50 ns after the falling edge; RTL and gates give 0, the
+rising-edge copy still 6981 (`bash benches/logic.sh`, 2026-12-24).
