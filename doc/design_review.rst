@@ -39,16 +39,21 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
    * - R3
      - power-down: decimator and clocked logic broke the budget
      - high
-     - clk AND en as the clock generator's first gate; decimator on its own supply (not built)
+     - clk AND en as the clock generator's first gate; decimator on its own supply vdd_dec (rtl/hiplet_sinc3.sv, a separate block in the flow)
      - pd bench (row i_powerdown) with the sequencer's library leakage (benches/pd_leakage.py,
        tests/test_pd_leakage.py); the bench starts from the power-down operating point and prints
-       no figure unless its average has settled (doc/notes/pd-current-ss.md). Runs in CI; figure in the README's results table; the decimator's leakage line waits for the decimator (signoff/pending: sinc3, datasheet).
+       no figure unless its average has settled (doc/notes/pd-current-ss.md). Runs in CI; figure in the README's results table. The decimator's library leakage on vdd_dec, 12.3 uA at ff_100C_1v95 (worst state of each cell, the flow bench's sinc3_leakage_na, run on its own 2026-12-24, doc/notes/flow-figures.md), waits for the datasheet (signoff/pending: datasheet).
    * - R4
      - no power-on reset and no bias-good signal
      - high
      - bias_ok from hiplet_bias; the sequencer's reset is en AND bias_ok
      - wake bench's supply-ramp wake (rows t_valid, cm_at_valid); startup bench (row
-       bias_startup). Runs in CI; figure in the README's results table.
+       bias_startup). Runs in CI; figure in the README's results table. The logic bench
+       (row logic_bench, benches/logic/tb_seq.sv) checks the sequencer against a reference
+       model every half cycle through a supply-ramp start with unknown inputs, short en pulses,
+       bias_ok falling while converting, and random wakes; the planted fault
+       seq_reset_without_bias_ok (reset from en alone) fails it (2002 failures, run on a patched
+       copy 2026-12-24). Not yet in a CI run.
    * - R5
      - INT2's DAC capacitor pumped common-mode charge
      - medium

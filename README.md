@@ -54,7 +54,7 @@ schematic" for every row of signoff/hiplet.toml; its runs hold the extracted hip
 | pm_dm2 / pm_cm2 | >= 60 / 45 deg | 84.7 / 67.9 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | INT2 schematic | met |
 | bias_startup | <= 10 us | 5.37 us | ss, -40 C, 1.62 V | schematic | met |
 | sndr_peak, sndr_peak_stretch, model_agreement | | not measured | | model not built | pending |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | | not measured | | not built | pending |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | | not in that run | | | see below |
 
 The project's own rows, same run:
 
@@ -75,6 +75,17 @@ The project's own rows, same run:
 | ota1_noise_flicker (same) | <= 12 uV | 28.3 uV | ss, 85 C, 1.62 V: missed after three recorded attempts (signoff/pending) |
 | int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 2.6 mV | tt |
 | bias_ok_not_early | >= 0 V | 0.033 V | ff, 85 C, 1.62 V |
+
+The logic, built after that CI run and run on its own (2026-12-24, `signoff sim
+signoff/hiplet.toml logic` and `... flow`, no corners; not yet in a CI run): the sequencer's
+self-checking bench around a reference model, RTL and Yosys gate netlist, failures = 0 over
+1695 checks and 22 wakes (logic_bench); its reset test, x_outputs = 0 (logic_reset); through the
+kit's stock OpenROAD flow, worst slack over ss/ff at -40 and 100 C with a 5% derate 2.418 ns
+setup, 0.159 ns hold, 0 routing and antenna violations (logic_setup, logic_hold, logic_routed);
+the sinc3 decimator (rtl/hiplet_sinc3.sv, on its own supply vdd_dec), sinc3_failures = 0 on RTL
+and gates over 42 words, 290.16 ns setup and 0.163 ns hold slack, 0 violations (project rows
+sinc3_bench, sinc3_setup, sinc3_hold, sinc3_routed), library leakage 12.3 uA at ff_100C_1v95
+(worst state, a datasheet line). Runs and details: doc/notes/flow-figures.md.
 
 Printed without a row: the wake bench's vcmi_rel_mv (vcmi's distance from its settled value
 when int_rst falls, worst of three wakes), 24.2 mV at tt, 16.8 mV at ss, 5.8 mV at ff (below
@@ -130,6 +141,8 @@ On a fresh machine, from a clone:
     make test      # the project's own tests
 
 Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`),
+`make logic` (the logic bench: sequencer bench, reset test and decimator bench),
+`make flow` (the sequencer and the decimator through the kit's OpenROAD flow, about 5 minutes),
 `make layout` (the drawn first integrator and its bootstrapped switch, GDS under build/),
 `make layout-png` (doc/layout_int1.png from that GDS), `make crossings` (doc/results/crossings.md),
 `make switch` (switch bench at tt, ss and ff, recorded in `doc/results/switch.md`),
@@ -140,11 +153,11 @@ Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`
 | folder | what |
 |---|---|
 | blocks/ | one subcircuit a file; `hiplet_top.spice` wires the macro |
-| benches/ | plain ngspice decks (the locked benches and the project's own), their measurement includes and post scripts |
-| rtl/ | the wake-up sequencer (SystemVerilog) |
-| flow/ | the sequencer's synthesis script, the switch-bench corner script, the crossings configuration and script |
+| benches/ | plain ngspice decks (the locked benches and the project's own), their measurement includes and post scripts; `logic.sh` and `logic/` (the logic's Icarus benches), `sinc3_ref.py` (the decimator's reference words) |
+| rtl/ | the wake-up sequencer and the sinc3 decimator (SystemVerilog) |
+| flow/ | the synthesis scripts of `make rtl`, the OpenROAD flow script with each design's configuration and constraints (seq/, sinc3/), the switch-bench corner script, the crossings configuration and script |
 | signoff/ | `hiplet.toml` (cells, benches, the project's rows, faults), `hiplet_int1.toml` (the drawn cells: DRC, LVS, extraction, a row each), the locked limits, `pending` |
 | tests/ | pytest tests of the measurement code; `cases/` holds inputs written here, `faults/` the planted-fault patches |
 | doc/ | `design_review.rst` (review findings and their tests), `layout.md`, `notes/` (design failures, cause and fix), `results/`, plots |
 | layout/ | `hiplet_int1.py`: the klayout.db script that draws hiplet_int1 and hiplet_bootsw |
-| model/ | the Python model: not built yet (see `signoff/pending`) |
+| model/ | the Python model: only the ideal loop so far, the bitstream source of the decimator's bench (see `signoff/pending`) |
