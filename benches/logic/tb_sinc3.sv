@@ -1,6 +1,7 @@
 // Self-checking bench of the sinc3 decimator (rtl/hiplet_sinc3.sv).
 //
-// Reads STIM (one line a clk cycle: valid bs) and EXPECT (one line a flagged word: cycle pcm),
+// Starts as at power-up of vdd_dec (valid, bs and every register unknown for 3 cycles), then
+// reads STIM (one line a clk cycle: valid bs) and EXPECT (one line a flagged word: cycle pcm),
 // both written by benches/sinc3_ref.py from the project's model and the decimator's arithmetic
 // computed as a filter. Drives valid and bs 5 ns after each rising edge of clk, as the macro
 // does (bs = y AND valid changes a few ns after clk rises), and checks, 1 ns after each rising
@@ -11,7 +12,7 @@
 //   - pcm unchanged between words, 0 and pcm_valid low while valid is low;
 //   - outputs that change on clk's falling edge only (the SoC reads them on the rising edge):
 //     those read 50 ns after the falling edge hold at the check;
-//   - no unknown output after the first cycle;
+//   - no unknown output from the first cycle of the stimulus on (valid low: the reset);
 //   - as many words seen as expected.
 // Prints "sinc3_failures = N" and "sinc3 words checked: N".
 `timescale 1ns / 1ps
@@ -21,7 +22,7 @@ module tb_sinc3;
   localparam int MAXC = 1 << 16;
   localparam int MAXW = 1 << 10;
 
-  logic clk = 1'b0, bs = 1'b0, valid = 1'b0;
+  logic clk = 1'b0, bs = 1'bx, valid = 1'bx;  // unknown while vdd_dec ramps
   logic [15:0] pcm;
   logic pcm_valid;
   hiplet_sinc3 dut (
@@ -97,7 +98,7 @@ module tb_sinc3;
     run_start = -1;
     last_word = -1;
     pcm_prev = '0;
-    @(posedge clk);
+    repeat (3) @(posedge clk);  // power-up: inputs and registers unknown, nothing checked
     for (int cyc = 0; cyc < ncyc; cyc++) begin
       #5;
       {valid, bs} = stim[cyc];
