@@ -253,6 +253,23 @@ Wires the leaves, the co-simulated sequencer's kit-cell outputs and the pins
 (vdd vss vinp vinn vrefp vrefn clk en, bs valid). Benches .include it; it is not a listed
 cell.
 
+## The logic (rtl/, SystemVerilog on sky130_fd_sc_hd)
+
+hiplet_seq (rtl/hiplet_seq.sv): clk_seq en bias_ok, clk_en int_rst valid. Reset = NOT (en AND
+bias_ok), asserted at once, released through a two-flop synchroniser on clk_seq; clk_en rises
+on the third rising edge of clk_seq after the release, int_rst falls N_CM = 6 cycles later,
+valid rises N_CM + N_VALID = 10 cycles after clk_en. Every output comes from a flip-flop and
+reaches clk_seq's rising edge plus at most 5 ns (int_rst falls before p1 rises), timed by the
+flow. Co-simulated in hiplet_top; checked by the logic bench (benches/logic/tb_seq.sv).
+
+hiplet_sinc3 (rtl/hiplet_sinc3.sv): clk bs valid, pcm[15:0] pcm_valid; a block of its own on
+the supply vdd_dec, which the SoC switches (not part of hiplet_top, outside the macro's
+power-down figure). sinc3 / 128 of bs (bit 0/1 as -1/+1), sampled on clk's falling edge (bs
+changes up to 100 ns after clk rises); valid low is its reset (asynchronous); pcm is 16-bit two's
+complement, full scale +-2^21 of the sinc3 sum to +-2^15, rounded and saturated (all ones
+32767, all zeros -32768); pcm_valid is one clk period high every 128 cycles from the 384th
+valid bit on, pcm changing on the falling edge. Checked by benches/logic/tb_sinc3.sv.
+
 ## Departures from the plan, and why
 
 - Comparator timing: hiplet_comp takes p1 (the gated analog phase) where the plan lists clk,
