@@ -41,6 +41,7 @@ class FlowError(Exception):
 def read_figures(text):
     """The 'key value' lines of flow_figures.tcl: slacks, antenna counts and cell lists."""
     slack = {}
+    warnings = {}
     antenna = {}
     cells = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -50,6 +51,12 @@ def read_figures(text):
         if len(parts) != 2:
             raise FlowError(f"line {number} is not 'key value': {line!r}")
         key, value = parts
+        m = re.fullmatch(r"setup_warnings_(\w+)", key)
+        if m:
+            if not re.fullmatch(r"\d+", value):
+                raise FlowError(f"line {number}: warning count is not a count: {value!r}")
+            warnings[m.group(1)] = int(value)
+            continue
         m = re.fullmatch(r"(setup|hold)_(\w+)", key)
         if m:
             try:
@@ -80,6 +87,10 @@ def read_figures(text):
                 raise FlowError(f"no {kind} slack at {c}")
         if c not in antenna:
             raise FlowError(f"no antenna count at {c}")
+        if c not in warnings:
+            raise FlowError(f"no check_setup count at {c}")
+        if warnings[c]:
+            raise FlowError(f"check_setup warns of untimed parts at {c} ({warnings[c]} warnings): no slack is read")
     return slack, antenna, cells
 
 

@@ -4,7 +4,8 @@
 # Liberty folder), ODB (6_final.odb), SDC (6_final.sdc, which holds the 5% derate), SPEF (the
 # flow's extraction of the routed design), OUT.
 # Writes: setup_<corner> and hold_<corner> (worst slack in ns, OpenSTA's worst_slack in the
-# Liberty's time unit), antenna_nets_<corner> (nets with an antenna violation), and one
+# Liberty's time unit), setup_warnings_<corner> (check_setup's warnings: untimed parts),
+# antenna_nets_<corner> (nets with an antenna violation), and one
 # "cell_<corner> <master>" line per instance (for the library leakage).
 set c $::env(CORNER)
 read_liberty $::env(LIB_DIR)/sky130_fd_sc_hd__$c.lib
@@ -21,7 +22,14 @@ foreach {key flag} {setup -max hold -min} {
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
-check_setup -verbose
+# Anything untimed (an unclocked flip-flop, an input or output without its delay, a loop):
+# check_setup's warnings, one line or more each; none is expected.
+set check_file $::env(OUT).check_setup_$c
+check_setup -verbose > $check_file
+set f [open $check_file r]
+set warnings [llength [regexp -all -inline -line {^Warning} [read $f]]]
+close $f
+puts $out "setup_warnings_$c $warnings"
 
 set nets [check_antennas -report_file $::env(OUT).antenna_$c]
 puts $out "antenna_nets_$c $nets"

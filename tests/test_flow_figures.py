@@ -18,7 +18,7 @@ DRC_TWO = (ROOT / "tests/cases/route_drc_two.rpt").read_text()
 def figures_text(setup, hold, antenna=(0, 0, 0, 0), cells=("cell_a", "cell_a", "cell_b")):
     lines = []
     for c, s, h, a in zip(CORNERS, setup, hold, antenna):
-        lines += [f"setup_{c} {s}", f"hold_{c} {h}", f"antenna_nets_{c} {a}"]
+        lines += [f"setup_{c} {s}", f"hold_{c} {h}", f"setup_warnings_{c} 0", f"antenna_nets_{c} {a}"]
         lines += [f"cell_{c} {name}" for name in cells]
     return "\n".join(lines) + "\n"
 
@@ -83,6 +83,12 @@ def test_missing_corner_fails():
     text = "\n".join(line for line in figures_text([1] * 4, [1] * 4).splitlines()
                      if not line.startswith("hold_ff_100C"))
     with pytest.raises(ff.FlowError, match="no hold slack at ff_100C_1v95"):
+        ff.figures("seq", text, "", {"detailedroute__route__drc_errors": 0})
+
+
+def test_untimed_parts_fail():
+    text = figures_text([1] * 4, [1] * 4).replace("setup_warnings_ss_100C_1v60 0", "setup_warnings_ss_100C_1v60 2")
+    with pytest.raises(ff.FlowError, match="untimed parts at ss_100C_1v60"):
         ff.figures("seq", text, "", {"detailedroute__route__drc_errors": 0})
 
 
