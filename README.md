@@ -77,8 +77,8 @@ The project's own rows, same run:
 | bias_ok_not_early | >= 0 V | 0.033 V | ff, 85 C, 1.62 V |
 
 The logic, built after that CI run and run on its own (2026-12-24, `signoff sim
-signoff/hiplet.toml logic` on commit a5b5c29, 11 s, and `... flow` on the flow's and the RTL's
-sources of commit c308981, unchanged since, 276 s; no corners; not yet in a CI run): the sequencer's
+signoff/hiplet.toml logic` on commit a5b5c29, 11 s, and `... flow` on commit a8b85bf, 268 s; no corners;
+not yet in a CI run): the sequencer's
 self-checking bench around a reference model, RTL and Yosys gate netlist, failures = 0 over
 1695 checks and 22 wakes (logic_bench); its reset test, x_outputs = 0 (logic_reset); through the
 kit's stock OpenROAD flow, worst slack over ss/ff at -40 and 100 C with a 5% derate 2.418 ns

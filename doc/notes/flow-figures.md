@@ -1,9 +1,9 @@
 # The logic through the stock OpenROAD flow: figures and run
 
 Run: `signoff sim signoff/hiplet.toml flow --out build/sim-flow` (the command bench `flow`,
-`bash flow/run_flow.sh`, NUM_CORES 2), 2026-12-24, on the sources of commit c308981 (the flow's
-files unchanged since). 276 s for both designs (sequencer routed in 72 s, decimator in 190 s,
-the rest timing). ORFS in $FLOW_HOME, platform sky130hd, synthesis with SYNTH_ARGS = -noabc and
+`bash flow/run_flow.sh`, NUM_CORES 2), 2026-12-24, on commit a8b85bf: 268 s for both designs
+(the decimator's route about 190 s). The same figures came from the run before, on commit
+c308981, 276 s, before check_setup's warnings were read (none at any corner). ORFS in $FLOW_HOME, platform sky130hd, synthesis with SYNTH_ARGS = -noabc and
 no adder map; the flow repairs at CORNERS = slow fast (SLOW_LIB_FILES ss_n40C_1v60,
 FAST_LIB_FILES ff_n40C_1v95); flow/flow_figures.tcl then times 6_final.odb with the flow's
 6_final.spef at each of ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, one Liberty
