@@ -41,3 +41,12 @@ ff_100C for about 160 flip-flops, the flip-flops alone; the gates add the rest.
 Not run: the flow's `make lvs` (it fails as installed), a DRC of the flow's GDS in KLayout or
 Magic, and a gate-level simulation of the routed netlist (the logic bench runs the Yosys
 netlists of `make rtl`).
+
+Seen on the way: the routed sequencer holds 33 cells, not the 23 of the Yosys netlist that
+`make rtl` writes and the pd bench counts (benches/pd_leakage.py reads
+build/rtl/hiplet_seq_stat.json): the flow adds 5 port buffers (clkdlybuf4s15_1), 4 clock-tree
+buffers and a few resized gates. Read from the same run's 6_final.odb with the pd bench's
+reading of the ff_100C_1v95 Liberty (worst state of each cell), the routed sequencer leaks
+0.391 uA against the 0.278 uA that the pd bench adds at ff (i_powerdown 0.281 uA in the last
+CI run, so about 0.39 uA with the routed cells: still under the 1 uA row, further from the
+0.2 uA stretch). The pd bench was not changed here.
