@@ -18,7 +18,8 @@ export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 10 10 60 60
 export PLACE_DENSITY = 0.35
 
-# Ripple adders of the stock adder map give nothing here; plain gates.
+# No adder map, and -noabc in Yosys's generic synth pass (the flow's own abc pass maps the
+# gates afterwards): at 1 MHz the adders need no speed.
 export ADDER_MAP_FILE :=
 export SYNTH_ARGS = -noabc
 

@@ -18,7 +18,8 @@ export CORNERS = slow fast
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.5
 
-# Plain gates for the adders (the stock map's ripple adders are no gain at 1 MHz).
+# No adder map, and -noabc in Yosys's generic synth pass (the flow's own abc pass maps the
+# gates afterwards): at 1 MHz the adders need no speed.
 export ADDER_MAP_FILE :=
 export SYNTH_ARGS = -noabc
 
