@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Plot one model-bench run: SNDR against input amplitude, and the output spectrum at the peak.
+
+Usage: plot_model.py RUN/model.json [OUT_DIR]
+Reads the model.json that model/bench.py writes in its run folder and writes
+OUT_DIR/sndr_vs_amplitude.png and OUT_DIR/spectrum_peak.png (OUT_DIR defaults to doc/). The
+titles name the run's corner, supply, temperature and sample from the file.
+"""
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def label(rec):
+    seed = rec.get("seed") or "none"
+    return (f"model, {rec.get('corner')} {rec.get('vdd')} V {rec.get('temp_c'):g} C, "
+            f"mismatch sample {seed}")
+
+
+def main(path, out_dir="doc"):
+    rec = json.loads(Path(path).read_text())
+    out = Path(out_dir)
+    pts = rec["sndr_vs_amplitude"]
+    amp = np.array([p["dbfs"] for p in pts])
+    sndr = np.array([p["sndr_db"] for p in pts])
+    peak = rec["peak"]
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ax.plot(amp, sndr, "o-", ms=4)
+    ax.plot([peak["dbfs"]], [peak["sndr_db"]], "rs", ms=6,
+            label=f"peak {peak['sndr_db']:.1f} dB at {peak['dbfs']:.1f} dBFS")
+    ax.axhline(78, color="gray", ls="--", lw=0.8, label="row sndr_peak, 78 dB")
+    ax.set_xlabel("input amplitude (dBFS, FS = 0.9 V differential)")
+    ax.set_ylabel("SNDR, 20 Hz to 4 kHz (dB)")
+    ax.set_title(label(rec), fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8, loc="upper left")
+    fig.tight_layout()
+    fig.savefig(out / "sndr_vs_amplitude.png")
+    spec = rec["spectrum_at_peak"]
+    f = np.array(spec["f_hz"])
+    db = np.array(spec["db"])
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ax.semilogx(f[1:], db[1:], lw=0.5)
+    ax.axvspan(20, 4000, color="green", alpha=0.08, label="signal band")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("power (dB of full scale, per bin)")
+    ax.set_title(f"{label(rec)}\n{spec['n']} samples, Blackman-Harris, "
+                 f"tone {peak['dbfs']:.1f} dBFS", fontsize=9)
+    ax.set_ylim(-170, 5)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(out / "spectrum_peak.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (2, 3):
+        sys.exit(__doc__)
+    main(*sys.argv[1:])

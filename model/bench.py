@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""The model bench (command bench `model`): peak SNDR of the model with its parameters from block
+runs at this corner and sample.
+
+signoff runs it once for each corner and sample, from the project's root, with SIGNOFF_HEADER (the
+kit's lines), SIGNOFF_NETLIST (the cells: INT1 extracted where drawn), SIGNOFF_DIR, SIGNOFF_TEMP
+set. It characterises the blocks (model/characterise.py), runs the model over input amplitudes
+(a sine on FFT bin 67 of 2^16 samples, 1046.9 Hz; one noise draw each, then the three best
+amplitudes again with the noise averaged over four draws), and prints:
+
+    sndr_peak_db           the highest of those averaged SNDRs, 20 Hz to 4 kHz (model/sndr.py)
+    sndr_peak_amp_dbfs     the tone's measured amplitude there
+    the parameters         'name = value' (model/params.py)
+    info lines             SNDR against amplitude, the noise budget at the peak's amplitude (SNDR
+                           with each term of the model alone on the ideal loop), run times
+
+and writes model.json (parameters, SNDR against amplitude, the spectrum at the peak) in
+SIGNOFF_DIR. Exits non-zero, printing no figure, when a characterisation or the model fails.
+"""
+import dataclasses
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import characterise, params as mparams  # noqa: E402
+from model.hiplet_model import Params, modulate  # noqa: E402
+from model.sndr import SndrError, peak, sndr_db, sndr_runs, spectrum  # noqa: E402
+
+N = 2 ** 16
+TONE_BIN = 67
+AMPLITUDES_DBFS = (-60, -40, -20, -10, -6, -5, -4, -3, -2, -1)
+SEED = 1
+SEEDS_AT_TOP = (1, 2, 3, 4)     # the three best amplitudes again, noise averaged over these draws
+
+
+def tone(amp_dbfs, n=N, k=TONE_BIN):
+    return 10 ** (amp_dbfs / 20.0) * np.sin(2 * np.pi * k * np.arange(n) / n)
+
+
+def sweep(p, amplitudes=AMPLITUDES_DBFS, seed=SEED, top_seeds=SEEDS_AT_TOP):
+    """[(set amplitude, measured amplitude, SNDR, draws)] of the model with parameters p: one noise
+    draw at each amplitude, then the three best amplitudes with their noise averaged over
+    top_seeds (a single draw's SNDR spreads by about 0.5 dB rms near the peak)."""
+    out = {}
+    for a in amplitudes:
+        s, am = sndr_db(modulate(tone(a), p, seed=seed))
+        out[a] = (a, float(am), float(s), 1)
+    for a in sorted(amplitudes, key=lambda a: -out[a][2])[:3]:
+        s, am = sndr_runs([modulate(tone(a), p, seed=k) for k in top_seeds])
+        out[a] = (a, float(am), float(s), len(top_seeds))
+    return [out[a] for a in amplitudes]
+
+
+def budget(p, amp, seed=SEED):
+    """SNDR at one amplitude, one noise draw: the ideal loop, each term alone on it, and all."""
+    ideal = Params()
+    terms = {
+        "ideal loop (quantisation)": ideal,
+        "+ kT/C of Cs1 and Cs2": dataclasses.replace(ideal, temp_k=p.temp_k, cs1_f=p.cs1_f,
+                                                      cs2_f=p.cs2_f),
+        "+ OTA1 thermal": dataclasses.replace(ideal, ota1_thermal_v=p.ota1_thermal_v),
+        "+ OTA1 flicker": dataclasses.replace(ideal, ota1_flicker_v=p.ota1_flicker_v),
+        "+ finite gain, offsets, ranges": dataclasses.replace(
+            ideal, e1_u=p.e1_u, e1_v=p.e1_v, e2_u=p.e2_u, e2_v=p.e2_v, c1_hold=p.c1_hold,
+            c1_int=p.c1_int, c2_hold=p.c2_hold, c2_int=p.c2_int, u1_range=p.u1_range,
+            u2_range=p.u2_range, vos_comp_v=p.vos_comp_v, a1=p.a1),
+        "+ settling": dataclasses.replace(ideal, slew_rate=p.slew_rate, tau=p.tau, t_p2=p.t_p2),
+        "all": p,
+    }
+    return {name: float(sndr_db(modulate(tone(amp), q, seed=seed))[0]) for name, q in terms.items()}
+
+
+def main():
+    t_start = time.time()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as e:
+        print(f"ERROR: the bench's environment is incomplete: {e}")
+        return 1
+    try:
+        c, times = characterise.characterise(header, netlist, run_dir / "char", temp_c)
+    except characterise.CharError as e:
+        print(f"ERROR: characterisation: {e}")
+        return 1
+    t_char = time.time() - t_start
+    p = mparams.to_params(c)
+    t0 = time.time()
+    try:
+        points = sweep(p)
+        best_amp, best = peak([(a, s) for a, _, s, draws in points if draws > 1])
+        measured = {a: am for a, am, _, _ in points}[best_amp]
+        terms = budget(p, best_amp)
+        f, pw = spectrum(2.0 * modulate(tone(best_amp), p, seed=SEED) - 1.0)
+    except (SndrError, ValueError) as e:
+        print(f"ERROR: model: {e}")
+        return 1
+    t_model = time.time() - t0
+    for a, am, s, draws in points:
+        print(f"info sndr at {a} dBFS (measured {am:.2f} dBFS): {s:.2f} dB, {draws} noise draw(s)")
+    for name, s in terms.items():
+        print(f"info budget at {best_amp} dBFS: {name}: {s:.2f} dB")
+    print(f"info run time: integrators' deck {times['int_s']:.1f} s, comparator's deck "
+          f"{times['comp_s']:.1f} s, model {t_model:.1f} s, in all {time.time() - t_start:.1f} s")
+    for line in mparams.lines(c):
+        print(line)
+    print(f"sndr_peak_amp_dbfs = {measured:.3f}")
+    print(f"sndr_peak_db = {best:.3f}")
+    keep = f <= 100e3
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER"), "temp_c": temp_c,
+        "vdd": os.environ.get("SIGNOFF_VDD"), "seed": os.environ.get("SIGNOFF_SEED"),
+        "parameters": {k: v for k, v in c.items()},
+        "sndr_vs_amplitude": [{"set_dbfs": a, "dbfs": am, "sndr_db": s, "draws": d}
+                              for a, am, s, d in points],
+        "peak": {"set_dbfs": best_amp, "dbfs": measured, "sndr_db": best},
+        "budget_db": terms,
+        "spectrum_at_peak": {"n": N, "tone_bin": TONE_BIN, "f_hz": f[keep].round(3).tolist(),
+                             "db": (10 * np.log10(pw[keep] + 1e-30)).round(2).tolist()},
+        "run_time_s": {"characterisation": t_char, "model": t_model, **times},
+    }
+    (run_dir / "model.json").write_text(json.dumps(record))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

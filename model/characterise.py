@@ -1,0 +1,345 @@
+"""Short block characterisations that give the model its parameters, at one corner and sample.
+
+Two decks, each the kit's header and the run's netlist followed by deck text of the project's
+benches, run by ngspice (one thread) in a folder of their own:
+
+1. The integrators (benches/int_ac.inc: INT1 loaded by INT2, both by their pins, biased by
+   hiplet_bias, every switch static in one phase, DC laws on the loop-break pins), with three
+   lines changed: the break-point sources of the summing nodes get a series source of -U/2 and
+   +U/2 from a sweep node, so that the laws close each OTA's loop at u = U (the integrator's
+   level at the end of P2), and VREFP/VREFN swap at T_STEP (the full-scale step of the bottom
+   plates, 1.8 V differential, through the integrator's own reference switches and kick
+   resistors). Analyses, in P2 (ph1 = 0) unless said:
+   - noise: the noise bench's own .control (benches/noise.sp; both phases), whose lines
+     'noisephase' and four noise files benches/noise_post.py reads: OTA1's in-band thermal and
+     flicker noise (its functions, imported), and the feedback factors, gate and integrating
+     capacitances, which give c_hold = (Ci + Cp)/Ci and c_int = (Ci + Cp + Cs + Ct)/Ci;
+   - .dc of U from 0 to +-U_MAX: each OTA's virtual-ground error e = v(gp) - v(gn) against its
+     output (gain against output level, offset at u = 0, output range);
+   - .tran of the reference swap: a1 from the settled step (finite gain taken out), the slew
+     rate (largest |du1/dt|) and the linear time constant (from 1 % to 0.1 % of the step).
+2. The comparator (benches/comp_offset.sp with benches/measure_comp_offset.inc): vos_comp_mv.
+
+Any ngspice error, an ERROR line, a missing figure or file raises CharError.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import noise_post  # noqa: E402
+
+T_CLK = 976.5625e-9
+T_P2 = T_CLK / 2 - 15e-9         # P2 less the largest non-overlap gap the clock generator may have
+U_STEP = 0.2                     # V, grid of the gain sweep
+U_MAX = 1.2                      # V, ends of the gain sweep
+MIN_GAIN = 100.0                 # the output range ends where the incremental gain falls below this
+MAX_DROPPED = 3                  # points of the gain sweep that may be dropped as unconverged
+T_STEP = 50e-9                   # s, the DAC selects' swap
+T_END = 650e-9                   # s, end of the step's transient
+CS2_F = 0.125e-12                # F, Cs2 (the plan's value; INT2's capacitors are not characterised)
+CI2_F = 0.5e-12
+CD2_F = 0.0625e-12
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CharError(Exception):
+    pass
+
+
+def _bench_text(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+def _swap(text, old, new):
+    """text with the one line old replaced by new; the line must be there exactly once."""
+    lines = text.split("\n")
+    hits = [i for i, line in enumerate(lines) if line.strip() == old]
+    if len(hits) != 1:
+        raise CharError(f"expected the line '{old}' once in the deck text, found it {len(hits)} times")
+    lines[hits[0]] = new
+    return "\n".join(lines)
+
+
+def _control_body(text):
+    """The lines inside the .control block of a deck text."""
+    m = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", text, re.M | re.S)
+    if not m:
+        raise CharError("no .control block in the deck text")
+    return m.group(1).strip("\n")
+
+
+def int_deck(header, netlist):
+    """The integrators' characterisation deck."""
+    body = _bench_text("int_ac.inc")
+    for side, pin, sign in (("1tp", "1p", "-0.5"), ("1tn", "1n", "0.5"),
+                            ("2tp", "2p", "-0.5"), ("2tn", "2n", "0.5")):
+        body = _swap(body, f"V{side} g{pin} s{pin} dc 0 ac 0",
+                     f"V{side} g{pin} w{side} dc 0 ac 0\nE{side}w w{side} s{pin} usw 0 {sign}")
+    # the DAC selects swap in P2 (y from +1 to -1; in P1, ph1 = 1, they stay as they were):
+    # dp falls at T_STEP, dn rises 2 ns later (break before make), 1 ns edges
+    a, b, c, d = (f"{t * 1e9:.4g}n" for t in (T_STEP, T_STEP + 1e-9, T_STEP + 2e-9, T_STEP + 3e-9))
+    body = _swap(body, "Vdp dp 0 {(1-ph1)*vdd}", f"Vdp dp 0 pwl(0 {{(1-ph1)*vdd}} {a} {{(1-ph1)*vdd}} {b} 0)")
+    body = _swap(body, "Vdpb dp_b 0 {ph1*vdd}", f"Vdpb dp_b 0 pwl(0 {{ph1*vdd}} {a} {{ph1*vdd}} {b} {{vdd}})")
+    body = _swap(body, "Vdn dn 0 0", f"Vdn dn 0 pwl(0 0 {c} 0 {d} {{(1-ph1)*vdd}})")
+    body = _swap(body, "Vdnb dn_b 0 {vdd}", f"Vdnb dn_b 0 pwl(0 {{vdd}} {c} {{vdd}} {d} {{ph1*vdd}})")
+    noise = _control_body(_bench_text("noise.sp"))
+    if "$ROOT" in noise:
+        raise CharError("the noise bench's .control names $ROOT")
+    inductors = re.findall(r"^(L\w+) \S+ \S+ 1e12\s*$", body, re.M)
+    if len(inductors) < 6:
+        raise CharError(f"expected the DC laws' 1e12 H inductors in int_ac.inc, found {inductors}")
+    alter = "\n".join(f"alter @{name.lower()}[inductance]=1e3" for name in inductors)
+    vecs = "v(u1p)-v(u1n) v(g1p)-v(g1n) v(u2p)-v(u2n) v(g2p)-v(g2n)"
+    return f"""* Hiplet model: characterisation of the integrators (model/characterise.py)
+.include {header}
+.include {netlist}
+{body}
+Vusw usw 0 0
+.control
+set num_threads=1
+set filetype=ascii
+set wr_singlescale
+* ---- in P2 (ph1 = 0): the gain sweep with tolerances that resolve microvolts. Under signoff's
+* settings (ngbehavior=hsa) each point starts over with gmin stepping, and some land off the
+* curve (model/characterise.py's gain_table drops them)
+option reltol=1e-5 vntol=1e-8 abstol=1e-13
+* gain against output level: U from 0 outwards, each point from the one before
+dc Vusw 0 {U_MAX} {U_STEP}
+wrdata gain_up.txt {vecs}
+dc Vusw 0 {-U_MAX} {-U_STEP}
+wrdata gain_dn.txt {vecs}
+* ---- the full-scale step (DAC selects swapped at {T_STEP * 1e9:.0f} ns). The DC laws' 1e12 H
+* inductors stop the transient at its first step or at the swap; at 1e3 H they are still open
+* over the step (over 1 us they pass under 1e-16 C, 1e-4 of the step's charge). ngspice's default
+* tolerances: tighter ones (reltol 1e-5) stop it at the swap, and 1e-4 gave the same step to 1 uV
+* and the same time constant
+option reltol=1e-3 vntol=1e-6 abstol=1e-12
+{alter}
+tran 1n {T_END:.4g} 0 2n
+wrdata step.txt v(u1p)-v(u1n) v(g1p)-v(g1n) v(dp)-v(dn) v(refp)-v(refn)
+* ---- noise: the noise bench's analyses (benches/noise.sp), both phases; each reloads the circuit
+{noise}
+echo "char done"
+.endc
+.end
+"""
+
+
+def comp_deck(header, netlist):
+    """The comparator offset deck: the comp_offset bench's text after its title line."""
+    text = _bench_text("comp_offset.sp")
+    body = text.split("\n", 1)[1].replace("$ROOT", str(ROOT))
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
+    return f"""* Hiplet model: comparator offset (model/characterise.py, benches/comp_offset.sp)
+.include {header}
+.include {netlist}
+{body}
+.end
+"""
+
+
+def run_ngspice(deck_text, folder, name):
+    """Run one deck in folder; the log text. Raises on a non-zero exit or an error line."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=f,
+                           stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(error|ERROR)\b", line) or "simulation interrupted" in line.lower()
+           or "aborted" in line.lower()]
+    if r.returncode != 0 or bad:
+        raise CharError(f"ngspice on {deck} (exit {r.returncode}): " + "; ".join(bad[:3]))
+    return text
+
+
+def read_wrdata(path, ncols):
+    """The columns (scale, then ncols vectors) of a wrdata file written with wr_singlescale."""
+    path = Path(path)
+    if not path.exists():
+        raise CharError(f"missing {path.name}")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not re.fullmatch(NUMBER, words[0]):
+            continue                                  # the names line
+        if len(words) != ncols + 1 or not all(re.fullmatch(NUMBER, w) for w in words):
+            raise CharError(f"{path.name}: garbled line {line!r}")
+        rows.append([float(w) for w in words])
+    if len(rows) < 3:
+        raise CharError(f"{path.name}: {len(rows)} rows")
+    return np.array(rows).T
+
+
+def converged(u, e):
+    """A mask of the sweep's points that lie on the curve. The virtual-ground error moves away from
+    its value at u = 0 (the offset) as |u| grows, on each side; a point that is further from it
+    than a point further out is one where the operating point landed off the curve (seen under
+    ngbehavior=hsa: u1 3.5 to 25 mV short of U at a few points, the points on either side on the
+    curve)."""
+    keep = np.ones(len(u), dtype=bool)
+    mid = int(np.argmin(np.abs(u)))
+    e = e - e[mid]
+    for side in (np.arange(mid + 1, len(u)), np.arange(mid - 1, -1, -1)):
+        smallest = np.inf
+        for i in side[::-1]:                           # from the outermost point inwards
+            if abs(e[i]) > smallest:
+                keep[i] = False
+            else:
+                smallest = abs(e[i])
+    return keep
+
+
+def gain_table(up, dn):
+    """From the two half sweeps (columns U, u1, e1, u2, e2): for each OTA the grid, the virtual-
+    ground errors on it and the output range (V), the incremental gain at u = 0 (V/V), its offset
+    (e at u = 0) and the number of points dropped as unconverged."""
+    data = np.concatenate([dn[:, ::-1], up[:, 1:]], axis=1)          # U rising, 0 once
+    if not np.all(np.diff(data[0]) > 0):
+        raise CharError("the gain sweep is not monotonic in U")
+    out = {}
+    for name, iu, ie in (("1", 1, 2), ("2", 3, 4)):
+        keep = converged(data[0], data[ie])
+        dropped = int(np.sum(~keep))
+        if dropped > MAX_DROPPED:
+            raise CharError(f"OTA{name}: {dropped} points of the gain sweep are off the curve "
+                            f"(e {np.round(data[ie] * 1e6, 1).tolist()} uV)")
+        u, e = data[iu][keep], data[ie][keep]
+        du, de = np.diff(u), np.diff(e)
+        if not np.all(du > 0):
+            raise CharError(f"OTA{name}'s output does not rise with U in the gain sweep")
+        if np.any(de >= 0):
+            raise CharError(f"OTA{name}'s virtual-ground error does not fall as its output rises "
+                            f"(e {np.round(e * 1e6, 1).tolist()} uV): not a negative gain")
+        gain = -du / de
+        mid = int(np.argmin(np.abs(u)))
+        if not (mid > 0 and mid < len(u) - 1 and abs(u[mid]) < 0.01):
+            raise CharError(f"OTA{name}: no point of the gain sweep at u = 0")
+        lo = mid
+        while lo > 0 and gain[lo - 1] >= MIN_GAIN:
+            lo -= 1
+        hi = mid
+        while hi < len(gain) and gain[hi] >= MIN_GAIN:
+            hi += 1
+        if hi - lo < 4:
+            raise CharError(f"OTA{name}: gain under {MIN_GAIN} near u = 0 (gains {np.round(gain).tolist()})")
+        u_k, e_k = u[lo:hi + 1], e[lo:hi + 1]
+        rng = min(-u_k[0], u_k[-1])
+        grid = np.linspace(-rng, rng, int(round(2 * rng / (U_STEP / 4))) + 1)
+        out[name] = {"grid": grid, "e": np.interp(grid, u_k, e_k), "range": rng,
+                     "a0": float(0.5 * (gain[mid - 1] + gain[mid])), "vos": float(e[mid]),
+                     "dropped": dropped}
+    return out
+
+
+def step_figures(t, u1, e1, sel, fsv, c_int):
+    """a1, slew rate (V/s) and time constant (s) of the step of u1 that the DAC selects' swap
+    (sel = v(dp) - v(dn), from +vdd to -vdd) makes: the bottom plates move by -2 FS
+    (fsv = v(refp) - v(refn))."""
+    before = t < T_STEP
+    after = t > T_END - 50e-9
+    if before.sum() < 2 or after.sum() < 2:
+        raise CharError("the step's transient does not reach before and after the swap")
+    du = u1[after].mean() - u1[before].mean()
+    de = e1[after].mean() - e1[before].mean()
+    if not (sel[before].min() > 0.5 * sel[0] > 0 and sel[after].max() < -0.5 * sel[0]):
+        raise CharError("the DAC selects did not swap from dp to dn")
+    dvb = -2.0 * fsv[after].mean()
+    a1 = -(du - c_int * de) / dvb
+    if not 0.1 < a1 < 0.5:
+        raise CharError(f"step gain {a1:.4f}: the integrator did not integrate the step")
+    grid = np.arange(T_STEP, T_END, 0.5e-9)
+    ug = np.interp(grid, t, u1)
+    span = 8                                                   # slope over 4 ns
+    slope = (ug[span:] - ug[:-span]) / (grid[span:] - grid[:-span])
+    slew = float(np.max(np.abs(slope)))
+    final = u1[after].mean()
+    err = np.abs(ug - final)
+    def last_above(level):
+        idx = np.nonzero(err > level)[0]
+        if len(idx) == 0 or idx[-1] >= len(grid) - 1:
+            raise CharError(f"the step does not settle within {level * 1e3:.3f} mV")
+        return grid[idx[-1]]
+    t1 = last_above(0.01 * abs(du))
+    t2 = last_above(0.001 * abs(du))
+    tau = (t2 - t1) / math.log(10.0)
+    if not (0 < tau < 200e-9):
+        raise CharError(f"time constant {tau} s out of range")
+    t_settle = last_above(0.0005 * abs(du)) - T_STEP
+    # the slew-then-linear law's own time to 0.05 % of this step; what the step took beyond it
+    # (the kick the wrong way at the swap, and its recovery) is the kick time, taken off P2
+    knee = slew * tau
+    size = abs(du)
+    t_law = ((size - knee) / slew + tau * math.log(knee / (0.0005 * size)) if size > knee
+             else tau * math.log(1.0 / 0.0005))
+    return {"a1": float(a1), "slew": slew, "tau": float(tau), "step_v": float(du),
+            "t_settle_step": float(t_settle), "t_kick": float(max(0.0, t_settle - t_law))}
+
+
+def figure(text, name):
+    found = re.findall(r"^" + re.escape(name) + r" = (" + NUMBER + r")\s*$", text, re.M)
+    if len(found) != 1:
+        raise CharError(f"expected one '{name} = ...' line, found {len(found)}")
+    return float(found[0])
+
+
+def characterise(header, netlist, folder, temp_c):
+    """{name: value} of every parameter of the model at this corner and sample, and the decks'
+    run times. header: the kit's lines (a file); netlist: the cells of the run."""
+    folder = Path(folder)
+    times = {}
+    t0 = time.time()
+    log = run_ngspice(int_deck(header, netlist), folder, "char_int")
+    times["int_s"] = time.time() - t0
+    if "char done" not in log:
+        raise CharError("the integrators' deck stopped before its end")
+    try:
+        ph = noise_post.phases(log)
+        r = noise_post.cp_over_cs(ph)
+        files = [noise_post.read_raw((folder / f"noise_{k}_{p}.raw").read_text())
+                 for k, p in (("wide", "p2"), ("wide", "p1"), ("band", "p2"), ("band", "p1"))]
+        devs = noise_post.devices(noise_post.subckts(Path(netlist).read_text()))
+        thermal, flick = noise_post.estimate(r, devs, *files)
+    except (noise_post.NoiseError, OSError) as e:
+        raise CharError(f"noise: {e}")
+    b2, cg, ci = ph["0"]
+    b1 = ph["1"][0]
+    c_hold = 1.0 / b1 + cg / ci
+    c_int = 1.0 / b2 + cg / ci
+    up = read_wrdata(folder / "gain_up.txt", 4)
+    dn = read_wrdata(folder / "gain_dn.txt", 4)
+    gains = gain_table(up, dn)
+    st = read_wrdata(folder / "step.txt", 4)
+    step = step_figures(st[0], st[1], st[2], st[3], st[4], c_int)
+    t0 = time.time()
+    clog = run_ngspice(comp_deck(header, netlist), folder, "char_comp")
+    times["comp_s"] = time.time() - t0
+    vos_comp = figure(clog, "vos_comp_mv") * 1e-3
+    return {
+        "a1": step["a1"], "ci1_f": ci, "cs1_f": step["a1"] * ci, "cp_over_cs": r,
+        "c1_hold": c_hold, "c1_int": c_int, "c2_hold": 1.0, "c2_int": 1.0 + (CS2_F + CD2_F) / CI2_F,
+        "cs2_f": CS2_F,
+        "e1_u": gains["1"]["grid"].tolist(), "e1_v": gains["1"]["e"].tolist(),
+        "e2_u": gains["2"]["grid"].tolist(), "e2_v": gains["2"]["e"].tolist(),
+        "u1_range": gains["1"]["range"], "u2_range": gains["2"]["range"],
+        "a0_1_db": 20 * math.log10(gains["1"]["a0"]), "a0_2_db": 20 * math.log10(gains["2"]["a0"]),
+        "sweep_dropped": gains["1"]["dropped"] + gains["2"]["dropped"],
+        "vos_ota1_v": gains["1"]["vos"], "vos_ota2_v": gains["2"]["vos"],
+        "slew_rate": step["slew"], "tau": step["tau"], "t_p2": T_P2,
+        "t_settle_step": step["t_settle_step"], "t_kick": step["t_kick"],
+        "ota1_thermal_v": thermal, "ota1_flicker_v": flick,
+        "vos_comp_v": vos_comp, "temp_k": float(temp_c) + 273.15,
+    }, times

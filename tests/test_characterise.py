@@ -1,0 +1,176 @@
+"""Tests of model/characterise.py's measurement on known data: the gain sweep's table and range,
+the step's a1, slew rate and time constant, the deck text it builds and the files it reads."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import characterise as ch  # noqa: E402
+
+
+def sweep_halves(a0=4000.0, vos=1e-3, knee=1.05, a0_2=3000.0):
+    """The two half sweeps (columns U, u1, e1, u2, e2) of OTAs of gain a0 and a0_2 within +-knee,
+    falling to 20 beyond it: with the laws u = U + e, e = vos - u/A(u)."""
+    def half(us):
+        rows = []
+        for U in us:
+            cols = [U]
+            for a, off in ((a0, vos), (a0_2, -vos)):
+                # solve u = U + e(u), e(u) = off - u/a inside the knee, steeper outside
+                u = U
+                for _ in range(200):
+                    over = max(abs(u) - knee, 0.0) * math.copysign(1.0, u)
+                    e = off - u / a - over / 20.0
+                    u = U + e
+                cols += [u, e]
+            rows.append(cols)
+        return np.array(rows).T
+    up = half(np.round(np.arange(0, 1.2 + 1e-9, 0.1), 9))
+    dn = half(-np.round(np.arange(0, 1.2 + 1e-9, 0.1), 9))
+    return up, dn
+
+
+def test_gain_table_known_ota():
+    up, dn = sweep_halves()
+    g = ch.gain_table(up, dn)
+    assert g["1"]["a0"] == pytest.approx(4000.0, rel=1e-3)
+    assert g["2"]["a0"] == pytest.approx(3000.0, rel=1e-3)
+    # e at U = 0: the offset seen with the loop closed at unity, vos (1 - 1/A)
+    assert g["1"]["vos"] == pytest.approx(1e-3 * (1 - 1 / 4000.0), abs=1e-8)
+    assert g["2"]["vos"] == pytest.approx(-1e-3 * (1 - 1 / 3000.0), abs=1e-8)
+    # the last point within the knee, 1.0 V, ends the range (gain 100 or more on each side)
+    assert g["1"]["range"] == pytest.approx(1.0, abs=0.01)
+    grid, e = g["1"]["grid"], g["1"]["e"]
+    assert np.allclose(np.diff(grid), grid[1] - grid[0])
+    assert np.interp(0.5, grid, e) == pytest.approx(1e-3 - 0.5 / 4000, abs=1e-7)
+
+
+def test_gain_table_either_order_of_sides():
+    # a weaker negative side: the range is the smaller side's
+    up, dn = sweep_halves(knee=1.05)
+    up2, dn2 = sweep_halves(knee=0.85)
+    g = ch.gain_table(up, dn2)
+    assert g["1"]["range"] == pytest.approx(0.8, abs=0.01)
+    g = ch.gain_table(up2, dn)
+    assert g["1"]["range"] == pytest.approx(0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("at", [[3], [7], [7, 8]])
+def test_gain_table_drops_points_off_the_curve(at):
+    # points of the sweep that landed 3.5 to 25 mV off the curve (as seen under ngbehavior=hsa),
+    # near the middle or the end of the range, alone or two together: dropped, and the figures
+    # are those of the clean sweep
+    up, dn = sweep_halves()
+    clean = ch.gain_table(up, dn)
+    for k in at:
+        dn[2, k] += 3.5e-3 * k
+        dn[1, k] += 3.5e-3 * k
+    g = ch.gain_table(up, dn)
+    assert g["1"]["dropped"] == len(at) and clean["1"]["dropped"] == 0
+    assert g["1"]["range"] == pytest.approx(clean["1"]["range"])
+    assert g["1"]["a0"] == pytest.approx(clean["1"]["a0"], rel=1e-6)
+    assert g["2"]["dropped"] == 0
+
+
+def test_gain_table_too_many_off_fails():
+    up, dn = sweep_halves()
+    for k in (2, 4, 6, 8):
+        dn[2, k] += 5e-3
+        dn[1, k] += 5e-3
+    with pytest.raises(ch.CharError):
+        ch.gain_table(up, dn)
+
+
+def test_gain_table_wrong_sign_fails():
+    up, dn = sweep_halves()
+    up[2], dn[2] = -up[2], -dn[2]
+    with pytest.raises(ch.CharError):
+        ch.gain_table(up, dn)
+
+
+def step_wave(a1=0.25, slew=10e6, tau=25e-9, fsv=0.9, c_int=1.36, a0=4000.0):
+    """u1 of the step: the bottom plates move by -2 FS at T_STEP; u1 slews at slew until it is
+    slew*tau from its end (0.25 V of the 0.45 V step), then settles with tau; e = -u1/a0."""
+    t = np.arange(0, ch.T_END + 1e-12, 0.5e-9)
+    du = -a1 * (-2 * fsv) / (1 + c_int / a0)
+    knee = slew * tau
+    t_s = (du - knee) / slew
+    x = t - ch.T_STEP
+    u = np.where(x < 0, 0.0, np.where(x < t_s, slew * x, du - knee * np.exp(-(x - t_s) / tau)))
+    sel = np.where(t < ch.T_STEP, 1.8, -1.8)
+    return t, u, -u / a0, sel, np.full_like(t, fsv), du, t_s
+
+
+def test_step_known():
+    t, u, e, sel, fsv, du, t_s = step_wave()
+    f = ch.step_figures(t, u, e, sel, fsv, 1.36)
+    assert f["a1"] == pytest.approx(0.25, rel=1e-4)
+    assert f["slew"] == pytest.approx(10e6, rel=0.02)
+    assert f["tau"] == pytest.approx(25e-9, rel=0.03)
+    t_law = t_s + 25e-9 * math.log(10e6 * 25e-9 / (0.0005 * du))
+    assert f["t_settle_step"] == pytest.approx(t_law, abs=1.5e-9)
+    assert f["t_kick"] == pytest.approx(0.0, abs=2e-9)
+
+
+def test_step_slower_is_slower():
+    f1 = ch.step_figures(*step_wave(tau=20e-9)[:5], 1.36)
+    f2 = ch.step_figures(*step_wave(tau=40e-9)[:5], 1.36)
+    assert f2["tau"] > 1.8 * f1["tau"]
+
+
+def test_step_without_swap_fails():
+    t, u, e, sel, fsv, _, _ = step_wave()
+    with pytest.raises(ch.CharError):
+        ch.step_figures(t, u, e, np.full_like(t, 1.8), fsv, 1.36)
+
+
+def test_step_unsettled_fails():
+    t, u, e, sel, fsv, _, _ = step_wave(tau=300e-9)
+    with pytest.raises(ch.CharError):
+        ch.step_figures(t, u, e, sel, fsv, 1.36)
+
+
+def test_wrdata(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text(" v-sweep u1 e1\n 0.0 1.0 2.0\n 0.1 1.5 2.5\n 0.2 2.0 3.0\n")
+    d = ch.read_wrdata(p, 2)
+    assert d.shape == (3, 3) and d[2, 1] == 2.5
+    p.write_text(" 0.0 1.0 2.0\n 0.1 1.5 x\n 0.2 2.0 3.0\n")
+    with pytest.raises(ch.CharError):
+        ch.read_wrdata(p, 2)
+    with pytest.raises(ch.CharError):
+        ch.read_wrdata(tmp_path / "none.txt", 2)
+
+
+def test_figure_once():
+    assert ch.figure("x\nvos_comp_mv = -1.5\n", "vos_comp_mv") == -1.5
+    for text in ("", "vos_comp_mv = 1\nvos_comp_mv = 2\n", "vos_comp_mv = nan\n"):
+        with pytest.raises(ch.CharError):
+            ch.figure(text, "vos_comp_mv")
+
+
+def test_int_deck_changes_only_its_lines():
+    deck = ch.int_deck("/h.spice", "/n.spice")
+    assert ".include /h.spice" in deck and ".include /n.spice" in deck
+    for line in ("E1tpw w1tp s1p usw 0 -0.5", "E1tnw w1tn s1n usw 0 0.5", "V1tp g1p w1tp dc 0 ac 0",
+                 "E2tpw w2tp s2p usw 0 -0.5", "Vusw usw 0 0", "noise v(s1p,s1n) V1tp dec 20 1 1g 1"):
+        assert line in deck
+    assert "alter @l1lp[inductance]=1e3" in deck
+    assert "V1tp g1p s1p" not in deck and "$ROOT" not in deck
+
+
+def test_int_deck_fails_when_a_line_is_gone(monkeypatch):
+    real = ch._bench_text
+    monkeypatch.setattr(ch, "_bench_text",
+                        lambda name: real(name).replace("Vdn dn 0 0", "Vdn dn 0 0.1"))
+    with pytest.raises(ch.CharError):
+        ch.int_deck("/h.spice", "/n.spice")
+
+
+def test_comp_deck():
+    deck = ch.comp_deck("/h.spice", "/n.spice")
+    assert "$ROOT" not in deck and "measure_comp_offset.inc" in deck
+    assert deck.count("\n.end\n") == 1 and deck.splitlines()[0].startswith("*")

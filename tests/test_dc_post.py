@@ -1,0 +1,180 @@
+"""Tests of model/dc_post.py (the dc bench's model_error) on raw files with known waveforms: the
+release, valid's edge, the bits, the cycles' alignment, and the runs that must fail."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import characterise, dc_post, rawfile  # noqa: E402
+from model.hiplet_model import Params, modulate  # noqa: E402
+
+T = dc_post.T_CLK
+R_CYCLE, M_CYCLE = 13, 17           # release and valid cycles, as in the dc bench at tt
+U_REL = (0.012, -0.020)             # u1, u2 at the release (V)
+XIN = 0.5
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    n = len(vectors["time"])
+    head = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {n}", "Variables:"]
+    head += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}" for i, name in enumerate(names)]
+    data = np.column_stack([vectors[k] for k in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data)
+
+
+def waves(bits_from=R_CYCLE, cycles=M_CYCLE + 200, rst_fall=True, valid_rise=True, pulse=False):
+    """Waveforms of a run: the bits are the ideal model's from the state U_REL at the release's
+    cycle (bits_from), each held from its P1 into the next cycle's P1."""
+    t = np.arange(0, cycles * T, 5e-9)
+    vdd = np.full_like(t, 1.8)
+    t_rel = (R_CYCLE + 0.5) * T + 6e-9
+    rst = np.where((t > 2e-6) & (t < t_rel if rst_fall else True), 1.8, 0.0)
+    if pulse:                        # an earlier reset pulse that is not the release
+        rst = np.where((t > 0.5e-6) & (t < 1.0e-6), 1.8, rst)
+    valid = np.where((t > (M_CYCLE + 0.5) * T + 5e-9) & valid_rise, 1.8, 0.0)
+    n = cycles - bits_from
+    y = modulate(np.full(n, XIN), Params(), u0=(U_REL[0] / 0.9, U_REL[1] / 0.9))
+    cyc = np.floor((t - 0.5 * T - 3e-9) / T).astype(int)
+    k = cyc - bits_from
+    bs = np.where((k >= 0) & (k < n), y[np.clip(k, 0, n - 1)], 0) * 1.8 * (valid > 0.9)
+    u1 = np.where(t < t_rel, U_REL[0], U_REL[0] + 0.1 * np.sin((t - t_rel) * 1e6))
+    u2 = np.where(t < t_rel, U_REL[1], U_REL[1] + 0.05 * np.sin((t - t_rel) * 1e6))
+    w = {"time": t, "v(vdd)": vdd, "v(valid)": valid, "v(bs)": bs, "v(xdut.rst)": rst,
+         "v(xdut.u1p)": 0.75 + u1 / 2, "v(xdut.u1n)": 0.75 - u1 / 2,
+         "v(xdut.u2p)": 0.75 + u2 / 2, "v(xdut.u2n)": 0.75 - u2 / 2}
+    ones = y[M_CYCLE - bits_from:M_CYCLE - bits_from + 192].mean() if n > M_CYCLE - bits_from else 0
+    return w, t_rel, ones
+
+
+def run_folder(tmp_path, w, ones, xin=XIN):
+    write_raw(tmp_path / "modulator.raw", w)
+    (tmp_path / "run.sp").write_text(f"* run\n.include /kit/models.spice\n.temp 27\n.include cells.spice\n"
+                                     f".param xin={xin}\n.end\n")
+    (tmp_path / "run.log").write_text(f"t_valid_us = 16.1\nones_density = {ones:.6f}\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    return tmp_path
+
+
+def test_reads_the_run(tmp_path):
+    w, t_rel, ones = waves()
+    write_raw(tmp_path / "m.raw", w)
+    r = rawfile.read(tmp_path / "m.raw", dc_post.VECTORS)
+    t_r, u, t_v, bits = dc_post.transistor_run(r)
+    assert t_r == pytest.approx(t_rel, abs=5e-9)
+    assert dc_post.cycle(t_r) == R_CYCLE and dc_post.cycle(t_v) == M_CYCLE
+    assert u == pytest.approx(U_REL, abs=1e-4)
+    assert bits.mean() == pytest.approx(ones) and len(bits) == 192
+
+
+def test_model_from_the_release_agrees(tmp_path):
+    w, _, _ = waves()
+    t_r, u, t_v, bits = dc_post.transistor_run(w)
+    mb = dc_post.model_bits(Params(), XIN, t_r, u, t_v)
+    assert np.array_equal(mb, bits)
+
+
+def test_a_cycle_off_disagrees(tmp_path):
+    # the same waveforms with the bits started one cycle late: the bit-by-bit comparison sees it
+    w, _, _ = waves(bits_from=R_CYCLE + 1)
+    t_r, u, t_v, bits = dc_post.transistor_run(w)
+    assert not np.array_equal(dc_post.model_bits(Params(), XIN, t_r, u, t_v), bits)
+
+
+def test_release_is_the_last_fall_before_valid(tmp_path):
+    w, t_rel, _ = waves(pulse=True)
+    t_r, _, _, _ = dc_post.transistor_run(w)
+    assert t_r == pytest.approx(t_rel, abs=5e-9)
+
+
+@pytest.mark.parametrize("kind", ["no release", "no valid", "short"])
+def test_missing_edges_fail(kind):
+    if kind == "short":
+        w, _, _ = waves(cycles=M_CYCLE + 100)
+    else:
+        w, _, _ = waves(rst_fall=kind != "no release", valid_rise=kind != "no valid")
+    with pytest.raises(dc_post.PostError):
+        dc_post.transistor_run(w)
+
+
+def canned(*args, **kwargs):
+    """A characterisation's values (those of the ideal loop) in place of the ngspice runs."""
+    c = {"a1": 0.25, "ci1_f": 2.4e-12, "cs1_f": 0.6e-12, "cp_over_cs": 0.0, "c1_hold": 1.0,
+         "c1_int": 1.25, "c2_hold": 1.0, "c2_int": 1.375, "cs2_f": 0.125e-12,
+         "e1_u": [], "e1_v": [], "e2_u": [], "e2_v": [], "u1_range": 1.0, "u2_range": 1.0,
+         "a0_1_db": 72.0, "a0_2_db": 70.0, "vos_ota1_v": 0.0, "vos_ota2_v": 0.0,
+         "slew_rate": 40e6, "tau": 25e-9, "t_p2": 473e-9, "t_kick": 80e-9, "t_settle_step": 280e-9,
+         "ota1_thermal_v": 22e-6, "ota1_flicker_v": 26e-6, "vos_comp_v": 0.0, "temp_k": 300.15,
+         "sweep_dropped": 0}
+    return c, {"int_s": 1.0, "comp_s": 1.0}
+
+
+def figures(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()
+            if " = " in line and not line.startswith(("info", "ERROR"))}
+
+
+def test_main_prints_model_error(tmp_path, monkeypatch, capsys):
+    w, _, ones = waves()
+    run_folder(tmp_path, w, ones)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(characterise, "characterise", canned)
+    assert dc_post.main() == 0
+    f = figures(capsys.readouterr().out)
+    assert f["model_error"] == pytest.approx(0.0, abs=1e-9)
+    assert f["model_ones_density"] == pytest.approx(ones)
+    assert (tmp_path / "model" / "header.spice").read_text().splitlines()[-1] == ".temp 27"
+
+
+def test_main_other_input_has_an_error(tmp_path, monkeypatch, capsys):
+    # the transistors converted +0.5 FS; a deck that says 0.25 FS makes the model disagree
+    w, _, ones = waves()
+    run_folder(tmp_path, w, ones, xin=0.25)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(characterise, "characterise", canned)
+    assert dc_post.main() == 0
+    assert figures(capsys.readouterr().out)["model_error"] == pytest.approx(0.125, abs=0.02)
+
+
+@pytest.mark.parametrize("damage", ["vector", "raw", "truncated", "log", "density", "xin", "release"])
+def test_main_fails_without_figure(tmp_path, monkeypatch, capsys, damage):
+    w, _, ones = waves(rst_fall=damage != "release")
+    if damage == "vector":
+        del w["v(xdut.u2n)"]
+    run_folder(tmp_path, w, ones)
+    if damage == "raw":
+        (tmp_path / "modulator.raw").unlink()
+    if damage == "truncated":
+        data = (tmp_path / "modulator.raw").read_bytes()
+        (tmp_path / "modulator.raw").write_bytes(data[:len(data) // 2])
+    if damage == "log":
+        (tmp_path / "run.log").write_text("t_valid_us = 16.1\n")
+    if damage == "density":
+        (tmp_path / "run.log").write_text(f"ones_density = {ones + 2 / 192:.6f}\n")
+    if damage == "xin":
+        (tmp_path / "run.sp").write_text("* run\n.include cells.spice\n.end\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(characterise, "characterise", canned)
+    assert dc_post.main() == 1
+    out = capsys.readouterr().out
+    assert "ERROR" in out and not figures(out)
+
+
+def test_main_fails_when_characterisation_fails(tmp_path, monkeypatch, capsys):
+    w, _, ones = waves()
+    run_folder(tmp_path, w, ones)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+    def broken(*args, **kwargs):
+        raise characterise.CharError("ngspice failed")
+    monkeypatch.setattr(characterise, "characterise", broken)
+    assert dc_post.main() == 1
+    out = capsys.readouterr().out
+    assert "ERROR" in out and not figures(out)
