@@ -39,6 +39,7 @@ main: rtl layout
 
 test: rtl
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q numpy
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout

@@ -49,7 +49,7 @@ def main(path, out_dir="doc"):
     ax.semilogx(f[1:], db[1:], lw=0.5)
     ax.axvspan(20, 4000, color="green", alpha=0.08, label="signal band")
     ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("power (dB of full scale, per bin)")
+    ax.set_ylabel("power per bin (dB; a full-scale sine: -3 dB)")
     ax.set_title(f"{label(rec)}\n{spec['n']} samples, Blackman-Harris, "
                  f"tone {peak['dbfs']:.1f} dBFS", fontsize=9)
     ax.set_ylim(-170, 5)

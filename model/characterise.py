@@ -38,10 +38,10 @@ import noise_post  # noqa: E402
 
 T_CLK = 976.5625e-9
 T_P2 = T_CLK / 2 - 15e-9         # P2 less the largest non-overlap gap the clock generator may have
-U_STEP = 0.2                     # V, grid of the gain sweep
+U_STEP = 0.1                     # V, grid of the gain sweep
 U_MAX = 1.2                      # V, ends of the gain sweep
 MIN_GAIN = 100.0                 # the output range ends where the incremental gain falls below this
-MAX_DROPPED = 3                  # points of the gain sweep that may be dropped as unconverged
+MAX_DROPPED = 6                  # points of 25 in a sweep that may be dropped as off the curve
 T_STEP = 50e-9                   # s, the DAC selects' swap
 T_END = 650e-9                   # s, end of the step's transient
 CS2_F = 0.125e-12                # F, Cs2 (the plan's value; INT2's capacitors are not characterised)
@@ -218,6 +218,7 @@ def gain_table(up, dn):
             raise CharError(f"OTA{name}: {dropped} points of the gain sweep are off the curve "
                             f"(e {np.round(data[ie] * 1e6, 1).tolist()} uV)")
         u, e = data[iu][keep], data[ie][keep]
+        mid = int(np.argmin(np.abs(data[0][keep])))   # the point at U = 0 (u = the offset)
         du, de = np.diff(u), np.diff(e)
         if not np.all(du > 0):
             raise CharError(f"OTA{name}'s output does not rise with U in the gain sweep")
@@ -225,9 +226,8 @@ def gain_table(up, dn):
             raise CharError(f"OTA{name}'s virtual-ground error does not fall as its output rises "
                             f"(e {np.round(e * 1e6, 1).tolist()} uV): not a negative gain")
         gain = -du / de
-        mid = int(np.argmin(np.abs(u)))
-        if not (mid > 0 and mid < len(u) - 1 and abs(u[mid]) < 0.01):
-            raise CharError(f"OTA{name}: no point of the gain sweep at u = 0")
+        if not (0 < mid < len(u) - 1):
+            raise CharError(f"OTA{name}: the gain sweep has no points on both sides of U = 0")
         lo = mid
         while lo > 0 and gain[lo - 1] >= MIN_GAIN:
             lo -= 1

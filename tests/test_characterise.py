@@ -76,10 +76,11 @@ def test_gain_table_drops_points_off_the_curve(at):
 
 
 def test_gain_table_too_many_off_fails():
+    # seven of the thirteen points of one side off the curve: more than the six allowed
     up, dn = sweep_halves()
-    for k in (2, 4, 6, 8):
-        dn[2, k] += 5e-3
-        dn[1, k] += 5e-3
+    for k in range(2, 9):
+        dn[2, k] += 5e-3 * k
+        dn[1, k] += 5e-3 * k
     with pytest.raises(ch.CharError):
         ch.gain_table(up, dn)
 

@@ -147,4 +147,4 @@ Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`
 | tests/ | pytest tests of the measurement code; `cases/` holds inputs written here, `faults/` the planted-fault patches |
 | doc/ | `design_review.rst` (review findings and their tests), `layout.md`, `notes/` (design failures, cause and fix), `results/`, plots |
 | layout/ | `hiplet_int1.py`: the klayout.db script that draws hiplet_int1 and hiplet_bootsw |
-| model/ | the Python model: not built yet (see `signoff/pending`) |
+| model/ | the Python model (`hiplet_model.py`), its SNDR measurement (`sndr.py`), the block characterisations that give its parameters (`characterise.py`), the model bench (`bench.py`, command bench `model`) and the dc bench's post script (`dc_post.py`, model_error) |
