@@ -14,8 +14,9 @@ benches, run by ngspice (one thread) in a folder of their own:
      'noisephase' and four noise files benches/noise_post.py reads: OTA1's in-band thermal and
      flicker noise (its functions, imported), and the feedback factors, gate and integrating
      capacitances, which give c_hold = (Ci + Cp)/Ci and c_int = (Ci + Cp + Cs + Ct)/Ci;
-   - .dc of U from 0 to +-U_MAX: each OTA's virtual-ground error e = v(gp) - v(gn) against its
-     output (gain against output level, offset at u = 0, output range);
+   - an operating point at each level U (0, +-0.3 to +-1.1 V): each OTA's virtual-ground error
+     e = v(gp) - v(gn) against its output (gain against output level, offset at u = 0, output
+     range);
    - .tran of the reference swap: a1 from the settled step (finite gain taken out), the slew
      rate (largest |du1/dt|) and the linear time constant (from 1 % to 0.1 % of the step).
 2. The comparator (benches/comp_offset.sp with benches/measure_comp_offset.inc): vos_comp_mv.
@@ -38,10 +39,10 @@ import noise_post  # noqa: E402
 
 T_CLK = 976.5625e-9
 T_P2 = T_CLK / 2 - 15e-9         # P2 less the largest non-overlap gap the clock generator may have
-U_STEP = 0.1                     # V, grid of the gain sweep
-U_MAX = 1.2                      # V, ends of the gain sweep
+GAIN_POINTS = (0.3, 0.6, 0.8, 0.9, 1.0, 1.1)   # V, the levels U of the gain sweep (and 0, and -U)
+E_GRID = 0.025                   # V, the model's table of the virtual-ground error
 MIN_GAIN = 100.0                 # the output range ends where the incremental gain falls below this
-MAX_DROPPED = 6                  # points of 25 in a sweep that may be dropped as off the curve
+MAX_DROPPED = 3                  # points of 13 in a sweep that may be dropped as off the curve
 T_STEP = 50e-9                   # s, the DAC selects' swap
 T_END = 650e-9                   # s, end of the step's transient
 CS2_F = 0.125e-12                # F, Cs2 (the plan's value; INT2's capacitors are not characterised)
@@ -98,7 +99,7 @@ def int_deck(header, netlist):
     if len(inductors) < 6:
         raise CharError(f"expected the DC laws' 1e12 H inductors in int_ac.inc, found {inductors}")
     alter = "\n".join(f"alter @{name.lower()}[inductance]=1e3" for name in inductors)
-    vecs = "v(u1p)-v(u1n) v(g1p)-v(g1n) v(u2p)-v(u2n) v(g2p)-v(g2n)"
+    points = " ".join(f"{u:g}" for u in (0.0,) + GAIN_POINTS + tuple(-u for u in GAIN_POINTS))
     return f"""* Hiplet model: characterisation of the integrators (model/characterise.py)
 .include {header}
 .include {netlist}
@@ -108,15 +109,21 @@ Vusw usw 0 0
 set num_threads=1
 set filetype=ascii
 set wr_singlescale
-* ---- in P2 (ph1 = 0): the gain sweep with tolerances that resolve microvolts. Under signoff's
-* settings (ngbehavior=hsa) each point starts over with gmin stepping, and some land off the
-* curve (model/characterise.py's gain_table drops them)
+* ---- in P2 (ph1 = 0): the gain against output level, an operating point at each U, with
+* tolerances that resolve microvolts. Under signoff's settings (ngbehavior=hsa) a .dc sweep gets
+* no help from its previous point (each one restarts with gmin stepping) and some points land
+* off the curve (model/characterise.py's gain_table drops them)
 option reltol=1e-5 vntol=1e-8 abstol=1e-13
-* gain against output level: U from 0 outwards, each point from the one before
-dc Vusw 0 {U_MAX} {U_STEP}
-wrdata gain_up.txt {vecs}
-dc Vusw 0 {-U_MAX} {-U_STEP}
-wrdata gain_dn.txt {vecs}
+foreach uset {points}
+  alter @vusw[dc] = $uset
+  op
+  let gu1 = v(u1p)-v(u1n)
+  let ge1 = v(g1p)-v(g1n)
+  let gu2 = v(u2p)-v(u2n)
+  let ge2 = v(g2p)-v(g2n)
+  echo "gainpt $uset $&gu1 $&ge1 $&gu2 $&ge2"
+end
+alter @vusw[dc] = 0
 * ---- the full-scale step (DAC selects swapped at {T_STEP * 1e9:.0f} ns). The DC laws' 1e12 H
 * inductors stop the transient at its first step or at the swap; at 1e3 H they are still open
 * over the step (over 1 us they pass under 1e-16 C, 1e-4 of the step's charge). ngspice's default
@@ -184,6 +191,25 @@ def read_wrdata(path, ncols):
     return np.array(rows).T
 
 
+def gain_points(log):
+    """The two half sweeps (columns U, u1, e1, u2, e2; U from 0 outwards) from the deck's
+    'gainpt U u1 e1 u2 e2' lines: each level once, or CharError."""
+    rows = {}
+    line = r"^gainpt" + (r" (" + NUMBER + r")") * 5 + r"\s*$"
+    for m in re.finditer(line, log, re.M):
+        u = float(m.group(1))
+        if u in rows:
+            raise CharError(f"the gain sweep printed U = {u} twice")
+        rows[u] = [float(x) for x in m.groups()]
+    want = (0.0,) + GAIN_POINTS
+    missing = [u for u in want + tuple(-u for u in GAIN_POINTS) if u not in rows]
+    if missing:
+        raise CharError(f"the gain sweep printed no point at U = {missing}")
+    up = np.array([rows[u] for u in want]).T
+    dn = np.array([rows[-u if u else 0.0] for u in want]).T
+    return up, dn
+
+
 def converged(u, e):
     """A mask of the sweep's points that lie on the curve. The virtual-ground error moves away from
     its value at u = 0 (the offset) as |u| grows, on each side; a point that is further from it
@@ -238,7 +264,7 @@ def gain_table(up, dn):
             raise CharError(f"OTA{name}: gain under {MIN_GAIN} near u = 0 (gains {np.round(gain).tolist()})")
         u_k, e_k = u[lo:hi + 1], e[lo:hi + 1]
         rng = min(-u_k[0], u_k[-1])
-        grid = np.linspace(-rng, rng, int(round(2 * rng / (U_STEP / 4))) + 1)
+        grid = np.linspace(-rng, rng, int(round(2 * rng / E_GRID)) + 1)
         out[name] = {"grid": grid, "e": np.interp(grid, u_k, e_k), "range": rng,
                      "a0": float(0.5 * (gain[mid - 1] + gain[mid])), "vos": float(e[mid]),
                      "dropped": dropped}
@@ -319,8 +345,7 @@ def characterise(header, netlist, folder, temp_c):
     b1 = ph["1"][0]
     c_hold = 1.0 / b1 + cg / ci
     c_int = 1.0 / b2 + cg / ci
-    up = read_wrdata(folder / "gain_up.txt", 4)
-    dn = read_wrdata(folder / "gain_dn.txt", 4)
+    up, dn = gain_points(log)
     gains = gain_table(up, dn)
     st = read_wrdata(folder / "step.txt", 4)
     step = step_figures(st[0], st[1], st[2], st[3], st[4], c_int)

@@ -85,6 +85,36 @@ def test_gain_table_too_many_off_fails():
         ch.gain_table(up, dn)
 
 
+def gain_log(skip=None, twice=None):
+    up, dn = sweep_halves()
+    lines = []
+    for half in (up, dn):
+        for col in half.T:
+            if abs(col[0] - round(col[0], 1)) > 1e-9 or (col[0] == 0 and half is dn):
+                continue
+            if round(abs(col[0]), 1) not in (0.0,) + ch.GAIN_POINTS or col[0] == skip:
+                continue
+            text = "gainpt " + " ".join(f"{x:.9g}" for x in col)
+            lines += [text, text] if col[0] == twice else [text]
+    return "noise\n" + "\n".join(lines) + "\nchar done\n"
+
+
+def test_gain_points_read():
+    up, dn = ch.gain_points(gain_log())
+    assert up[0].tolist() == [0.0] + list(ch.GAIN_POINTS)
+    assert dn[0].tolist() == [0.0] + [-u for u in ch.GAIN_POINTS]
+    assert up.shape == (5, 1 + len(ch.GAIN_POINTS))
+    g = ch.gain_table(up, dn)
+    assert g["1"]["a0"] == pytest.approx(4000.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("kind", ["missing", "twice"])
+def test_gain_points_incomplete_fail(kind):
+    log = gain_log(skip=-0.9) if kind == "missing" else gain_log(twice=0.6)
+    with pytest.raises(ch.CharError):
+        ch.gain_points(log)
+
+
 def test_gain_table_wrong_sign_fails():
     up, dn = sweep_halves()
     up[2], dn[2] = -up[2], -dn[2]
