@@ -63,8 +63,12 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - quantisation noise budgeted 5 to 25 times too low
      - medium
      - plan restated (ideal-loop SQNR about 84.5 dB; expected peak SNDR 80 to 81 dB)
-     - model bench (rows sndr_peak, sndr_peak_stretch): not built yet (signoff/pending:
-       model)
+     - model bench (model/bench.py, rows sndr_peak, sndr_peak_stretch; its noise terms from
+       the noise bench's .noise method, benches/noise_post.py's functions). Runs in CI.
+       ``signoff sim signoff/hiplet.toml model --corner ss --at vdd=1.62 --at temp=85
+       --samples 2`` (2026-12-24, INT1 extracted): 79.1 to 79.4 dB (78 met, 84 missed); the
+       model's budget line at the peak gives the ideal loop 84.7 dB, kT/C alone 82.5 dB, OTA1's
+       thermal and flicker noise each about 81 to 82 dB. The other corners' figures are CI's.
    * - R8
      - VCMI's two bounds contradicted each other
      - medium
@@ -117,8 +121,12 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
    * - R14
      - the model agreement row has no path to its parameters
      - medium
-     - the dc bench is to run the short block characterisations itself
-     - not built yet (signoff/pending: model, model_agreement)
+     - the dc bench's post script (model/dc_post.py) runs the model bench's block
+       characterisations (model/characterise.py) at the run's corner through the run's own
+       header and netlist, and the model from the transistors' state at int_rst release
+     - dc bench (row model_agreement). Runs in CI. ``signoff sim signoff/hiplet.toml dc
+       --corner tt`` (2026-12-24): model_error 0 (145 of 192 ones in both); ss and ff in
+       doc/notes/model-runtime.md
    * - C1
      - on a slow supply ramp, valid could rise before the OTAs have headroom
      - high

@@ -109,11 +109,11 @@ Vusw usw 0 0
 set num_threads=1
 set filetype=ascii
 set wr_singlescale
-* ---- in P2 (ph1 = 0): the gain against output level, an operating point at each U, with
-* tolerances that resolve microvolts. Under signoff's settings (ngbehavior=hsa) a .dc sweep gets
-* no help from its previous point (each one restarts with gmin stepping) and some points land
-* off the curve (model/characterise.py's gain_table drops them)
-option reltol=1e-5 vntol=1e-8 abstol=1e-13
+* ---- in P2 (ph1 = 0): the gain against output level, an operating point at each U. Under
+* signoff's settings (ngbehavior=hsa) a .dc sweep gets no help from its previous point (each one
+* restarts with gmin stepping) and some points land off the curve (model/characterise.py's
+* gain_table drops them). ngspice's default tolerances: reltol 1e-5 with vntol 1e-8 gave the
+* same figures to six digits, and with abstol 1e-13 too the first point failed at ff/85 C/1.98 V
 foreach uset {points}
   alter @vusw[dc] = $uset
   op
@@ -129,7 +129,6 @@ alter @vusw[dc] = 0
 * over the step (over 1 us they pass under 1e-16 C, 1e-4 of the step's charge). ngspice's default
 * tolerances: tighter ones (reltol 1e-5) stop it at the swap, and 1e-4 gave the same step to 1 uV
 * and the same time constant
-option reltol=1e-3 vntol=1e-6 abstol=1e-12
 {alter}
 tran 1n {T_END:.4g} 0 2n
 wrdata step.txt v(u1p)-v(u1n) v(g1p)-v(g1n) v(dp)-v(dn) v(refp)-v(refn)
@@ -165,9 +164,12 @@ def run_ngspice(deck_text, folder, name):
         r = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=f,
                            stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
+    # an operating point that failed gmin and source stepping falls back on a transient one,
+    # which can leave the circuit anywhere: that counts as a failure too
     bad = [line for line in text.splitlines()
            if re.match(r"\s*(error|ERROR)\b", line) or "simulation interrupted" in line.lower()
-           or "aborted" in line.lower()]
+           or "aborted" in line.lower() or "source stepping failed" in line.lower()
+           or "transient op started" in line.lower()]
     if r.returncode != 0 or bad:
         raise CharError(f"ngspice on {deck} (exit {r.returncode}): " + "; ".join(bad[:3]))
     return text
@@ -210,22 +212,30 @@ def gain_points(log):
     return up, dn
 
 
-def converged(u, e):
-    """A mask of the sweep's points that lie on the curve. The virtual-ground error moves away from
-    its value at u = 0 (the offset) as |u| grows, on each side; a point that is further from it
-    than a point further out is one where the operating point landed off the curve (seen under
-    ngbehavior=hsa: u1 3.5 to 25 mV short of U at a few points, the points on either side on the
-    curve)."""
-    keep = np.ones(len(u), dtype=bool)
-    mid = int(np.argmin(np.abs(u)))
-    e = e - e[mid]
-    for side in (np.arange(mid + 1, len(u)), np.arange(mid - 1, -1, -1)):
+def converged(levels, u, e):
+    """A mask of the sweep's points that lie on the curve (levels U, outputs u, errors e). On each
+    side of U = 0 the output moves further out and the virtual-ground error further from its
+    value at U = 0 (the offset) as |U| grows; a point whose error is further from the offset than
+    that of a point further out, or whose output is not beyond that of the kept point inside it,
+    is one where the operating point landed off the curve (seen under ngbehavior=hsa: the output
+    3.5 to 120 mV short of U at one or two levels, the levels on either side on the curve)."""
+    keep = np.ones(len(levels), dtype=bool)
+    mid = int(np.argmin(np.abs(levels)))
+    de = np.abs(e - e[mid])
+    du = np.abs(u - u[mid])
+    for side in (np.arange(mid + 1, len(levels)), np.arange(mid - 1, -1, -1)):
         smallest = np.inf
         for i in side[::-1]:                           # from the outermost point inwards
-            if abs(e[i]) > smallest:
+            if de[i] > smallest:
                 keep[i] = False
             else:
-                smallest = abs(e[i])
+                smallest = de[i]
+        reached = 0.0
+        for i in side:                                 # from the innermost point outwards
+            if keep[i] and du[i] <= reached:
+                keep[i] = False
+            elif keep[i]:
+                reached = du[i]
     return keep
 
 
@@ -238,7 +248,7 @@ def gain_table(up, dn):
         raise CharError("the gain sweep is not monotonic in U")
     out = {}
     for name, iu, ie in (("1", 1, 2), ("2", 3, 4)):
-        keep = converged(data[0], data[ie])
+        keep = converged(data[0], data[iu], data[ie])
         dropped = int(np.sum(~keep))
         if dropped > MAX_DROPPED:
             raise CharError(f"OTA{name}: {dropped} points of the gain sweep are off the curve "

@@ -75,6 +75,17 @@ def test_gain_table_drops_points_off_the_curve(at):
     assert g["2"]["dropped"] == 0
 
 
+def test_gain_table_last_point_short_dropped():
+    # the outermost level's output landed short of the one inside it (seen at ss/85 C/1.62 V:
+    # u2 0.978 V at U = 1.1 V after 0.999 V at 1.0 V): dropped, not a failure
+    up, dn = sweep_halves()
+    clean = ch.gain_table(up, dn)
+    up[3, -1] = up[3, -2] - 0.02
+    up[4, -1] = up[4, -1] - 0.1
+    g = ch.gain_table(up, dn)
+    assert g["2"]["dropped"] == 1 and g["2"]["range"] == pytest.approx(clean["2"]["range"])
+
+
 def test_gain_table_too_many_off_fails():
     # seven of the thirteen points of one side off the curve: more than the six allowed
     up, dn = sweep_halves()
