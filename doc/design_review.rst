@@ -2,7 +2,8 @@ Hiplet design review table
 ==========================
 
 Each finding of the plan's design review (R1 to R9), of the review of the first cut (R10 to
-R14 and its lesser points) and of the second review of the plan (C1 to C3), with its failing
+R14 and its lesser points), of the second review of the plan (C1 to C3) and of the review of the
+drawn first integrator (R15 to R20, open: to be repaired in the step after the model), with its failing
 case, its severity, the fix (or the reason for none), and the test or run of this project
 that covers it, with its state. "Runs in CI" means the bench is a row of
 ``signoff run signoff/hiplet.toml`` (or ``signoff/hiplet_int1.toml``) at the corners the row
@@ -173,3 +174,38 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - the clock generator's delay cells get a current-starved path from hiplet_bias (ibc)
        beside the long NMOS, so that the delays move less with supply and temperature
      - clkgen rows at the supply and temperature ends. Runs in CI at the three corners and the supply and temperature ends; before CI, signoff sim at tt, ss, ff x 1.62/1.98 V x -40/85 C gave early 2.49 to 4.66 ns and gap 7.02 to 13.37 ns (doc/notes/clkgen-early-margin-ends.md); crossings all met (doc/results/crossings.md).
+   * - R15
+     - after a long power-down the common mode at valid misses 30 mV (sleep bench: INT1's
+       output common mode 205 mV above vcmo at int_rst release at ss, 35.4 mV at valid)
+     - high
+     - open: the CMFB to settle before int_rst falls (plan of the review)
+     - not yet: the sleep bench is to print cm_err_mv under a project row
+   * - R16
+     - the Cs1/Ci1 array is not common-centroid (Cs1p in row A only, Cs1n in row B only)
+     - medium
+     - open: each row to hold a half of each side's Cs1, dummies around the array
+     - not yet: LVS and extraction of the new array, int1_ratio with samples
+   * - R17
+     - the clock generator's rows are judged on 200 fF loads, not on its real next stages
+     - medium
+     - open: load each phase with its next stages, or measure it in a whole-modulator run
+     - not yet
+   * - R18
+     - held_low can hardly fail (five sampling instants, none in an en-low window)
+     - medium
+     - open: the largest of bs and valid over every en-low window
+     - not yet
+   * - R19
+     - vcmo dips about 60 mV at each phase edge, and the dc bench's step hides it
+     - medium
+     - open: stiffen vcmo; judge the common mode against vcmo's settled value as well
+     - not yet
+   * - R20
+     - the 78 dB row has about half a dB of margin (OTA1's noise 26.4 uV thermal, 28.3 uV
+       flicker against 8 and 12 uV planned)
+     - medium
+     - open: lower OTA1's noise without more current (the review's list); the model now
+       measures the margin
+     - model bench (row sndr_peak): signoff sim at 85 C, 2026-12-24 (doc/results/model.md):
+       78.69 to 79.40 dB at the nominal and sample runs made, 0.7 to 1.4 dB of margin against the
+       2 dB the review asks; open

@@ -18,9 +18,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def label(rec):
-    seed = rec.get("seed") or "none"
-    return (f"model, {rec.get('corner')} {rec.get('vdd')} V {rec.get('temp_c'):g} C, "
-            f"mismatch sample {seed}")
+    seed = rec.get("seed")
+    sample = f"mismatch sample {seed}" if seed else "no mismatch"
+    return f"model, {rec.get('corner')} {rec.get('vdd')} V {rec.get('temp_c'):g} C, {sample}"
 
 
 def main(path, out_dir="doc"):
