@@ -4,27 +4,29 @@ Two decks, each the kit's header and the run's netlist followed by deck text of 
 benches, run by ngspice (one thread) in a folder of their own:
 
 1. The integrators (benches/int_ac.inc: INT1 loaded by INT2, both by their pins, biased by
-   hiplet_bias, every switch static in one phase, DC laws on the loop-break pins), with three
-   lines changed: the break-point sources of the summing nodes get a series source of -U/2 and
-   +U/2 from a sweep node, so that the laws close each OTA's loop at u = U (the integrator's
-   level at the end of P2), and VREFP/VREFN swap at T_STEP (the full-scale step of the bottom
-   plates, 1.8 V differential, through the integrator's own reference switches and kick
-   resistors). Analyses, in P2 (ph1 = 0) unless said:
+   hiplet_bias, every switch static in one phase, DC laws on the loop-break pins), with eight
+   of its lines changed: the four break-point sources of the summing nodes get a series source
+   of -U/2 and +U/2 from a level node, so that the laws close each OTA's loop at u = U (the
+   integrator's output at the end of P2), and the four DAC select sources swap at T_STEP (y from
+   +1 to -1: each bottom plate moves to the other reference through its own switch and kick
+   resistor, 2 FS differential). Analyses, in this order:
+   - an operating point at each level U (0, +-0.3 to +-1.1 V), in P2: each OTA's virtual-ground
+     error e = v(gp) - v(gn) against its output (gain against output level, offset at U = 0,
+     output range); points that land off the curve are dropped (gain_table);
+   - .tran of the selects' swap, in P2: a1 from the settled step (finite gain taken out), the
+     largest |du1/dt| (the slew rate of the model's settling law), the linear time constant
+     (from 1 % to 0.1 % of the step), and the kick time: what the step took to reach 0.05 %
+     beyond the law's own time (the wrong-way kick at the swap and its recovery);
    - noise: the noise bench's own .control (benches/noise.sp; both phases), whose lines
      'noisephase' and four noise files benches/noise_post.py reads: OTA1's in-band thermal and
      flicker noise (its functions, imported), and the feedback factors, gate and integrating
-     capacitances, which give c_hold = (Ci + Cp)/Ci and c_int = (Ci + Cp + Cs + Ct)/Ci;
-   - an operating point at each level U (0, +-0.3 to +-1.1 V): each OTA's virtual-ground error
-     e = v(gp) - v(gn) against its output (gain against output level, offset at u = 0, output
-     range);
-   - .tran of the reference swap: a1 from the settled step (finite gain taken out), the slew
-     rate (largest |du1/dt|) and the linear time constant (from 1 % to 0.1 % of the step).
+     capacitances, which give c_hold = (Ci + Cp)/Ci and c_int = (Ci + Cp + Cs + Ct)/Ci.
 2. The comparator (benches/comp_offset.sp with benches/measure_comp_offset.inc): vos_comp_mv.
 
-Any ngspice error, an ERROR line, a missing figure or file raises CharError.
+Any ngspice error, an ERROR line, an operating point that fell back on a transient one, a missing
+figure or file raises CharError.
 """
 import math
-import os
 import re
 import subprocess
 import sys

@@ -32,7 +32,7 @@ and the circuit's departures from it, each a parameter taken from block runs (mo
 Params() is the ideal loop: no noise, no errors.
 """
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -74,7 +74,6 @@ class Params:
     ota1_thermal_v: float = 0.0
     ota1_flicker_v: float = 0.0
     vos_comp_v: float = 0.0             # comparator offset, referred to u2 (V)
-    info: dict = field(default_factory=dict)   # where each parameter came from (not used here)
 
 
 class _Table:

@@ -37,7 +37,7 @@ one-draw budget runs at the peak, 2^16 samples each (pure Python, about 0.35 s a
 
 **For CI.** From these runs the model bench adds about 25 x 45 to 60 s, 19 to 25 min of
 single-thread time, and the post script 3 x about 50 s to the dc runs; the fault
-int1_ci1_missing_unit adds one model run at tt (67.6 s wall, `signoff sim` on a patched copy)
+int1_ci1_missing_unit adds one model run at tt (58.2 s wall, `signoff sim` on a patched copy)
 and `make layout`. Against the plan's 3 hours of summed single-thread time (about 2.9 h before
 the model), this puts CI at about 3.3 to 3.4 h: over, by about the model bench's share. Not
 measured here: a whole `signoff run`.

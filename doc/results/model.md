@@ -24,7 +24,8 @@ Not run here: the cold points (-40 C) of sndr_peak, and the third sample.
 The planted fault int1_ci1_missing_unit (tests/faults/int1_ci1_missing_unit.patch, applied with
 `patch -p1` to a copy of the sources, then `make layout`): `signoff sim signoff/hiplet.toml model
 --corner tt --samples 0` in that copy gave a1 = 0.33332 (Ci1 1803 fF extracted), row model_a1
-missed (0.2475 to 0.2525), and sndr_peak_db 76.75 dB at -6 dBFS; the clean run above meets it.
+missed (0.2475 to 0.2525), and sndr_peak_db 76.81 dB at -6 dBFS (sources of commit f84bd98); the
+clean run above meets it.
 
 The model's budget at the peak's amplitude, ff 85 C 1.98 V (one noise draw each, the ideal loop
 with one term added): ideal loop 84.69 dB, + kT/C of Cs1 (529 fF at ff) and Cs2 82.57 dB,
