@@ -82,8 +82,13 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         temp_c = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as e:
+        characterise.check_header(Path(header).read_text(), os.environ["SIGNOFF_PROCESS"], temp_c,
+                                  os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError, OSError) as e:
         print(f"ERROR: the bench's environment is incomplete: {e}")
+        return 1
+    except characterise.CharError as e:
+        print(f"ERROR: {e}")
         return 1
     try:
         c, times = characterise.characterise(header, netlist, run_dir / "char", temp_c)

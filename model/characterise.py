@@ -334,6 +334,20 @@ def figure(text, name):
     return float(found[0])
 
 
+def check_header(text, process, temp_c, vdd):
+    """The kit's lines must be those of this corner: the process's corner file, the temperature
+    and the supply (kind models does not check that the corners are present; the project does)."""
+    found = {
+        "process": re.findall(r"^\.include\s+\S*/corners/(\w+)\.spice\s*$", text, re.M),
+        "temp": [float(x) for x in re.findall(r"^\.temp\s+(" + NUMBER + r")\s*$", text, re.M)],
+        "vdd": [float(x) for x in re.findall(r"^\.param\s+vdd\s*=\s*(" + NUMBER + r")\s*$", text, re.M)],
+    }
+    want = {"process": [process], "temp": [float(temp_c)], "vdd": [float(vdd)]}
+    for key in want:
+        if found[key] != want[key]:
+            raise CharError(f"the header's {key} is {found[key]}, the run's {want[key]}")
+
+
 def characterise(header, netlist, folder, temp_c):
     """{name: value} of every parameter of the model at this corner and sample, and the decks'
     run times. header: the kit's lines (a file); netlist: the cells of the run."""

@@ -135,6 +135,8 @@ def main():
         folder.mkdir(exist_ok=True)
         header = folder / "header.spice"
         header.write_text(header_of(run_sp))
+        characterise.check_header(header.read_text(), os.environ["SIGNOFF_PROCESS"], temp_c,
+                                  os.environ["SIGNOFF_VDD"])
         c, times = characterise.characterise(str(header), netlist, folder, temp_c)
         p = mparams.to_params(c)
         quiet = dataclasses.replace(p, cs1_f=0.0, cs2_f=0.0, ota1_thermal_v=0.0, ota1_flicker_v=0.0)

@@ -216,3 +216,29 @@ def test_comp_deck():
     deck = ch.comp_deck("/h.spice", "/n.spice")
     assert "$ROOT" not in deck and "measure_comp_offset.inc" in deck
     assert deck.count("\n.end\n") == 1 and deck.splitlines()[0].startswith("*")
+
+
+HEADER = """* ss temp=85.0 vdd=1.62
+.param mismatch_factor=1
+.include /pdk/libs.tech/combined/continuous/models_fet.spice
+.include /pdk/libs.tech/combined/corners/ss.spice
+.include /pdk/libs.tech/combined/corners/ss/specialized_cells.spice
+.option seed=1
+.temp 85.0
+.param vdd=1.62
+"""
+
+
+def test_header_of_the_corner():
+    ch.check_header(HEADER, "ss", "85", "1.62")
+
+
+@pytest.mark.parametrize("process, temp, vdd", [("ff", 85, 1.62), ("ss", -40, 1.62), ("ss", 85, 1.98)])
+def test_header_of_another_corner_fails(process, temp, vdd):
+    with pytest.raises(ch.CharError):
+        ch.check_header(HEADER, process, temp, vdd)
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(ch.CharError):
+        ch.check_header(HEADER.replace(".temp 85.0\n", ""), "ss", 85, 1.62)

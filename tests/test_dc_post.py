@@ -52,8 +52,8 @@ def waves(bits_from=R_CYCLE, cycles=M_CYCLE + 200, rst_fall=True, valid_rise=Tru
 
 def run_folder(tmp_path, w, ones, xin=XIN):
     write_raw(tmp_path / "modulator.raw", w)
-    (tmp_path / "run.sp").write_text(f"* run\n.include /kit/models.spice\n.temp 27\n.include cells.spice\n"
-                                     f".param xin={xin}\n.end\n")
+    (tmp_path / "run.sp").write_text(f"* run\n.include /kit/combined/corners/tt.spice\n.temp 27.0\n"
+                                     f".param vdd=1.8\n.include cells.spice\n.param xin={xin}\n.end\n")
     (tmp_path / "run.log").write_text(f"t_valid_us = 16.1\nones_density = {ones:.6f}\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     return tmp_path
@@ -122,12 +122,14 @@ def test_main_prints_model_error(tmp_path, monkeypatch, capsys):
     run_folder(tmp_path, w, ones)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(characterise, "characterise", canned)
     assert dc_post.main() == 0
     f = figures(capsys.readouterr().out)
     assert f["model_error"] == pytest.approx(0.0, abs=1e-9)
     assert f["model_ones_density"] == pytest.approx(ones)
-    assert (tmp_path / "model" / "header.spice").read_text().splitlines()[-1] == ".temp 27"
+    assert (tmp_path / "model" / "header.spice").read_text().splitlines()[-1] == ".param vdd=1.8"
 
 
 def test_main_other_input_has_an_error(tmp_path, monkeypatch, capsys):
@@ -136,12 +138,15 @@ def test_main_other_input_has_an_error(tmp_path, monkeypatch, capsys):
     run_folder(tmp_path, w, ones, xin=0.25)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(characterise, "characterise", canned)
     assert dc_post.main() == 0
     assert figures(capsys.readouterr().out)["model_error"] == pytest.approx(0.125, abs=0.02)
 
 
-@pytest.mark.parametrize("damage", ["vector", "raw", "truncated", "log", "density", "xin", "release"])
+@pytest.mark.parametrize("damage", ["vector", "raw", "truncated", "log", "density", "xin", "release",
+                                    "corner"])
 def test_main_fails_without_figure(tmp_path, monkeypatch, capsys, damage):
     w, _, ones = waves(rst_fall=damage != "release")
     if damage == "vector":
@@ -158,8 +163,13 @@ def test_main_fails_without_figure(tmp_path, monkeypatch, capsys, damage):
         (tmp_path / "run.log").write_text(f"ones_density = {ones + 2 / 192:.6f}\n")
     if damage == "xin":
         (tmp_path / "run.sp").write_text("* run\n.include cells.spice\n.end\n")
+    if damage == "corner":                  # the run's header is another corner's
+        sp = tmp_path / "run.sp"
+        sp.write_text(sp.read_text().replace("corners/tt.spice", "corners/ss.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(characterise, "characterise", canned)
     assert dc_post.main() == 1
     out = capsys.readouterr().out
@@ -171,6 +181,8 @@ def test_main_fails_when_characterisation_fails(tmp_path, monkeypatch, capsys):
     run_folder(tmp_path, w, ones)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
     def broken(*args, **kwargs):
         raise characterise.CharError("ngspice failed")
