@@ -114,6 +114,12 @@ def main():
         print(f"info budget at {best_amp} dBFS: {name}: {s:.2f} dB")
     print(f"info run time: integrators' deck {times['int_s']:.1f} s, comparator's deck "
           f"{times['comp_s']:.1f} s, model {t_model:.1f} s, in all {time.time() - t_start:.1f} s")
+    for name in ("1", "2"):
+        grid, err = np.array(c[f"e{name}_u"]), np.array(c[f"e{name}_v"])
+        at = np.round(np.arange(-1.0, 1.0 + 1e-9, 0.25), 2)
+        at = at[np.abs(at) <= grid[-1] + 1e-9]
+        table = ", ".join(f"{u:+.2f} V: {np.interp(u, grid, err) * 1e6:.1f}" for u in at)
+        print(f"info OTA{name} virtual-ground error e(u) in uV: {table}")
     for line in mparams.lines(c):
         print(line)
     print(f"sndr_peak_amp_dbfs = {measured:.3f}")
