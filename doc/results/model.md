@@ -18,8 +18,11 @@ are the ones run here.
 | the same with `--samples 2` | samples 1, 2 | 79.04, 78.98 | -4 / -3 dBFS | 0.24961 to 0.24963 |
 | `... --corner ff --at vdd=1.62 --at temp=85 --samples 0` | ff 85 C 1.62 V | 78.74 | | 0.24967 |
 | `... --corner tt --samples 0` | tt 27 C 1.8 V | 79.40 | -3 dBFS | 0.24971 (row model_a1 met) |
+| `... --corner ss --at vdd=1.62 --at temp=-40 --samples 0` | ss -40 C 1.62 V | 80.10 | | 0.24974 |
+| `... --corner ff --at vdd=1.98 --at temp=-40 --samples 0` | ff -40 C 1.98 V | 79.83 | | 0.24968 |
 
-Not run here: the cold points (-40 C) of sndr_peak, and the third sample.
+Not run here: ss -40 C 1.98 V and ff -40 C 1.62 V, the mismatch samples of the points other than
+ss 85 C 1.62 V and ff 85 C 1.98 V, and the third sample anywhere.
 
 The planted fault int1_ci1_missing_unit (tests/faults/int1_ci1_missing_unit.patch, applied with
 `patch -p1` to a copy of the sources, then `make layout`): `signoff sim signoff/hiplet.toml model
