@@ -44,7 +44,8 @@ T_P2 = T_CLK / 2 - 15e-9         # P2 less the largest non-overlap gap the clock
 GAIN_POINTS = (0.3, 0.6, 0.8, 0.9, 1.0, 1.1)   # V, the levels U of the gain sweep (and 0, and -U)
 E_GRID = 0.025                   # V, the model's table of the virtual-ground error
 MIN_GAIN = 100.0                 # the output range ends where the incremental gain falls below this
-MAX_DROPPED = 3                  # points of 13 in a sweep that may be dropped as off the curve
+MAX_DROPPED = 6                  # levels of an OTA's 13 that may be dropped as off the curve
+MIN_SIDE = 3                     # levels that must be kept on each side of U = 0
 T_STEP = 50e-9                   # s, the DAC selects' swap
 T_END = 650e-9                   # s, end of the step's transient
 CS2_F = 0.125e-12                # F, Cs2 (the plan's value; INT2's capacitors are not characterised)
@@ -254,6 +255,10 @@ def gain_table(up, dn):
         dropped = int(np.sum(~keep))
         if dropped > MAX_DROPPED:
             raise CharError(f"OTA{name}: {dropped} points of the gain sweep are off the curve "
+                            f"(e {np.round(data[ie] * 1e6, 1).tolist()} uV)")
+        side = np.sign(data[0][keep])
+        if np.sum(side > 0) < MIN_SIDE or np.sum(side < 0) < MIN_SIDE:
+            raise CharError(f"OTA{name}: fewer than {MIN_SIDE} levels of the gain sweep kept on a side "
                             f"(e {np.round(data[ie] * 1e6, 1).tolist()} uV)")
         u, e = data[iu][keep], data[ie][keep]
         mid = int(np.argmin(np.abs(data[0][keep])))   # the point at U = 0 (u = the offset)

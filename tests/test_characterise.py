@@ -242,3 +242,18 @@ def test_header_of_another_corner_fails(process, temp, vdd):
 def test_header_without_temperature_fails():
     with pytest.raises(ch.CharError):
         ch.check_header(HEADER.replace(".temp 85.0\n", ""), "ss", 85, 1.62)
+
+
+def test_gain_levels_one_side_thin_fails():
+    # the deck's 13 levels: four of the six on one side off the curve leave two there (3 needed)
+    up, dn = ch.gain_points(gain_log())
+    for k in (1, 2, 3, 4):
+        dn[2, k] += 5e-3 * k
+        dn[1, k] += 5e-3 * k
+    with pytest.raises(ch.CharError):
+        ch.gain_table(up, dn)
+    up, dn = ch.gain_points(gain_log())
+    for k in (1, 3):                      # two off on one side: dropped, the figures stand
+        dn[2, k] += 5e-3 * k
+        dn[1, k] += 5e-3 * k
+    assert ch.gain_table(up, dn)["1"]["dropped"] == 2

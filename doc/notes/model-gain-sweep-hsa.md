@@ -24,8 +24,10 @@ either way (about 1.3 s), and the sweep took 32 to 37 s of the 50 to 70 s model 
 ss/85 C/1.62 V (ngspice's rusage, 2026-12-24); with 13 levels the run took 48 s. Points are
 closest where the range ends. model/characterise.py's gain_table drops a point whose distance
 from the offset is larger than that of a point further out on the same side (the error grows
-with |u|), fails the run when more than 3 of an OTA's 13 points are dropped, and prints the
-count (sweep_dropped: 2 in that run). The output range is the outermost kept level on each side
+with |u|), fails the run when more than 6 of an OTA's 13 levels are dropped or fewer than 3 are
+kept on a side, and prints the count for both OTAs (sweep_dropped: 2 in that run; 0 to 5 in
+the eleven runs of 2026-12-24, about one level in eleven off the curve, so that a limit of 3 an
+OTA would have failed a few of CI's 25 runs). The output range is the outermost kept level on each side
 within which the incremental gain stays at or above 100; the smaller side is used. Tests:
 tests/test_characterise.py (points off the curve alone or two together dropped; seven fail;
 a missing or repeated level fails).
