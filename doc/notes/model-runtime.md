@@ -20,7 +20,8 @@ included.
 | model, ff 85 C 1.62 V | 32.6 s | 14.3 s | 5.9 s | 53.1 s | | 78.74 dB |
 | model, ss -40 C 1.62 V | 40.0 s | 16.6 s | 6.2 s | 63.2 s | | 80.10 dB |
 | model, ff -40 C 1.98 V | 36.5 s | 18.0 s | 6.7 s | 61.6 s | | 79.83 dB |
-| model, ss 85 C 1.62 V, --samples 2 (before the gain levels were cut from 25 to 13) | 34.7 to 50.2 s | 12.0 to 15.2 s | 5.6 to 6.2 s | 55.4 to 69.2 s | 189.5 s | 79.13 and 79.38 dB (samples), 79.40 (nominal) |
+| model, ss 85 C 1.62 V, --samples 2 (3 runs) | 29.0 to 39.6 s | 14.7 to 15.1 s | 5.9 to 6.5 s | 50.4 to 60.9 s | | 79.40 and 79.27 dB (samples), 79.02 (nominal) |
+| the same before the gain levels were cut from 25 to 13 | 34.7 to 50.2 s | 12.0 to 15.2 s | 5.6 to 6.2 s | 55.4 to 69.2 s | 189.5 s | 79.13 and 79.38 dB (samples), 79.40 (nominal) |
 
 The integrators' deck: parse about 4 s, the 13 operating points of the gain sweep about 1.3 s
 each under ngbehavior=hsa (doc/notes/model-gain-sweep-hsa.md), the step's transient about 6.5 s,

@@ -12,7 +12,7 @@ are the ones run here.
 | command | point | sndr_peak_db | at | model_a1 |
 |---|---|---|---|---|
 | `signoff sim signoff/hiplet.toml model --corner ss --at vdd=1.62 --at temp=85 --samples 0` | ss 85 C 1.62 V | 79.02 | -4 dBFS | 0.24974 |
-| the same with `--samples 2` (before the gain levels were cut from 25 to 13) | samples 1, 2 | 79.13, 79.38 | -4 dBFS | 0.24968 to 0.24970 |
+| the same with `--samples 2` (`--out build/sim-model`) | samples 1, 2 | 79.40, 79.27 | | 0.24968 to 0.24970 |
 | `... --corner ss --at vdd=1.98 --at temp=85 --samples 0` | ss 85 C 1.98 V | 79.30 | | 0.24974 |
 | `... --corner ff --at vdd=1.98 --at temp=85 --samples 0` | ff 85 C 1.98 V | 78.69 | -4 dBFS | 0.24968 |
 | the same with `--samples 2` | samples 1, 2 | 79.04, 78.98 | -4 / -3 dBFS | 0.24961 to 0.24963 |
