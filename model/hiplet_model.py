@@ -5,7 +5,7 @@ integrator delaying:
 
     u1[n+1] = u1[n] + a1*(x[n] - y[n])          a1 = b1 = Cs1/Ci1 = 0.25
     u2[n+1] = u2[n] + a2*u1[n] - b2*y[n]        a2 = 0.25, b2 = 0.125
-    y[n]    = +1 if u2[n] > vos_comp else -1
+    y[n]    = +1 if u2[n] >= vos_comp else -1
 
 and the circuit's departures from it, each a parameter taken from block runs (model/characterise.py):
 
@@ -155,10 +155,11 @@ def input_noise(n, p, rng):
     return x_noise, u1_noise
 
 
-def modulate(x, params, seed=1, u0=(0.0, 0.0)):
+def modulate(x, params=None, seed=1, u0=(0.0, 0.0)):
     """The bitstream (int8, 1 for y = +1, 0 for y = -1) for the input x (units of FS, one value per
-    cycle), from the state u0 = (u1, u2) in units of FS. Noise is drawn from default_rng(seed)."""
-    p = params
+    cycle), from the state u0 = (u1, u2) in units of FS, with params (default: the ideal loop).
+    Noise is drawn from default_rng(seed). u2 exactly at the threshold decides y = +1."""
+    p = Params() if params is None else params
     x = np.asarray(x, dtype=float)
     if x.ndim != 1 or not np.all(np.isfinite(x)):
         raise ValueError("x must be a one-dimensional array of finite values")
@@ -179,7 +180,7 @@ def modulate(x, params, seed=1, u0=(0.0, 0.0)):
     u1, u2 = u0[0] * fs, u0[1] * fs                 # the state in volts
     bits = np.empty(n, dtype=np.int8)
     for k in range(n):
-        y = 1.0 if u2 > vcomp else -1.0
+        y = 1.0 if u2 >= vcomp else -1.0
         bits[k] = 1 if y > 0 else 0
         # INT1: charge of the sample, finite gain, settling, range
         target = _solve(u1 + a1 * (xv[k] - y * fs) - c1h * e1(u1), c1i, e1)

@@ -46,6 +46,12 @@ def test_api_and_output():
     assert not np.array_equal(modulate(x, Params(), u0=(0.0, 0.5)), modulate(x, Params(), u0=(0.0, -0.5)))
 
 
+def test_ideal_loop_bits_from_zero():
+    # y = +1 at u2 = 0 exactly; x = 0.5: (u1, u2) = (-0.125, -0.125) -> -1,
+    # (0.25, -0.03125) -> -1, (0.625, 0.15625) -> +1
+    assert list(modulate(np.full(4, 0.5))) == [1, 0, 0, 1]
+
+
 def test_first_bits_from_a_known_state():
     # u2 = 0.1 FS > 0: y = +1 first; u1 = 0, x = 0: u1 -> -0.25, u2 -> 0.1 - 0.125 = -0.025: y = -1
     b = modulate(np.zeros(2), Params(), u0=(0.0, 0.1))
