@@ -112,6 +112,14 @@ def canned(*args, **kwargs):
     return c, {"int_s": 1.0, "comp_s": 1.0}
 
 
+def post_env(monkeypatch, folder):
+    """The post script's environment at tt, with the canned characterisation."""
+    for name, value in (("SIGNOFF_DIR", str(folder)), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(characterise, "characterise", canned)
+
+
 def figures(out):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()
             if " = " in line and not line.startswith(("info", "ERROR"))}
@@ -120,11 +128,7 @@ def figures(out):
 def test_main_prints_model_error(tmp_path, monkeypatch, capsys):
     w, _, ones = waves()
     run_folder(tmp_path, w, ones)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(characterise, "characterise", canned)
+    post_env(monkeypatch, tmp_path)
     assert dc_post.main() == 0
     f = figures(capsys.readouterr().out)
     assert f["model_error"] == pytest.approx(0.0, abs=1e-9)
@@ -136,11 +140,7 @@ def test_main_other_input_has_an_error(tmp_path, monkeypatch, capsys):
     # the transistors converted +0.5 FS; a deck that says 0.25 FS makes the model disagree
     w, _, ones = waves()
     run_folder(tmp_path, w, ones, xin=0.25)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(characterise, "characterise", canned)
+    post_env(monkeypatch, tmp_path)
     assert dc_post.main() == 0
     assert figures(capsys.readouterr().out)["model_error"] == pytest.approx(0.125, abs=0.02)
 
@@ -166,11 +166,7 @@ def test_main_fails_without_figure(tmp_path, monkeypatch, capsys, damage):
     if damage == "corner":                  # the run's header is another corner's
         sp = tmp_path / "run.sp"
         sp.write_text(sp.read_text().replace("corners/tt.spice", "corners/ss.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(characterise, "characterise", canned)
+    post_env(monkeypatch, tmp_path)
     assert dc_post.main() == 1
     out = capsys.readouterr().out
     assert "ERROR" in out and not figures(out)
@@ -179,10 +175,7 @@ def test_main_fails_without_figure(tmp_path, monkeypatch, capsys, damage):
 def test_main_fails_when_characterisation_fails(tmp_path, monkeypatch, capsys):
     w, _, ones = waves()
     run_folder(tmp_path, w, ones)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post_env(monkeypatch, tmp_path)
 
     def broken(*args, **kwargs):
         raise characterise.CharError("ngspice failed")
