@@ -1,0 +1,401 @@
+"""Short block characterisations that give the model its parameters, at one corner and sample.
+
+Two decks, each the kit's header and the run's netlist followed by deck text of the project's
+benches, run by ngspice (one thread) in a folder of their own:
+
+1. The integrators (benches/int_ac.inc: INT1 loaded by INT2, both by their pins, biased by
+   hiplet_bias, every switch static in one phase, DC laws on the loop-break pins), with eight
+   of its lines changed: the four break-point sources of the summing nodes get a series source
+   of -U/2 and +U/2 from a level node, so that the laws close each OTA's loop at u = U (the
+   integrator's output at the end of P2), and the four DAC select sources swap at T_STEP (y from
+   +1 to -1: each bottom plate moves to the other reference through its own switch and kick
+   resistor, 2 FS differential). Analyses, in this order:
+   - an operating point at each level U (0, +-0.3 to +-1.1 V), in P2: each OTA's virtual-ground
+     error e = v(gp) - v(gn) against its output (gain against output level, offset at U = 0,
+     output range); points that land off the curve are dropped (gain_table);
+   - .tran of the selects' swap, in P2: a1 from the settled step (finite gain taken out), the
+     largest |du1/dt| (the slew rate of the model's settling law), the linear time constant
+     (from 1 % to 0.1 % of the step), and the kick time: what the step took to reach 0.05 %
+     beyond the law's own time (the wrong-way kick at the swap and its recovery);
+   - noise: the noise bench's own .control (benches/noise.sp; both phases), whose lines
+     'noisephase' and four noise files benches/noise_post.py reads: OTA1's in-band thermal and
+     flicker noise (its functions, imported), and the feedback factors, gate and integrating
+     capacitances, which give c_hold = (Ci + Cp)/Ci and c_int = (Ci + Cp + Cs + Ct)/Ci.
+2. The comparator (benches/comp_offset.sp with benches/measure_comp_offset.inc): vos_comp_mv.
+
+Any ngspice error, an ERROR line, an operating point that fell back on a transient one, a missing
+figure or file raises CharError.
+"""
+import math
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import noise_post  # noqa: E402
+
+T_CLK = 976.5625e-9
+T_P2 = T_CLK / 2 - 15e-9         # P2 less the largest non-overlap gap the clock generator may have
+GAIN_POINTS = (0.3, 0.6, 0.8, 0.9, 1.0, 1.1)   # V, the levels U of the gain sweep (and 0, and -U)
+E_GRID = 0.025                   # V, the model's table of the virtual-ground error
+MIN_GAIN = 100.0                 # the output range ends where the incremental gain falls below this
+MAX_DROPPED = 6                  # levels of an OTA's 13 that may be dropped as off the curve
+MIN_SIDE = 3                     # levels that must be kept on each side of U = 0
+T_STEP = 50e-9                   # s, the DAC selects' swap
+T_END = 650e-9                   # s, end of the step's transient
+CS2_F = 0.125e-12                # F, Cs2 (the plan's value; INT2's capacitors are not characterised)
+CI2_F = 0.5e-12
+CD2_F = 0.0625e-12
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CharError(Exception):
+    pass
+
+
+def _bench_text(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+def _swap(text, old, new):
+    """text with the one line old replaced by new; the line must be there exactly once."""
+    lines = text.split("\n")
+    hits = [i for i, line in enumerate(lines) if line.strip() == old]
+    if len(hits) != 1:
+        raise CharError(f"expected the line '{old}' once in the deck text, found it {len(hits)} times")
+    lines[hits[0]] = new
+    return "\n".join(lines)
+
+
+def _control_body(text):
+    """The lines inside the .control block of a deck text."""
+    m = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", text, re.M | re.S)
+    if not m:
+        raise CharError("no .control block in the deck text")
+    return m.group(1).strip("\n")
+
+
+def int_deck(header, netlist):
+    """The integrators' characterisation deck."""
+    body = _bench_text("int_ac.inc")
+    for side, pin, sign in (("1tp", "1p", "-0.5"), ("1tn", "1n", "0.5"),
+                            ("2tp", "2p", "-0.5"), ("2tn", "2n", "0.5")):
+        body = _swap(body, f"V{side} g{pin} s{pin} dc 0 ac 0",
+                     f"V{side} g{pin} w{side} dc 0 ac 0\nE{side}w w{side} s{pin} usw 0 {sign}")
+    # the DAC selects swap in P2 (y from +1 to -1; in P1, ph1 = 1, they stay as they were):
+    # dp falls at T_STEP, dn rises 2 ns later (break before make), 1 ns edges
+    a, b, c, d = (f"{t * 1e9:.4g}n" for t in (T_STEP, T_STEP + 1e-9, T_STEP + 2e-9, T_STEP + 3e-9))
+    body = _swap(body, "Vdp dp 0 {(1-ph1)*vdd}", f"Vdp dp 0 pwl(0 {{(1-ph1)*vdd}} {a} {{(1-ph1)*vdd}} {b} 0)")
+    body = _swap(body, "Vdpb dp_b 0 {ph1*vdd}", f"Vdpb dp_b 0 pwl(0 {{ph1*vdd}} {a} {{ph1*vdd}} {b} {{vdd}})")
+    body = _swap(body, "Vdn dn 0 0", f"Vdn dn 0 pwl(0 0 {c} 0 {d} {{(1-ph1)*vdd}})")
+    body = _swap(body, "Vdnb dn_b 0 {vdd}", f"Vdnb dn_b 0 pwl(0 {{vdd}} {c} {{vdd}} {d} {{ph1*vdd}})")
+    noise = _control_body(_bench_text("noise.sp"))
+    if "$ROOT" in noise:
+        raise CharError("the noise bench's .control names $ROOT")
+    inductors = re.findall(r"^(L\w+) \S+ \S+ 1e12\s*$", body, re.M)
+    if len(inductors) < 6:
+        raise CharError(f"expected the DC laws' 1e12 H inductors in int_ac.inc, found {inductors}")
+    alter = "\n".join(f"alter @{name.lower()}[inductance]=1e3" for name in inductors)
+    points = " ".join(f"{u:g}" for u in (0.0,) + GAIN_POINTS + tuple(-u for u in GAIN_POINTS))
+    return f"""* Hiplet model: characterisation of the integrators (model/characterise.py)
+.include {header}
+.include {netlist}
+{body}
+Vusw usw 0 0
+.control
+set num_threads=1
+set filetype=ascii
+set wr_singlescale
+* ---- in P2 (ph1 = 0): the gain against output level, an operating point at each U. Under
+* signoff's settings (ngbehavior=hsa) a .dc sweep gets no help from its previous point (each one
+* restarts with gmin stepping) and some points land off the curve (model/characterise.py's
+* gain_table drops them). ngspice's default tolerances: reltol 1e-5 with vntol 1e-8 gave the
+* same figures to six digits, and with abstol 1e-13 too the first point failed at ff/85 C/1.98 V
+foreach uset {points}
+  alter @vusw[dc] = $uset
+  op
+  let gu1 = v(u1p)-v(u1n)
+  let ge1 = v(g1p)-v(g1n)
+  let gu2 = v(u2p)-v(u2n)
+  let ge2 = v(g2p)-v(g2n)
+  echo "gainpt $uset $&gu1 $&ge1 $&gu2 $&ge2"
+end
+alter @vusw[dc] = 0
+* ---- the full-scale step (DAC selects swapped at {T_STEP * 1e9:.0f} ns). The DC laws' 1e12 H
+* inductors stop the transient at its first step or at the swap; at 1e3 H they are still open
+* over the step (over 1 us they pass under 1e-16 C, 1e-4 of the step's charge). ngspice's default
+* tolerances: tighter ones (reltol 1e-5) stop it at the swap, and 1e-4 gave the same step to 1 uV
+* and the same time constant
+{alter}
+tran 1n {T_END:.4g} 0 2n
+wrdata step.txt v(u1p)-v(u1n) v(g1p)-v(g1n) v(dp)-v(dn) v(refp)-v(refn)
+* ---- noise: the noise bench's analyses (benches/noise.sp), both phases; each reloads the circuit
+{noise}
+echo "char done"
+.endc
+.end
+"""
+
+
+def comp_deck(header, netlist):
+    """The comparator offset deck: the comp_offset bench's text after its title line."""
+    text = _bench_text("comp_offset.sp")
+    body = text.split("\n", 1)[1].replace("$ROOT", str(ROOT))
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
+    return f"""* Hiplet model: comparator offset (model/characterise.py, benches/comp_offset.sp)
+.include {header}
+.include {netlist}
+{body}
+.end
+"""
+
+
+def run_ngspice(deck_text, folder, name):
+    """Run one deck in folder; the log text. Raises on a non-zero exit or an error line."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=f,
+                           stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    # an operating point that failed gmin and source stepping falls back on a transient one,
+    # which can leave the circuit anywhere: that counts as a failure too
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(error|ERROR)\b", line) or "simulation interrupted" in line.lower()
+           or "aborted" in line.lower() or "source stepping failed" in line.lower()
+           or "transient op started" in line.lower()]
+    if r.returncode != 0 or bad:
+        raise CharError(f"ngspice on {deck} (exit {r.returncode}): " + "; ".join(bad[:3]))
+    return text
+
+
+def read_wrdata(path, ncols):
+    """The columns (scale, then ncols vectors) of a wrdata file written with wr_singlescale."""
+    path = Path(path)
+    if not path.exists():
+        raise CharError(f"missing {path.name}")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not re.fullmatch(NUMBER, words[0]):
+            continue                                  # the names line
+        if len(words) != ncols + 1 or not all(re.fullmatch(NUMBER, w) for w in words):
+            raise CharError(f"{path.name}: garbled line {line!r}")
+        rows.append([float(w) for w in words])
+    if len(rows) < 3:
+        raise CharError(f"{path.name}: {len(rows)} rows")
+    return np.array(rows).T
+
+
+def gain_points(log):
+    """The two half sweeps (columns U, u1, e1, u2, e2; U from 0 outwards) from the deck's
+    'gainpt U u1 e1 u2 e2' lines: each level once, or CharError."""
+    rows = {}
+    line = r"^gainpt" + (r" (" + NUMBER + r")") * 5 + r"\s*$"
+    for m in re.finditer(line, log, re.M):
+        u = float(m.group(1))
+        if u in rows:
+            raise CharError(f"the gain sweep printed U = {u} twice")
+        rows[u] = [float(x) for x in m.groups()]
+    want = (0.0,) + GAIN_POINTS
+    missing = [u for u in want + tuple(-u for u in GAIN_POINTS) if u not in rows]
+    if missing:
+        raise CharError(f"the gain sweep printed no point at U = {missing}")
+    up = np.array([rows[u] for u in want]).T
+    dn = np.array([rows[-u if u else 0.0] for u in want]).T
+    return up, dn
+
+
+def converged(levels, u, e):
+    """A mask of the sweep's points that lie on the curve (levels U, outputs u, errors e). On each
+    side of U = 0 the output moves further out and the virtual-ground error further from its
+    value at U = 0 (the offset) as |U| grows; a point whose error is further from the offset than
+    that of a point further out, or whose output is not beyond that of the kept point inside it,
+    is one where the operating point landed off the curve (seen under ngbehavior=hsa: the output
+    3.5 to 120 mV short of U at one or two levels, the levels on either side on the curve)."""
+    keep = np.ones(len(levels), dtype=bool)
+    mid = int(np.argmin(np.abs(levels)))
+    de = np.abs(e - e[mid])
+    du = np.abs(u - u[mid])
+    for side in (np.arange(mid + 1, len(levels)), np.arange(mid - 1, -1, -1)):
+        smallest = np.inf
+        for i in side[::-1]:                           # from the outermost point inwards
+            if de[i] > smallest:
+                keep[i] = False
+            else:
+                smallest = de[i]
+        reached = 0.0
+        for i in side:                                 # from the innermost point outwards
+            if keep[i] and du[i] <= reached:
+                keep[i] = False
+            elif keep[i]:
+                reached = du[i]
+    return keep
+
+
+def gain_table(up, dn):
+    """From the two half sweeps (columns U, u1, e1, u2, e2): for each OTA the grid, the virtual-
+    ground errors on it and the output range (V), the incremental gain at u = 0 (V/V), its offset
+    (e at u = 0) and the number of points dropped as unconverged."""
+    data = np.concatenate([dn[:, ::-1], up[:, 1:]], axis=1)          # U rising, 0 once
+    if not np.all(np.diff(data[0]) > 0):
+        raise CharError("the gain sweep is not monotonic in U")
+    out = {}
+    for name, iu, ie in (("1", 1, 2), ("2", 3, 4)):
+        keep = converged(data[0], data[iu], data[ie])
+        dropped = int(np.sum(~keep))
+        if dropped > MAX_DROPPED:
+            raise CharError(f"OTA{name}: {dropped} points of the gain sweep are off the curve "
+                            f"(e {np.round(data[ie] * 1e6, 1).tolist()} uV)")
+        side = np.sign(data[0][keep])
+        if np.sum(side > 0) < MIN_SIDE or np.sum(side < 0) < MIN_SIDE:
+            raise CharError(f"OTA{name}: fewer than {MIN_SIDE} levels of the gain sweep kept on a side "
+                            f"(e {np.round(data[ie] * 1e6, 1).tolist()} uV)")
+        u, e = data[iu][keep], data[ie][keep]
+        mid = int(np.argmin(np.abs(data[0][keep])))   # the point at U = 0 (u = the offset)
+        du, de = np.diff(u), np.diff(e)
+        if not np.all(du > 0):
+            raise CharError(f"OTA{name}'s output does not rise with U in the gain sweep")
+        if np.any(de >= 0):
+            raise CharError(f"OTA{name}'s virtual-ground error does not fall as its output rises "
+                            f"(e {np.round(e * 1e6, 1).tolist()} uV): not a negative gain")
+        gain = -du / de
+        if not (0 < mid < len(u) - 1):
+            raise CharError(f"OTA{name}: the gain sweep has no points on both sides of U = 0")
+        lo = mid
+        while lo > 0 and gain[lo - 1] >= MIN_GAIN:
+            lo -= 1
+        hi = mid
+        while hi < len(gain) and gain[hi] >= MIN_GAIN:
+            hi += 1
+        if hi - lo < 4:
+            raise CharError(f"OTA{name}: gain under {MIN_GAIN} near u = 0 (gains {np.round(gain).tolist()})")
+        u_k, e_k = u[lo:hi + 1], e[lo:hi + 1]
+        rng = min(-u_k[0], u_k[-1])
+        grid = np.linspace(-rng, rng, int(round(2 * rng / E_GRID)) + 1)
+        out[name] = {"grid": grid, "e": np.interp(grid, u_k, e_k), "range": rng,
+                     "a0": float(0.5 * (gain[mid - 1] + gain[mid])), "vos": float(e[mid]),
+                     "dropped": dropped}
+    return out
+
+
+def step_figures(t, u1, e1, sel, fsv, c_int):
+    """a1, slew rate (V/s) and time constant (s) of the step of u1 that the DAC selects' swap
+    (sel = v(dp) - v(dn), from +vdd to -vdd) makes: the bottom plates move by -2 FS
+    (fsv = v(refp) - v(refn))."""
+    before = t < T_STEP
+    after = t > T_END - 50e-9
+    if before.sum() < 2 or after.sum() < 2:
+        raise CharError("the step's transient does not reach before and after the swap")
+    du = u1[after].mean() - u1[before].mean()
+    de = e1[after].mean() - e1[before].mean()
+    if not (sel[before].min() > 0.5 * sel[0] > 0 and sel[after].max() < -0.5 * sel[0]):
+        raise CharError("the DAC selects did not swap from dp to dn")
+    dvb = -2.0 * fsv[after].mean()
+    a1 = -(du - c_int * de) / dvb
+    if not 0.1 < a1 < 0.5:
+        raise CharError(f"step gain {a1:.4f}: the integrator did not integrate the step")
+    grid = np.arange(T_STEP, T_END, 0.5e-9)
+    ug = np.interp(grid, t, u1)
+    span = 8                                                   # slope over 4 ns
+    slope = (ug[span:] - ug[:-span]) / (grid[span:] - grid[:-span])
+    slew = float(np.max(np.abs(slope)))
+    final = u1[after].mean()
+    err = np.abs(ug - final)
+    def last_above(level):
+        idx = np.nonzero(err > level)[0]
+        if len(idx) == 0 or idx[-1] >= len(grid) - 1:
+            raise CharError(f"the step does not settle within {level * 1e3:.3f} mV")
+        return grid[idx[-1]]
+    t1 = last_above(0.01 * abs(du))
+    t2 = last_above(0.001 * abs(du))
+    tau = (t2 - t1) / math.log(10.0)
+    if not (0 < tau < 200e-9):
+        raise CharError(f"time constant {tau} s out of range")
+    t_settle = last_above(0.0005 * abs(du)) - T_STEP
+    # the slew-then-linear law's own time to 0.05 % of this step; what the step took beyond it
+    # (the kick the wrong way at the swap, and its recovery) is the kick time, taken off P2
+    knee = slew * tau
+    size = abs(du)
+    t_law = ((size - knee) / slew + tau * math.log(knee / (0.0005 * size)) if size > knee
+             else tau * math.log(1.0 / 0.0005))
+    return {"a1": float(a1), "slew": slew, "tau": float(tau), "step_v": float(du),
+            "t_settle_step": float(t_settle), "t_kick": float(max(0.0, t_settle - t_law))}
+
+
+def figure(text, name):
+    found = re.findall(r"^" + re.escape(name) + r" = (" + NUMBER + r")\s*$", text, re.M)
+    if len(found) != 1:
+        raise CharError(f"expected one '{name} = ...' line, found {len(found)}")
+    return float(found[0])
+
+
+def check_header(text, process, temp_c, vdd):
+    """The kit's lines must be those of this corner: the process's corner file, the temperature
+    and the supply (kind models does not check that the corners are present; the project does)."""
+    found = {
+        "process": re.findall(r"^\.include\s+\S*/corners/(\w+)\.spice\s*$", text, re.M),
+        "temp": [float(x) for x in re.findall(r"^\.temp\s+(" + NUMBER + r")\s*$", text, re.M)],
+        "vdd": [float(x) for x in re.findall(r"^\.param\s+vdd\s*=\s*(" + NUMBER + r")\s*$", text, re.M)],
+    }
+    want = {"process": [process], "temp": [float(temp_c)], "vdd": [float(vdd)]}
+    for key in want:
+        if found[key] != want[key]:
+            raise CharError(f"the header's {key} is {found[key]}, the run's {want[key]}")
+
+
+def characterise(header, netlist, folder, temp_c):
+    """{name: value} of every parameter of the model at this corner and sample, and the decks'
+    run times. header: the kit's lines (a file); netlist: the cells of the run."""
+    folder = Path(folder)
+    times = {}
+    t0 = time.time()
+    log = run_ngspice(int_deck(header, netlist), folder, "char_int")
+    times["int_s"] = time.time() - t0
+    if "char done" not in log:
+        raise CharError("the integrators' deck stopped before its end")
+    try:
+        ph = noise_post.phases(log)
+        r = noise_post.cp_over_cs(ph)
+        files = [noise_post.read_raw((folder / f"noise_{k}_{p}.raw").read_text())
+                 for k, p in (("wide", "p2"), ("wide", "p1"), ("band", "p2"), ("band", "p1"))]
+        devs = noise_post.devices(noise_post.subckts(Path(netlist).read_text()))
+        thermal, flick = noise_post.estimate(r, devs, *files)
+    except (noise_post.NoiseError, OSError) as e:
+        raise CharError(f"noise: {e}")
+    b2, cg, ci = ph["0"]
+    b1 = ph["1"][0]
+    c_hold = 1.0 / b1 + cg / ci
+    c_int = 1.0 / b2 + cg / ci
+    up, dn = gain_points(log)
+    gains = gain_table(up, dn)
+    st = read_wrdata(folder / "step.txt", 4)
+    step = step_figures(st[0], st[1], st[2], st[3], st[4], c_int)
+    t0 = time.time()
+    clog = run_ngspice(comp_deck(header, netlist), folder, "char_comp")
+    times["comp_s"] = time.time() - t0
+    vos_comp = figure(clog, "vos_comp_mv") * 1e-3
+    return {
+        "a1": step["a1"], "ci1_f": ci, "cs1_f": step["a1"] * ci, "cp_over_cs": r,
+        "c1_hold": c_hold, "c1_int": c_int, "c2_hold": 1.0, "c2_int": 1.0 + (CS2_F + CD2_F) / CI2_F,
+        "cs2_f": CS2_F,
+        "e1_u": gains["1"]["grid"].tolist(), "e1_v": gains["1"]["e"].tolist(),
+        "e2_u": gains["2"]["grid"].tolist(), "e2_v": gains["2"]["e"].tolist(),
+        "u1_range": gains["1"]["range"], "u2_range": gains["2"]["range"],
+        "a0_1_db": 20 * math.log10(gains["1"]["a0"]), "a0_2_db": 20 * math.log10(gains["2"]["a0"]),
+        "sweep_dropped": gains["1"]["dropped"] + gains["2"]["dropped"],
+        "vos_ota1_v": gains["1"]["vos"], "vos_ota2_v": gains["2"]["vos"],
+        "slew_rate": step["slew"], "tau": step["tau"], "t_p2": T_P2,
+        "t_settle_step": step["t_settle_step"], "t_kick": step["t_kick"],
+        "ota1_thermal_v": thermal, "ota1_flicker_v": flick,
+        "vos_comp_v": vos_comp, "temp_k": float(temp_c) + 273.15,
+    }, times
