@@ -54,7 +54,10 @@ logic: rtl
 flow:
 	signoff sim signoff/hiplet.toml flow --out build/sim-flow
 
-main: rtl layout
+main:
+	@echo "make main: the dc bench at typical, one ngspice thread: about 6 minutes (5 to 6 min of"
+	@echo "  whole-modulator transient, then about 1 min of block runs and the model for model_error)"
+	$(MAKE) --no-print-directory rtl layout
 	signoff sim signoff/hiplet.toml dc --corner tt
 
 test: rtl
