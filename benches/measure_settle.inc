@@ -9,6 +9,12 @@
 * is not within 10 % of -0.45 V (the integrator did not integrate), whose summing nodes do not
 * rest between 0.1 and 0.5 V in the P1 before the step (a net that is not there reads 0 V), or
 * whose measures failed prints an ERROR line, and the deck prints no figure.
+* Steps of at most 2 ns in the step's P2 (t_settle is the last point outside the band, so the
+* step there is its resolution): a source joined to nothing but its own resistor, with a corner
+* every 2 ns from 14164 ns to the end of the run; ngspice puts a timepoint on every corner of a
+* PULSE. Before that, the transient's maximum step is 20 ns.
+Vbrk brk 0 PULSE(0 1 14164n 2n 2n 2n 8n)
+Rbrk brk 0 1k
 .control
 set num_threads=1
 save v(u1p) v(u1n) v(s1p) v(s1n) i(vdd1) i(vib1)
@@ -19,7 +25,7 @@ set bad = 0
 foreach cm 0.85 0.90 0.95
   alterparam vcm=$cm
   reset
-  tran 0.2n 14644.438n 0 2n
+  tran 0.2n 14644.438n 0 20n
   let u1 = v(u1p)-v(u1n)
   let ufin = -999
   let ustart = -999
