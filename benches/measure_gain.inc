@@ -14,7 +14,7 @@
 .control
 set num_threads=1
 save v(u1p) v(u1n) v(s1p) v(s1n) v(u2p) v(u2n) v(s2p) v(s2n) v(vcmo) i(vdd1) i(vib1)
-tran 0.5n 17571n 0 2n
+tran 0.5n 17571n 0 20n
 let u1 = v(u1p)-v(u1n)
 let e1 = v(s1p)-v(s1n)
 let u2 = v(u2p)-v(u2n)
