@@ -54,6 +54,10 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* ngspice lowers trtol from its default 7 to 1 for the whole circuit when XSPICE devices (the
+* sequencer's bridges and co-simulation) are present; xtrtol keeps the default, as the dc
+* bench does (note "CI simulation time, bench by bench")
+set xtrtol=7
 run
 write sleep.raw
 .endc
