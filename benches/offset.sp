@@ -113,9 +113,11 @@ Rcm ecm c1 {1 + (1-op1)*1e15}
 
 * tight tolerances: the steps are read to about 20 uV of 0.225 V
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
-* solver: KLU and device bypass (the tolerances above still bound each step)
-* (doc/notes/bench-block-runtime.md)
-.options method=trap klu bypass=1
+* solver: KLU and device bypass (the tolerances above still bound each step), truncation-error
+* control 20 (ngspice's default 7): the steps are read where the integrator has settled, and
+* reltol still sets each point's accuracy (notes "Block benches: fixed small steps and the default
+* solver held CI over its 30 minutes" and "CI simulation time, bench by bench")
+.options method=trap klu bypass=1 trtol=20
 .save v(vdd) v(u1p) v(u1n) v(dp) v(dn) v(refp) v(refn) v(vcmo) v(bias_ok) i(Vdd1)
 .include $ROOT/benches/measure_offset.inc
 .end
