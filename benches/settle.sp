@@ -14,12 +14,13 @@
 .param vcm=0.9
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
 * solver: KLU and device bypass (the tolerances above still bound each step); truncation-error
-* control 20 (ngspice's default 7): reltol still sets each point's accuracy, and the steps between
-* the clock edges grow; steps of at most 2 ns only in the step's P2, from the breakpoint source in
+* control 50 (ngspice's default 7; with reltol 1e-5 its bound is still 14 times tighter than
+* ngspice's defaults): reltol sets each point's accuracy, and the steps between the clock edges
+* grow; steps of at most 2 ns only in the step's P2, from the breakpoint source in
 * benches/measure_settle.inc (20 ns elsewhere): a global 5 ns moved t_settle by 2.3 ns at ff
 * (notes "Block benches: fixed small steps and the default solver held CI over its 30 minutes"
 * and "CI simulation time, bench by bench")
-.options method=trap klu bypass=1 trtol=20
+.options method=trap klu bypass=1 trtol=50
 * supplies: one source for each integrator (its current is read), one for the bias and the comparator
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
