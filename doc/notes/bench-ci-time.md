@@ -1,0 +1,149 @@
+# CI simulation time, bench by bench
+
+**Seen.** CI's summed single-thread simulation time (`python3 flow/sim_time.py build/signoff`
+after `signoff run` on signoff/hiplet.toml and signoff/hiplet_int1.toml) was 11,958 s for
+signoff/hiplet.toml alone (a whole `signoff run signoff/hiplet.toml -j 4` of commit 8d1a31a,
+2026-12-24, on a machine loaded 5 to 7 of 8 cores, so every time is inflated alike), and the
+Python model bench and the dc bench's model step add about 1,700 s; the sum must stay under
+3 hours (a 2-core CI machine within 120 minutes). The largest shares: settle 3,155 s (12 runs),
+wake 2,332 s (6), gain 1,642 s (12), sleep 1,237 s (6), dc 1,159 s (3), offset 630 s (3).
+
+**Cause.**
+- settle: a 2 ns maximum step over the whole 14.6 us run (three times, once per input common
+  mode), though only the step's P2 (its last 480 ns) is read at that resolution; and, at reltol
+  1e-5, ngspice's truncation-error control (trtol 7) sets about 15,400 timepoints before that P2,
+  most of them in the integrators' settling after each clock edge.
+- gain: the same 2 ns maximum step over 17.6 us, though every figure is read where the
+  integrators have settled (18,582 timepoints at ss/1.62 V/-40 C).
+- offset: the truncation-error control at reltol 1e-5 (24,250 timepoints).
+- sleep (and wake): with XSPICE devices in the circuit (the co-simulated sequencer and its
+  bridges) ngspice lowers trtol from 7 to 1 for the whole circuit, as in the dc bench (note
+  "Whole-modulator runs were too slow for the 10-minute bound", its section of 2026-12-23).
+
+**Fix.**
+- settle: `.options ... trtol=50` and a 20 ns maximum step, with steps of at most 2 ns in the
+  step's P2 from a breakpoint source in benches/measure_settle.inc (`Vbrk`, a PULSE with a
+  corner every 2 ns from 14164 ns to the end, driving its own 1 kohm resistor and nothing else).
+  ngspice puts a timepoint on every corner, then cuts the next step to a tenth of the smaller of
+  the last step and the gap to the next corner, at first order, and lets it double: about 4.5
+  timepoints every 2 ns there (1,206 in that P2 against about 240 at a 2 ns maximum step), but
+  about 5,700 instead of 15,400 before it. With reltol 1e-5, trtol 50 still bounds the
+  truncation error 14 times tighter than ngspice's defaults (reltol 1e-3, trtol 7).
+- gain: `.options ... trtol=20`, maximum step 20 ns (benches/measure_gain.inc).
+- offset: `.options ... trtol=20` (maximum step 5 ns kept).
+- sleep: `set xtrtol=7` before `run`, as in benches/modulator_dc.inc (the log says "Override
+  trtol to 7 for xspice 'A' devices").
+
+**Tolerances**, from the rows' margins and the figures' own resolution:
+- settle: t_settle within 2 ns. The 1 ns of the note "Block benches: fixed small steps and the
+  default solver held CI over its 30 minutes" is finer than the figure can be read: it is the
+  last timepoint outside the band, so its resolution is the 2 ns step in P2: a fine reference (the
+  same deck with a breakpoint every 0.25 ns in P2, trtol 7, ff/1.98 V/85 C, vcm 0.85) gives
+  206.253 ns, where the deck before the change gives 204.318 ns (1.9 ns low) and the deck after
+  it 205.265 ns. 2 ns is 2% of the smallest margin (89 ns, ss). vsum_min and kick within 1 mV
+  (vsum_min has 110 mV of margin).
+- gain: a0_db (row ota_gain, 11.5 dB of margin) within 0.1 dB. The figures with no row (INT2's
+  a0_int2_db, the hold-phase figures) within 0.2 dB: INT2's virtual-ground error is read from a
+  swing of about 60 uV, where reltol 1e-5 leaves a spread of about 0.1 dB; a reference at
+  reltol 1e-6 (2 ns maximum step, trtol 7, ss/1.62 V/-40 C) gives a0_int2_db 69.4549 dB, the deck
+  before 69.3642 dB (0.09 dB off), the deck after 69.5056 dB (0.05 dB off).
+- offset: as in the note "Block benches: fixed small steps and the default solver held CI over
+  its 30 minutes": ratio_err_pct within 0.01%, vos_ota1_mv and vos_int1_mv within 0.02 mV,
+  i_int1_ua within 0.1%, u1cm_err_mv within 0.1 mV.
+- sleep: u1_rel_mv, u2_rel_mv, u_rel_mv within 0.1 mV (25 mV limit, figures of 0.07 to 0.23
+  mV); run_max and ones32 identical.
+- wake: t_valid_us within 1 ns (it is read on a clock edge of the sequencer), pd_highs
+  identical, cm_err_mv within 1 mV (12.1 mV of margin, tt).
+
+**Runs** (2026-12-24; INT1 extracted from build/layout/hiplet_int1.gds, the other blocks
+schematic; "before" is the baseline run's folder for that point, whose deck and netlist are the
+same as this clone's before the change; re-run here with the same start-up file, settle and
+gain gave the same figures to the last digit). Commands: `signoff sim signoff/hiplet.toml BENCH
+--corner ss --at vdd=1.62 --at temp=-40 -j 1 --out build/sim-BENCH-ss` and the same with
+`--corner ff --at vdd=1.98 --at temp=85`; for offset `--samples 2`; for sleep `--corner ss
+--samples 0`, `--corner ff --samples 0` and `--corner tt --samples 2`. The references and the
+tries on one common mode are plain ngspice runs (one thread, signoff's start-up file) on copies
+of those run decks in build/, edited as stated; not committed.
+
+| bench, point | figures before | figures after | largest move |
+|---|---|---|---|
+| settle ss/1.62 V/-40 C | t_settle 361.049 ns (vcm 0.85; 359.458, 359.379 at 0.90, 0.95), vsum_min -89.539 mV, kick 326.019 mV | 361.005 ns (360.038, 359.044), -89.402 mV, 326.035 mV | 0.58 ns; 0.15 mV (vsum_min at vcm 0.85) |
+| settle ff/1.98 V/85 C | 204.318 ns (204.211, 204.105), +4.830 mV, 231.442 mV | 205.265 ns (205.043, 203.919), +4.936 mV, 231.403 mV | 0.95 ns; 0.11 mV |
+| gain ss/1.62 V/-40 C | a0 71.4899, int2 69.3642, hold 48.9549, int2 hold 69.4541 dB | 71.5030, 69.5056, 48.9605, 69.4125 dB | a0 0.013 dB; int2 0.141 dB |
+| gain ff/1.98 V/85 C | 71.4801, 69.9532, 71.3645, 69.7519 dB | 71.4797, 69.9456, 71.3691, 69.7734 dB | 0.022 dB |
+| offset tt, sample 1 | vos_ota1 -1.69622 mV, a1 0.249693, ratio_err -0.122956%, vos_int1 -1.15952 mV; 34.9851 uA, 9.88488 mV | same op figures; 0.249693, -0.122999%, -1.15641 mV | 0.00004%; 3.1 uV |
+| offset tt, sample 2 | -0.131098 mV, 0.249737, -0.105332%, 0.666146 mV; 31.7219 uA, 5.5858 mV | same op figures; 0.249737, -0.105325%, 0.669665 mV | 0.00001%; 3.5 uV |
+| sleep ss | u1 -0.0997, u2 +0.0068, u_rel 0.0997 mV; run_max 2, ones32 16 | -0.0950, +0.0129, 0.0950 mV; 2, 16 | 0.006 mV |
+| sleep ff | -0.1050, -0.0915, 0.1050 mV; 2, 16 | -0.1170, -0.1213, 0.1213 mV; 2, 16 | 0.030 mV |
+| sleep tt | -0.0652, -0.0507, 0.0652 mV; 2, 16 | -0.0805, -0.0652, 0.0805 mV; 2, 16 | 0.015 mV |
+| sleep tt, sample 1 | -0.2217, -0.1948, 0.2217 mV; 2, 16 | -0.2288, -0.1961, 0.2288 mV; 2, 16 | 0.007 mV |
+| sleep tt, sample 2 | +0.1128, -0.0450, 0.1128 mV; 2, 16 | +0.1269, -0.0554, 0.1269 mV; 2, 16 | 0.014 mV |
+
+Settle at trtol 20 (the first commit of this change, then raised to 50): ss 360.972 ns, -89.420
+mV, 325.900 mV; ff 205.324 ns, +5.010 mV, 231.363 mV. At trtol 50 the integrator's step itself
+(printed, no figure) moves by up to 0.14 mV (ss: -0.449536 against -0.449654 V at vcm 0.85),
+0.03% and under the 0.225 mV band; at trtol 20 by at most 0.03 mV. t_settle is read against u1
+at the end of the same P2, so it is not moved by that; if the step's own accuracy is wanted,
+trtol 20 is the commit before. Sleep at ss releases int_rst one clock cycle later with xtrtol 7
+(16.117 us against 15.140 us; valid 20.023 against 19.046 us): the sequencer samples bias_ok's
+slow start-up near a clock edge, as in the dc bench; the figures are read at the release
+wherever it falls, and they agree.
+
+**Time per run.** Pairs run at the same time on the same machine (plain ngspice on the run's
+deck with signoff's start-up file, one thread each, 2026-12-24, two to three of these runs and
+other simulations at once), and the point counts that ngspice reports:
+
+| bench (point) | before | after | timepoints before / after | CI runs | estimated saving |
+|---|---|---|---|---|---|
+| settle (ss/1.62 V/-40 C) | 252 s | 146 s | 15,673 / 6,882 (a common mode) | 12 | about 42% of 3,155 s: 1,320 s |
+| gain (ss/1.62 V/-40 C) | 112 s | 74 s | 18,582 / 8,804 | 12 | about 35% of 1,642 s: 570 s |
+| sleep (tt) | 219 s | 103 s | 29,398 / 10,430 (with rejected) | 6 | about 53% of 1,237 s: 650 s |
+| offset (tt, samples 1, 2) | 196, 207 s (baseline run) | 118, 122 s | 24,259 / 17,731 | 3 | about 27 to 40% of 630 s: 170 to 250 s |
+
+The savings scale the baseline run's sums by the ratio of each pair; the whole run was not
+repeated here. Together about 2,700 to 2,800 s of 11,958 s, so about 9,200 s for
+signoff/hiplet.toml, about 11,200 s (3.1 h) with the model bench, the dc model step and
+signoff/hiplet_int1.toml: short of the aim of 8,000 s for the present benches, and over the
+3-hour bound by about 300 s. The settle pair at trtol 20 (the first form of this change) took
+283 s before and 177 s after; in the pairs above the faster run ended first and the other then
+had the machine more to itself, so the ratios understate the saving (the timepoints fall by 56%,
+53%, 65% and 27%).
+
+**Tried and not kept.**
+- wake, `set xtrtol=7` (as in sleep and dc): 178 to 208 s a run at tt, ss and ff against 385 to
+  408 s in the baseline run (but 394 and 466 s on the two mismatch samples, three runs at once),
+  t_valid and pd_highs unchanged, but cm_err_mv moved by -1.06 mV at ff (10.207 to 9.148 mV),
+  and on the mismatch samples at tt by +7.73 mV (sample 1, 8.591 to 16.318 mV) and -7.42 mV
+  (sample 2, 15.705 to 8.285 mV); vcmi_rel_mv by +3.0 mV at ss and -3.0 mV at tt. The move is
+  not a sampling glitch: in sample 2 the common-mode error is flat at 15.7 mV (before) and 8.3
+  mV (after) for the 20 ns before valid rises. A reference with trtol 1 and a 5 ns maximum step
+  (tt, sample 2) gives 15.374 mV, 0.33 mV from the deck as it is: the wake bench's integrator
+  common mode needs ngspice's forced trtol 1. xtrtol 3: cm_err_mv +1.07 mV at ss (291 s). On tt
+  sample 2, xtrtol 2 and 3 give 16.310 and 16.471 mV (0.94 and 1.10 mV from the reference) with
+  30,022 and 25,398 accepted timepoints against 39,793, and no clear time gain (405 and 368 s,
+  three runs at once).
+- settle with fewer pre-conditioning cycles (6 or 2 of the 10 cycles at x = 0, every later
+  time moved earlier by 4 or 8 cycles; ss, vcm 0.95): the summing nodes rest at 0.058 and
+  -0.091 V in the P1 before the step, against 0.169 V with all 10 cycles, and the measure
+  refuses both (see "Still open").
+- settle, the breakpoints at trtol 7 (ff, vcm 0.85): 205.253 ns, the same move as at trtol 20
+  or 50; the move comes from where the timepoints fall in P2, not from trtol.
+- settle, reltol 1e-4 or 3e-5 (with the breakpoints, ss, vcm 0.85): t_settle +0.28 ns both, and
+  at 1e-4 the step itself moved by 0.24 mV (the settling band is 0.225 mV); not kept. reltol
+  3e-5 with trtol 50 (whole runs at ss and ff): 21% fewer timepoints and the figures within
+  their tolerances (t_settle +1.62 ns at ff), but the step moved by 0.45 mV at ss, twice the band.
+- settle, 50 ns maximum step outside P2: no fewer timepoints than 20 ns (10,722 against 10,987
+  at trtol 7).
+- gain, trtol 50: INT2's figures moved by 0.07 and 0.095 dB at ff (0.02 dB at trtol 20) for 22%
+  fewer timepoints; gain, trtol 20 with a 2 ns maximum step: 15% fewer timepoints only.
+
+**Still open.**
+- wake is unchanged (2,332 s, the largest share left after settle).
+- settle's summing nodes seem not to have settled when the step comes: with 2, 6 and 10
+  pre-conditioning cycles they rest at -0.091, 0.058 and 0.169 V in the P1 before the step (ss,
+  vcm 0.95), rising by 0.149 V and then 0.111 V for each 4 more cycles, so vsum_min may be read
+  while their common mode still rises. How vsum_min moves with more cycles was not run. Not
+  changed here: it is a change of the bench's plan, not of its run time.
+- the dc and dcneg benches run with xtrtol 7 (benches/modulator_dc.inc); their u1cm_v and u2cm_v
+  figures are integrator common modes like wake's cm_err, which moved by up to 7.7 mV with that
+  setting. Not checked here (not this change's benches).
