@@ -60,7 +60,8 @@ schematic; "before" is the baseline run's folder for that point, whose deck and 
 same as this clone's before the change; re-run here with the same start-up file, settle and
 gain gave the same figures to the last digit). Commands: `signoff sim signoff/hiplet.toml BENCH
 --corner ss --at vdd=1.62 --at temp=-40 -j 1 --out build/sim-BENCH-ss` and the same with
-`--corner ff --at vdd=1.98 --at temp=85`; for offset `--samples 2`; for sleep `--corner ss
+`--corner ff --at vdd=1.98 --at temp=85` (and, after the change only, `--corner tt` at 1.98 V/85 C
+for settle and 1.62 V/85 C for gain); for offset `--samples 2`; for sleep `--corner ss
 --samples 0`, `--corner ff --samples 0` and `--corner tt --samples 2`. The references and the
 tries on one common mode are plain ngspice runs (one thread, signoff's start-up file) on copies
 of those run decks in build/, edited as stated; not committed.
@@ -73,6 +74,8 @@ of those run decks in build/, edited as stated; not committed.
 | gain ff/1.98 V/85 C | 71.4801, 69.9532, 71.3645, 69.7519 dB | 71.4797, 69.9456, 71.3691, 69.7734 dB | 0.022 dB |
 | offset tt, sample 1 | vos_ota1 -1.69622 mV, a1 0.249693, ratio_err -0.122956%, vos_int1 -1.15952 mV; 34.9851 uA, 9.88488 mV | same op figures; 0.249693, -0.122999%, -1.15641 mV | 0.00004%; 3.1 uV |
 | offset tt, sample 2 | -0.131098 mV, 0.249737, -0.105332%, 0.666146 mV; 31.7219 uA, 5.5858 mV | same op figures; 0.249737, -0.105325%, 0.669665 mV | 0.00001%; 3.5 uV |
+| settle tt/1.98 V/85 C (vsum_min's row only) | 260.155 ns (259.851, 259.706), -18.405 mV, 252.619 mV | 261.687 ns (261.324, 260.972), -18.283 mV, 252.574 mV | 1.53 ns; 0.12 mV |
+| gain tt/1.62 V/85 C | 71.4900, 69.8836, 71.4375, 69.7292 dB | 71.4927, 69.9688, 71.4396, 69.8138 dB | a0 0.003 dB; int2 0.085 dB |
 | sleep ss | u1 -0.0997, u2 +0.0068, u_rel 0.0997 mV; run_max 2, ones32 16 | -0.0950, +0.0129, 0.0950 mV; 2, 16 | 0.006 mV |
 | sleep ff | -0.1050, -0.0915, 0.1050 mV; 2, 16 | -0.1170, -0.1213, 0.1213 mV; 2, 16 | 0.030 mV |
 | sleep tt | -0.0652, -0.0507, 0.0652 mV; 2, 16 | -0.0805, -0.0652, 0.0805 mV; 2, 16 | 0.015 mV |
