@@ -225,3 +225,55 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - model bench (rows sndr_peak, sndr_peak_stretch) at the worst corner with 3 samples,
        its noise terms from the noise characterisation it runs itself; runs in CI (figures in
        the README's results table); the noise rows stay missed after three recorded attempts
+   * - L6
+     - one-sided couplings onto INT1's summing nodes in the extraction (p2_b to sp 6.6 fF with
+       nothing matching on sn, crpc to sn 14.7 fF, outp to sn 12.5 fF against outn to sp 6.6 fF)
+     - low
+     - open: to be balanced with the common-centroid array of R16 in the step after the model
+     - none yet; the offset and noise rows run on the present extraction in CI
+   * - L7
+     - the switch bench's refp PMOS is W 8 / L 0.25 um while INT1's are W 6 / L 0.15 um
+     - low
+     - open: the bench to take INT1's size in the step after the model
+     - none yet
+   * - L8
+     - the gain figure takes the chord from +0.45 to -0.225 V, short of the +0.56 V end of
+       conversion and the 0.70 V peak at -3 dBFS
+     - low
+     - the model's characterisation (model/characterise.py) takes each OTA's virtual-ground
+       error at 13 output levels from -1.1 to +1.1 V differential and the model uses that table
+       (gain against output level, and the output range where the incremental gain stays at or
+       above 100)
+     - model bench (rows sndr_peak, model_a1) and the dc bench's model_error. Runs in CI;
+       figures in the README's results table. The gain row itself keeps its chord.
+   * - L9
+     - the CI run sums about 11,000 single-thread seconds of simulation, 75 to 95 minutes on a
+       2-core machine
+     - medium
+     - CI prints the summed single-thread time of every run (flow/sim_time.py, tested); the
+       settle, gain, sleep, offset and wake benches were made faster within stated tolerances
+       (doc/notes/bench-ci-time.md)
+     - .ci/run prints the sum; the README gives the figure of the CI run it names
+   * - L10
+     - the README said the whole-modulator runs hold hiplet_bootsw extracted, but only the
+       copies inside the flat extracted hiplet_int1 are; INT2 brings the schematic switch
+     - low
+     - the README's netlist line says so
+     - README (read; no run)
+   * - L11
+     - benches/int_ac.inc sets DC laws on x1.xsrpo.g and x1.xsrno.g (the P1 gates of INT1's
+       output-side CMFB switches); signoff flattens the names of an extracted cell in the deck's
+       own text, not in the included file, so with the extracted hiplet_int1 these laws reach a
+       new dangling node and the switches' gates sit at 1.73 V instead of 2.28 V at tt (found while
+       the model reused the fixture, doc/notes/bench-int-ac-inner-net-extracted.md)
+     - medium
+     - open: the laws to move into each deck, or onto labelled pins, in the step after the model
+     - none yet; the stab and noise benches' P1 figures and the model's noise terms carry it
+       (effect not measured)
+   * - L12
+     - the pd bench adds the library leakage of the Yosys netlist of the sequencer (23 cells);
+       the routed sequencer holds 33 (port and clock-tree buffers)
+     - low
+     - open: the routed count gives about 0.39 uA at ff/85 C/1.98 V against 0.281 uA (still
+       under the 1 uA row); the pd bench was not changed (doc/notes/flow-figures.md)
+     - the flow bench's run of 2026-12-24 (not a row)
