@@ -125,6 +125,10 @@ had the machine more to itself, so the ratios understate the saving (the timepoi
   sample 2, xtrtol 2 and 3 give 16.310 and 16.471 mV (0.94 and 1.10 mV from the reference) with
   30,022 and 25,398 accepted timepoints against 39,793, and no clear time gain (405 and 368 s,
   three runs at once).
+- wake, maximum step 50 ns instead of 20 ns (trtol 1 kept): 37,641, 37,874 and 36,905 timepoints
+  at ss, ff and tt sample 2 against 40,375, 40,753 and 39,793 (7% fewer); 448 to 460 s a run
+  with three such runs at once, no faster than the baseline run's 388 to 408 s; figures within
+  0.08 mV (cm_err) and 0.6 mV (vcmi_rel) of the deck as it is. Not worth the change.
 - settle with fewer pre-conditioning cycles (6 or 2 of the 10 cycles at x = 0, every later
   time moved earlier by 4 or 8 cycles; ss, vcm 0.95): the summing nodes rest at 0.058 and
   -0.091 V in the P1 before the step, against 0.169 V with all 10 cycles, and the measure
