@@ -36,17 +36,17 @@ build/rtl/hiplet_seq.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-build/rtl/hiplet_seq_stat.json build/rtl/hiplet_seq_hd.v &: $(RTL) flow/synth_seq.tcl
+build/rtl/hiplet_seq_stat.json build/rtl/hiplet_seq_hd.v &: $(RTL) flow/synth.tcl
 	@mkdir -p build/rtl
-	yosys -q -l build/rtl/synth.log -c flow/synth_seq.tcl
+	TOP=hiplet_seq yosys -q -l build/rtl/synth.log -c flow/synth.tcl
 
 build/rtl/hiplet_sinc3.vvp: $(SINC3)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(SINC3)
 
-build/rtl/hiplet_sinc3_hd.v build/rtl/hiplet_sinc3_stat.json &: $(SINC3) flow/synth_sinc3.tcl
+build/rtl/hiplet_sinc3_hd.v build/rtl/hiplet_sinc3_stat.json &: $(SINC3) flow/synth.tcl
 	@mkdir -p build/rtl
-	yosys -q -l build/rtl/synth_sinc3.log -c flow/synth_sinc3.tcl
+	TOP=hiplet_sinc3 yosys -q -l build/rtl/synth_sinc3.log -c flow/synth.tcl
 
 logic: rtl
 	signoff sim signoff/hiplet.toml logic --out build/sim-logic

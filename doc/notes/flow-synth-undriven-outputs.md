@@ -1,6 +1,6 @@
 # Sequencer synthesis: outputs reported undriven after mapping
 
-Seen: `yosys -c flow/synth_seq.tcl` (first version) stopped at `check -assert` with
+Seen: `yosys -c flow/synth_seq.tcl` (first version; now flow/synth.tcl with TOP=hiplet_seq) stopped at `check -assert` with
 "Wire hiplet_seq.\clk_en is used but has no driver" for all three outputs, although
 `dfflibmap` had mapped the 8 reset and 1 set flip-flops to sky130_fd_sc_hd__dfrtp_1 and
 dfstp_1.
