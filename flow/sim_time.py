@@ -4,7 +4,8 @@ Every simulation that `signoff run` starts (one ngspice thread each) leaves a ru
 build/signoff/: a deck bench writes run.sp when it starts and run.log (and post.log, where the
 bench has a post script) as it goes; a command bench writes header.spice when it starts and
 command.log as it goes. A run's time is from its start file's last write to the last write of
-its logs. The sum over all runs is the single-thread time that a machine with fewer cores has
+its logs (a post script's own decks, in a folder inside the run's, are part of the run and end
+before its post.log). The sum over all runs is the single-thread time that a machine with fewer cores has
 to work through (CI may run on 2 cores; the aim is under 3 hours).
 
     python3 flow/sim_time.py build/signoff
@@ -47,10 +48,10 @@ def summed(top):
     """{bench: [seconds of each run]} over every run folder below top."""
     top = Path(top)
     runs = defaultdict(list)
-    for start in sorted(p for name in STARTS for p in top.rglob(name)):
-        folder = start.parent
-        if start.name == "header.spice" and (folder / "run.sp").is_file():
-            continue  # counted once, by its run.sp
+    folders = sorted({p.parent for name in STARTS for p in top.rglob(name)})
+    for folder in folders:
+        if any(parent in folders for parent in folder.parents):
+            continue  # a folder of a run's own (a post script's decks): its time is in the run's logs
         runs[bench_of(folder, top)].append(run_seconds(folder))
     if not runs:
         raise ValueError(f"{top}: no simulation run found")

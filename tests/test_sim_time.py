@@ -61,3 +61,15 @@ def test_no_run_at_all_fails(tmp_path, capsys):
 def test_folder_with_neither_start_file_is_refused(tmp_path):
     with pytest.raises(ValueError):
         sim_time.run_seconds(tmp_path)
+
+
+def test_folder_inside_a_run_is_part_of_that_run(tmp_path):
+    top = tmp_path / "signoff"
+    touch(top / "hiplet/spec/dc/ff/run.sp", 0)
+    touch(top / "hiplet/spec/dc/ff/run.log", 400)
+    touch(top / "hiplet/spec/dc/ff/post.log", 450)
+    # the post script's own characterisation decks, with a header but no command.log
+    touch(top / "hiplet/spec/dc/ff/model/header.spice", 410)
+    touch(top / "hiplet/spec/dc/ff/model/char_int.sp", 411)
+    runs = sim_time.summed(top)
+    assert runs == {"hiplet/dc": [450]}
