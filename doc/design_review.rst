@@ -43,7 +43,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - clk AND en as the clock generator's first gate; decimator on its own supply vdd_dec (rtl/hiplet_sinc3.sv, a separate block in the flow)
      - pd bench (row i_powerdown) with the sequencer's library leakage (benches/pd_leakage.py,
        tests/test_pd_leakage.py); the bench starts from the power-down operating point and prints
-       no figure unless its average has settled (doc/notes/pd-current-ss.md). Runs in CI; figure in the README's results table. The decimator's library leakage on vdd_dec, 12.3 uA at ff_100C_1v95 (worst state of each cell, the flow bench's sinc3_leakage_na, run on its own 2026-12-24, doc/notes/flow-figures.md), waits for the datasheet (signoff/pending: datasheet).
+       no figure unless its average has settled (doc/notes/pd-current-ss.md). Runs in CI; figure in the README's results table. The decimator's library leakage on vdd_dec, 12.3 uA at ff_100C_1v95 (worst state of each cell, the flow bench's sinc3_leakage_na; the same in the CI run the README names, doc/notes/flow-figures.md), is a line of doc/datasheet.md. The pd bench counts the sequencer's Yosys netlist (23 cells), not the routed one (33 cells, about 0.39 uA in place of 0.281 uA; L12).
    * - R4
      - no power-on reset and no bias-good signal
      - high
@@ -54,7 +54,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        model every half cycle through a supply-ramp start with unknown inputs, short en pulses,
        bias_ok falling while converting, and random wakes; the planted fault
        seq_reset_without_bias_ok (reset from en alone) fails it (2002 failures, run on a patched
-       copy 2026-12-24). Not yet in a CI run.
+       copy 2026-12-24). Runs in CI: met, and the fault caught there (the README's results table).
    * - R5
      - INT2's DAC capacitor pumped common-mode charge
      - medium
@@ -72,9 +72,10 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - model bench (model/bench.py, rows sndr_peak, sndr_peak_stretch; its noise terms from
        the noise bench's .noise method, benches/noise_post.py's functions). Runs in CI.
        ``signoff sim signoff/hiplet.toml model --corner ss --at vdd=1.62 --at temp=85
-       --samples 2`` (2026-12-24, INT1 extracted): 79.1 to 79.4 dB (78 met, 84 missed); the
-       model's budget line at the peak gives the ideal loop 84.7 dB, kT/C alone 82.5 dB, OTA1's
-       thermal and flicker noise each about 81 to 82 dB. The other corners' figures are CI's.
+       --samples 2`` (2026-12-24, INT1 extracted): 79.1 to 79.4 dB. In the CI run the README
+       names (commit 2feace0), all 24 points: 78.72 to 80.40 dB, worst ff/85 C/1.62 V sample 1
+       (78 met with 0.72 dB, 84 missed); its budget at -4 dBFS: ideal loop 84.7 dB, with kT/C
+       alone 82.8 dB, OTA1 thermal alone 81.0 dB, OTA1 flicker alone 81.9 dB.
    * - R8
      - VCMI's two bounds contradicted each other
      - medium
@@ -124,15 +125,19 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        length reads the extracted cell). Runs in CI on the extracted hiplet_int1: missed after
        three recorded attempts (signoff sim, 2026-12-23: worst 26.4 uV thermal, 28.3 uV
        flicker against 8 and 12 uV; doc/notes/int-noise-over-budget.md); in signoff/pending.
+       The same figures in the CI run the README names (2026-12-24). The model takes its OTA1
+       noise terms from the same .noise method at each of its points (model/characterise.py
+       runs the noise bench's analyses and benches/noise_post.py's arithmetic): 26.5 uV thermal
+       and 26.9 uV flicker at its worst point, ff/85 C/1.62 V sample 1.
    * - R14
      - the model agreement row has no path to its parameters
      - medium
      - the dc bench's post script (model/dc_post.py) runs the model bench's block
        characterisations (model/characterise.py) at the run's corner through the run's own
        header and netlist, and the model from the transistors' state at int_rst release
-     - dc bench (row model_agreement). Runs in CI. ``signoff sim signoff/hiplet.toml dc
-       --corner tt`` (2026-12-24): model_error 0 (145 of 192 ones in both); ss and ff in
-       doc/notes/model-runtime.md
+     - dc bench (row model_agreement). Runs in CI: the CI run the README names gives
+       model_error 0 at tt and 0.0052 at ss and ff (144 against 145 ones; limit 0.02); the post
+       script took 49 to 60 s beside the transient's 430 to 502 s (8 runs at once)
    * - C1
      - on a slow supply ramp, valid could rise before the OTAs have headroom
      - high
@@ -223,8 +228,9 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - open: to be repaired in the step after the model (lower OTA1 noise without more current);
        the model now measures the margin
      - model bench (rows sndr_peak, sndr_peak_stretch) at the worst corner with 3 samples,
-       its noise terms from the noise characterisation it runs itself; runs in CI (figures in
-       the README's results table); the noise rows stay missed after three recorded attempts
+       its noise terms from the noise characterisation it runs itself; runs in CI: 78.72 dB at
+       ff/85 C/1.62 V sample 1 in the run the README names, 0.72 dB of margin against the 2 dB the
+       review asks (open); the noise rows stay missed after three recorded attempts
    * - L6
      - one-sided couplings onto INT1's summing nodes in the extraction (p2_b to sp 6.6 fF with
        nothing matching on sn, crpc to sn 14.7 fF, outp to sn 12.5 fF against outn to sp 6.6 fF)
@@ -251,9 +257,11 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        2-core machine
      - medium
      - CI prints the summed single-thread time of every run (flow/sim_time.py, tested); the
-       settle, gain, sleep, offset and wake benches were made faster within stated tolerances
-       (doc/notes/bench-ci-time.md)
-     - .ci/run prints the sum; the README gives the figure of the CI run it names
+       settle, gain, sleep and offset benches were made faster within stated tolerances
+       (doc/notes/bench-ci-time.md); the wake bench was tried and kept as it was
+     - .ci/run prints the sum. Not met: 13,490 s = 3.75 h in the CI run the README names, with
+       the model, flow and logic benches added and eight runs at once on eight cores
+       (doc/notes/ci-sim-time-over-aim.md: the cuts made and the levers left); open
    * - L10
      - the README said the whole-modulator runs hold hiplet_bootsw extracted, but only the
        copies inside the flat extracted hiplet_int1 are; INT2 brings the schematic switch

@@ -11,6 +11,9 @@ res_high_po: a fully differential folded-cascode OTA with dynamic switched-capac
 common-mode feedback in two bottom-plate-sampled integrators, a StrongARM comparator, a
 beta-multiplier bias with start-up, power-down and a bias-good flag, a non-overlapping clock
 generator with early phases, and a SystemVerilog wake-up sequencer co-simulated in Icarus.
+A Python model of the loop's errors and noise (model/), with its parameters from block
+simulations at each corner, gives the peak SNDR; a sinc3 decimator to 8 kHz PCM (rtl/, on its
+own supply) and the datasheet (`doc/datasheet.md`) come with it.
 
 ```
  vinp/vinn --1k--> [INT1 a1=0.25] --u1--> [INT2 a2=0.25, b2=0.125] --u2--> [COMP] --y--> bs
@@ -27,118 +30,145 @@ locked in `signoff/hiplet.limits.toml`.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit b64e007 (empty
-HOME, CI=true), 2026-12-23, which ran `signoff run` on `signoff/hiplet.toml` (SIGNOFF OPEN: 33
-of 42 spec items passed, the rest in `signoff/pending`; the planted fault caught) and
-`signoff/hiplet_int1.toml` (SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules, LVS
-match, extraction, its two rows, the layout fault caught), 1545 s in all. Netlists: hiplet_int1
-and hiplet_bootsw extracted from the drawn layout (capacitance only); the other blocks
-schematic (junction areas, estimated wire loads); the sequencer co-simulated in Icarus.
-Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); rows with supply and
-temperature ends add 1.62/1.98 V x -40/85 C at each. (signoff's table says "on the
-schematic" for every row of signoff/hiplet.toml; its runs hold the extracted hiplet_int1.)
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 2feace0 (empty
+HOME, CI=true), 2026-12-24, exit 0 in 1832 s, which ran `signoff run` on `signoff/hiplet.toml`
+(SIGNOFF OPEN: 45 of 47 spec items passed, the two missed ones in `signoff/pending`, missed
+after three recorded attempts; the three planted faults caught) and on `signoff/hiplet_int1.toml`
+(SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules, LVS match, extraction, its two
+rows, the layout fault caught). Netlists: hiplet_int1 extracted from the drawn layout
+(capacitance only), with the copies of hiplet_bootsw inside it; the other blocks schematic
+(junction areas, estimated wire loads), so INT2's switches are the schematic hiplet_bootsw and
+only the switch bench simulates the extracted hiplet_bootsw cell; the sequencer co-simulated in
+Icarus; the model with parameters from block runs at the same corner and sample. Corners: tt
+(1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); "ends" adds 1.62/1.98 V x -40/85 C at
+each. (signoff's table says "on the schematic" for every row of signoff/hiplet.toml; its runs
+hold the extracted hiplet_int1.) The commits after 2feace0 change documents and plots only.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
+| sndr_peak (model, 20 Hz to 4 kHz, 3 samples) | >= 78 dB | 78.72 dB at -4 dBFS | ff, 85 C, 1.62 V, sample 1 (24 points: 78.72 to 80.40) | model, INT1 extracted | met (0.72 dB margin) |
+| sndr_peak_stretch | >= 84 dB | 78.72 dB | as above | model | missed (stretch) |
 | ones_density (dc, +0.5 FS) | 0.72 to 0.78 | 0.755 (145 of 192) | tt, ss and ff alike | INT1 extracted | met |
 | ones_negative_tt (dcneg, -0.5 FS) | 0.22 to 0.28 | 0.255 | tt | INT1 extracted | met |
-| i_active (dc) | <= 50 uA | 48.6 uA | tt | INT1 extracted | met (1.4 uA margin, doc/notes/macro-active-current-margin.md) |
+| model_agreement (dc: model against transistors) | <= 0.02 | 0.0052 (144 against 145 ones) | ss and ff (tt 0) | model and INT1 extracted | met |
+| settle_int1 (x = -FS, y = +1, input CM 0.85/0.90/0.95 V) | <= 450 ns | 361.0 ns | ss, -40 C, 1.62 V | extracted | met (20% margin) |
+| ota_gain (virtual-ground error at the end of P2) | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted | met |
+| i_active (dc) | <= 50 uA | 48.6 uA | tt | INT1 extracted | met (1.4 uA margin) |
 | i_powerdown (pd, + sequencer library leakage) | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | INT1 extracted + 100 C Liberty | met |
 | i_powerdown_stretch | <= 0.2 uA | 0.281 uA | ff, 85 C, 1.98 V | as above | missed (stretch) |
 | t_valid (wake) | <= 25 us | 17.97 us | ss | INT1 extracted | met |
 | cm_at_valid / cm_at_valid_mismatch (wake) | <= 30 mV | 17.9 / 19.1 mV | tt / tt sample 3 | INT1 extracted | met |
 | held_low (wake) | 0 | 0 | every run | INT1 extracted | met |
-| settle_int1 (x = -FS, y = +1 from u1 = +0.56 V, input CM 0.85/0.90/0.95 V) | <= 450 ns | 361.1 ns | ss, -40 C, 1.62 V | extracted | met (20% margin) |
-| ota_gain (gain, virtual-ground error at the end of P2) | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted | met |
 | pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 86.1 / 67.0 deg | ff -40 C 1.98 V / ff -40 C 1.62 V | extracted | met |
 | pm_dm2 / pm_cm2 | >= 60 / 45 deg | 84.7 / 67.9 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | INT2 schematic | met |
 | bias_startup | <= 10 us | 5.37 us | ss, -40 C, 1.62 V | schematic | met |
-| sndr_peak, sndr_peak_stretch, model_agreement | | not measured | | model not built | pending |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | | not in that run | | | see below |
+| logic_bench (sequencer bench, RTL and gates) | 0 failures | 0 | no corners | Icarus | met |
+| logic_reset (unknown outputs after reset) | 0 | 0 | no corners | Icarus | met |
+| logic_setup / logic_hold (routed, ss/ff at -40 and 100 C, 5% derate) | >= 0 ns | 2.418 / 0.159 ns | ss_n40C / ff_n40C | ORFS sky130hd | met |
+| logic_routed (routing and antenna violations) | 0 | 0 | | ORFS sky130hd | met |
 
 The project's own rows, same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| bootsw_ron (switch, extracted hiplet_bootsw) | <= 3000 ohm | 2633 ohm | ss, 85 C, 1.62 V |
-| bootsw_stress (switch, extracted; largest device terminal pair on g and ct while on, less vdd) | <= 0 mV | -175 mV (1.44 V) | ss, 85 C, 1.62 V |
-| clkgen_gap_min / _max (at the supply and temperature ends) | >= 5 / <= 15 ns | 7.01 / 13.37 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
-| clkgen_early_min / _max (same) | >= 2 / <= 5 ns | 2.49 / 4.66 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
+| model_a1 (the model's Cs1/Ci1 from its step characterisation) | 0.2475 to 0.2525 | 0.24971 | tt |
+| bootsw_ron (switch, extracted hiplet_bootsw; also in hiplet_int1.toml) | <= 3000 ohm | 2633 ohm | ss, 85 C, 1.62 V |
+| bootsw_stress (switch, extracted; largest device terminal pair on the boosted nodes while on, less vdd) | <= 0 mV | -175 mV (1.44 V) | ss, 85 C, 1.62 V |
+| clkgen_gap_min / _max (ends) | >= 5 / <= 15 ns | 7.01 / 13.37 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
+| clkgen_early_min / _max (ends) | >= 2 / <= 5 ns | 2.49 / 4.66 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
+| clkgen_runt (ends) | 0 | 0 | every point |
 | comp_decide, comp_1mv | <= 100 ns, 1 | 8.22 ns, 1 | ss |
 | comp_offset_sigma (8 seeds) | <= 33 mV | 15.9 mV | tt |
 | ota1_offset (3 seeds) | within 4.7 mV | 4.06 mV | tt, sample 3 |
 | int1_ratio (Cs1/Ci1 against 0.25, 3 seeds) | within 1 % | -0.14 % | tt, sample 3 |
-| sleep_u_release (long power-down wake; and 3 seeds) | <= 25 mV | 0.22 mV | tt, sample 1 |
+| sleep_u_release (and 3 seeds) | <= 25 mV | 0.12 / 0.23 mV | ff / tt sample 1 |
 | sleep_first_bits (and 3 seeds) | <= 3 | 2 | every run |
-| vsum_min (settle, summing-node minimum) | >= -0.2 V | -0.101 V | ss, -40 C, 1.98 V |
+| vsum_min (settle, summing-node minimum, ends) | >= -0.2 V | -0.101 V | ss, -40 C, 1.98 V |
+| bias_ok_not_early (ends) | >= 0 V | 0.033 V | ff, 85 C, 1.62 V |
+| int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 2.6 mV | tt |
+| sinc3_bench (decimator bench, RTL and gates) | 0 failures | 0 | no corners |
+| sinc3_setup / sinc3_hold (routed decimator) | >= 0 ns | 290.16 / 0.163 ns | ss_n40C / ff_n40C |
+| sinc3_routed | 0 | 0 | |
 | ota1_noise_thermal (noise, estimate from .noise) | <= 8 uV | 26.4 uV | ff, 85 C, 1.98 V: missed after three recorded attempts (signoff/pending) |
 | ota1_noise_flicker (same) | <= 12 uV | 28.3 uV | ss, 85 C, 1.62 V: missed after three recorded attempts (signoff/pending) |
-| int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 2.6 mV | tt |
-| bias_ok_not_early | >= 0 V | 0.033 V | ff, 85 C, 1.62 V |
 
-The logic, built after that CI run and run on its own (2026-12-24, `signoff sim
-signoff/hiplet.toml logic` on commit a5b5c29, 11 s, and `... flow` on commit a8b85bf, 268 s; no corners;
-not yet in a CI run): the sequencer's
-self-checking bench around a reference model, RTL and Yosys gate netlist, failures = 0 over
-1695 checks and 22 wakes (logic_bench); its reset test, x_outputs = 0 (logic_reset); through the
-kit's stock OpenROAD flow, worst slack over ss/ff at -40 and 100 C with a 5% derate 2.418 ns
-setup, 0.159 ns hold, 0 routing and antenna violations (logic_setup, logic_hold, logic_routed);
-the sinc3 decimator (rtl/hiplet_sinc3.sv, on its own supply vdd_dec), sinc3_failures = 0 on RTL
-and gates over 42 words, 290.16 ns setup and 0.163 ns hold slack, 0 violations (project rows
-sinc3_bench, sinc3_setup, sinc3_hold, sinc3_routed), library leakage 12.3 uA at ff_100C_1v95
-(worst state, a datasheet line). Runs and details: doc/notes/flow-figures.md.
+Planted faults, each a patch applied by signoff to a copy and caught in that run:
+bias_startup_swapped (the bias start-up device with gate and drain swapped; bias_startup gives
+no value at any of its 12 points), seq_reset_without_bias_ok (the sequencer's reset from en
+alone; 2002 failures of the logic bench), int1_ci1_missing_unit (one Ci1 unit left out of each
+side of the drawn first integrator; the model's a1 0.3333, row model_a1) and, in
+hiplet_int1.toml, int1_ci1_extra_unit (a fifth Ci1 unit; LVS).
+
+The model at the worst point (ff, 85 C, 1.62 V, mismatch sample 1; model/bench.py's run in that
+CI): a1 0.2496, OTA gain 71.5 dB (INT1) and 69.6 dB (INT2) from the virtual-ground error at 13
+output levels, slew 42.3 V/us and tau 21.3 ns over 473 ns of P2, Cs1 529 fF and Cs2 125 fF
+(extracted, for kT/C at 358 K), OTA1 noise 26.5 uV thermal and 26.9 uV flicker in band (its own
+.noise run), offsets 1.1 mV (OTA1) and -22.3 mV (comparator). Its budget at -4 dBFS (one noise
+draw, the ideal loop with one term added): ideal loop 84.7 dB, kT/C 82.8 dB, OTA1 thermal
+81.0 dB, OTA1 flicker 81.9 dB, finite gain, offsets and ranges 83.6 dB, settling 84.7 dB; all
+79.5 dB with that draw, 78.7 dB over four draws. OTA1's noise is what sets the margin (design
+review R20, open). Curves: `doc/datasheet.md`.
+
+The dc bench's model_error (model/dc_post.py, same run): the model from the transistors' u1 and
+u2 at int_rst's release over the same cycles gives 145, 144 and 144 ones of 192 at tt, ss and ff
+against the transistors' 145 (0, 0.0052, 0.0052; limit 0.02). The dc runs took 502, 430 and
+474 s for the transient and 56, 49 and 60 s for the post script (8 runs at once, one ngspice
+thread each); dcneg 507 s, wake 570 to 615 s.
 
 Printed without a row: the wake bench's vcmi_rel_mv (vcmi's distance from its settled value
-when int_rst falls, worst of three wakes), 24.2 mV at tt, 16.8 mV at ss, 5.8 mV at ff (below
-the settled value, first wake); the switch bench's stress_edge_max_v (the same pairs over the
+when int_rst falls, worst of three wakes), 24.2 mV at tt, 16.8 mV at ss, 5.8 mV at ff, 13.6 to
+23.4 mV in the three samples; the switch bench's stress_edge_max_v (the same pairs over the
 turn-on and turn-off edges, where the cascode Mgc carries up to v(in) + Vt for under a
-nanosecond while it discharges g), 1.70 to 2.14 V, worst at ss, -40 C, 1.98 V (1.81 V at
-1.62 V; doc/notes/bootsw-cascode-stress.md).
+nanosecond while it discharges g), 1.70 to 2.14 V, worst at ss and tt, -40 C, 1.98 V
+(doc/notes/bootsw-cascode-stress.md); the flow bench's decimator leakage, 12.3 uA on vdd_dec at
+ff_100C_1v95 (worst state of each cell, an upper bound; a datasheet line). The routed sequencer
+holds 33 cells against the 23 of the Yosys netlist that the pd bench counts: about 0.39 uA with
+the routed cells in place of 0.281 uA (doc/notes/flow-figures.md; not changed in the pd bench).
 
-The mismatch rows (ota1_offset, int1_ratio, cm_at_valid_mismatch, sleep_u_release) gave other
-values than the run before this one with the same seeds; ota1_offset's worst went from 2.97 to
-4.06 mV (0.64 mV inside its 4.7 mV). Their runs hold the extracted hiplet_int1, whose device
-order follows the drawn layout, and the layout of the bootstrapped switch changed. Read from
-`signoff sim signoff/hiplet.toml offset --corner tt --schematic --samples 3` (2026-12-23), run
-on the schematic with the switch before this change, with that switch plus one unconnected
-dummy nfet, and with the new switch: vos_ota1_mv is the same in all three (worst -4.58 mV,
-sample 2, 0.12 mV inside the limit), while int1_ratio moves with the dummy device alone (worst
--0.053 to -0.043 %): the kit's mismatch draws follow the netlist's device order. Three seeds
-of the input offset thus land between 0.12 and 1.7 mV inside the limit depending on that
-order (a watch item, not a row).
+Mismatch rows: the kit's mismatch draws follow the netlist's device order, so three seeds of
+OTA1's input offset land between 0.12 and 1.7 mV inside the 4.7 mV limit depending on that
+order (schematic runs of 2026-12-23; a watch item, not a row).
 
-Whole-modulator run times in that run (8 at once, one ngspice thread each): dc 313 to 364 s
-(ss 364 s, within the plan's 10 min), dcneg 338 s, wake 380 to 415 s.
+CI's time: 1832 s in all (signoff/hiplet.toml 1707 s, hiplet_int1.toml 96 s) on 8 cores, over
+the 30 minutes the specification aims at by 32 s. Its summed single-thread simulation time
+(`flow/sim_time.py`, printed by CI) is 13,490 s = 3.75 h, over the 3 hours that keep a 2-core
+CI machine within its 120 minutes: wake 3,531 s (6 runs), dc 1,571 s, settle 1,808 s, model
+1,424 s (26 runs), gain 910 s, sleep 695 s, switch 645 s in both configurations, offset 535 s,
+dcneg 507 s, flow 322 s, the rest under 350 s each. The whole-modulator runs took 1.3 to 1.6
+times as long here as in runs made with fewer simulations at once (dc at tt 308 s in a run with
+load 6 to 8 on this machine, doc/notes/model-runtime.md, 502 s here; wake 385 to 408 s in a
+`-j 4` run, 570 to 615 s here), the block benches about as long or up to a fifth longer. Not
+met; doc/notes/ci-sim-time-over-aim.md gives the cuts made and the levers left.
 
 ![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
-The waveform plot: the dc bench at tt of the CI run named above (commit b64e007, hiplet_int1
-and hiplet_bootsw extracted, the other blocks schematic), plotted by
-`python3 doc/plot_waves.py` from that run's modulator.raw (`make waves`, when it was last run, on
-commit 20889e0, ran the simulation and stopped before the plot: `signoff sim` exits non-zero
-while the dc bench prints no model_error, the model not being built; not run again since). Read on the plot: en at 1 us, bias_ok at 4.9 us,
-clk_en at 7.3 us, int_rst falling at 13.1 us, valid at 17.1 us; u1 within -0.3 to +0.6 V and
-u2 within -0.2 to +0.2 V differential; both output common modes on vcmo (0.75 V) by about
-15 us, vcmi at about 0.28 V; in the four-cycle zoom p1 and p2 do not overlap.
+The waveform plot: the dc bench at tt of the CI run named above (commit 2feace0, hiplet_int1
+extracted, the other blocks schematic), plotted by `python3 doc/plot_waves.py` from that run's
+modulator.raw (`make waves` makes the same from a run of its own; not run in this step). Read on
+the plot: en at 1 us, bias_ok at 4.9 us, clk_en at 7.3 us, int_rst falling at 13.1 us, valid at
+17.1 us; u1 within -0.3 to +0.6 V and u2 within -0.2 to +0.2 V differential; both output common
+modes on vcmo (0.75 V) by about 15 us, vcmi at about 0.28 V; in the four-cycle zoom p1 and p2 do
+not overlap.
 
 The drawn first integrator: doc/layout.md (a PNG made from the GDS by `make layout-png`).
 The crossings of the ranges (slow and cold at high supply, fast and hot at low supply,
-passives against the transistors), run outside CI by `make crossings` on 2026-12-23, again
-after the bootstrapped switch's change, on the sources of commit f7be8e7 (run before that
-commit was made; the files it reads were already as committed) (it sits in the switch, settle and
-gain benches): every row of the six benches, bootsw_stress with them, met at the four
-crossings (doc/results/crossings.md).
+passives against the transistors), run outside CI by `make crossings` on 2026-12-23 on the
+sources of commit f7be8e7 (the switch, settle and gain benches among them): every row of the
+six benches met at the four crossings (doc/results/crossings.md). Not run again since the
+settle and gain benches' time steps changed in this step (doc/notes/bench-ci-time.md).
 
 ## Set-up and use
 
 This project needs `signoff`, the sign-off command installed on this kind of machine (with
-ngspice 45, Icarus Verilog, Yosys and the sky130A kit under `$PDK_ROOT`). Only a run whose
+ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`), and Python with numpy (`make test`
+installs pytest and numpy where they are missing). Only a run whose
 last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`.
 
 On a fresh machine, from a clone:
 
-    make main      # the whole modulator at typical on transistors, printing its figures
+    make main      # the whole modulator at typical on transistors, printing its figures (about 6 min)
     make test      # the project's own tests
 
 Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`),
@@ -156,9 +186,9 @@ Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`
 | blocks/ | one subcircuit a file; `hiplet_top.spice` wires the macro |
 | benches/ | plain ngspice decks (the locked benches and the project's own), their measurement includes and post scripts; `logic.sh` and `logic/` (the logic's Icarus benches), `sinc3_ref.py` (the decimator's reference words) |
 | rtl/ | the wake-up sequencer and the sinc3 decimator (SystemVerilog) |
-| flow/ | the synthesis scripts of `make rtl`, the OpenROAD flow script with each design's configuration and constraints (seq/, sinc3/), the switch-bench corner script, the crossings configuration and script |
+| flow/ | `synth.tcl` (the Yosys script of `make rtl`), the OpenROAD flow script with each design's configuration and constraints (seq/, sinc3/), the switch-bench corner script, the crossings configuration and script, `sim_time.py` (CI's summed simulation time) |
 | signoff/ | `hiplet.toml` (cells, benches, the project's rows, faults), `hiplet_int1.toml` (the drawn cells: DRC, LVS, extraction, a row each), the locked limits, `pending` |
 | tests/ | pytest tests of the measurement code; `cases/` holds inputs written here, `faults/` the planted-fault patches |
-| doc/ | `design_review.rst` (review findings and their tests), `layout.md`, `notes/` (design failures, cause and fix), `results/`, plots |
+| doc/ | `datasheet.md`, `design_review.rst` (review findings and their tests), `layout.md`, `notes/` (design failures, cause and fix), `results/`, the plots and their scripts (`plot_model.py`, `plot_waves.py`) |
 | layout/ | `hiplet_int1.py`: the klayout.db script that draws hiplet_int1 and hiplet_bootsw |
 | model/ | the Python model (`hiplet_model.py`), its SNDR measurement (`sndr.py`), the block characterisations that give its parameters (`characterise.py`), the model bench (`bench.py`, command bench `model`) and the dc bench's post script (`dc_post.py`, model_error) |

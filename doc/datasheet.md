@@ -9,7 +9,12 @@ comes with it as synthesisable logic.
 State of this datasheet: every figure names the run that made it; figures that are not met,
 and parts that are not built, are said so in place and listed in `signoff/pending`.
 
-@@STATE@@
+Every figure below, unless it names another run, comes from `.ci/run` on a fresh clone of commit 2feace0, 2026-12-24
+(`signoff run` on `signoff/hiplet.toml` and `signoff/hiplet_int1.toml`; the README's results
+table gives the same run in full). Met: every limit of the specification but the two stretch
+goals. Not met: the stretch goals (84 dB SNDR, 200 nA power-down) and two budgets of the plan for
+OTA1's noise (project rows, missed after three recorded attempts); open design-review findings
+are listed at the end.
 
 ## Block diagram
 
@@ -44,7 +49,17 @@ Loop, x and y in units of full scale (FS = vrefp - vrefn = 0.9 V differential):
 
 The decimator (rtl/hiplet_sinc3.sv, not part of the macro's power-down figure):
 
-@@SINC3PINS@@
+| pin | direction | what |
+|---|---|---|
+| clk | in | the macro's 1.024 MHz clock; every register of the decimator is clocked on its falling edge (bs is stable in clk low) |
+| bs | in | the macro's bitstream |
+| valid | in | the macro's valid flag; low is the decimator's asynchronous reset |
+| pcm[15:0] | out | 8 kHz PCM, two's complement; full scale (all ones or all zeros in) is +32767 / -32768, saturated, never wrapped |
+| pcm_valid | out | one clk period high every 128 periods (8 kHz) once a word covers a whole sinc3 window (the third word after valid rises) |
+| vdd_dec, vss | supply | the decimator's own supply net (the flow names its rows' power net vdd_dec), switched by the SoC |
+
+The arithmetic: sinc3, decimation 128, three integrators and three combs of 23 bits
+(modular), pcm = saturate((y + 2^5) >> 6), y in [-2^21, +2^21].
 
 ## Electrical characteristics
 
@@ -56,11 +71,65 @@ integrator's extracted netlist (capacitance only) in a bench whose other blocks 
 schematic; "schematic" is the hand-written netlist with junction areas and estimated wire
 loads. No trim.
 
-@@TABLE@@
+| parameter | condition | limit | worst | at | source |
+|---|---|---|---|---|---|
+| Peak SNDR, 20 Hz to 4 kHz | 1 kHz sine, ss and ff at both supply and temperature ends, 3 mismatch samples | >= 78 dB | 78.72 dB at -4 dBFS | ff, 85 C, 1.62 V, sample 1 | model |
+| Peak SNDR (stretch) | the same | >= 84 dB | 78.72 dB | the same | model: missed |
+| Ones density, DC +0.5 FS | 192 cycles after valid, every corner | 0.72 to 0.78 | 0.755 | tt, ss, ff alike | transistors (INT1 extracted) |
+| Ones density, DC -0.5 FS | typical | 0.22 to 0.28 | 0.255 | tt | transistors (INT1 extracted) |
+| Model against transistors | ones density on the DC run, every corner | <= 0.02 | 0.0052 | ss, ff | model and transistors |
+| First integrator settling to 0.05 % | full-scale step, input CM 0.85 to 0.95 V, ss and ff at the ends | <= 450 ns | 361 ns | ss, -40 C, 1.62 V | extracted |
+| OTA DC gain with its integrator load | every corner and end | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted |
+| Active supply current | typical, converting | <= 50 uA | 48.6 uA (87.5 uW at 1.8 V) | tt | transistors (INT1 extracted) |
+| Power-down current | 85 C, clock running, every process, both supplies; with the sequencer's library leakage | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | transistors + 100 C Liberty |
+| Power-down current (stretch) | the same | <= 0.2 uA | 0.281 uA | the same | missed |
+| Wake-up: valid after en | first wake, re-wake after 2 us off, supply ramp with en high; every corner | <= 25 us | 17.97 us | ss | transistors (INT1 extracted) |
+| Integrators' common mode at valid | the same wakes; and with 3 mismatch samples at tt | within 30 mV | 17.9 mV; 19.1 mV | tt; tt sample 3 | transistors (INT1 extracted) |
+| bs or valid high while en low | every corner | 0 cycles | 0 | all | transistors |
+| Phase margin, INT1 differential / CM loop | both phases, every corner and end | >= 60 / 45 deg | 86.1 / 67.0 deg | ff -40 C 1.98 V / ff -40 C 1.62 V | extracted |
+| Phase margin, INT2 differential / CM loop | the same | >= 60 / 45 deg | 84.7 / 67.9 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | schematic |
+| Bias start-up to within 5 % | after en, and after a supply ramp with en high | <= 10 us | 5.37 us | ss, -40 C, 1.62 V | schematic |
+| Sequencer: self-checking bench, reset test | RTL and Yosys gate netlist | 0 failures, 0 unknown outputs | 0, 0 | | Icarus |
+| Sequencer routed: setup / hold slack | ss and ff Liberty at -40 and 100 C, 5 % derate | >= 0 ns | 2.418 / 0.159 ns | ss_n40C / ff_n40C | OpenROAD (stock flow, sky130hd) |
+| Sequencer routed: routing and antenna violations | | 0 | 0 | | OpenROAD |
+
+Figures of the project's own rows (the same run): bootstrapped switch Ron over 0.3 to 1.4 V at
+most 2633 ohm (limit 3 kohm; ss, 85 C, 1.62 V; extracted); non-overlap gap 7.01 to 13.37 ns
+(5 to 15 ns) and early phases 2.49 to 4.66 ns ahead (2 to 5 ns); comparator: 1 mV decided in
+8.2 ns at ss, offset sigma 15.9 mV over 8 seeds; OTA1 input offset within 4.06 mV and
+Cs1/Ci1 within 0.14 % of 0.25 over 3 seeds; after a long power-down, u1 and u2 within 0.23 mV
+of zero at the release; the summing nodes stay above -0.101 V in the full-scale step (limit
+-0.2 V). OTA1's in-band input noise (an estimate from .noise: ngspice has no periodic noise
+analysis) is 26.4 uV thermal (ff, 85 C, 1.98 V) and 28.3 uV flicker (ss, 85 C, 1.62 V) against
+the plan's 8 and 12 uV: missed after three recorded attempts; it is what sets the SNDR margin.
 
 ## Curves
 
-@@CURVES@@
+![SNDR against amplitude](sndr_vs_amplitude.png)
+
+*SNDR in 20 Hz to 4 kHz against the input amplitude (1 kHz sine), model at the worst point of
+the row sndr_peak: ff, 85 C, 1.62 V, mismatch sample 1 (the CI run above; the three best
+amplitudes averaged over four noise draws). Peak 78.7 dB at -4 dBFS; 78.6 dB at -3 dBFS, 77.2 dB
+at -2 dBFS and 70.7 dB at -1 dBFS, where the integrators reach their output range.*
+
+![Output spectrum at the peak](spectrum_peak.png)
+
+*The model's output spectrum at the peak (-4 dBFS), the same run: 65,536 samples,
+Blackman-Harris window. In band: the tone, OTA1's flicker noise rising below about 100 Hz and a white
+floor of kT/C and OTA1's thermal noise; above the band, second-order shaped quantisation noise.*
+
+![Wake-up and conversion at typical](waves_tt.png)
+
+*The dc bench at tt (+0.5 FS DC input), the same CI run, hiplet_int1 extracted and the other
+blocks schematic, plotted by `python3 doc/plot_waves.py` from its modulator.raw. en rises at
+1 us, bias_ok at 4.9 us, the phases start (clk_en) at 7.3 us, int_rst falls at 13.1 us and
+valid rises at 17.1 us; both integrators' output common modes sit on vcmo (0.75 V) from about
+15 us; in the four-cycle zoom p1 and p2 do not overlap.*
+
+![The drawn first integrator](layout_int1.png)
+
+*The first integrator as drawn by layout/hiplet_int1.py (about 204 x 261 um; DRC clean in
+KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md describes it).*
 
 ## How to drive it
 
@@ -68,7 +137,8 @@ loads. No trim.
   benches' source impedance). OTA1's input common mode settles at vcmi + (reference common
   mode - input common mode), so the input common mode range is what the first integrator's
   settling was run at: 0.85, 0.90 and 0.95 V. Full scale is 0.9 V differential peak; the
-  modulator is stable up to about -1 dBFS (the model's SNDR curve ends there).
+  model's SNDR peaks near -4 dBFS and falls to 70.7 dB at -1 dBFS at the worst point (the
+  integrators reach their output range); larger inputs were not run.
 - References: vrefp 1.35 V and vrefn 0.45 V from low-impedance sources (the benches use
   50 ohm); they carry the DAC and sampling charge of both integrators each cycle.
 - Clock: 1.024 MHz, 2 ns edges, 50 % duty; P2 (clk low) must leave at least 460 ns for the
@@ -89,8 +159,24 @@ loads. No trim.
 - The decimator sits on its own supply vdd_dec, which the SoC switches; its leakage is not in
   the macro's power-down figure:
 
-@@SINC3LEAK@@
+  Decimator library leakage on vdd_dec: 12.3 uA at ff_100C_1v95, the worst state of each of its 1,420 cells from the Liberty (an upper bound; the flip-flops give 3.7 uA of it), the flow bench's sinc3_leakage_na in the same CI run. Switch vdd_dec off between bursts. The decimator routed: setup slack 290.16 ns, hold slack 0.163 ns, no routing or antenna violation (project rows).
 
 ## Pending
 
-@@PENDING@@
+Listed in `signoff/pending` as the CI run printed it:
+
+- Stretch goals missed: peak SNDR 78.72 dB against 84 dB (the ideal loop's quantisation alone
+  gives 84.7 dB; kT/C and OTA1's noise take the rest); power-down 0.281 uA against 0.2 uA (the
+  sequencer's library leakage is 0.278 uA of it; a pfet header with isolation would remove it).
+- OTA1's noise budgets (project rows): 26.4 uV thermal and 28.3 uV flicker against 8 and 12 uV,
+  missed after three recorded attempts.
+
+Open findings of the design review (doc/design_review.rst), to be repaired in the next step:
+after a long power-down the common mode at valid can miss 30 mV (R15; the locked wake bench
+starts from an operating point and meets it); the Cs1/Ci1 array is not common-centroid (R16);
+the clock generator's rows are judged on bench loads (R17); held_low samples five instants only
+(R18); vcmo dips about 60 mV at each phase edge (R19); the 78 dB row has 0.72 dB of margin where
+the review asks 2 dB (R20); the stability and noise benches' P1 runs set two gates of the
+extracted first integrator on a dangling node (L11); the power-down figure counts the
+sequencer's Yosys netlist, not its routed cells (about 0.39 uA with them; L12). CI's summed
+single-thread simulation time, 3.75 h, is over its 3-hour aim.
