@@ -37,12 +37,14 @@ offsets and ranges 83.60 dB, + settling 84.69 dB; all together 79.17 dB (one dra
 (four draws). The thermal and flicker noise of OTA1 together cost the most (their rows,
 ota1_noise_thermal and ota1_noise_flicker, are missed after three recorded attempts).
 
-![SNDR against amplitude, model, ff 85 C 1.98 V](../sndr_vs_amplitude.png)
+![SNDR against amplitude, model, ff 85 C 1.62 V, mismatch sample 1](../sndr_vs_amplitude.png)
 
-![Spectrum at the peak, model, ff 85 C 1.98 V](../spectrum_peak.png)
+![Spectrum at the peak, model, ff 85 C 1.62 V, mismatch sample 1](../spectrum_peak.png)
 
-Both plots: `python3 doc/plot_model.py RUN/model.json doc` on the model.json of the ff 85 C
-1.98 V run above (no mismatch).
+Both plots: `python3 doc/plot_model.py RUN/model.json doc` on the model.json of the worst point of
+the row sndr_peak in `.ci/run` on a fresh clone of commit 2feace0 (2026-12-24): ff 85 C 1.62 V,
+mismatch sample 1, 78.72 dB at -4 dBFS. (They replace the plots of the ff 85 C 1.98 V run above,
+made while the model was built.) That CI run's 24 points of the row gave 78.72 to 80.40 dB.
 
 The dc bench's model_error (`signoff sim signoff/hiplet.toml dc --corner C`): tt 0 (145 of 192
 ones in both), ss 0.0052 (145 against the model's 144), ff 0.0052 (145 against 144), limit 0.02.
