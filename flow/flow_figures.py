@@ -38,6 +38,13 @@ class FlowError(Exception):
     pass
 
 
+def count(value, what, number):
+    """A whole number of line `number`, or FlowError naming what it should count."""
+    if not re.fullmatch(r"\d+", value):
+        raise FlowError(f"line {number}: {what} is not a count: {value!r}")
+    return int(value)
+
+
 def read_figures(text):
     """The 'key value' lines of flow_figures.tcl: slacks, antenna counts and cell lists."""
     slack = {}
@@ -53,9 +60,7 @@ def read_figures(text):
         key, value = parts
         m = re.fullmatch(r"setup_warnings_(\w+)", key)
         if m:
-            if not re.fullmatch(r"\d+", value):
-                raise FlowError(f"line {number}: warning count is not a count: {value!r}")
-            warnings[m.group(1)] = int(value)
+            warnings[m.group(1)] = count(value, "warning count", number)
             continue
         m = re.fullmatch(r"(setup|hold)_(\w+)", key)
         if m:
@@ -71,9 +76,7 @@ def read_figures(text):
             continue
         m = re.fullmatch(r"antenna_nets_(\w+)", key)
         if m:
-            if not re.fullmatch(r"\d+", value):
-                raise FlowError(f"line {number}: antenna count is not a count: {value!r}")
-            antenna[m.group(1)] = int(value)
+            antenna[m.group(1)] = count(value, "antenna count", number)
             continue
         m = re.fullmatch(r"cell_(\w+)", key)
         if m:
