@@ -277,11 +277,12 @@ valid bit on, pcm changing on the falling edge. Checked by benches/logic/tb_sinc
 - No boosted clocks: every switch at a mid-rail node, including the four CMFB refresh
   switches at vcmo in each integrator, is an instance of hiplet_bootsw. They draw charge from
   vcmo each cycle, so hiplet_bias buffers vcmo and vcmi (unity-gain OTAs).
-- hiplet_bootsw: every gate-to-channel voltage stays within vdd, but the gate pull-down
-  cascode's drain-to-source and the n+ junction of the boosted gate node see up to
-  v(in) + vdd (about 2.1 V and 3.1 V) while the switch is on, with no current through them.
-  Keeping them within vdd would need an isolated well; listed in signoff/pending
-  (bootsw_stress).
+- hiplet_bootsw: the first cut's gate pull-down cascode and the n+ junction of the boosted gate
+  node saw up to v(in) + vdd (about 2.1 V and 3.1 V) while the switch was on. The cascode now
+  sits in an isolated p-well with its source held at vdd while on (see hiplet_bootsw above);
+  the project row bootsw_stress holds every device terminal pair on the boosted nodes within
+  vdd while on (met in CI). At the turn-off edge the cascode still carries up to v(in) + Vt for
+  under a nanosecond (doc/notes/bootsw-cascode-stress.md).
 - Budgets measured above the plan's (the README gives the runs): bias 5.3 to 7.7 uA against
   3 uA (three 1 uA outputs and two reference buffers), INT1 about 29 uA against 18 uA (the
   full-scale step settles within 450 ns at ss/-40 C only with about 9 uA of tail from the bias's
