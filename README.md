@@ -154,10 +154,11 @@ not overlap.
 
 The drawn first integrator: doc/layout.md (a PNG made from the GDS by `make layout-png`).
 The crossings of the ranges (slow and cold at high supply, fast and hot at low supply,
-passives against the transistors), run outside CI by `make crossings` on 2026-12-23 on the
-sources of commit f7be8e7 (the switch, settle and gain benches among them): every row of the
-six benches met at the four crossings (doc/results/crossings.md). Not run again since the
-settle and gain benches' time steps changed in this step (doc/notes/bench-ci-time.md).
+passives against the transistors), run outside CI by `make crossings` on 2026-12-24 on the
+sources of commit add8890 (after the settle and gain benches' time steps changed; the
+switch, settle and gain benches among the six): every row met at the four crossings
+(doc/results/crossings.md). Against the run of 2026-12-23 on f7be8e7, settle_int1 moved by at
+most 0.6 ns, vsum_min by 0.2 mV and ota_gain by 0.015 dB.
 
 ## Set-up and use
 
