@@ -6,7 +6,7 @@ tt, ss and ff. The plan asks about 60 s single-thread for a model run.
 
 **Runs** (`signoff sim signoff/hiplet.toml BENCH --corner C [--at ...] -j 1 --out build/...`,
 2026-12-24, INT1 extracted from the drawn layout, the other blocks schematic; one thread each,
-with one or two other runs of this kind and the lead's whole runs on the 8-core machine, load
+with one or two other runs of this kind and a whole sign-off run on the 8-core machine, load
 average 6 to 8, so the times are upper bounds of an idle machine's). "In all" is the bench's
 own count (model/bench.py's last info line); "wall" is signoff sim's, netlist preparation
 included.
