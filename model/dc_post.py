@@ -102,13 +102,6 @@ def deck_param(text, name):
     return float(found[0])
 
 
-def logged_density(log):
-    found = re.findall(r"^ones_density = (" + NUMBER + r")\s*$", log, re.M)
-    if len(found) != 1:
-        raise PostError(f"expected one ones_density line in run.log, found {len(found)}")
-    return float(found[0])
-
-
 def header_of(run_sp):
     """The kit's lines of run.sp: those before `.include cells.spice`."""
     lines = run_sp.splitlines()
@@ -128,7 +121,7 @@ def main():
         w = rawfile.read(run_dir / "modulator.raw", VECTORS)
         t_rel, u_rel, t_valid, bits = transistor_run(w)
         density = float(np.mean(bits))
-        logged = logged_density((run_dir / "run.log").read_text(errors="replace"))
+        logged = characterise.figure((run_dir / "run.log").read_text(errors="replace"), "ones_density")
         if abs(logged - density) > 0.5 / NCOUNT:
             raise PostError(f"the bits read here give {density:.5f}, the deck's measure {logged:.5f}")
         folder = run_dir / "model"
