@@ -12,11 +12,12 @@
 * an extracted INT1.
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
 * solver: KLU and device bypass (the tolerances above still bound each step), truncation-error
-* control 20 (ngspice's default 7) and a 20 ns maximum step (benches/measure_gain.inc): the
-* samples are read where the integrators have settled, and reltol still sets each point's
-* accuracy (notes "Block benches: fixed small steps and the default solver held CI over its 30
-* minutes" and "CI simulation time, bench by bench")
-.options method=trap klu bypass=1 trtol=20
+* control 50 (ngspice's default 7; with reltol 1e-5 its bound is still 14 times tighter than
+* ngspice's defaults) and a 20 ns maximum step (benches/measure_gain.inc): the samples are read
+* where the integrators have settled, and reltol still sets each point's accuracy (notes "Block
+* benches: fixed small steps and the default solver held CI over its 30 minutes" and "CI
+* simulation time, bench by bench")
+.options method=trap klu bypass=1 trtol=50
 * supplies: one source for each integrator (its current is read), one for the bias and the comparator
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}

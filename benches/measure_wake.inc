@@ -1,9 +1,10 @@
 * The wake bench's measurement (included at the end of benches/wake.sp, and by the tests in
 * tests/test_wake_measure.py on decks with known waveforms). It needs the saved vectors v(vdd),
 * v(valid), v(bs), v(xdut.u1p), v(xdut.u1n), v(xdut.u2p), v(xdut.u2n), v(xdut.vcmo),
-* v(xdut.rst), v(xdut.vcmi), and the wake bench's timing: wakes whose valid (and int_rst's
-* release) is sought in 4-40, 42-70 and 75-125 us, timed from 4.002, 42.002 and 95 us, and en
-* low in cycles 1 to 3 and 41 to 42.
+* v(xdut.rst), v(xdut.vcmi), and the including deck's timing, as vectors in the transient's plot:
+* t_en (3: each wake's en rise, or the supply ramp's end), t_from and t_to (3: the window in
+* which each wake's valid and int_rst release are sought; -1 where the run did not reach the
+* wake) and t_low (5: the instants at which bs and valid are sampled while en is low).
 * Figures (the worst of the three wakes): t_valid_us, cm_err_mv (worst |output common mode -
 * vcmo| of either integrator at valid's rise), vcmi_rel_mv (worst |vcmi - its settled value|
 * when rst falls through vdd/2 at int_rst's release; settled = vcmi's average over the last 2
@@ -20,18 +21,6 @@ let e1 = abs(u1cm - v(xdut.vcmo))
 let e2 = abs(u2cm - v(xdut.vcmo))
 * every measure starts at -1: a failed measure keeps it, and no figure is printed from it
 let bad = 0
-let t_en = vector(3)
-let t_en[0] = 4.002e-6
-let t_en[1] = 42.002e-6
-let t_en[2] = 95e-6
-let t_from = vector(3)
-let t_from[0] = 4e-6
-let t_from[1] = 42e-6
-let t_from[2] = 75e-6
-let t_to = vector(3)
-let t_to[0] = 40e-6
-let t_to[1] = 70e-6
-let t_to[2] = 125e-6
 let tv_us = vector(3)
 let cm_mv = vector(3)
 let k = 0
@@ -39,7 +28,9 @@ while k < 3
   let a = t_from[k]
   let b = t_to[k]
   let tv = -1
-  meas tran tv when v(valid)=vth rise=1 from=$&a to=$&b
+  if b > a
+    meas tran tv when v(valid)=vth rise=1 from=$&a to=$&b
+  end
   if tv < 0
     echo "ERROR: valid did not rise in wake $&k"
     let bad = bad + 1
@@ -81,7 +72,9 @@ while k < 3
   let b = t_to[k]
   let b0 = b - 2 * tclk
   let tr = -1
-  meas tran tr when v(xdut.rst)=vth fall=1 from=$&a to=$&b
+  if b0 > a
+    meas tran tr when v(xdut.rst)=vth fall=1 from=$&a to=$&b
+  end
   if tr < 0
     echo "ERROR: rst did not fall in wake $&k; vcmi at release not measured"
     let badv = badv + 1
@@ -106,12 +99,11 @@ if badv = 0
   let vcmi_rel_mv = vecmax(abs(vrel_mv))
   echo "vcmi_rel_mv = $&vcmi_rel_mv"
 end
-* held low: one sample a cycle, in mid-P2 (m*tclk + tclk/4), while en is low: cycles 1 to 3
-* before wake 0, and cycles 41 and 42 in wake 1's gap
+* held low: bs and valid sampled at the deck's five instants t_low while en is low
 let highs = 0
 let badh = 0
-foreach m 1 2 3 41 42
-  let ts = $m * tclk + 0.25 * tclk
+foreach m 0 1 2 3 4
+  let ts = t_low[$m]
   let bsk = -1
   let vak = -1
   meas tran bsk find v(bs) at=$&ts

@@ -4,7 +4,9 @@ valid rises once in each of the three wake windows at a known time; the integrat
 common modes are stepped so that each wake has a known error against vcmo (0.75 V), the larger
 one on u2 in one wake and on u1 in another; bs and valid are low, or high on purpose, at the
 five samples taken while en is low. rst falls once in each window (int_rst's release) and vcmi
-stands a known step away from that window's settled value around it.
+stands a known step away from that window's settled value around it. Each deck hands the
+measurement its windows and sample instants as benches/wake.sp does after its run (vectors
+t_en, t_from, t_to, t_low; -1 for a wake that the run did not reach).
 """
 import re
 import shutil
@@ -15,6 +17,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 T = 976.5625e-9
+W0, W1 = 30.234375e-6, 58.28125e-6   # the ends of the windows of wakes 0 and 1 in these decks
+# the timing that benches/wake.sp computes from its run and hands to the measurement: en rises,
+# the windows in which each wake's valid and int_rst release are sought, the held-low samples
+T_EN = (4.002e-6, 32.236375e-6, 83.28125e-6)
+T_FROM = (4e-6, 32.234375e-6, 63.28125e-6)
+T_TO = (W0, W1, 109.28125e-6)
+T_LOW = (1.25 * T, 2.25 * T, 3.25 * T, 31.25 * T, 32.25 * T)
 NGSPICE = shutil.which("ngspice")
 
 
@@ -30,15 +39,15 @@ def steps(level0, changes):
     return pwl(pts)
 
 
-def deck(rises=(22.002e-6, 57.002e-6, 105e-6), u1_err=(5e-3, 20e-3, 1e-3), u2_err=(12e-3, 3e-3, 1e-3),
-         bs_high_at=None, valid_high_at=None, releases=(12e-6, 50e-6, 99e-6),
-         vcmi_settled=(0.28, 0.27, 0.29), vcmi_dev=(0.0, 0.0, 0.0)):
-    """valid rises at each time in `rises` (None: not in that wake) and falls at 40 and 70 us;
-    rst is high from the start, at 40 us and at 70 us, and falls at each time in `releases`
+def deck(rises=(22.002e-6, 47.236375e-6, 93.28125e-6), u1_err=(5e-3, 20e-3, 1e-3), u2_err=(12e-3, 3e-3, 1e-3),
+         bs_high_at=None, valid_high_at=None, releases=(12e-6, 40e-6, 87e-6),
+         vcmi_settled=(0.28, 0.27, 0.29), vcmi_dev=(0.0, 0.0, 0.0), t_to=T_TO, t_low=T_LOW):
+    """valid rises at each time in `rises` (None: not in that wake) and falls at the windows' ends, W0 and W1;
+    rst is high from the start, at W0 and at W1, and falls at each time in `releases`
     (None: not in that wake); vcmi is vcmi_settled[k] in wake k's window, and vcmi_settled[k] +
     vcmi_dev[k] from 1 us before to 1 us after that wake's release."""
     valid = [(t, 1.8) for t in rises if t is not None]
-    valid += [(40e-6, 0.0), (70e-6, 0.0)]
+    valid += [(W0, 0.0), (W1, 0.0)]
     if valid_high_at is not None:
         valid += [(valid_high_at - 50e-9, 1.8), (valid_high_at + 50e-9, 0.0)]
     valid.sort()
@@ -48,12 +57,13 @@ def deck(rises=(22.002e-6, 57.002e-6, 105e-6), u1_err=(5e-3, 20e-3, 1e-3), u2_er
     u1 = sorted(u1 + [(t + 2e-6, 0.75) for t in rises if t is not None])
     u2 = sorted(u2 + [(t + 2e-6, 0.75) for t in rises if t is not None])
     bs = [] if bs_high_at is None else [(bs_high_at - 50e-9, 1.8), (bs_high_at + 50e-9, 0.0)]
-    rst = sorted([(t, 0.0) for t in releases if t is not None] + [(40e-6, 1.8), (70e-6, 1.8)])
-    vcmi = [(40e-6, vcmi_settled[1]), (70e-6, vcmi_settled[2])]
+    rst = sorted([(t, 0.0) for t in releases if t is not None] + [(W0, 1.8), (W1, 1.8)])
+    vcmi = [(W0, vcmi_settled[1]), (W1, vcmi_settled[2])]
     for t, v0, dv in zip(releases, vcmi_settled, vcmi_dev):
         if t is not None:
             vcmi += [(t - 1e-6, v0 + dv), (t + 1e-6, v0)]
     vcmi.sort()
+    timing = (("t_en", T_EN), ("t_from", T_FROM), ("t_to", t_to), ("t_low", t_low))
     return "\n".join([
         "known waveforms for the wake measurement",
         "VDD vdd 0 1.8",
@@ -71,9 +81,11 @@ def deck(rises=(22.002e-6, 57.002e-6, 105e-6), u1_err=(5e-3, 20e-3, 1e-3), u2_er
         "Xdut fake_top",
         ".save v(vdd) v(bs) v(valid) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo)"
         " v(xdut.rst) v(xdut.vcmi)",
-        ".tran 20n 125u 0 20n",
+        ".tran 20n 109.28125u 0 20n",
         ".control",
         "run",
+        *(f"let {name} = vector({len(v)})" for name, v in timing),
+        *(f"let {name}[{k}] = {x!r}" for name, v in timing for k, x in enumerate(v)),
         ".endc",
         f".include {ROOT}/benches/measure_wake.inc",
         ".end",
@@ -100,7 +112,7 @@ def test_known_wakes(tmp_path):
 
 def test_worst_wake_in_the_other_order(tmp_path):
     # the slowest wake last and the largest error on u2, in wake 2
-    _, f = run(tmp_path, deck(rises=(18.002e-6, 57.002e-6, 115e-6), u1_err=(5e-3, 2e-3, 7e-3),
+    _, f = run(tmp_path, deck(rises=(18.002e-6, 47.236375e-6, 103.28125e-6), u1_err=(5e-3, 2e-3, 7e-3),
                               u2_err=(3e-3, 4e-3, 25e-3)))
     assert float(f["t_valid_us"]) == pytest.approx(20.0, abs=0.01)
     assert float(f["cm_err_mv"]) == pytest.approx(25.0, abs=0.01)
@@ -112,12 +124,12 @@ def test_error_below_vcmo_counts(tmp_path):
 
 
 def test_missing_wake_prints_no_figure(tmp_path):
-    r, f = run(tmp_path, deck(rises=(22.002e-6, None, 105e-6)))
+    r, f = run(tmp_path, deck(rises=(22.002e-6, None, 93.28125e-6)))
     assert "t_valid_us" not in f and "cm_err_mv" not in f
     assert "ERROR: valid did not rise in wake 1" in r.stdout
 
 
-@pytest.mark.parametrize("kw", [{"bs_high_at": 2 * T + 0.25 * T}, {"valid_high_at": 41 * T + 0.25 * T}])
+@pytest.mark.parametrize("kw", [{"bs_high_at": 2 * T + 0.25 * T}, {"valid_high_at": 31 * T + 0.25 * T}])
 def test_high_while_en_low_is_counted(tmp_path, kw):
     _, f = run(tmp_path, deck(**kw))
     assert float(f["pd_highs"]) == 1
@@ -131,8 +143,8 @@ def test_vcmi_at_release(tmp_path):
                        r.stdout, re.M)
     got = {int(k): [float(x) for x in rest] for k, *rest in lines}
     assert got[0] == pytest.approx([12.0, 0.26, -20.0, 0.28], abs=0.01)
-    assert got[1] == pytest.approx([50.0, 0.275, 5.0, 0.27], abs=0.01)
-    assert got[2] == pytest.approx([99.0, 0.282, -8.0, 0.29], abs=0.01)
+    assert got[1] == pytest.approx([40.0, 0.275, 5.0, 0.27], abs=0.01)
+    assert got[2] == pytest.approx([87.0, 0.282, -8.0, 0.29], abs=0.01)
 
 
 def test_vcmi_worst_wake_in_the_other_order(tmp_path):
@@ -148,7 +160,21 @@ def test_vcmi_settled_value_is_the_wakes_own(tmp_path):
 
 
 def test_missing_release_prints_no_vcmi_figure(tmp_path):
-    r, f = run(tmp_path, deck(releases=(12e-6, None, 99e-6), vcmi_dev=(-20e-3, 0.0, 0.0)))
+    r, f = run(tmp_path, deck(releases=(12e-6, None, 87e-6), vcmi_dev=(-20e-3, 0.0, 0.0)))
     assert "vcmi_rel_mv" not in f
     assert "ERROR: rst did not fall in wake 1" in r.stdout
     assert float(f["t_valid_us"]) == pytest.approx(18.0, abs=0.01)
+
+
+def test_wake_not_reached_prints_no_figure(tmp_path):
+    # the bench hands -1 for a window that its run did not reach
+    r, f = run(tmp_path, deck(t_to=(W0, W1, -1)))
+    assert "t_valid_us" not in f and "cm_err_mv" not in f and "vcmi_rel_mv" not in f
+    assert "ERROR: valid did not rise in wake 2" in r.stdout
+
+
+def test_held_low_sample_not_read_prints_no_figure(tmp_path):
+    # a sample instant outside the run cannot be read: no pd_highs
+    r, f = run(tmp_path, deck(t_low=T_LOW[:4] + (-1.0,)))
+    assert "pd_highs" not in f
+    assert "ERROR: bs or valid could not be read while en was low" in r.stdout
