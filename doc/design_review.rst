@@ -72,8 +72,8 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - model bench (model/bench.py, rows sndr_peak, sndr_peak_stretch; its noise terms from
        the noise bench's .noise method, benches/noise_post.py's functions). Runs in CI.
        ``signoff sim signoff/hiplet.toml model --corner ss --at vdd=1.62 --at temp=85
-       --samples 2`` (2026-12-24, INT1 extracted): 79.1 to 79.4 dB. In the CI run the README
-       names (commit 2feace0), all 24 points: 78.72 to 80.40 dB, worst ff/85 C/1.62 V sample 1
+       --samples 2`` (2026-12-24, INT1 extracted): 79.1 to 79.4 dB. In the CI runs of commits
+       2feace0 and c346e98 (the README names the second), all 24 points: 78.72 to 80.40 dB, worst ff/85 C/1.62 V sample 1
        (78 met with 0.72 dB, 84 missed); its budget at -4 dBFS: ideal loop 84.7 dB, with kT/C
        alone 82.8 dB, OTA1 thermal alone 81.0 dB, OTA1 flicker alone 81.9 dB.
    * - R8
@@ -177,6 +177,9 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        from its settled value when int_rst falls; no row (the plan gives it no limit)
      - wake bench, figure vcmi_rel_mv (tests/test_wake_measure.py). CI run on b64e007, 2026-12-23:
        24.2 mV at tt, 16.8 mV at ss (from the first wake, below the settled value); printed in CI.
+       Since c346e98 the settled value is vcmi's mean 1 to 3 cycles after valid (it was 10 to
+       20 us later; vcmi still creeps by about 1 mV after valid): 19.1 mV at tt, 13.2 mV at ss in
+       the CI run the README names.
    * - L5
      - the clock generator's early-phase margin at the supply and temperature ends is 0.02 to
        0.07 ns; its rows ran at the three corners only
@@ -214,7 +217,9 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - medium
      - open: to be repaired in the step after the model (the largest of v(bs) and v(valid) over
        every en-low window, with a test that pulses bs inside a window)
-     - none yet: row held_low runs in CI with the five-instant measure
+     - none yet: row held_low runs in CI with the five-instant measure (since c346e98 the deck
+       hands the instants to benches/measure_wake.inc: cycles 1 to 3 and two cycles of the
+       second burst's gap, as before)
    * - R19
      - vcmo dips about 60 mV at each phase edge (0.691 V minimum, 0.737 V mean at tt with the
        sleep bench's tolerances), hidden by the dc bench's xtrtol 7 and 50 ns step
@@ -258,10 +263,12 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - medium
      - CI prints the summed single-thread time of every run (flow/sim_time.py, tested); the
        settle, gain, sleep and offset benches were made faster within stated tolerances
-       (doc/notes/bench-ci-time.md); the wake bench was tried and kept as it was
-     - .ci/run prints the sum. Not met: 13,490 s = 3.75 h in the CI run the README names, with
-       the model, flow and logic benches added and eight runs at once on eight cores
-       (doc/notes/ci-sim-time-over-aim.md: the cuts made and the levers left); open
+       (doc/notes/bench-ci-time.md); the wake bench runs event to event, each next event 2 to
+       3 cycles after the last valid (doc/notes/bench-wake-runtime.md); the switch rows are
+       judged once; ``signoff run`` leaves one core over where there are more than two
+     - .ci/run prints the sum: 9,318 s = 2.59 h in the CI run the README names (commit
+       c346e98, 1469 s), against 13,490 s = 3.75 h in the run of 2feace0
+       (doc/notes/ci-sim-time-over-aim.md). How long a 2-core machine takes was not run.
    * - L10
      - the README said the whole-modulator runs hold hiplet_bootsw extracted, but only the
        copies inside the flat extracted hiplet_int1 are; INT2 brings the schematic switch

@@ -30,21 +30,19 @@ locked in `signoff/hiplet.limits.toml`.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 2feace0 (empty
-HOME, CI=true), 2026-12-24, exit 0 in 1832 s, which ran `signoff run` on `signoff/hiplet.toml`
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit c346e98 (empty
+HOME, CI=true), 2026-12-24, exit 0 in 1469 s, which ran `signoff run` on `signoff/hiplet.toml`
 (SIGNOFF OPEN: 45 of 47 spec items passed, the two missed ones in `signoff/pending`, missed
 after three recorded attempts; the three planted faults caught) and on `signoff/hiplet_int1.toml`
-(SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules, LVS match, extraction, its two
-rows, the layout fault caught). Netlists: hiplet_int1 extracted from the drawn layout
+(SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules, LVS match, extraction, its row
+int1_cm, the layout fault caught). Netlists: hiplet_int1 extracted from the drawn layout
 (capacitance only), with the copies of hiplet_bootsw inside it; the other blocks schematic
 (junction areas, estimated wire loads), so INT2's switches are the schematic hiplet_bootsw and
 only the switch bench simulates the extracted hiplet_bootsw cell; the sequencer co-simulated in
 Icarus; the model with parameters from block runs at the same corner and sample. Corners: tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); "ends" adds 1.62/1.98 V x -40/85 C at
 each. (signoff's table says "on the schematic" for every row of signoff/hiplet.toml; its runs
-hold the extracted hiplet_int1.) The commits after 2feace0 change documents and plots, and
-flow/flow_figures.py by a refactor whose output on that run's figure files is the same byte for
-byte (its tests pass; CI has not run it).
+hold the extracted hiplet_int1.) The commits after c346e98 change documents only.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
@@ -74,7 +72,7 @@ The project's own rows, same run:
 | row | limit | worst | where |
 |---|---|---|---|
 | model_a1 (the model's Cs1/Ci1 from its step characterisation) | 0.2475 to 0.2525 | 0.24971 | tt |
-| bootsw_ron (switch, extracted hiplet_bootsw; also in hiplet_int1.toml) | <= 3000 ohm | 2633 ohm | ss, 85 C, 1.62 V |
+| bootsw_ron (switch, extracted hiplet_bootsw) | <= 3000 ohm | 2633 ohm | ss, 85 C, 1.62 V |
 | bootsw_stress (switch, extracted; largest device terminal pair on the boosted nodes while on, less vdd) | <= 0 mV | -175 mV (1.44 V) | ss, 85 C, 1.62 V |
 | clkgen_gap_min / _max (ends) | >= 5 / <= 15 ns | 7.01 / 13.37 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
 | clkgen_early_min / _max (ends) | >= 2 / <= 5 ns | 2.49 / 4.66 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
@@ -113,13 +111,13 @@ review R20, open). Curves: `doc/datasheet.md`.
 
 The dc bench's model_error (model/dc_post.py, same run): the model from the transistors' u1 and
 u2 at int_rst's release over the same cycles gives 145, 144 and 144 ones of 192 at tt, ss and ff
-against the transistors' 145 (0, 0.0052, 0.0052; limit 0.02). The dc runs took 502, 430 and
-474 s for the transient and 56, 49 and 60 s for the post script (8 runs at once, one ngspice
-thread each); dcneg 507 s, wake 570 to 615 s.
+against the transistors' 145 (0, 0.0052, 0.0052; limit 0.02). The dc runs took 388, 403 and
+366 s for the transient and 50, 47 and 49 s for the post script (7 runs at once, one ngspice
+thread each); dcneg 346 s, wake 192 to 220 s.
 
 Printed without a row: the wake bench's vcmi_rel_mv (vcmi's distance from its settled value
-when int_rst falls, worst of three wakes), 24.2 mV at tt, 16.8 mV at ss, 5.8 mV at ff, 13.6 to
-23.4 mV in the three samples; the switch bench's stress_edge_max_v (the same pairs over the
+when int_rst falls, worst of three wakes; settled: vcmi's mean 1 to 3 cycles after valid), 19.1
+mV at tt, 13.2 mV at ss, 4.6 mV at ff, 10.4 to 18.4 mV in the three samples; the switch bench's stress_edge_max_v (the same pairs over the
 turn-on and turn-off edges, where the cascode Mgc carries up to v(in) + Vt for under a
 nanosecond while it discharges g), 1.70 to 2.14 V, worst at ss and tt, -40 C, 1.98 V
 (doc/notes/bootsw-cascode-stress.md); the flow bench's decimator leakage, 12.3 uA on vdd_dec at
@@ -131,22 +129,22 @@ Mismatch rows: the kit's mismatch draws follow the netlist's device order, so th
 OTA1's input offset land between 0.12 and 1.7 mV inside the 4.7 mV limit depending on that
 order (schematic runs of 2026-12-23; a watch item, not a row).
 
-CI's time: 1832 s in all (signoff/hiplet.toml 1707 s, hiplet_int1.toml 96 s) on 8 cores, over
-the 30 minutes the specification aims at by 32 s. Its summed single-thread simulation time
-(`flow/sim_time.py`, printed by CI) is 13,490 s = 3.75 h, over the 3 hours that keep a 2-core
-CI machine within its 120 minutes: wake 3,531 s (6 runs), dc 1,571 s, settle 1,808 s, model
-1,424 s (26 runs), gain 910 s, sleep 695 s, switch 645 s in both configurations, offset 535 s,
-dcneg 507 s, flow 322 s, the rest under 350 s each. The whole-modulator runs took 1.3 to 1.6
-times as long here as in runs made with fewer simulations at once (dc at tt 308 s in a run with
-load 6 to 8 on this machine, doc/notes/model-runtime.md, 502 s here; wake 385 to 408 s in a
-`-j 4` run, 570 to 615 s here), the block benches about as long or up to a fifth longer. Not
-met; doc/notes/ci-sim-time-over-aim.md gives the cuts made and the levers left.
+CI's time: 1469 s in all (signoff/hiplet.toml 1377 s with seven runs at once, hiplet_int1.toml
+64 s) on 8 cores, within the 30 minutes the specification aims at. Its summed single-thread
+simulation time (`flow/sim_time.py`, printed by CI) is 9,318 s = 2.59 h, within the 3 hours that
+keep a 2-core CI machine within its 120 minutes: model 1,521 s (26 runs), settle 1,411 s, dc
+1,302 s, wake 1,242 s (6 runs), gain 611 s, sleep 577 s, offset 396 s, dcneg 346 s, the rest
+under 310 s each. Against the run of 2feace0 (3.75 h): the wake bench runs event to event (each
+next event 2 to 3 cycles after the last valid; doc/notes/bench-wake-runtime.md), the gain bench
+at trtol 50, the switch rows judged once, and `signoff run` with one core left over (eight runs
+at once had made every run 12 to 18 % slower); doc/notes/ci-sim-time-over-aim.md.
 
 ![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
-The waveform plot: the dc bench at tt of the CI run named above (commit 2feace0, hiplet_int1
+The waveform plot: the dc bench at tt of the CI run named above (commit c346e98, hiplet_int1
 extracted, the other blocks schematic), plotted by `python3 doc/plot_waves.py` from that run's
-modulator.raw (`make waves` makes the same from a run of its own; not run in this step). Read on
+modulator.raw; the PNG is the same byte for byte as the one made from the run of 2feace0 (`make
+waves` makes the same from a run of its own; not run in this step). Read on
 the plot: en at 1 us, bias_ok at 4.9 us, clk_en at 7.3 us, int_rst falling at 13.1 us, valid at
 17.1 us; u1 within -0.3 to +0.6 V and u2 within -0.2 to +0.2 V differential; both output common
 modes on vcmo (0.75 V) by about 15 us, vcmi at about 0.28 V; in the four-cycle zoom p1 and p2 do
@@ -190,7 +188,7 @@ Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`
 | benches/ | plain ngspice decks (the locked benches and the project's own), their measurement includes and post scripts; `logic.sh` and `logic/` (the logic's Icarus benches), `sinc3_ref.py` (the decimator's reference words) |
 | rtl/ | the wake-up sequencer and the sinc3 decimator (SystemVerilog) |
 | flow/ | `synth.tcl` (the Yosys script of `make rtl`), the OpenROAD flow script with each design's configuration and constraints (seq/, sinc3/), the switch-bench corner script, the crossings configuration and script, `sim_time.py` (CI's summed simulation time) |
-| signoff/ | `hiplet.toml` (cells, benches, the project's rows, faults), `hiplet_int1.toml` (the drawn cells: DRC, LVS, extraction, a row each), the locked limits, `pending` |
+| signoff/ | `hiplet.toml` (cells, benches, the project's rows, faults), `hiplet_int1.toml` (the drawn cells: DRC, LVS, extraction, the row int1_cm), the locked limits, `pending` |
 | tests/ | pytest tests of the measurement code; `cases/` holds inputs written here, `faults/` the planted-fault patches |
 | doc/ | `datasheet.md`, `design_review.rst` (review findings and their tests), `layout.md`, `notes/` (design failures, cause and fix), `results/`, the plots and their scripts (`plot_model.py`, `plot_waves.py`) |
 | layout/ | `hiplet_int1.py`: the klayout.db script that draws hiplet_int1 and hiplet_bootsw |

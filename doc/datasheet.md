@@ -9,7 +9,7 @@ comes with it as synthesisable logic.
 State of this datasheet: every figure names the run that made it; figures that are not met,
 and parts that are not built, are said so in place and listed in `signoff/pending`.
 
-Every figure below, unless it names another run, comes from `.ci/run` on a fresh clone of commit 2feace0, 2026-12-24
+Every figure below, unless it names another run, comes from `.ci/run` on a fresh clone of commit c346e98, 2026-12-24
 (`signoff run` on `signoff/hiplet.toml` and `signoff/hiplet_int1.toml`; the README's results
 table gives the same run in full). Met: every limit of the specification but the two stretch
 goals. Not met: the stretch goals (84 dB SNDR, 200 nA power-down) and two budgets of the plan for
@@ -178,5 +178,4 @@ the clock generator's rows are judged on bench loads (R17); held_low samples fiv
 (R18); vcmo dips about 60 mV at each phase edge (R19); the 78 dB row has 0.72 dB of margin where
 the review asks 2 dB (R20); the stability and noise benches' P1 runs set two gates of the
 extracted first integrator on a dangling node (L11); the power-down figure counts the
-sequencer's Yosys netlist, not its routed cells (about 0.39 uA with them; L12). CI's summed
-single-thread simulation time, 3.75 h, is over its 3-hour aim.
+sequencer's Yosys netlist, not its routed cells (about 0.39 uA with them; L12).

@@ -154,3 +154,37 @@ had the machine more to itself, so the ratios understate the saving (the timepoi
 - the dc and dcneg benches run with xtrtol 7 (benches/modulator_dc.inc); their u1cm_v and u2cm_v
   figures are integrator common modes like wake's cm_err, which moved by up to 7.7 mV with that
   setting. Not checked here (not this change's benches).
+
+## Second step (2026-12-24): wake, gain, the switch rows, runs at once
+
+**Wake** runs event to event: doc/notes/bench-wake-runtime.md (about half the timepoints, the
+rows' figures the same to the last digit). This closes the first item of "Still open" above;
+the other two stand.
+
+**Gain** at trtol 50 (was 20; benches/gain.sp). The deck of commit f0c2299 (its run folders from a `signoff run signoff/hiplet.toml -j 7` of
+the working tree on this machine) against the same deck with trtol 50, each a plain ngspice run of the run folder's run.sp with signoff's .spiceinit (HOME set to
+the run's spice/ folder), 2026-12-24:
+
+| point | figures at trtol 20 (a0, int2, hold, int2 hold, dB) | at trtol 50 | largest move | timepoints |
+|---|---|---|---|---|
+| ss/1.62 V/-40 C | 71.5030, 69.5056, 48.9605, 69.4125 | 71.5047, 69.5125, 48.9602, 69.4228 | 0.010 dB | 8,804 / 6,888 |
+| ff/1.98 V/85 C | 71.4797, 69.9456, 71.3691, 69.7734 | 71.4801, 70.0227, 71.3710, 69.8470 | 0.077 dB (int2) | 8,767 / 6,899 |
+
+a0_db (row ota_gain) moves by at most 0.002 dB (tolerance 0.1 dB), INT2's figures by at most
+0.077 dB (tolerance 0.2 dB); at ss, a0_int2_db is 0.008 dB from the reltol 1e-6 reference above
+(69.4549 dB), where trtol 20 was 0.051 dB from it. 22 % fewer timepoints.
+
+A slip on the way: the first pair of these gain runs, a run of the offset deck with a 20 ns
+maximum step, and the first Gear try of the wake bench were plain ngspice runs without
+signoff's .spiceinit (no `ngbehavior=hsa`). They gave other figures for the same deck (gain at
+ff: a0 71.5325 against 71.4797 dB; the wake's mismatch samples another vcmo, 0.744 against
+0.792 V in sample 2, the mismatch draws themselves differing). Every figure above comes from runs
+with signoff's .spiceinit; those first runs are not used.
+
+**The switch rows** (bootsw_ron, bootsw_stress) are judged once, in signoff/hiplet.toml, on the
+extracted hiplet_bootsw; signoff/hiplet_int1.toml judged bootsw_ron a second time on the same
+extracted cell with the same deck (12 runs, 282 s in the CI run of 2feace0) and keeps DRC, LVS
+and extraction of both cells and its row int1_cm.
+
+**Runs at once.** `.ci/run` gives `signoff run` one job fewer than the machine's cores where it
+has more than two (seven on eight): doc/notes/ci-sim-time-over-aim.md.

@@ -43,3 +43,45 @@ with shorter converting stretches (its measurement windows are fixed in
 benches/measure_wake.inc and its tests); the bootstrapped switch's rows in one configuration
 (the switch bench runs 12 times in each); fewer whole-modulator runs at once (signoff runs them
 beside the block benches); a shorter comparator search in the model's characterisation.
+
+## Second step (2026-12-24): met
+
+**Measured first.** The wake bench at tt alone on the machine (`signoff sim signoff/hiplet.toml
+wake --corner tt --samples 0 -j 1`, the deck of 2feace0): 368 s, against 577 s for the same run
+in CI. A whole `signoff run signoff/hiplet.toml -j 7` of the working tree (wake in a shortened
+fixed-time form; every other deck as in 2feace0) summed 10,810 s over
+1,623 s of wall time, against 1,707 s for signoff/hiplet.toml in the CI run of 2feace0 at
+`-j 8`. Per run, decks unchanged between the two: dc 430 s against 524 s (mean of three, post
+script included), settle 124 s against 151 s, gain 67 s against 76 s, dcneg 367 s against 507
+s. With eight runs on eight cores every core ran an ngspice at 100 % while signoff, the command
+benches' Python and the flow's second thread needed time too; seven runs at once were faster
+per run and, here, in all. A `-j 6` run was not made.
+
+**Fix.**
+- The wake bench runs event to event (doc/notes/bench-wake-runtime.md): about 20,700 timepoints
+  a run against 40,273, the rows' figures the same to the last digit.
+- The gain bench at trtol 50 (doc/notes/bench-ci-time.md, second step): 22 % fewer timepoints.
+- The switch rows judged once, in signoff/hiplet.toml (signoff/hiplet_int1.toml ran bootsw_ron
+  a second time on the same extracted cell).
+- `.ci/run` gives `signoff run` one job fewer than the cores where there are more than two.
+
+**Result.** `.ci/run` on a fresh clone of commit c346e98 (2026-12-24, 8 cores, seven runs at
+once): exit 0 in 1469 s, the worst figure of every row the same as in the run of 2feace0 to the
+digits the README prints; summed
+single-thread simulation time 9,318 s = 2.59 h.
+
+| bench | runs | seconds (c346e98) | seconds (2feace0) |
+|---|---|---|---|
+| model | 26 | 1,521 | 1,424 |
+| settle | 12 | 1,411 | 1,808 |
+| dc (with its post script) | 3 | 1,302 | 1,571 |
+| wake | 6 | 1,242 | 3,531 |
+| gain | 12 | 611 | 910 |
+| sleep | 6 | 577 | 695 |
+| offset | 3 | 396 | 535 |
+| dcneg | 1 | 346 | 507 |
+| switch | 12 (24 before) | 301 | 645 |
+| clkgen, flow, startup with its fault, stab, int1_cm, noise, comp, comp_offset, pd, logic | | 1,611 | 1,864 |
+
+What a 2-core machine takes was not run here; with two runs at once its runs should see less
+contention than these, which were made seven at once.
