@@ -66,6 +66,11 @@ creeps by about 1 mV after valid. The six runs took 4 min 1 s (tt and samples) a
 (ss, ff) of wall time together, against 6 min 7 s and 6 min 22 s for the 109 us fixed form
 under a heavier load (eight runs at once).
 
+The path where a wake gets no valid: the CI run's tt deck (commit c346e98) with en held low,
+a plain ngspice run with signoff's .spiceinit, 2026-12-24: the run stopped at 30 us (13 s), and
+the measurement printed an ERROR for each wake's valid and int_rst and for the held-low samples,
+and no figure.
+
 **Tried and not kept.** Gear with `set xtrtol=7` (109 us fixed form; ss and tt samples 1, 2,
 signoff's .spiceinit): about 22,000 timepoints, but cm_err_mv at tt sample 1 went from 8.59 to
 16.32 mV (trapezoidal with xtrtol 7 gave 16.32 mV in the earlier try), at sample 2 from 15.71 to
