@@ -11,10 +11,11 @@ Hiplet whole modulator: wake-up, second burst and supply ramp with en high, tran
 * and the measurement prints an ERROR and no figure), adds te or tc to the en and supply
 * sources' corners (alter), and goes on. ngspice sets no breakpoint on corners added so: an
 * added 2 ns en edge takes one timestep (at most 20 ns), which the sequencer, sampling en on
-* clock edges about 0.4 cycle away, does not see. Every cycle with the integrators switching costs about 400 timepoints at the
-* truncation-error control that this bench needs (below), so the bench runs no converting
-* stretch that nothing reads. te and tc sit at the clock phase of the bench's earlier fixed
-* times (40 us and 70 us), so each wake meets the clock as it did there.
+* clock edges about 0.4 cycle away, does not see. Every cycle with the integrators switching
+* costs about 400 timepoints at the truncation-error control that this bench needs (below), so
+* the bench runs no converting stretch that nothing reads (note "wake: a fixed 125 us timeline
+* spent half its timepoints where nothing was read"). te and tc sit at the clock phase of the
+* bench's earlier fixed times (40 us and 70 us), so each wake meets the clock as it did there.
 * Figures (the worst of the three wakes):
 *   t_valid_us  time from en rising (wakes 0, 1) or from the end of the ramp (wake 2) to valid rising
 *   cm_err_mv   worst |output common mode - vcmo| of either integrator at valid's rise
@@ -58,12 +59,12 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 + v(xdut.bias_ok) v(xdut.rst) v(xdut.clk_en) v(xdut.vcmi) v(vh)
 
 * trapezoidal rule, device bypass and the KLU solver: about 40% faster than Gear with the default
-* solver, with fewer timepoints (30 us of the dc bench at tt: 53 s against 87 s); no run of
-* this bench compared the two methods. The truncation-error control stays at the trtol 1 that
-* ngspice sets with XSPICE devices present: with trtol 7 (set xtrtol=7, as the dc and sleep
-* benches run) the common mode at valid moved by up to 7.7 mV on the mismatch samples (note "CI
-* simulation time, bench by bench"). The maximum step is 20 ns: the clock's breakpoints set the
-* fine steps at every edge.
+* solver, with fewer timepoints (30 us of the dc bench at tt: 53 s against 87 s). The
+* truncation-error control stays at the trtol 1 that ngspice sets with XSPICE devices present:
+* with trtol 7 (set xtrtol=7, as the dc and sleep benches run) the common mode at valid moved by
+* up to 7.7 mV on the mismatch samples, with the trapezoidal rule and with Gear alike (notes "CI
+* simulation time, bench by bench" and the wake note above). The maximum step is 20 ns: the
+* clock's breakpoints set the fine steps at every edge.
 .options method=trap bypass=1 klu
 
 .control
