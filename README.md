@@ -42,7 +42,8 @@ only the switch bench simulates the extracted hiplet_bootsw cell; the sequencer 
 Icarus; the model with parameters from block runs at the same corner and sample. Corners: tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); "ends" adds 1.62/1.98 V x -40/85 C at
 each. (signoff's table says "on the schematic" for every row of signoff/hiplet.toml; its runs
-hold the extracted hiplet_int1.) The commits after c346e98 change documents only.
+hold the extracted hiplet_int1.) The commits after c346e98 change documents, and comments of
+benches/wake.sp.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
