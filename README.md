@@ -43,7 +43,8 @@ Icarus; the model with parameters from block runs at the same corner and sample.
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); "ends" adds 1.62/1.98 V x -40/85 C at
 each. (signoff's table says "on the schematic" for every row of signoff/hiplet.toml; its runs
 hold the extracted hiplet_int1.) The commits after c346e98 change documents, and comments of
-benches/wake.sp.
+benches/wake.sp; `.ci/run` on a fresh clone of 9249a0c (the same day) gave every row's worst
+figure again to the digits signoff prints, exit 0 in 1480 s, 9,325 s of summed simulation.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|

@@ -83,5 +83,8 @@ single-thread simulation time 9,318 s = 2.59 h.
 | switch | 12 (24 before) | 301 | 645 |
 | clkgen, flow, startup with its fault, stab, int1_cm, noise, comp, comp_offset, pd, logic | | 1,611 | 1,864 |
 
+A second `.ci/run` on a fresh clone of 9249a0c (documents and comments changed since c346e98):
+exit 0 in 1480 s, 9,325 s = 2.59 h, every row's worst figure the same.
+
 What a 2-core machine takes was not run here; with two runs at once its runs should see less
 contention than these, which were made seven at once.
