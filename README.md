@@ -119,8 +119,8 @@ thread each); dcneg 346 s, wake 192 to 220 s.
 
 Printed without a row: the wake bench's vcmi_rel_mv (vcmi's distance from its settled value
 when int_rst falls, worst of three wakes; settled: vcmi's mean 1 to 3 cycles after valid), 19.1
-mV at tt, 13.2 mV at ss, 4.6 mV at ff, 10.4 to 18.4 mV in the three samples; the switch bench's stress_edge_max_v (the same pairs over the
-turn-on and turn-off edges, where the cascode Mgc carries up to v(in) + Vt for under a
+mV at tt, 13.2 mV at ss, 4.6 mV at ff, 10.4 to 18.4 mV in the three samples; the switch bench's
+stress_edge_max_v (the same pairs over the turn-on and turn-off edges, where the cascode Mgc carries up to v(in) + Vt for under a
 nanosecond while it discharges g), 1.70 to 2.14 V, worst at ss and tt, -40 C, 1.98 V
 (doc/notes/bootsw-cascode-stress.md); the flow bench's decimator leakage, 12.3 uA on vdd_dec at
 ff_100C_1v95 (worst state of each cell, an upper bound; a datasheet line). The routed sequencer
