@@ -103,7 +103,7 @@ if ok = 1
   delete all
   stop when time > $&tstop1
   resume
-  let tlim1 = te + 2.002e-6 + 26e-6
+  let tlim1 = te3 + 26e-6
   delete all
   stop when v(valid) > v(vh)
   stop when time > $&tlim1
@@ -128,7 +128,7 @@ if ok = 1
   delete all
   stop when time > $&tstop2
   resume
-  let tlim2 = tc + 25e-6 + 26e-6
+  let tlim2 = tc3 + 26e-6
   delete all
   stop when v(valid) > v(vh)
   stop when time > $&tlim2
@@ -163,15 +163,15 @@ let t_low[1] = 2.25 * tclk
 let t_low[2] = 3.25 * tclk
 if te > 0
   let t_to[0] = te
-  let t_en[1] = te + 2.002e-6
-  let t_from[1] = te + 2e-6
+  let t_en[1] = te3
+  let t_from[1] = te2
   let t_low[3] = te + 41.25 * tclk - 40e-6
   let t_low[4] = te + 42.25 * tclk - 40e-6
 end
 if tc > 0
   let t_to[1] = tc
-  let t_en[2] = tc + 25e-6
-  let t_from[2] = tc + 5e-6
+  let t_en[2] = tc3
+  let t_from[2] = tc2
 end
 if tend > 0
   let t_to[2] = tend

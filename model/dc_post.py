@@ -38,7 +38,7 @@ NCOUNT = 192
 FS_V = 0.9
 VECTORS = ["time", "v(vdd)", "v(valid)", "v(bs)", "v(xdut.rst)", "v(xdut.u1p)", "v(xdut.u1n)",
            "v(xdut.u2p)", "v(xdut.u2n)"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = characterise.NUMBER
 
 
 class PostError(Exception):
