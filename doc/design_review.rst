@@ -49,7 +49,9 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - high
      - bias_ok from hiplet_bias; the sequencer's reset is en AND bias_ok
      - wake bench's supply-ramp wake (rows t_valid, cm_at_valid); startup bench (row
-       bias_startup). Runs in CI; figure in the README's results table. The logic bench
+       bias_startup). On the wake bench's 20 us ramp bias_ok follows the supply to about 0.7 V
+       before it falls and rises for good (seen on a plot of one run at tt; valid stays low; no
+       row reads it; doc/notes/bias-ok-follows-fast-ramp.md, open). Runs in CI; figure in the README's results table. The logic bench
        (row logic_bench, benches/logic/tb_seq.sv) checks the sequencer against a reference
        model every half cycle through a supply-ramp start with unknown inputs, short en pulses,
        bias_ok falling while converting, and random wakes; the planted fault
