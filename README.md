@@ -42,9 +42,12 @@ only the switch bench simulates the extracted hiplet_bootsw cell; the sequencer 
 Icarus; the model with parameters from block runs at the same corner and sample. Corners: tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); "ends" adds 1.62/1.98 V x -40/85 C at
 each. (signoff's table says "on the schematic" for every row of signoff/hiplet.toml; its runs
-hold the extracted hiplet_int1.) The commits after c346e98 change documents, and comments of
-benches/wake.sp; `.ci/run` on a fresh clone of 9249a0c (the same day) gave every row's worst
-figure again to the digits signoff prints, exit 0 in 1480 s, 9,325 s of summed simulation.
+hold the extracted hiplet_int1.) The commits after c346e98 change documents, comments of
+benches/wake.sp, and (cf02812) the wake deck's windows computed from values it already had and
+model/dc_post.py's number pattern taken from model/characterise.py. `.ci/run` on fresh clones of
+9249a0c and of cf02812 (the same day) gave every row's worst figure again to the digits signoff
+prints: exit 0 in 1480 s and 1265 s, 9,325 s and 8,058 s of summed simulation (the same runs:
+the sum moves with the machine's speed on the day).
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|

@@ -84,7 +84,10 @@ single-thread simulation time 9,318 s = 2.59 h.
 | clkgen, flow, startup with its fault, stab, int1_cm, noise, comp, comp_offset, pd, logic | | 1,611 | 1,864 |
 
 A second `.ci/run` on a fresh clone of 9249a0c (documents and comments changed since c346e98):
-exit 0 in 1480 s, 9,325 s = 2.59 h, every row's worst figure the same.
+exit 0 in 1480 s, 9,325 s = 2.59 h, every row's worst figure the same. A third, on cf02812 (the
+wake deck's windows from values it already computed; dc_post's number pattern from
+characterise): exit 0 in 1265 s, 8,058 s = 2.24 h, every row's worst figure the same. The same
+runs summed 8,058 to 9,325 s on this machine on one day.
 
 What a 2-core machine takes was not run here; with two runs at once its runs should see less
 contention than these, which were made seven at once.
