@@ -37,15 +37,16 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 
 .save v(vdd) v(bs) v(valid) v(en) i(VDD) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
 + v(xdut.p1) v(xdut.p2) v(xdut.y) v(xdut.rst) v(xdut.clk_en) v(xdut.bias_ok)
-+ v(xdut.vcmo) v(xdut.vcmi)
++ v(xdut.vcmo) v(xdut.vcmi) v(vh)
+
+* vh, half the supply, for the control block's stop on valid
+Vvh vh 0 {vdd/2}
 
 * trapezoidal rule, device bypass and the KLU solver: about 40% faster than Gear with the default
 * solver, with fewer timepoints (30 us of the dc bench at tt: 53 s against 87 s); the figures
 * are averages and counts (dc at tt, 2026-12-23: ones density 0.745 with trap, 0.750 with
 * Gear, one count of 192 apart)
 .options method=trap bypass=1 klu
-* max step 50 ns: the clock's breakpoints set the fine steps at every edge
-.tran 5n 220u 0 50n
 
 .control
 set num_threads=1
@@ -53,7 +54,28 @@ set num_threads=1
 * sequencer's bridges and co-simulation) are present; xtrtol keeps the default: about 3 times
 * fewer timepoints (40 us of the dc run at ss: 6540 against 20630, 81 s against 132 s)
 set xtrtol=7
-run
+* The transient covers what the figures read and no more: it stops where valid rises (by
+* 220 us at most), then runs on to one cycle past the last of the 192 counted cycles (benches/
+* measure_dc.inc reads to valid + 192.5 cycles) or to 220 us, whichever comes first; a run whose
+* valid never rises ends at 220 us and is measured as such. Max step 50 ns: the clock's
+* breakpoints set the fine steps at every edge. (Until 2026-12-24 the deck ran to 220 us in every
+* case, about 15 us past the last counted cycle: doc/notes/bench-ci-time.md, third step.)
+* (The stop on valid is set at 1 us, when en rises, as in the wake bench: at the operating point
+* valid may sit near half the supply, where the co-simulated sequencer's outputs start.)
+let tclk = 976.5625e-9
+stop when time > 1u
+tran 5n 220u 0 50n
+delete all
+stop when v(valid) > v(vh)
+stop when time > 220u
+resume
+let n = length(time) - 1
+if v(valid)[n] > v(vh)[n]
+  let tend = time[n] + 193.5 * tclk
+  delete all
+  stop when time > $&tend
+  resume
+end
 write modulator.raw
 .endc
 .include $ROOT/benches/measure_dc.inc

@@ -188,3 +188,54 @@ and extraction of both cells and its row int1_cm.
 
 **Runs at once.** `.ci/run` gives `signoff run` one job fewer than the machine's cores where it
 has more than two (seven on eight): doc/notes/ci-sim-time-over-aim.md.
+
+## Third step (2026-12-24): what the benches' own length still gives
+
+**Seen.** CI's summed simulation, as printed on commits c346e98 to cf02812, is 8,058 to 9,325 s
+on this machine (dcneg at tt 346 s in the README's run); the aim is now 1.5 hours (5,400 s)
+with the model's longer record and the new rows included, so that a 2-core machine on a slow day
+(every run twice as long) ends within its 120 minutes. Levers tried here, each on plain ngspice
+runs of a run folder's run.sp with signoff's .spiceinit (HOME set to a folder holding a copy of
+it) or on `signoff sim` runs, on this machine on 2026-12-24 while other runs shared it (so the
+seconds below are loaded times; the timepoint and iteration counts are not).
+
+**Kept.**
+- dc and dcneg (benches/modulator_dc.inc) stop where valid rises and run on to one cycle past
+  the last counted cycle (valid + 193.5 cycles) instead of to 220 us in every case: dcneg at tt
+  27,738 timepoints against 29,743 (6.7 % fewer; the transient ends at 206.1 us), the figures
+  `signoff sim signoff/hiplet.toml dcneg --corner tt`: ones_density 0.25521 (the same), i_active
+  48.543 uA against 48.547, u1cm 0.74777 V against 0.74742 (the stop adds a breakpoint, and the
+  steps after it fall elsewhere).
+
+**Tried and not kept.**
+- settle, the three input common modes in one transient (the first step as before, each later
+  step after 2 reset cycles and the 2 cycles that take u1 to +0.56 V, 25 cycles in place of 45):
+  at tt/-40 C/1.62 V and tt/-40 C/1.98 V the first step gave every figure again and t_settle
+  moved by at most 0.48 ns on the later two, but vsum_min moved from -0.031 and -0.072 V to
+  +0.020 and -0.009 V (1.62 V) and from -0.033 and -0.073 V to +0.032 and +0.004 V (1.98 V),
+  and the kick by up to 16.6 mV. Cause: after the reset the summing nodes' common mode moves
+  toward vcmi + (0.9 V - vcm) by only Ci1/(Ci1 + Cs1) = 0.8 of the way left each cycle, so the
+  step came before it had settled; the deck's 12 cycles after its reset are what the figure
+  needs (the "Still open" item above saw the same from the other side).
+- gain with 8 of its 10 pre-conditioning cycles left out (cycles 2 to 9, whose y pattern sums
+  to zero; every later time 8 cycles earlier), ff/-40 C/1.62 V: a0_db 70.287 against 70.133,
+  a0_int2_db 68.386 against 68.143, and INT1's output common mode 18.8 mV from vcmo against
+  9.4 mV: the common-mode feedback had not settled. Not kept.
+- the whole-modulator runs' tolerances (dcneg at tt, 40 us and whole runs): the default run
+  takes 5.6 Newton iterations a timepoint and rejects 23 % of its timepoints, all on the
+  truncation-error test (itl4 = 40 gave the same counts to the timepoint). abstol 1e-10 or
+  vntol 1e-5: 1 to 2 % fewer timepoints; bypass off: slower; Gear: 77 % more timepoints;
+  reltol 2e-3: 21 % fewer timepoints (40 us); xtrtol 14: 20 % fewer accepted timepoints and
+  18 % fewer iterations over the whole run, i_active 48.562 against 48.550 uA, the same ones;
+  chgtol 1e-13: 35 % fewer timepoints, but i_active 48.332 against 48.550 uA; chgtol 1e-13
+  with xtrtol 14: 47 % fewer iterations, but 47 ones of 192 against 49 and i_active 48.463 uA.
+  The dc bench's figures feed model_agreement (0.02, four counts of 192) and the new model_state
+  row, which compares the transistors' u1 and u2 with the model's each cycle: a looser
+  truncation-error control moves exactly what those rows judge, so none was kept. (Beyond the
+  first cycles the transistors' bits of two runs with any change part, as any delta-sigma loop's
+  do; the counts and averages are what can be compared.)
+
+**Still open.** The aim of 1.5 hours is not met by these levers: the whole-modulator runs
+(dc, dcneg, wake, sleep: about 3,500 s) spend their time at the clock edges (about 110 of the
+134 timepoints of a converting cycle lie within 40 ns of an edge) on 663 transistors, most of them
+the repeated units of the two OTAs, and their tolerances are where the rows' accuracy comes from.
