@@ -5,7 +5,7 @@ runs at this corner and sample.
 signoff runs it once for each corner and sample, from the project's root, with SIGNOFF_HEADER (the
 kit's lines), SIGNOFF_NETLIST (the cells: INT1 extracted where drawn), SIGNOFF_DIR, SIGNOFF_TEMP
 set. It characterises the blocks (model/characterise.py), runs the model over input amplitudes
-(a sine on FFT bin 67 of 2^16 samples, 1046.9 Hz; one noise draw each, then the three best
+(a sine on FFT bin 257 of 2^18 samples, 1003.9 Hz, so that the band starts at 23.4 Hz; one noise draw each, then the three best
 amplitudes again with the noise averaged over four draws), and prints:
 
     sndr_peak_db           the highest of those averaged SNDRs, 20 Hz to 4 kHz (model/sndr.py)
@@ -31,8 +31,8 @@ from model import characterise, params as mparams  # noqa: E402
 from model.hiplet_model import Params, modulate  # noqa: E402
 from model.sndr import SndrError, peak, sndr_db, sndr_runs, spectrum  # noqa: E402
 
-N = 2 ** 16
-TONE_BIN = 67
+N = 2 ** 18                     # the window's DC lobe ends at 15.6 Hz: the band starts within a bin of 20 Hz
+TONE_BIN = 257                  # 1003.9 Hz, a prime number of periods in the record
 AMPLITUDES_DBFS = (-60, -40, -20, -10, -6, -5, -4, -3, -2, -1)
 SEED = 1
 SEEDS_AT_TOP = (1, 2, 3, 4)     # the three best amplitudes again, noise averaged over these draws

@@ -126,8 +126,10 @@ def _settle(step, slew, tau, t):
 
 
 def flicker(n, rms, rng, f_clk=F_CLK, band=BAND):
-    """n samples of 1/f noise whose power in the band is rms**2 (V^2). A record too short to
-    resolve the band is cut from one of 2^14 samples."""
+    """n samples of 1/f noise whose power in the band is rms**2 (V^2): the power of the bins whose
+    frequencies lie in the band, as model/sndr.py counts them (at n = 2^18, 23.4 Hz to 4 kHz; the
+    bins from 20 to 23.4 Hz hold 3 % of 1/f power in 20 Hz to 4 kHz). A record too short to resolve
+    the band is cut from one of 2^14 samples."""
     if rms == 0.0:
         return np.zeros(n)
     m = max(n, 2 ** 14)

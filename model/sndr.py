@@ -5,13 +5,17 @@
     P[k] = 2 |Y[k]|^2 / (N sum(w^2))             one-sided power: a sine of amplitude A sums to A^2/2
     signal = sum of P over the tone's main lobe (peak bin +-4)
     noise and distortion = sum of P over the band's other bins, f_lo <= k df <= f_hi,
-                           less the window's DC lobe (k <= 4)
+                           less the window's DC lobe (k <= 4), which must end below f_lo
     SNDR = 10 log10(signal / (noise and distortion))
     over several runs of one tone (other noise draws): the signal and noise powers each summed
 
 A tone placed on a bin (coherent) falls in 7 bins of this window; off a bin it leaks about -92 dB
-at its worst sidelobe. The DC lobe holds bins up to 4 df (78 Hz at N = 2^16), which the band then
-starts above: a DC offset of the bitstream does not count as noise.
+at its worst sidelobe. The DC lobe holds bins up to 4 df, which the band starts above: a DC offset
+of the bitstream does not count as noise. The band must start within one bin of 20 Hz: a record
+whose DC lobe reaches past that (N under 2^18 at 1.024 MHz: 4 df is 78 Hz at 2^16, 31 Hz at
+2^17) is refused, since it would leave out the noise between 20 Hz and the lobe's end (a fifth
+of a 1/f noise's in-band power at 2^16). At N = 2^18 (df = 3.906 Hz) the band runs from bin 6,
+23.4 Hz, to bin 1024, 4000 Hz.
 """
 import numpy as np
 
@@ -32,10 +36,15 @@ def blackman_harris(n):
 
 
 def band_bins(n, f_clk=F_CLK, band=BAND):
-    """The FFT bins of the band, above the window's DC lobe."""
+    """The FFT bins (first, last) of the band, above the window's DC lobe; the first within one
+    bin of the band's lower edge, or SndrError."""
     df = f_clk / n
     lo = max(int(np.ceil(band[0] / df - 1e-9)), LOBE + 1)
     hi = int(np.floor(band[1] / df + 1e-9))
+    if lo * df > band[0] + df * (1 + 1e-9):
+        raise SndrError(f"{n} samples are too few to start the band at {band[0]:g} Hz: the window's "
+                        f"DC lobe ends at {LOBE * df:.1f} Hz, so the band would start at "
+                        f"{lo * df:.1f} Hz, more than a bin ({df:.2f} Hz) above it")
     if hi - lo + 1 < MIN_BAND_BINS:
         raise SndrError(f"{n} samples are too few for the band: {max(hi - lo + 1, 0)} bins "
                         f"above the DC lobe, {MIN_BAND_BINS} needed")
