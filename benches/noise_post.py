@@ -8,8 +8,30 @@ one line 'noisephase ph1=0 beta = B cg_ff = G ci_ff = C' (P2) and one with ph1=1
 
     r = Cp/Cs = (Ci (1/b1 - 1) + Cg)/(Ci (1/b2 - 1/b1))   (feedback factors b2 in P2, b1 in P1;
                                                    OTA gate Cg and Ci measured by the deck)
-    thermal^2 = ((1 + r)^2 t2 + r^2 t1) / OSR     (t: wideband thermal variance of OTA1's devices)
+    k = (Cs + Ct)/Cs = Ci (1/b2 - 1/b1) / Cs     (Cs + Ct: what joins the summing node in P2)
+    thermal^2 = k^2 t2 / OSR                      (t2: wideband thermal variance of OTA1's devices
+                                                   at the summing node in P2)
     flicker^2 = ((1 + r) sqrt(f2) - r sqrt(f1))^2 (f: in-band flicker variance of OTA1's devices)
+
+The thermal referral is charge balance on the integrator as it is: its summing node is never
+reset. With Cs the sampling capacitor, Ct its top plate's parasitic (it joins the summing node in
+P2 only), Cp the summing node's own capacitance and Ci the integrating capacitor, and v1[n], v2[n]
+the OTA's input noise held at the end of P1 and of P2, the charges of the summing node (P1: Cp,
+Ci; P2: Cp, Ci, Cs, Ct, with the top plate's charge from P1) give the output at the end of P1
+
+    u1[n+1] = u1[n] + (Cs/Ci)(x - y) + ((Cs + Ct)/Ci) v2[n] + (1 + Cp/Ci)(v1[n+1] - v1[n]):
+
+Cp's charge returns each cycle, and the P1 sample enters only as a first difference (out of
+band). Referred to x (divided by Cs/Ci) the P2 sample counts (Cs + Ct)/Cs; white, its in-band
+part is 1/OSR of its variance. The feedback factors give Cs + Ct = Ci (1/b2 - 1/b1) (in P2 the
+top plate and Cs join the summing node, in P1 neither does). Cs alone is not seen from the
+summing node (Cs and Ct both end on AC ground in P2): the model's characterisation
+(model/characterise.py) takes Cs = a1 Ci from its step's gain a1; the noise bench, which runs no
+step, takes Cs/Ci as the ratio of MIM capacitor area in the netlist that the run simulated
+(cs_over_ci_of_netlist: Ci the capacitors from the summing pin to the output pin, Cs those whose
+top plate a transistor switches onto the summing pin), both sides alike. The flicker term keeps
+the form of the first cut (with r as above); for flicker both phases' samples are nearly the
+same, and it reduces to the OTA's own in-band flicker.
 
 A generator counts as OTA1's when its device, inside the bench's instance x1 of hiplet_int1, is a
 MOS transistor of channel length 0.5 um or more: OTA1's devices (pair, tail, sources, sinks,
@@ -19,7 +41,8 @@ cascodes, bias diodes and their dummies) are all that long, and every switch of 
 read from the netlist that the run simulated (run.sp and the files it includes from its own
 folder), so the split holds for the schematic and for the extracted layout, whose devices are
 renumbered. A generator whose device is not in that netlist, a netlist without hiplet_int1, or
-files with no OTA device fail the run. Prints ota1_thermal_est_uv and ota1_flicker_est_uv;
+files with no OTA device, or a netlist in which Cs or Ci cannot be found, fail the run. Prints
+ota1_thermal_est_uv and ota1_flicker_est_uv;
 exits non-zero, printing no figure, when anything is missing or cannot be read.
 """
 import math
@@ -134,17 +157,21 @@ def devices(cells, cell="hiplet_int1", prefix=""):
     return found
 
 
-def netlist(read):
-    """The devices of hiplet_int1 in the netlist of the run: run.sp and the files that it includes
-    from its own folder, each read by read(name) (the kit's model files, named by absolute paths,
-    are not read)."""
+def netlist_text(read):
+    """The netlist of the run: run.sp and the files that it includes from its own folder, each
+    read by read(name) (the kit's model files, named by absolute paths, are not read)."""
     text = read("run.sp")
     parts = [text]
     for name in INCLUDE.findall(text):
         name = name.strip("\"'")
         if not os.path.isabs(name):
             parts.append(read(name))
-    return devices(subckts("\n".join(parts)))
+    return "\n".join(parts)
+
+
+def netlist(read):
+    """The devices of hiplet_int1 in the netlist of the run (see netlist_text)."""
+    return devices(subckts(netlist_text(read)))
 
 
 def ota_variances(values, devs):
@@ -202,15 +229,87 @@ def cp_over_cs(ph):
     return (ci * (1 / b1 - 1) + cg) / (ci * (1 / b2 - 1 / b1))
 
 
-def estimate(r, devs, wide2, wide1, band2, band1):
-    """(thermal rms V, flicker rms V) from Cp/Cs, hiplet_int1's devices and the four files' values."""
+def cs_ct_over_cs(ph, cs_over_ci):
+    """(Cs + Ct)/Cs: Cs + Ct = Ci (1/b2 - 1/b1) from the two phases, Cs = cs_over_ci Ci."""
+    b2, _, ci = ph["0"]
+    b1 = ph["1"][0]
+    if not 0.01 < cs_over_ci < 1.0:
+        raise NoiseError(f"Cs/Ci {cs_over_ci} out of range")
+    k = (1 / b2 - 1 / b1) / cs_over_ci
+    if not 0.9 < k < 2.0:
+        raise NoiseError(f"(Cs + Ct)/Cs = {k:.3f} from the feedback factors and Cs/Ci {cs_over_ci:.4f}: "
+                         "the capacitance joining the summing node in P2 is not Cs and a parasitic")
+    return k
+
+
+def estimate(ph, devs, cs_over_ci, wide2, wide1, band2, band1):
+    """(thermal rms V, flicker rms V) from the phases' capacitances, hiplet_int1's devices, Cs/Ci
+    and the four files' values. The P1 file's thermal variance is read (its devices checked) but
+    does not enter: the P1 sample reaches the output only as a first difference."""
+    r = cp_over_cs(ph)
+    k = cs_ct_over_cs(ph, cs_over_ci)
     t2, _ = ota_variances(wide2, devs)
-    t1, _ = ota_variances(wide1, devs)
+    ota_variances(wide1, devs)
     _, f2 = ota_variances(band2, devs)
     _, f1 = ota_variances(band1, devs)
-    thermal = ((1 + r) ** 2 * t2 + r * r * t1) / OSR
+    thermal = k * k * t2 / OSR
     flicker = ((1 + r) * math.sqrt(f2) - r * math.sqrt(f1)) ** 2
     return math.sqrt(thermal), math.sqrt(flicker)
+
+
+# hiplet_int1's ports by position: the outputs and the summing pins
+PORTS = {"outp": 24, "outn": 25, "sp": 26, "sn": 27}
+
+
+def cs_over_ci_of_netlist(text, cell="hiplet_int1"):
+    """Cs/Ci of cell from the MIM capacitors among its own devices (the schematic's or the flat
+    extracted cell's): on each side, Ci = the area of the MIMs from the summing pin to the output
+    pin (ports by position), Cs = the area of the MIMs whose top plate (first node) a transistor
+    joins to the summing pin by its drain and source. The two sides must agree within 1 %."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, body, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            ports, inside = words[2:], True
+        elif inside and words and words[0] == ".ends":
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            body.append(words)
+    if ports is None:
+        raise NoiseError(f"no subcircuit {cell} in the netlist of the run")
+    if len(ports) <= max(PORTS.values()):
+        raise NoiseError(f"{cell} has {len(ports)} ports, too few for its summing and output pins")
+    pin = {k: ports[i] for k, i in PORTS.items()}
+    mims, switched = [], []
+    for words in body:
+        nodes = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        model = nodes[-1] if nodes else ""
+        if "cap_mim" in model:
+            try:
+                area = float(params["w"]) * float(params["l"])
+            except (KeyError, ValueError):
+                raise NoiseError(f"MIM capacitor without a numeric w and l: {' '.join(words)}")
+            mims.append((nodes[0], nodes[1], area))
+        elif "fet" in model and len(nodes) >= 5:
+            switched.append({nodes[0], nodes[2]})
+    ratios = []
+    for s, o in (("sp", "outp"), ("sn", "outn")):
+        ci = sum(a for t, b, a in mims if (t, b) == (pin[s], pin[o]))
+        tops = {(ds - {pin[s]}).pop() for ds in switched if pin[s] in ds and len(ds) == 2}
+        cs = sum(a for t, b, a in mims if t in tops and (t, b) != (pin[s], pin[o]))
+        if ci <= 0 or cs <= 0:
+            raise NoiseError(f"no Cs or no Ci found on the {s} side of {cell} (Cs {cs:g}, Ci {ci:g} um2)")
+        ratios.append(cs / ci)
+    if abs(ratios[0] - ratios[1]) > 0.01 * max(ratios):
+        raise NoiseError(f"Cs/Ci differs between the sides: {ratios[0]:.4f} and {ratios[1]:.4f}")
+    return 0.5 * (ratios[0] + ratios[1])
 
 
 def main():
@@ -227,13 +326,17 @@ def main():
         r = cp_over_cs(ph)
         files = [read_raw(load(f"noise_{kind}_{ph}.raw")) for kind, ph in
                  (("wide", "p2"), ("wide", "p1"), ("band", "p2"), ("band", "p1"))]
-        devs = netlist(load)
-        thermal, flicker = estimate(r, devs, *files)
+        text = netlist_text(load)
+        devs = devices(subckts(text))
+        cs_ci = cs_over_ci_of_netlist(text)
+        k = cs_ct_over_cs(ph, cs_ci)
+        thermal, flicker = estimate(ph, devs, cs_ci, *files)
     except NoiseError as e:
         print(f"ERROR: {e}")
         return 1
     print(f"info noise: Cp/Cs {r:.3f} (feedback factor P2 {ph['0'][0]:.4f}, P1 {ph['1'][0]:.4f}, "
-          f"gate {ph['0'][1] * 1e15:.1f} fF, Ci {ph['0'][2] * 1e15:.0f} fF)")
+          f"gate {ph['0'][1] * 1e15:.1f} fF, Ci {ph['0'][2] * 1e15:.0f} fF); Cs/Ci {cs_ci:.4f} "
+          f"(MIM area of the netlist), (Cs + Ct)/Cs {k:.4f}")
     print(f"ota1_thermal_est_uv = {thermal * 1e6:.3f}")
     print(f"ota1_flicker_est_uv = {flicker * 1e6:.3f}")
     return 0

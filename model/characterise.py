@@ -19,8 +19,10 @@ benches, run by ngspice (one thread) in a folder of their own:
      beyond the law's own time (the wrong-way kick at the swap and its recovery);
    - noise: the noise bench's own .control (benches/noise.sp; both phases), whose lines
      'noisephase' and four noise files benches/noise_post.py reads: OTA1's in-band thermal and
-     flicker noise (its functions, imported), and the feedback factors, gate and integrating
-     capacitances, which give c_hold = (Ci + Cp)/Ci and c_int = (Ci + Cp + Cs + Ct)/Ci.
+     flicker noise (its functions, imported; the thermal part referred by (Cs + Ct)/Cs with
+     Cs + Ct = Ci (1/b2 - 1/b1) from the feedback factors and Cs = a1 Ci from the step), and the
+     feedback factors, gate and integrating capacitances, which give c_hold = (Ci + Cp)/Ci and
+     c_int = (Ci + Cp + Cs + Ct)/Ci.
 2. The comparator (benches/comp_offset.sp with benches/measure_comp_offset.inc): vos_comp_mv.
 
 Any ngspice error, an ERROR line, an operating point that fell back on a transient one, a missing
@@ -369,7 +371,6 @@ def characterise(header, netlist, folder, temp_c):
         files = [noise_post.read_raw((folder / f"noise_{k}_{p}.raw").read_text())
                  for k, p in (("wide", "p2"), ("wide", "p1"), ("band", "p2"), ("band", "p1"))]
         devs = noise_post.devices(noise_post.subckts(Path(netlist).read_text()))
-        thermal, flick = noise_post.estimate(r, devs, *files)
     except (noise_post.NoiseError, OSError) as e:
         raise CharError(f"noise: {e}")
     b2, cg, ci = ph["0"]
@@ -380,12 +381,19 @@ def characterise(header, netlist, folder, temp_c):
     gains = gain_table(up, dn)
     st = read_wrdata(folder / "step.txt", 4)
     step = step_figures(st[0], st[1], st[2], st[3], st[4], c_int)
+    # OTA1's thermal noise referred by (Cs + Ct)/Cs, with Cs = a1 Ci from the step
+    try:
+        k_cs = noise_post.cs_ct_over_cs(ph, step["a1"])
+        thermal, flick = noise_post.estimate(ph, devs, step["a1"], *files)
+    except noise_post.NoiseError as e:
+        raise CharError(f"noise: {e}")
     t0 = time.time()
     clog = run_ngspice(comp_deck(header, netlist), folder, "char_comp")
     times["comp_s"] = time.time() - t0
     vos_comp = figure(clog, "vos_comp_mv") * 1e-3
     return {
         "a1": step["a1"], "ci1_f": ci, "cs1_f": step["a1"] * ci, "cp_over_cs": r,
+        "cs_ct_over_cs": k_cs,
         "c1_hold": c_hold, "c1_int": c_int, "c2_hold": 1.0, "c2_int": 1.0 + (CS2_F + CD2_F) / CI2_F,
         "cs2_f": CS2_F,
         "e1_u": gains["1"]["grid"].tolist(), "e1_v": gains["1"]["e"].tolist(),

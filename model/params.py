@@ -5,7 +5,8 @@ from model.hiplet_model import Params
 # printed parameters: name, scale, unit (the figure's name carries the unit)
 PRINTED = [
     ("a1", "a1", 1.0), ("ci1_ff", "ci1_f", 1e15), ("cs1_ff", "cs1_f", 1e15),
-    ("cp_over_cs", "cp_over_cs", 1.0), ("c1_hold", "c1_hold", 1.0), ("c1_int", "c1_int", 1.0),
+    ("cp_over_cs", "cp_over_cs", 1.0), ("cs_ct_over_cs", "cs_ct_over_cs", 1.0),
+    ("c1_hold", "c1_hold", 1.0), ("c1_int", "c1_int", 1.0),
     ("c2_hold", "c2_hold", 1.0), ("c2_int", "c2_int", 1.0), ("cs2_ff", "cs2_f", 1e15),
     ("a0_int1_db", "a0_1_db", 1.0), ("a0_int2_db", "a0_2_db", 1.0),
     ("vos_ota1_mv", "vos_ota1_v", 1e3), ("vos_ota2_mv", "vos_ota2_v", 1e3),

@@ -35,7 +35,19 @@ CELLS = """* cells
 XMsw in g out vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMc g g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
 .ends hiplet_bootsw
-.subckt hiplet_int1 a b
+.subckt hiplet_int1 vdd vss inp inn refp refn vcmi vcmo vcmfb_ref ib
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b outp outn
++ sp sn gp gn cmc cmg
+XCsp tp bp sky130_fd_pr__cap_mim_m3_1 w=10 l=8
+XCsn tn bn sky130_fd_pr__cap_mim_m3_1 w=10 l=8
+XMT2n tn p2e sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XCip1 sp outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCip2 sp outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCip3 sp outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCip4 sp outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCin1 sn outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCc cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMRSp sp rst vcmi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP1 fp gp ts ts sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4
 + pd=120.58 ps=120.58
 XMP2 fn gn ts ts sky130_fd_pr__pfet_01v8 w=60 l=0.5
@@ -67,8 +79,11 @@ def gens(ota_thermal, ota_flicker):
 
 LOG = ("noisephase ph1=0 beta = 0.75 cg_ff = 50 ci_ff = 2400\n"
        "noisephase ph1=1 beta = 0.9 cg_ff = 48 ci_ff = 2400\n")
-# Cs = 2400 (1/0.75 - 1/0.9) = 533.33 fF, Cp = 2400 (1/0.9 - 1) + 50 = 316.67 fF: r = 0.59375
+# Cs + Ct = 2400 (1/0.75 - 1/0.9) = 533.33 fF, Cp = 2400 (1/0.9 - 1) + 50 = 316.67 fF: r = 0.59375
 R = 0.59375
+# the netlist's MIMs: Cs 80 um2 a side, Ci 4 x 100 um2 (p) and 400 um2 (n): Cs/Ci = 0.2, so
+# Cs = 480 fF and (Cs + Ct)/Cs = 533.33/480
+K = 533.333333 / 480.0
 
 
 def write(tmp_path, log=LOG, t2=5e-8, t1=2e-8, f2=1e-10, f1=4e-10, extra=None, cells=CELLS):
@@ -103,17 +118,17 @@ def test_known_answer(tmp_path):
     write(tmp_path)
     r, f = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
-    thermal = math.sqrt(((1 + R) ** 2 * 5e-8 + R * R * 2e-8) / 128)
+    thermal = math.sqrt(K * K * 5e-8 / 128)
     flicker = abs((1 + R) * 1e-5 - R * 2e-5)
     assert f["ota1_thermal_est_uv"] == pytest.approx(thermal * 1e6, rel=1e-3)
     assert f["ota1_flicker_est_uv"] == pytest.approx(flicker * 1e6, rel=1e-3)
 
 
 def test_phases_weigh_differently(tmp_path):
-    # P2's thermal counts (1 + r)^2, P1's r^2: swapping them changes the figure
+    # P2's thermal counts ((Cs + Ct)/Cs)^2, P1's not at all: swapping them changes the figure
     write(tmp_path, t2=2e-8, t1=5e-8)
     _, f = run(tmp_path)
-    thermal = math.sqrt(((1 + R) ** 2 * 2e-8 + R * R * 5e-8) / 128)
+    thermal = math.sqrt(K * K * 2e-8 / 128)
     assert f["ota1_thermal_est_uv"] == pytest.approx(thermal * 1e6, rel=1e-3)
     write(tmp_path, f2=4e-10, f1=1e-10)
     _, f = run(tmp_path)
@@ -139,7 +154,7 @@ def test_extracted_names_split_by_length(tmp_path):
         f.write_text(text)
     r, fig = run(tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
-    thermal = math.sqrt(((1 + R) ** 2 * 5e-8 + R * R * 2e-8) / 128)
+    thermal = math.sqrt(K * K * 5e-8 / 128)
     assert fig["ota1_thermal_est_uv"] == pytest.approx(thermal * 1e6, rel=1e-3)
 
 
@@ -147,8 +162,27 @@ def test_long_switch_would_count(tmp_path):
     # a switch drawn 0.5 um long would be counted as the OTA's: the rule is the length
     write(tmp_path, cells=CELLS.replace("w=2 l=0.15", "w=2 l=0.5"))
     r, f = run(tmp_path)
-    thermal = math.sqrt(((1 + R) ** 2 * (5e-8 + 2.5e-5) + R * R * (2e-8 + 2.5e-5)) / 128)
+    # (both x1 switches of 0.15 um that become 0.5 um long carry 2.5e-5 V^2 in P2's file)
+    thermal = math.sqrt(K * K * (5e-8 + 2.5e-5) / 128)
     assert f["ota1_thermal_est_uv"] == pytest.approx(thermal * 1e6, rel=1e-3)
+
+
+def test_cs_over_ci_of_netlist():
+    assert npost.cs_over_ci_of_netlist(CELLS) == pytest.approx(0.2, rel=1e-9)
+    assert npost.cs_ct_over_cs(npost.phases(LOG), 0.2) == pytest.approx(K, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    ("XCsn tn bn sky130_fd_pr__cap_mim_m3_1 w=10 l=8", "XCsn tn bn sky130_fd_pr__cap_mim_m3_1 w=10 l=9"),
+    ("XMT2p tp p2e sp vss", "XMT2p tp p2e vcmi vss"),           # Cs not switched onto sp
+    ("XCip1 sp outp", "XCip1 outp sp"),                         # Ci's plates the other way round
+    ("XCsp tp bp sky130_fd_pr__cap_mim_m3_1 w=10 l=8", "XCsp tp bp sky130_fd_pr__cap_mim_m3_1 w=10"),
+])
+def test_cs_or_ci_not_found_fails(tmp_path, change):
+    # sides that disagree, a missing Cs or Ci, a MIM without its size: no figure
+    write(tmp_path, cells=CELLS.replace(*change))
+    r, f = run(tmp_path)
+    assert r.returncode != 0 and not f and "ERROR" in r.stdout
 
 
 def test_netlist_without_int1_fails(tmp_path):
