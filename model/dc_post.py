@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Post script of the dc bench: model_error, the model's ones-density against the transistors'.
+"""Post script of the dc bench: model_error, the model's ones-density against the transistors', and
+model_state, the model's integrator equations against the transistors' integrator outputs.
 
 After the whole-modulator run (benches/dc.sp), in its folder SIGNOFF_DIR:
 
@@ -17,27 +18,48 @@ After the whole-modulator run (benches/dc.sp), in its folder SIGNOFF_DIR:
    m + k - r. The transistors' transient holds no noise, so neither does this model run (kT/C
    and OTA noise off; their seeded run is printed as info).
 
+4. model_state: at each P1 end after the release (v(xdut.p1) falling through vdd/2) the
+   transistors' state u1, u2 (differential, read 2 ns before the edge: both integrators hold in
+   P1) and the comparator's bit y (v(xdut.y) a quarter cycle later, in the P2 that the bit
+   drives). For each of the 192 counted cycles (the P1 end that follows the instant at which
+   measure_dc.inc reads bs, whose y must be that bit), the model's integrator equations
+   (hiplet_model.integrators, noise off) are stepped once from the transistors' state at the
+   P1 end before, with its y, and compared with the transistors' state at this one:
+
+       model_state_mv = max over the 192 cycles of |u_model - u_transistors|, u1 and u2 (mV)
+
+   Each cycle starts from the transistors' own state (at the first counted cycle, the state
+   that the release left, stepped through the cycles before valid by the transistors). A run of
+   the equations from the release alone, driven by the transistors' bits, is printed as info but
+   not judged: with the bits given, nothing holds the model's state to the transistors', and the
+   integrators keep every per-cycle charge that the model leaves out (at tt about 0.2 mV a
+   cycle in u1), so u1 drifts by tens of mV over 200 cycles and u2, which integrates u1, by
+   hundreds.
+
 Prints model_error = |model ones-density - transistors' ones-density| over the 192 cycles,
-model_ones_density, and the parameters. A missing vector, release or valid edge, a run too short,
-a failed characterisation: ERROR and no figure, exit 1.
+model_ones_density, model_state_mv, and the parameters. A missing vector, release or valid edge,
+P1 edge or bit, a run too short, y and bs that disagree, a failed characterisation: ERROR and no
+figure, exit 1.
 """
 import dataclasses
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import characterise, params as mparams, rawfile  # noqa: E402
-from model.hiplet_model import modulate  # noqa: E402
+from model.hiplet_model import integrators, modulate, track  # noqa: E402
 
 T_CLK = 976.5625e-9
 NCOUNT = 192
 FS_V = 0.9
 VECTORS = ["time", "v(vdd)", "v(valid)", "v(bs)", "v(xdut.rst)", "v(xdut.u1p)", "v(xdut.u1n)",
-           "v(xdut.u2p)", "v(xdut.u2n)"]
+           "v(xdut.u2p)", "v(xdut.u2n)", "v(xdut.p1)", "v(xdut.y)"]
+READ_BEFORE = 2e-9               # s: the state is read this long before P1's falling edge
 NUMBER = characterise.NUMBER
 
 
@@ -95,6 +117,41 @@ def model_bits(p, xin, t_rel, u_rel, t_valid, seed=1):
     return bits[m - r:]
 
 
+def cycle_states(w, t_valid):
+    """(P1 ends after the release, u1 and u2 there (V), y of each (+-1), the indices of the 192
+    counted cycles' P1 ends) of a run; w as transistor_run reads it."""
+    t = w["time"]
+    vth = 0.5 * w["v(vdd)"][0]
+    falls = crossings(t, w["v(xdut.rst)"], vth, False)
+    t_rel = falls[falls < t_valid][-1]
+    ends = crossings(t, w["v(xdut.p1)"], vth, False)
+    ends = ends[(ends > t_rel) & (ends + 0.25 * T_CLK < t[-1])]
+    ts = t_valid + (np.arange(NCOUNT) + 0.5) * T_CLK
+    idx = np.searchsorted(ends, ts)
+    if len(ends) == 0 or idx[-1] >= len(ends):
+        raise PostError("no P1 end after some counted cycles' bits")
+    if np.any(ends[idx] - ts > 0.5 * T_CLK) or len(set(idx.tolist())) != NCOUNT:
+        raise PostError("the P1 edges do not follow the counted cycles one to one")
+    if idx[0] < 1:
+        raise PostError("no P1 end between the release and the first counted cycle")
+    u1 = np.interp(ends - READ_BEFORE, t, w["v(xdut.u1p)"] - w["v(xdut.u1n)"])
+    u2 = np.interp(ends - READ_BEFORE, t, w["v(xdut.u2p)"] - w["v(xdut.u2n)"])
+    y = np.where(np.interp(ends + 0.25 * T_CLK, t, w["v(xdut.y)"]) > vth, 1.0, -1.0)
+    return ends, u1, u2, y, idx
+
+
+def model_state(p, xin, u1, u2, y, idx):
+    """[(|du1|, |du2|)] in V for the counted cycles idx: the model's integrators (parameters p,
+    input xin in FS) stepped once from the transistors' state at the P1 end before, with its y."""
+    cycle = integrators(p)
+    xv = xin * p.fs_v
+    out = []
+    for i in idx:
+        m1, m2 = cycle(u1[i - 1], u2[i - 1], xv, y[i - 1])
+        out.append((abs(m1 - u1[i]), abs(m2 - u2[i])))
+    return np.array(out)
+
+
 def deck_param(text, name):
     found = re.findall(r"^\.param\s+" + name + r"\s*=\s*(" + NUMBER + r")\s*$", text, re.M | re.I)
     if len(found) != 1:
@@ -135,6 +192,13 @@ def main():
         quiet = dataclasses.replace(p, cs1_f=0.0, cs2_f=0.0, ota1_thermal_v=0.0, ota1_flicker_v=0.0)
         mb = model_bits(quiet, xin, t_rel, u_rel, t_valid)
         noisy = float(np.mean(model_bits(p, xin, t_rel, u_rel, t_valid)))
+        t0 = time.time()
+        ends, u1, u2, y, idx = cycle_states(w, t_valid)
+        if not np.array_equal(y[idx] > 0, bits > 0):
+            raise PostError("the comparator's y at the counted cycles is not the bits read from bs")
+        diff = model_state(quiet, xin, u1, u2, y, idx)
+        free1, free2 = track(xin, y[:idx[-1]], quiet, (u1[0], u2[0]))
+        t_state = time.time() - t0
     except (KeyError, ValueError, OSError, PostError, rawfile.RawError, characterise.CharError) as e:
         print(f"ERROR: {e}")
         return 1
@@ -144,11 +208,18 @@ def main():
           f"u2 {u_rel[1] * 1e3:.3f} mV; valid at {t_valid * 1e6:.4f} us (cycle {cycle(t_valid)})")
     print(f"info transistors {int(bits.sum())} of {NCOUNT} ones, model {int(mb.sum())} "
           f"(the same bit in {same} cycles); model with its noise (seed 1): {noisy:.5f}")
+    print(f"info model_state: u1 worst {diff[:, 0].max() * 1e3:.4f} mV, rms {np.sqrt(np.mean(diff[:, 0] ** 2)) * 1e3:.4f} mV; "
+          f"u2 worst {diff[:, 1].max() * 1e3:.4f} mV, rms {np.sqrt(np.mean(diff[:, 1] ** 2)) * 1e3:.4f} mV "
+          f"(one cycle from the transistors' state, {NCOUNT} cycles; {t_state:.2f} s)")
+    print(f"info the equations from the release state alone under the transistors' bits (not judged): "
+          f"at the last counted cycle u1 {(free1[-1] - u1[idx[-1]]) * 1e3:+.2f} mV, "
+          f"u2 {(free2[-1] - u2[idx[-1]]) * 1e3:+.2f} mV from the transistors'")
     print(f"info characterisation run time: {times['int_s']:.1f} s + {times['comp_s']:.1f} s")
     for line in mparams.lines(c):
         print(line)
     print(f"model_ones_density = {model_density:.6f}")
     print(f"model_error = {abs(model_density - density):.6f}")
+    print(f"model_state_mv = {diff.max() * 1e3:.4f}")
     return 0
 
 

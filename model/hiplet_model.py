@@ -157,6 +157,30 @@ def input_noise(n, p, rng):
     return x_noise, u1_noise
 
 
+def integrators(p):
+    """One clock cycle of the two integrators with parameters p: a function of the state (u1, u2),
+    the input xv and the bit y (V, V, V, +-1) and INT2's input noise u1_in (V) that gives the next
+    state (u1, u2) in volts. Used by modulate (the loop) and by track (bits from elsewhere)."""
+    fs = p.fs_v
+    e1 = _Table(p.e1_u, p.e1_v)
+    e2 = _Table(p.e2_u, p.e2_v)
+    a1, a2, b2 = p.a1, p.a2, p.b2
+    c1h, c1i, c2h, c2i = p.c1_hold, p.c1_int, p.c2_hold, p.c2_int
+    r1, r2 = p.u1_range, p.u2_range
+    slew, tau, t_p2 = p.slew_rate, p.tau, p.t_p2
+    ideal_settling = tau <= 0.0 and slew == float("inf")
+
+    def cycle(u1, u2, xv, y, u1_in=0.0):
+        # INT1: charge of the sample, finite gain, settling, range
+        target = _solve(u1 + a1 * (xv - y * fs) - c1h * e1(u1), c1i, e1)
+        u1_next = target if ideal_settling else u1 + _settle(target - u1, slew, tau, t_p2)
+        u1_next = min(max(u1_next, -r1), r1)
+        # INT2 samples u1[n] (held through P1) and the DAC charge -b2 y
+        target2 = _solve(u2 + a2 * (u1 + u1_in) - b2 * y * fs - c2h * e2(u2), c2i, e2)
+        return u1_next, min(max(target2, -r2), r2)
+    return cycle
+
+
 def modulate(x, params=None, seed=1, u0=(0.0, 0.0)):
     """The bitstream (int8, 1 for y = +1, 0 for y = -1) for the input x (units of FS, one value per
     cycle), from the state u0 = (u1, u2) in units of FS, with params (default: the ideal loop).
@@ -171,25 +195,28 @@ def modulate(x, params=None, seed=1, u0=(0.0, 0.0)):
     x_noise, u1_noise = input_noise(n, p, rng)
     xv = (x * fs + x_noise).tolist()                # the input in volts, noise included
     u1_in = u1_noise.tolist()
-    e1 = _Table(p.e1_u, p.e1_v)
-    e2 = _Table(p.e2_u, p.e2_v)
-    a1, a2, b2 = p.a1, p.a2, p.b2
-    c1h, c1i, c2h, c2i = p.c1_hold, p.c1_int, p.c2_hold, p.c2_int
-    r1, r2 = p.u1_range, p.u2_range
-    slew, tau, t_p2 = p.slew_rate, p.tau, p.t_p2
-    ideal_settling = tau <= 0.0 and slew == float("inf")
+    cycle = integrators(p)
     vcomp = p.vos_comp_v
     u1, u2 = u0[0] * fs, u0[1] * fs                 # the state in volts
     bits = np.empty(n, dtype=np.int8)
     for k in range(n):
         y = 1.0 if u2 >= vcomp else -1.0
         bits[k] = 1 if y > 0 else 0
-        # INT1: charge of the sample, finite gain, settling, range
-        target = _solve(u1 + a1 * (xv[k] - y * fs) - c1h * e1(u1), c1i, e1)
-        u1_next = target if ideal_settling else u1 + _settle(target - u1, slew, tau, t_p2)
-        u1_next = min(max(u1_next, -r1), r1)
-        # INT2 samples u1[n] (held through P1) and the DAC charge -b2 y
-        target2 = _solve(u2 + a2 * (u1 + u1_in[k]) - b2 * y * fs - c2h * e2(u2), c2i, e2)
-        u2 = min(max(target2, -r2), r2)
-        u1 = u1_next
+        u1, u2 = cycle(u1, u2, xv[k], y, u1_in[k])
     return bits
+
+
+def track(x, y, params, u0):
+    """The integrators' states (u1, u2 in volts, arrays of len(y) + 1: before each cycle and after
+    the last) for the input x (FS) and bits y (+-1) given from elsewhere, from u0 = (u1, u2) in
+    volts, without noise: the model's equations driven by another loop's bits."""
+    y = np.asarray(y, dtype=float)
+    if y.ndim != 1 or not np.all(np.abs(y) == 1.0):
+        raise ValueError("y must be a one-dimensional array of +1 and -1")
+    cycle = integrators(params)
+    xv = float(x) * params.fs_v
+    u1, u2 = np.empty(len(y) + 1), np.empty(len(y) + 1)
+    u1[0], u2[0] = u0
+    for k, yk in enumerate(y.tolist()):
+        u1[k + 1], u2[k + 1] = cycle(u1[k], u2[k], xv, yk)
+    return u1, u2

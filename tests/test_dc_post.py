@@ -41,11 +41,15 @@ def waves(bits_from=R_CYCLE, cycles=M_CYCLE + 200, rst_fall=True, valid_rise=Tru
     cyc = np.floor((t - 0.5 * T - 3e-9) / T).astype(int)
     k = cyc - bits_from
     bs = np.where((k >= 0) & (k < n), y[np.clip(k, 0, n - 1)], 0) * 1.8 * (valid > 0.9)
+    yv = np.where((k >= 0) & (k < n), y[np.clip(k, 0, n - 1)], 0) * 1.8
+    ph = (t - 0.5 * T) % T
+    p1 = np.where((ph > 15e-9) & (ph < 0.5 * T + 8e-9), 1.8, 0.0)
     u1 = np.where(t < t_rel, U_REL[0], U_REL[0] + 0.1 * np.sin((t - t_rel) * 1e6))
     u2 = np.where(t < t_rel, U_REL[1], U_REL[1] + 0.05 * np.sin((t - t_rel) * 1e6))
     w = {"time": t, "v(vdd)": vdd, "v(valid)": valid, "v(bs)": bs, "v(xdut.rst)": rst,
          "v(xdut.u1p)": 0.75 + u1 / 2, "v(xdut.u1n)": 0.75 - u1 / 2,
-         "v(xdut.u2p)": 0.75 + u2 / 2, "v(xdut.u2n)": 0.75 - u2 / 2}
+         "v(xdut.u2p)": 0.75 + u2 / 2, "v(xdut.u2n)": 0.75 - u2 / 2,
+         "v(xdut.p1)": p1, "v(xdut.y)": yv}
     ones = y[M_CYCLE - bits_from:M_CYCLE - bits_from + 192].mean() if n > M_CYCLE - bits_from else 0
     return w, t_rel, ones
 
@@ -183,3 +187,84 @@ def test_main_fails_when_characterisation_fails(tmp_path, monkeypatch, capsys):
     assert dc_post.main() == 1
     out = capsys.readouterr().out
     assert "ERROR" in out and not figures(out)
+
+
+# ---- model_state on the canned waveform of tests/cases/make_dc_state_case.py (the ideal equations)
+
+CASE = Path(__file__).resolve().parent / "cases" / "dc_state_ideal.raw"
+
+
+def state_limit():
+    """The max of the row model_state in signoff/hiplet.toml."""
+    import tomllib
+    rows = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "hiplet.toml").read_text())["spec"]
+    found = [r for r in rows if r.get("name") == "model_state"]
+    assert len(found) == 1 and found[0]["figure"] == "dc.model_state_mv" and found[0]["unit"] == "mV"
+    return found[0]["max"]
+
+
+def case_folder(tmp_path, drop=None):
+    w = rawfile.read(CASE, dc_post.VECTORS)
+    if drop:
+        del w[drop]
+    t_r, u, t_v, bits = dc_post.transistor_run(rawfile.read(CASE, dc_post.VECTORS))
+    return run_folder(tmp_path, w, float(bits.mean()))
+
+
+def test_canned_ideal_run_meets_model_state(tmp_path, monkeypatch, capsys):
+    case_folder(tmp_path)
+    post_env(monkeypatch, tmp_path)
+    assert dc_post.main() == 0
+    f = figures(capsys.readouterr().out)
+    assert f["model_state_mv"] < 1e-3                   # the same equations: under a uV
+    assert f["model_state_mv"] <= state_limit()
+    assert f["model_ones_density"] == pytest.approx(144 / 192)
+
+
+@pytest.mark.parametrize("error", [1.01, 0.99])
+def test_canned_run_with_one_percent_of_a1_fails_model_state(tmp_path, monkeypatch, capsys, error):
+    # the model's a1 1 % off the transistors': 1 % of a1 (x - y) FS, 1.1 mV where y = +1 and
+    # 3.4 mV where y = -1, over the row's limit (either sign)
+    case_folder(tmp_path)
+    post_env(monkeypatch, tmp_path)
+
+    def off(*args, **kwargs):
+        c, t = canned()
+        c["a1"] *= error
+        return c, t
+    monkeypatch.setattr(characterise, "characterise", off)
+    assert dc_post.main() == 0
+    f = figures(capsys.readouterr().out)
+    assert f["model_state_mv"] == pytest.approx(0.01 * 0.25 * 1.5 * 0.9 * 1e3, rel=0.02)
+    assert f["model_state_mv"] > state_limit()
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.p1)", "v(xdut.y)", "v(xdut.u2p)"])
+def test_canned_run_missing_a_vector_fails(tmp_path, monkeypatch, capsys, vector):
+    case_folder(tmp_path, drop=vector)
+    post_env(monkeypatch, tmp_path)
+    assert dc_post.main() == 1
+    out = capsys.readouterr().out
+    assert "ERROR" in out and not figures(out)
+
+
+def test_y_that_disagrees_with_bs_fails(tmp_path, monkeypatch, capsys):
+    w = rawfile.read(CASE, dc_post.VECTORS)
+    w["v(xdut.y)"] = 1.8 - w["v(xdut.y)"]                # the comparator's y inverted
+    t_r, u, t_v, bits = dc_post.transistor_run(rawfile.read(CASE, dc_post.VECTORS))
+    run_folder(tmp_path, w, float(bits.mean()))
+    post_env(monkeypatch, tmp_path)
+    assert dc_post.main() == 1
+    assert "not the bits read from bs" in capsys.readouterr().out
+
+
+def test_model_state_is_the_worst_of_u1_and_u2():
+    # unequal differences in either order: the figure is the larger
+    u1 = np.array([0.0, 0.1, 0.2])
+    u2 = np.array([0.0, 0.05, 0.08])
+    y = np.array([-1.0, -1.0, -1.0])
+    p = Params()
+    d = dc_post.model_state(p, 0.0, u1, u2, y, np.array([1, 2]))
+    # the ideal step from (0, 0) with y = -1, x = 0: u1 + 0.225, u2 + 0.1125
+    assert d[0] == pytest.approx([abs(0.225 - 0.1), abs(0.1125 - 0.05)])
+    assert d[1] == pytest.approx([abs(0.1 + 0.225 - 0.2), abs(0.05 + 0.025 + 0.1125 - 0.08)])
