@@ -14,7 +14,8 @@ benches, run by ngspice (one thread) in a folder of their own:
      error e = v(gp) - v(gn) against its output (gain against output level, offset at U = 0,
      output range); points that land off the curve are dropped (gain_table);
    - .tran of the selects' swap, in P2: a1 from the settled step (finite gain taken out), the
-     largest |du1/dt| (the slew rate of the model's settling law), the linear time constant
+     slew rate of the model's settling law (the chord of the recovery after the wrong-way kick,
+     from 10 % to 40 % of the way from the kick's extreme to the end), the linear time constant
      (from 1 % to 0.1 % of the step), and the kick time: what the step took to reach 0.05 %
      beyond the law's own time (the wrong-way kick at the swap and its recovery);
    - noise: the noise bench's own .control (benches/noise.sp; both phases), whose lines
@@ -290,6 +291,32 @@ def gain_table(up, dn):
     return out
 
 
+SLEW_FROM, SLEW_TO = 0.1, 0.4     # the part of the recovery whose chord is the slew rate
+
+
+def recovery_slew(grid, ug, start, final):
+    """The slew rate (V/s) of a step from start to final sampled as ug on grid: the chord of the
+    recovery from the furthest point the wrong way (the kick at the swap; the start if there is
+    none) towards final, between SLEW_FROM and SLEW_TO of that distance. The kick itself (the
+    steepest slope of the step, through the summing node's jump) is not the OTA's slewing; the
+    recovery's first part is, and its later part is linear settling (from slew x tau before the
+    end: 0.2 to 0.26 V of the 0.75 V recovery at tt and ss, so 40 % lies well inside the slewing)."""
+    sign = 1.0 if final >= start else -1.0
+    progress = sign * (ug - start)
+    i_ext = int(np.argmin(progress)) if progress.min() < 0 else 0
+    u_ext = ug[i_ext] if progress.min() < 0 else start
+    frac = sign * (ug[i_ext:] - u_ext) / (sign * (final - u_ext))
+    times = []
+    for level in (SLEW_FROM, SLEW_TO):
+        k = np.nonzero(frac >= level)[0]
+        if len(k) == 0 or k[0] == 0:
+            raise CharError(f"the step's recovery does not cross {level:.0%} of its distance")
+        k = k[0]
+        g0, g1 = grid[i_ext + k - 1], grid[i_ext + k]
+        times.append(g0 + (level - frac[k - 1]) * (g1 - g0) / (frac[k] - frac[k - 1]))
+    return float((SLEW_TO - SLEW_FROM) * abs(final - u_ext) / (times[1] - times[0]))
+
+
 def step_figures(t, u1, e1, sel, fsv, c_int):
     """a1, slew rate (V/s) and time constant (s) of the step of u1 that the DAC selects' swap
     (sel = v(dp) - v(dn), from +vdd to -vdd) makes: the bottom plates move by -2 FS
@@ -308,10 +335,8 @@ def step_figures(t, u1, e1, sel, fsv, c_int):
         raise CharError(f"step gain {a1:.4f}: the integrator did not integrate the step")
     grid = np.arange(T_STEP, T_END, 0.5e-9)
     ug = np.interp(grid, t, u1)
-    span = 8                                                   # slope over 4 ns
-    slope = (ug[span:] - ug[:-span]) / (grid[span:] - grid[:-span])
-    slew = float(np.max(np.abs(slope)))
     final = u1[after].mean()
+    slew = recovery_slew(grid, ug, u1[before].mean(), final)
     err = np.abs(ug - final)
     def last_above(level):
         idx = np.nonzero(err > level)[0]

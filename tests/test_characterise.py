@@ -133,15 +133,19 @@ def test_gain_table_wrong_sign_fails():
         ch.gain_table(up, dn)
 
 
-def step_wave(a1=0.25, slew=10e6, tau=25e-9, fsv=0.9, c_int=1.36, a0=4000.0):
-    """u1 of the step: the bottom plates move by -2 FS at T_STEP; u1 slews at slew until it is
-    slew*tau from its end (0.25 V of the 0.45 V step), then settles with tau; e = -u1/a0."""
+def step_wave(a1=0.25, slew=10e6, tau=25e-9, fsv=0.9, c_int=1.36, a0=4000.0, kick=0.0, t_kick=10e-9):
+    """u1 of the step: the bottom plates move by -2 FS at T_STEP; u1 first moves the wrong way by
+    kick (V) in t_kick, then slews at slew until it is slew*tau from its end (0.25 V of the 0.45 V
+    step with the defaults), then settles with tau; e = -u1/a0."""
     t = np.arange(0, ch.T_END + 1e-12, 0.5e-9)
     du = -a1 * (-2 * fsv) / (1 + c_int / a0)
     knee = slew * tau
-    t_s = (du - knee) / slew
+    tk = t_kick if kick > 0 else 0.0
+    t_s = tk + (du + kick - knee) / slew
     x = t - ch.T_STEP
-    u = np.where(x < 0, 0.0, np.where(x < t_s, slew * x, du - knee * np.exp(-(x - t_s) / tau)))
+    u = np.where(x < 0, 0.0,
+                 np.where(x < tk, -kick * x / max(tk, 1e-18),
+                          np.where(x < t_s, -kick + slew * (x - tk), du - knee * np.exp(-(x - t_s) / tau))))
     sel = np.where(t < ch.T_STEP, 1.8, -1.8)
     return t, u, -u / a0, sel, np.full_like(t, fsv), du, t_s
 
@@ -155,6 +159,30 @@ def test_step_known():
     t_law = t_s + 25e-9 * math.log(10e6 * 25e-9 / (0.0005 * du))
     assert f["t_settle_step"] == pytest.approx(t_law, abs=1.5e-9)
     assert f["t_kick"] == pytest.approx(0.0, abs=2e-9)
+
+
+def test_step_slew_after_a_wrong_way_kick():
+    # a kick of 0.3 V the wrong way in 10 ns (30 V/us, the steepest slope of the step) and a
+    # recovery that slews at 8 V/us: the slew rate is the recovery's, not the kick's
+    t, u, e, sel, fsv, du, t_s = step_wave(slew=8e6, kick=0.3)
+    f = ch.step_figures(t, u, e, sel, fsv, 1.36)
+    assert f["slew"] == pytest.approx(8e6, rel=0.03)
+    grid = np.arange(ch.T_STEP, ch.T_END, 0.5e-9)
+    ug = np.interp(grid, t, u)
+    assert np.max(np.abs(ug[8:] - ug[:-8])) / 4e-9 == pytest.approx(30e6, rel=0.03)
+    assert f["tau"] == pytest.approx(25e-9, rel=0.03)
+    # the law's time from the step's start, slewing the whole step from 0: what the kick cost
+    t_law = (du - 8e6 * 25e-9) / 8e6 + 25e-9 * math.log(8e6 * 25e-9 / (0.0005 * du))
+    t_true = t_s + 25e-9 * math.log(8e6 * 25e-9 / (0.0005 * du))
+    assert f["t_kick"] == pytest.approx(t_true - t_law, abs=2e-9)
+    assert f["t_kick"] > 30e-9
+
+
+@pytest.mark.parametrize("slew", [5e6, 12e6])
+def test_step_slew_follows_the_recovery(slew):
+    # a slower or faster recovery after the same kick reads as such (not a fixed figure)
+    f = ch.step_figures(*step_wave(slew=slew, tau=15e-9, kick=0.3)[:5], 1.36)
+    assert f["slew"] == pytest.approx(slew, rel=0.03)
 
 
 def test_step_slower_is_slower():
