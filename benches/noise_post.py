@@ -257,15 +257,18 @@ def estimate(ph, devs, cs_over_ci, wide2, wide1, band2, band1):
     return math.sqrt(thermal), math.sqrt(flicker)
 
 
-# hiplet_int1's ports by position: the outputs and the summing pins
-PORTS = {"outp": 24, "outn": 25, "sp": 26, "sn": 27}
+# the integrators' ports by position (hiplet_int1 and hiplet_int2 alike): inputs, outputs, summing pins
+PORTS = {"inp": 2, "inn": 3, "outp": 24, "outn": 25, "sp": 26, "sn": 27}
 
 
 def cs_over_ci_of_netlist(text, cell="hiplet_int1"):
     """Cs/Ci of cell from the MIM capacitors among its own devices (the schematic's or the flat
     extracted cell's): on each side, Ci = the area of the MIMs from the summing pin to the output
     pin (ports by position), Cs = the area of the MIMs whose top plate (first node) a transistor
-    joins to the summing pin by its drain and source. The two sides must agree within 1 %."""
+    joins to the summing pin by its drain and source and whose bottom plate shares a device with
+    the input pin (the input switch: INT2's DAC halves on the same top plate are not Cs). The
+    two sides must agree within 1 %. The ratio of areas is that of capacitance where Cs and Ci
+    are drawn of the same unit (both integrators)."""
     lines = []
     for line in text.lower().splitlines():
         if line.startswith("+") and lines:
@@ -286,7 +289,7 @@ def cs_over_ci_of_netlist(text, cell="hiplet_int1"):
     if len(ports) <= max(PORTS.values()):
         raise NoiseError(f"{cell} has {len(ports)} ports, too few for its summing and output pins")
     pin = {k: ports[i] for k, i in PORTS.items()}
-    mims, switched = [], []
+    mims, switched, joined = [], [], []
     for words in body:
         nodes = [w for w in words[1:] if "=" not in w]
         params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
@@ -299,11 +302,14 @@ def cs_over_ci_of_netlist(text, cell="hiplet_int1"):
             mims.append((nodes[0], nodes[1], area))
         elif "fet" in model and len(nodes) >= 5:
             switched.append({nodes[0], nodes[2]})
+        if "cap_mim" not in model:
+            joined.append(set(nodes[:-1]))
     ratios = []
-    for s, o in (("sp", "outp"), ("sn", "outn")):
+    for s, o, i in (("sp", "outp", "inp"), ("sn", "outn", "inn")):
         ci = sum(a for t, b, a in mims if (t, b) == (pin[s], pin[o]))
         tops = {(ds - {pin[s]}).pop() for ds in switched if pin[s] in ds and len(ds) == 2}
-        cs = sum(a for t, b, a in mims if t in tops and (t, b) != (pin[s], pin[o]))
+        fed = {n for nodes in joined if pin[i] in nodes for n in nodes}
+        cs = sum(a for t, b, a in mims if t in tops and b in fed and (t, b) != (pin[s], pin[o]))
         if ci <= 0 or cs <= 0:
             raise NoiseError(f"no Cs or no Ci found on the {s} side of {cell} (Cs {cs:g}, Ci {ci:g} um2)")
         ratios.append(cs / ci)

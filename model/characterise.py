@@ -23,7 +23,11 @@ benches, run by ngspice (one thread) in a folder of their own:
      flicker noise (its functions, imported; the thermal part referred by (Cs + Ct)/Cs with
      Cs + Ct = Ci (1/b2 - 1/b1) from the feedback factors and Cs = a1 Ci from the step), and the
      feedback factors, gate and integrating capacitances, which give c_hold = (Ci + Cp)/Ci and
-     c_int = (Ci + Cp + Cs + Ct)/Ci.
+     c_int = (Ci + Cp + Cs + Ct)/Ci; inside its phase loop the same feedback-factor measurement
+     for INT2 (INT2_AC), which with INT2's part of the step (its DAC halves swap with the same
+     selects; its input does not move it in P2, Cs2's bottom plates being shorted there) gives
+     b2, Ci2, Cs2 = a2 Ci2 (a2 = Cs2/Ci2 from INT2's netlist, the two drawn of one unit),
+     c2_hold and c2_int (int2_figures).
 2. The comparator (benches/comp_offset.sp with benches/measure_comp_offset.inc): vos_comp_mv.
 
 Any ngspice error, an ERROR line, an operating point that fell back on a transient one, a missing
@@ -51,9 +55,36 @@ MAX_DROPPED = 6                  # levels of an OTA's 13 that may be dropped as 
 MIN_SIDE = 3                     # levels that must be kept on each side of U = 0
 T_STEP = 50e-9                   # s, the DAC selects' swap
 T_END = 650e-9                   # s, end of the step's transient
-CS2_F = 0.125e-12                # F, Cs2 (the plan's value; INT2's capacitors are not characterised)
-CI2_F = 0.5e-12
-CD2_F = 0.0625e-12
+# INT2's feedback factors and capacitances in each phase, the same measurement as the noise
+# bench's for INT1 (voltage injection at the gates: b = v(s)/v(out) and the gate's capacitance;
+# current injection into the summing nodes: Ci), run inside the noise bench's phase loop after
+# its INT1 measurement (INT1's sources back at 0)
+INT2_AC = """alter @v2tp[acmag]=1
+alter @v2tn[acmag]=1
+alter @v2tn[acphase]=180
+ac lin 1 10k 10k
+let w2 = 2*pi*10e3
+let beta2 = mag((v(s2p)-v(s2n))/(v(u2p)-v(u2n)))
+let cg2 = imag(-(i(v2tp)-i(v2tn))/(v(g2p)-v(g2n)))/w2
+set beta2_s = "$&beta2"
+set cg2_s = "$&cg2"
+alter @v2tp[acmag]=0
+alter @v2tn[acmag]=0
+alter @i2tp[acmag]=1
+alter @i2tn[acmag]=1
+alter @i2tn[acphase]=180
+ac lin 1 10k 10k
+let w2 = 2*pi*10e3
+let beta2 = $beta2_s
+let cg2 = $cg2_s
+let vs2 = v(s2p)-v(s2n)
+let vo2 = v(u2p)-v(u2n)
+let ci2 = real((2/j(w2) - cg2*vs2)/((vs2 - vo2) + (1/beta2 - 1)*vs2))
+let cg2f = cg2*1e15
+let ci2f = ci2*1e15
+echo "int2phase ph1=$ph beta = $&beta2 cg_ff = $&cg2f ci_ff = $&ci2f"
+alter @i2tp[acmag]=0
+alter @i2tn[acmag]=0"""
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -101,6 +132,7 @@ def int_deck(header, netlist):
     noise = _control_body(_bench_text("noise.sp"))
     if "$ROOT" in noise:
         raise CharError("the noise bench's .control names $ROOT")
+    noise = _swap(noise, "alter @i1tn[acmag]=0", "alter @i1tn[acmag]=0\n" + INT2_AC)
     inductors = re.findall(r"^(L\w+) \S+ \S+ 1e12\s*$", body, re.M)
     if len(inductors) < 6:
         raise CharError(f"expected the DC laws' 1e12 H inductors in int_ac.inc, found {inductors}")
@@ -137,7 +169,7 @@ alter @vusw[dc] = 0
 * and the same time constant
 {alter}
 tran 1n {T_END:.4g} 0 2n
-wrdata step.txt v(u1p)-v(u1n) v(g1p)-v(g1n) v(dp)-v(dn) v(refp)-v(refn)
+wrdata step.txt v(u1p)-v(u1n) v(g1p)-v(g1n) v(dp)-v(dn) v(refp)-v(refn) v(u2p)-v(u2n) v(g2p)-v(g2n)
 * ---- noise: the noise bench's analyses (benches/noise.sp), both phases; each reloads the circuit
 {noise}
 echo "char done"
@@ -359,6 +391,50 @@ def step_figures(t, u1, e1, sel, fsv, c_int):
             "t_settle_step": float(t_settle), "t_kick": float(max(0.0, t_settle - t_law))}
 
 
+def int2_phases(log):
+    """{'0': (beta, cg, ci), '1': ...} of INT2 from the deck's 'int2phase' lines (P2, P1)."""
+    out = {}
+    for ph in ("0", "1"):
+        found = re.findall(r"^int2phase ph1=" + ph + r" beta = (" + NUMBER + r") cg_ff = (" + NUMBER
+                           + r") ci_ff = (" + NUMBER + r")\s*$", log, re.M)
+        if len(found) != 1:
+            raise CharError(f"expected one 'int2phase ph1={ph} ...' line, found {len(found)}")
+        beta, cg, ci = (float(x) for x in found[0])
+        out[ph] = (beta, cg * 1e-15, ci * 1e-15)
+    if not (0 < out["0"][0] < out["1"][0] < 1) or not all(0 <= out[k][1] < out[k][2] for k in out):
+        raise CharError(f"INT2's feedback factors or capacitances out of order: {out}")
+    return out
+
+
+def int2_figures(ph2, du2, de2, dvb, a2):
+    """INT2's b2, Cs2 (F), Ci2 (F), the top plates' parasitic Ct2/Ci2, c2_hold and c2_int from its
+    phases' feedback factors and gate and integrating capacitances, its step (du2, de2: the
+    change of its output and of its virtual-ground error when the DAC selects swap, the bottom
+    plates moving by dvb) and a2 = Cs2/Ci2 (the netlist's ratio of the two, drawn of one unit):
+
+        c2_hold = 1/b1 + Cg/Ci2, c2_int = 1/b2f + Cg/Ci2     (b2f in P2, b1 in P1)
+        b2 = Cd2/Ci2 = -(du2 - c2_int de2)/dvb                (the DAC's step, finite gain out)
+        Ct2/Ci2 = (1/b2f - 1/b1) - a2 - b2                    (what joins the summing node in
+                                                               P2 is Cs2 + Cd2 + Ct2)
+
+    a2 is not taken from the feedback factors: they cannot part Cs2 from its top plate's
+    parasitic, which would put a2 about 4 % high (0.261 against 0.25 at tt) and INT2's output
+    off by several mV a cycle; INT2's input does not move it in the static P2, so no step gives
+    it either."""
+    b2f, cg, ci = ph2["0"]
+    b1 = ph2["1"][0]
+    c_int = 1.0 / b2f + cg / ci
+    b2 = -(du2 - c_int * de2) / dvb
+    ct2 = (1.0 / b2f - 1.0 / b1) - a2 - b2
+    if not (0.05 < b2 < 0.3 and 0.1 < a2 < 0.5):
+        raise CharError(f"INT2's b2 {b2:.4f} or a2 {a2:.4f} out of range: its step or its netlist failed")
+    if not -0.005 < ct2 < 0.1:
+        raise CharError(f"INT2's feedback factors leave Ct2/Ci2 = {ct2:.4f} beside a2 {a2:.4f} and "
+                        f"b2 {b2:.4f}: they do not agree")
+    return {"b2": float(b2), "a2": float(a2), "cs2_f": float(a2 * ci), "ci2_f": float(ci),
+            "ct2_over_ci2": float(ct2), "c2_hold": float(1.0 / b1 + cg / ci), "c2_int": float(c_int)}
+
+
 def figure(text, name):
     found = re.findall(r"^" + re.escape(name) + r" = (" + NUMBER + r")\s*$", text, re.M)
     if len(found) != 1:
@@ -404,8 +480,15 @@ def characterise(header, netlist, folder, temp_c):
     c_int = 1.0 / b2 + cg / ci
     up, dn = gain_points(log)
     gains = gain_table(up, dn)
-    st = read_wrdata(folder / "step.txt", 4)
+    st = read_wrdata(folder / "step.txt", 6)
     step = step_figures(st[0], st[1], st[2], st[3], st[4], c_int)
+    before, after = st[0] < T_STEP, st[0] > T_END - 50e-9
+    try:
+        a2 = noise_post.cs_over_ci_of_netlist(Path(netlist).read_text(), "hiplet_int2")
+    except (noise_post.NoiseError, OSError) as e:
+        raise CharError(f"INT2's Cs2/Ci2: {e}")
+    int2 = int2_figures(int2_phases(log), st[5][after].mean() - st[5][before].mean(),
+                        st[6][after].mean() - st[6][before].mean(), -2.0 * st[4][after].mean(), a2)
     # OTA1's thermal noise referred by (Cs + Ct)/Cs, with Cs = a1 Ci from the step
     try:
         k_cs = noise_post.cs_ct_over_cs(ph, step["a1"])
@@ -419,8 +502,9 @@ def characterise(header, netlist, folder, temp_c):
     return {
         "a1": step["a1"], "ci1_f": ci, "cs1_f": step["a1"] * ci, "cp_over_cs": r,
         "cs_ct_over_cs": k_cs,
-        "c1_hold": c_hold, "c1_int": c_int, "c2_hold": 1.0, "c2_int": 1.0 + (CS2_F + CD2_F) / CI2_F,
-        "cs2_f": CS2_F,
+        "c1_hold": c_hold, "c1_int": c_int, "c2_hold": int2["c2_hold"], "c2_int": int2["c2_int"],
+        "cs2_f": int2["cs2_f"], "ci2_f": int2["ci2_f"], "a2": int2["a2"], "b2": int2["b2"],
+        "ct2_over_ci2": int2["ct2_over_ci2"],
         "e1_u": gains["1"]["grid"].tolist(), "e1_v": gains["1"]["e"].tolist(),
         "e2_u": gains["2"]["grid"].tolist(), "e2_v": gains["2"]["e"].tolist(),
         "u1_range": gains["1"]["range"], "u2_range": gains["2"]["range"],

@@ -8,6 +8,8 @@ PRINTED = [
     ("cp_over_cs", "cp_over_cs", 1.0), ("cs_ct_over_cs", "cs_ct_over_cs", 1.0),
     ("c1_hold", "c1_hold", 1.0), ("c1_int", "c1_int", 1.0),
     ("c2_hold", "c2_hold", 1.0), ("c2_int", "c2_int", 1.0), ("cs2_ff", "cs2_f", 1e15),
+    ("ci2_ff", "ci2_f", 1e15), ("a2", "a2", 1.0), ("b2", "b2", 1.0),
+    ("ct2_over_ci2", "ct2_over_ci2", 1.0),
     ("a0_int1_db", "a0_1_db", 1.0), ("a0_int2_db", "a0_2_db", 1.0),
     ("vos_ota1_mv", "vos_ota1_v", 1e3), ("vos_ota2_mv", "vos_ota2_v", 1e3),
     ("u1_range_v", "u1_range", 1.0), ("u2_range_v", "u2_range", 1.0),
@@ -22,7 +24,7 @@ PRINTED = [
 def to_params(c):
     """Params from the characterisation's values (a dict)."""
     return Params(
-        a1=c["a1"], e1_u=tuple(c["e1_u"]), e1_v=tuple(c["e1_v"]),
+        a1=c["a1"], a2=c["a2"], b2=c["b2"], e1_u=tuple(c["e1_u"]), e1_v=tuple(c["e1_v"]),
         e2_u=tuple(c["e2_u"]), e2_v=tuple(c["e2_v"]),
         c1_hold=c["c1_hold"], c1_int=c["c1_int"], c2_hold=c["c2_hold"], c2_int=c["c2_int"],
         u1_range=c["u1_range"], u2_range=c["u2_range"],

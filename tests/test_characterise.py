@@ -285,3 +285,65 @@ def test_gain_levels_one_side_thin_fails():
         dn[2, k] += 5e-3 * k
         dn[1, k] += 5e-3 * k
     assert ch.gain_table(up, dn)["1"]["dropped"] == 2
+
+
+# ---- INT2's capacitor ratios from its feedback factors and its part of the step
+
+# Ci2 500 fF, Cs2 + Ct2 125 + 5 fF, Cd2 62.5 fF (as the DAC's step sees it), gate 20 fF, Cp2'
+# (without the gate) 30 fF: b1 = Ci/(Ci + Cp'), b2f = Ci/(Ci + Cp' + Cs + Ct + Cd)
+CI2, CS2, CT2, CD2, CG2, CPP2 = 500e-15, 125e-15, 5e-15, 62.5e-15, 20e-15, 30e-15
+B1 = CI2 / (CI2 + CPP2)
+B2F = CI2 / (CI2 + CPP2 + CS2 + CT2 + CD2)
+INT2_LOG = (f"int2phase ph1=0 beta = {B2F:.9f} cg_ff = {CG2 * 1e15:g} ci_ff = {CI2 * 1e15:g}\n"
+            f"int2phase ph1=1 beta = {B1:.9f} cg_ff = {CG2 * 1e15:g} ci_ff = {CI2 * 1e15:g}\n")
+
+
+def int2_step(b2=CD2 / CI2, a0=3000.0, fsv=0.9):
+    """(du2, de2, dvb) of INT2's step: the DAC's bottom plates move by -2 FS."""
+    c_int = 1 / B2F + CG2 / CI2
+    du2 = b2 * 2 * fsv / (1 + c_int / a0)
+    return du2, -du2 / a0, -2 * fsv
+
+
+def test_int2_known_answer():
+    f = ch.int2_figures(ch.int2_phases(INT2_LOG), *int2_step(), 0.25)
+    assert f["b2"] == pytest.approx(0.125, rel=1e-6)
+    assert f["a2"] == 0.25 and f["ct2_over_ci2"] == pytest.approx(5 / 500, rel=1e-5)
+    assert f["cs2_f"] == pytest.approx(125e-15, rel=1e-6) and f["ci2_f"] == pytest.approx(CI2)
+    assert f["c2_int"] == pytest.approx((CI2 + CPP2 + CS2 + CT2 + CD2 + CG2) / CI2, rel=1e-6)
+    assert f["c2_hold"] == pytest.approx((CI2 + CPP2 + CG2) / CI2, rel=1e-6)
+
+
+def test_int2_larger_dac_reads_larger_b2():
+    # a DAC step 4 % larger reads as such, and leaves less for the parasitic
+    f0 = ch.int2_figures(ch.int2_phases(INT2_LOG), *int2_step(), 0.25)
+    f1 = ch.int2_figures(ch.int2_phases(INT2_LOG), *int2_step(b2=0.13), 0.25)
+    assert f1["b2"] == pytest.approx(0.13, rel=1e-6)
+    assert f1["ct2_over_ci2"] == pytest.approx(f0["ct2_over_ci2"] - 0.005, rel=1e-5)
+
+
+def test_int2_feedback_factors_that_disagree_fail():
+    # an a2 of 0.3 leaves a negative parasitic: the feedback factors and the netlist disagree
+    with pytest.raises(ch.CharError):
+        ch.int2_figures(ch.int2_phases(INT2_LOG), *int2_step(), 0.3)
+
+
+@pytest.mark.parametrize("log", [INT2_LOG.splitlines()[0],                       # P1 missing
+                                 INT2_LOG.replace("ph1=0 beta = ", "ph1=0 beta = 0.99 x"),  # garbled
+                                 INT2_LOG.replace(f"{B2F:.9f}", "0.95")])         # out of order
+def test_int2_phases_bad_fail(log):
+    with pytest.raises(ch.CharError):
+        ch.int2_phases(log)
+
+
+def test_int2_step_that_did_not_move_fails():
+    with pytest.raises(ch.CharError):
+        ch.int2_figures(ch.int2_phases(INT2_LOG), 0.0, 0.0, -1.8, 0.25)
+
+
+def test_int_deck_measures_int2():
+    deck = ch.int_deck("/h.spice", "/n.spice")
+    assert deck.count('echo "int2phase ph1=$ph') == 1
+    # INT2's injection runs after INT1's sources are back at 0 and before the noise analyses
+    assert deck.index("alter @i1tn[acmag]=0") < deck.index("alter @v2tp[acmag]=1") < deck.index("noise v(s1p,s1n)")
+    assert "v(u2p)-v(u2n) v(g2p)-v(g2n)" in deck

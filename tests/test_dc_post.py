@@ -107,7 +107,7 @@ def test_missing_edges_fail(kind):
 def canned(*args, **kwargs):
     """A characterisation's values (those of the ideal loop) in place of the ngspice runs."""
     c = {"a1": 0.25, "ci1_f": 2.4e-12, "cs1_f": 0.6e-12, "cp_over_cs": 0.0, "cs_ct_over_cs": 1.0, "c1_hold": 1.0,
-         "c1_int": 1.25, "c2_hold": 1.0, "c2_int": 1.375, "cs2_f": 0.125e-12,
+         "c1_int": 1.25, "c2_hold": 1.0, "c2_int": 1.375, "cs2_f": 0.125e-12, "ci2_f": 0.5e-12, "a2": 0.25, "b2": 0.125, "ct2_over_ci2": 0.01,
          "e1_u": [], "e1_v": [], "e2_u": [], "e2_v": [], "u1_range": 1.0, "u2_range": 1.0,
          "a0_1_db": 72.0, "a0_2_db": 70.0, "vos_ota1_v": 0.0, "vos_ota2_v": 0.0,
          "slew_rate": 40e6, "tau": 25e-9, "t_p2": 473e-9, "t_kick": 80e-9, "t_settle_step": 280e-9,

@@ -17,7 +17,7 @@ def canned(*args, **kwargs):
     """The ideal loop's capacitors with OTA1's noise of the extracted INT1 at 85 C: about 79 dB."""
     u = np.round(np.linspace(-1.0, 1.0, 81), 6)
     c = {"a1": 0.25, "ci1_f": 2.4e-12, "cs1_f": 0.6e-12, "cp_over_cs": 0.35, "cs_ct_over_cs": 1.07, "c1_hold": 1.09,
-         "c1_int": 1.36, "c2_hold": 1.0, "c2_int": 1.375, "cs2_f": 0.125e-12,
+         "c1_int": 1.36, "c2_hold": 1.0, "c2_int": 1.375, "cs2_f": 0.125e-12, "ci2_f": 0.5e-12, "a2": 0.25, "b2": 0.125, "ct2_over_ci2": 0.01,
          "e1_u": u.tolist(), "e1_v": (1e-3 - u / 4000).tolist(),
          "e2_u": u.tolist(), "e2_v": (-u / 3000).tolist(), "u1_range": 1.0, "u2_range": 1.0,
          "a0_1_db": 72.0, "a0_2_db": 69.5, "vos_ota1_v": 1e-3, "vos_ota2_v": 0.0,

@@ -40,6 +40,10 @@ XMc g g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35
 + sp sn gp gn cmc cmg
 XCsp tp bp sky130_fd_pr__cap_mim_m3_1 w=10 l=8
 XCsn tn bn sky130_fd_pr__cap_mim_m3_1 w=10 l=8
+XSIp vdd vss p1 p1_b inp bp hiplet_bootsw
+XSIn vdd vss p1 p1_b inn bn hiplet_bootsw
+XCdp tp dap sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMDp dap dp refp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMT2n tn p2e sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XCip1 sp outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCip2 sp outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -176,6 +180,7 @@ def test_cs_over_ci_of_netlist():
     ("XCsn tn bn sky130_fd_pr__cap_mim_m3_1 w=10 l=8", "XCsn tn bn sky130_fd_pr__cap_mim_m3_1 w=10 l=9"),
     ("XMT2p tp p2e sp vss", "XMT2p tp p2e vcmi vss"),           # Cs not switched onto sp
     ("XCip1 sp outp", "XCip1 outp sp"),                         # Ci's plates the other way round
+    ("XSIn vdd vss p1 p1_b inn bn", "XSIn vdd vss p1 p1_b inn bx"),  # Cs not fed from the input
     ("XCsp tp bp sky130_fd_pr__cap_mim_m3_1 w=10 l=8", "XCsp tp bp sky130_fd_pr__cap_mim_m3_1 w=10"),
 ])
 def test_cs_or_ci_not_found_fails(tmp_path, change):
