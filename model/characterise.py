@@ -28,7 +28,8 @@ benches, run by ngspice (one thread) in a folder of their own:
      selects; its input does not move it in P2, Cs2's bottom plates being shorted there) gives
      b2, Ci2, Cs2 = a2 Ci2 (a2 = Cs2/Ci2 from INT2's netlist, the two drawn of one unit),
      c2_hold and c2_int (int2_figures).
-2. The comparator (benches/comp_offset.sp with benches/measure_comp_offset.inc): vos_comp_mv.
+2. The comparator (benches/comp_offset.sp with benches/measure_comp_offset.inc, its search cut
+   to 7 halvings at reltol 1e-5): vos_comp_mv.
 
 Any ngspice error, an ERROR line, an operating point that fell back on a transient one, a missing
 figure or file raises CharError.
@@ -178,10 +179,26 @@ echo "char done"
 """
 
 
+COMP_HALVINGS = 7                # the comparator search's halvings of -128 to +128 mV: 2 mV
+COMP_RELTOL = "1e-5"             # the comparator deck's reltol (the bench's 1e-6)
+
+
 def comp_deck(header, netlist):
-    """The comparator offset deck: the comp_offset bench's text after its title line."""
+    """The comparator offset deck: the comp_offset bench's text after its title line, with its
+    search (benches/measure_comp_offset.inc, inlined) cut to COMP_HALVINGS halvings (2 mV in
+    place of the bench's 0.5 mV) at reltol COMP_RELTOL (the bench's own note: decisions at 1e-5
+    and 1e-6 are monotonic and agree within 1 mV). The model takes the offset as the quantiser's
+    threshold on u2, where 2 mV moves nothing (doc/notes/model-runtime-cut.md)."""
     text = _bench_text("comp_offset.sp")
-    body = text.split("\n", 1)[1].replace("$ROOT", str(ROOT))
+    body = text.split("\n", 1)[1]
+    search = _bench_text("measure_comp_offset.inc")
+    search = _swap(search, "while (const.k < 9) & (const.bad = 0)",
+                   f"while (const.k < {COMP_HALVINGS}) & (const.bad = 0)")
+    body = _swap(body, ".include $ROOT/benches/measure_comp_offset.inc", search)
+    body = _swap(body, ".options reltol=1e-6 vntol=1e-9 abstol=1e-14",
+                 f".options reltol={COMP_RELTOL} vntol=1e-9 abstol=1e-14")
+    if "$ROOT" in body:
+        raise CharError("the comparator deck still names $ROOT")
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
     return f"""* Hiplet model: comparator offset (model/characterise.py, benches/comp_offset.sp)
 .include {header}

@@ -23,7 +23,7 @@ After the whole-modulator run (benches/dc.sp), in its folder SIGNOFF_DIR:
    P1) and the comparator's bit y (v(xdut.y) a quarter cycle later, in the P2 that the bit
    drives). For each of the 192 counted cycles (the P1 end that follows the instant at which
    measure_dc.inc reads bs, whose y must be that bit), the model's integrator equations
-   (hiplet_model.integrators, noise off) are stepped once from the transistors' state at the
+   (hiplet_model.step, noise off) are stepped once from the transistors' state at the
    P1 end before, with its y, and compared with the transistors' state at this one:
 
        model_state_mv = max over the 192 cycles of |u_model - u_transistors|, u1 and u2 (mV)
@@ -52,7 +52,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import characterise, params as mparams, rawfile  # noqa: E402
-from model.hiplet_model import integrators, modulate, track  # noqa: E402
+from model.hiplet_model import modulate, step, track  # noqa: E402
 
 T_CLK = 976.5625e-9
 NCOUNT = 192
@@ -143,11 +143,9 @@ def cycle_states(w, t_valid):
 def model_state(p, xin, u1, u2, y, idx):
     """[(|du1|, |du2|)] in V for the counted cycles idx: the model's integrators (parameters p,
     input xin in FS) stepped once from the transistors' state at the P1 end before, with its y."""
-    cycle = integrators(p)
-    xv = xin * p.fs_v
     out = []
     for i in idx:
-        m1, m2 = cycle(u1[i - 1], u2[i - 1], xv, y[i - 1])
+        m1, m2 = step(p, u1[i - 1], u2[i - 1], xin, y[i - 1])
         out.append((abs(m1 - u1[i]), abs(m2 - u2[i])))
     return np.array(out)
 

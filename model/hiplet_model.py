@@ -76,53 +76,68 @@ class Params:
     vos_comp_v: float = 0.0             # comparator offset, referred to u2 (V)
 
 
-class _Table:
-    """e(u) by linear interpolation on a uniform grid, held at its end values outside it."""
+class _Tables:
+    """For K records at once, each with its own virtual-ground error e(u) and capacitor ratios:
+    hold(u) = c_hold e(u), and corr(r) = c_int e(u) at the u that solves u - c_int e(u) = r, both
+    by linear interpolation on one uniform grid, held at their end values outside it. The
+    solution is tabulated once (r = u - c_int e(u) on the grid, rising since c_int |de/du| is
+    about 1e-3), so that a cycle takes u = r + corr(r). An empty table is e = 0 (infinite gain,
+    no offset)."""
 
-    def __init__(self, grid, values):
-        self.empty = len(grid) == 0
+    def __init__(self, grids, values, c_hold, c_int):
+        given = [(np.asarray(g, float), np.asarray(v, float)) for g, v in zip(grids, values) if len(g)]
+        self.empty = not given
         if self.empty:
             return
-        if len(grid) != len(values) or len(grid) < 2:
-            raise ValueError("an error table needs equal grids of two points or more")
-        self.u0 = float(grid[0])
-        self.du = (float(grid[-1]) - self.u0) / (len(grid) - 1)
-        if self.du <= 0 or np.max(np.abs(np.diff(grid) - self.du)) > 1e-9 * max(1.0, abs(self.du)):
-            raise ValueError("an error table's grid must be uniform and rising")
-        self.v = [float(v) for v in values]
-        self.last = len(self.v) - 1
+        for g, v in given:
+            if len(g) != len(v) or len(g) < 2:
+                raise ValueError("an error table needs equal grids of two points or more")
+            du = np.diff(g)
+            if np.any(du <= 0) or np.max(np.abs(du - du.mean())) > 1e-9 * max(1.0, abs(du.mean())):
+                raise ValueError("an error table's grid must be uniform and rising")
+        lo = min(g[0] for g, _ in given)
+        hi = max(g[-1] for g, _ in given)
+        step = min((g[-1] - g[0]) / (len(g) - 1) for g, _ in given)
+        grid = np.linspace(lo, hi, int(round((hi - lo) / step)) + 1)
+        hold, corr = [], []
+        for g, v, ch, ci in zip(grids, values, c_hold, c_int):
+            e = np.interp(grid, g, v) if len(g) else np.zeros(len(grid))
+            hold.append(ch * e)
+            corr.append(np.interp(grid, grid - ci * e, ci * e))
+        self.u0, self.inv = grid[0], (len(grid) - 1) / (grid[-1] - grid[0])
+        self.top = len(grid) - 1 - 1e-9
+        self.offset = np.arange(len(hold)) * len(grid)
+        self.hold_v, self.hold_d = self._flat(hold)
+        self.corr_v, self.corr_d = self._flat(corr)
 
-    def __call__(self, u):
-        if self.empty:
-            return 0.0
-        k = (u - self.u0) / self.du
-        if k <= 0.0:
-            return self.v[0]
-        if k >= self.last:
-            return self.v[self.last]
-        i = int(k)
-        return self.v[i] + (k - i) * (self.v[i + 1] - self.v[i])
+    @staticmethod
+    def _flat(rows):
+        v = np.array(rows)
+        d = np.diff(v, axis=1, append=v[:, -1:])
+        return v.ravel(), d.ravel()
+
+    def _at(self, values, slopes, u):
+        k = np.minimum(np.maximum((u - self.u0) * self.inv, 0.0), self.top)
+        i = k.astype(np.intp)
+        j = self.offset + i
+        return values.take(j) + (k - i) * slopes.take(j)
+
+    def hold(self, u):
+        return 0.0 if self.empty else self._at(self.hold_v, self.hold_d, u)
+
+    def corr(self, r):
+        return 0.0 if self.empty else self._at(self.corr_v, self.corr_d, r)
 
 
-def _solve(rhs, c_int, e):
-    """u with u - c_int*e(u) = rhs. Fixed-point steps: each shrinks the error by c_int*|de/du|
-    (about 1.4/A, under 1e-3), so two leave under 1e-6 of e."""
-    u = rhs + c_int * e(rhs)
-    return rhs + c_int * e(u)
-
-
-def _settle(step, slew, tau, t):
-    """The part of a step that the output covers in time t: slewing, then linear settling."""
-    if tau <= 0.0:
-        return step if abs(step) <= slew * t else math.copysign(slew * t, step)
-    knee = slew * tau                       # the output slews until it is within this of its target
-    size = abs(step)
-    if size <= knee:
-        return step * (1.0 - math.exp(-t / tau))
-    t_slew = (size - knee) / slew
-    if t_slew >= t:
-        return math.copysign(slew * t, step)
-    return math.copysign(size - knee * math.exp(-(t - t_slew) / tau), step)
+def _settle(step, slew, knee, inv_tau, t):
+    """The part of a step that the output covers in time t: it slews at slew until it is knee =
+    slew*tau from its target, then settles linearly with tau (inv_tau = 1/tau; tau = 0: slewing
+    alone, knee 0). The time left for the linear part is t less the slewing's (size - knee)/slew;
+    none left, the output has slewed all the time."""
+    size = np.abs(step)
+    t_lin = t - np.maximum(size - knee, 0.0) / slew
+    covered = np.where(t_lin > 0.0, size - np.minimum(size, knee) * np.exp(-t_lin * inv_tau), slew * t)
+    return np.sign(step) * covered
 
 
 def flicker(n, rms, rng, f_clk=F_CLK, band=BAND):
@@ -157,53 +172,89 @@ def input_noise(n, p, rng):
     return x_noise, u1_noise
 
 
-def integrators(p):
-    """One clock cycle of the two integrators with parameters p: a function of the state (u1, u2),
-    the input xv and the bit y (V, V, V, +-1) and INT2's input noise u1_in (V) that gives the next
-    state (u1, u2) in volts. Used by modulate (the loop) and by track (bits from elsewhere)."""
-    fs = p.fs_v
-    e1 = _Table(p.e1_u, p.e1_v)
-    e2 = _Table(p.e2_u, p.e2_v)
-    a1, a2, b2 = p.a1, p.a2, p.b2
-    c1h, c1i, c2h, c2i = p.c1_hold, p.c1_int, p.c2_hold, p.c2_int
-    r1, r2 = p.u1_range, p.u2_range
-    slew, tau, t_p2 = p.slew_rate, p.tau, p.t_p2
-    ideal_settling = tau <= 0.0 and slew == float("inf")
+class Integrators:
+    """One clock cycle of the two integrators for K records at once (arrays of K, one element a
+    record), each record with its own parameters:
 
-    def cycle(u1, u2, xv, y, u1_in=0.0):
+        y     = +1 if u2 >= vos_comp else -1
+        INT1: r1 = u1 + a1 (x - y FS) - c1_hold e1(u1);  u1' solves u1' - c1_int e1(u1') = r1;
+              then the settling in P2 and the output range
+        INT2: r2 = u2 + a2 (u1 + n2) - b2 y FS - c2_hold e2(u2);  u2' solves
+              u2' - c2_int e2(u2') = r2; then the output range
+    """
+
+    def __init__(self, params):
+        params = list(params)
+
+        def col(name):
+            return np.array([getattr(p, name) for p in params], dtype=float)
+        self.fs, self.a1, self.a2, self.b2 = col("fs_v"), col("a1"), col("a2"), col("b2")
+        self.r1, self.r2, self.vcomp = col("u1_range"), col("u2_range"), col("vos_comp_v")
+        self.slew, tau, self.t_p2 = col("slew_rate"), col("tau"), col("t_p2")
+        self.ideal_settling = bool(np.all((tau <= 0.0) & np.isinf(self.slew)))
+        with np.errstate(divide="ignore"):
+            self.knee = np.where(tau > 0.0, self.slew * np.maximum(tau, 1e-300), 0.0)
+            self.inv_tau = np.where(tau > 0.0, 1.0 / tau, np.inf)
+        self.e1 = _Tables([p.e1_u for p in params], [p.e1_v for p in params],
+                          col("c1_hold"), col("c1_int"))
+        self.e2 = _Tables([p.e2_u for p in params], [p.e2_v for p in params],
+                          col("c2_hold"), col("c2_int"))
+
+    def bit(self, u2):
+        return np.where(u2 >= self.vcomp, 1.0, -1.0)
+
+    def cycle(self, u1, u2, xv, y, u1_in=0.0):
+        """The next (u1, u2) in volts from the state (u1, u2), the input xv (V), the bit y (+-1)
+        and INT2's input noise u1_in (V)."""
         # INT1: charge of the sample, finite gain, settling, range
-        target = _solve(u1 + a1 * (xv - y * fs) - c1h * e1(u1), c1i, e1)
-        u1_next = target if ideal_settling else u1 + _settle(target - u1, slew, tau, t_p2)
-        u1_next = min(max(u1_next, -r1), r1)
+        r1 = u1 + self.a1 * (xv - y * self.fs) - self.e1.hold(u1)
+        target = r1 + self.e1.corr(r1)
+        if not self.ideal_settling:
+            target = u1 + _settle(target - u1, self.slew, self.knee, self.inv_tau, self.t_p2)
+        u1_next = np.minimum(np.maximum(target, -self.r1), self.r1)
         # INT2 samples u1[n] (held through P1) and the DAC charge -b2 y
-        target2 = _solve(u2 + a2 * (u1 + u1_in) - b2 * y * fs - c2h * e2(u2), c2i, e2)
-        return u1_next, min(max(target2, -r2), r2)
-    return cycle
+        r2 = u2 + self.a2 * (u1 + u1_in) - self.b2 * y * self.fs - self.e2.hold(u2)
+        u2_next = np.minimum(np.maximum(r2 + self.e2.corr(r2), -self.r2), self.r2)
+        return u1_next, u2_next
+
+
+def run(xs, params, seeds, u0=(0.0, 0.0)):
+    """Bitstreams (int8 array of K rows; 1 for y = +1) of K records at once: record k has input
+    xs[k] (units of FS, one value a cycle, all records of one length), parameters params[k] and
+    its noise drawn from default_rng(seeds[k]); all start from u0 = (u1, u2) in units of FS.
+    u2 exactly at the threshold decides y = +1."""
+    xs = np.asarray(xs, dtype=float)
+    params, seeds = list(params), list(seeds)
+    if xs.ndim != 2 or not np.all(np.isfinite(xs)):
+        raise ValueError("x must be one-dimensional arrays of finite values, of one length")
+    if not (len(xs) == len(params) == len(seeds)) or len(xs) == 0:
+        raise ValueError("one parameter set and one seed for each record")
+    k_rec, n = xs.shape
+    loop = Integrators(params)
+    xv = np.empty((n, k_rec))
+    u1_in = np.empty((n, k_rec))
+    for k, (p, seed) in enumerate(zip(params, seeds)):
+        x_noise, u1_noise = input_noise(n, p, np.random.default_rng(seed))
+        xv[:, k] = xs[k] * p.fs_v + x_noise         # the input in volts, noise included
+        u1_in[:, k] = u1_noise
+    u1 = u0[0] * loop.fs                            # the state in volts
+    u2 = u0[1] * loop.fs
+    bits = np.empty((n, k_rec), dtype=np.int8)
+    for i in range(n):
+        y = loop.bit(u2)
+        bits[i] = y > 0
+        u1, u2 = loop.cycle(u1, u2, xv[i], y, u1_in[i])
+    return np.ascontiguousarray(bits.T)
 
 
 def modulate(x, params=None, seed=1, u0=(0.0, 0.0)):
     """The bitstream (int8, 1 for y = +1, 0 for y = -1) for the input x (units of FS, one value per
     cycle), from the state u0 = (u1, u2) in units of FS, with params (default: the ideal loop).
-    Noise is drawn from default_rng(seed). u2 exactly at the threshold decides y = +1."""
-    p = Params() if params is None else params
+    Noise is drawn from default_rng(seed). One record of run."""
     x = np.asarray(x, dtype=float)
-    if x.ndim != 1 or not np.all(np.isfinite(x)):
+    if x.ndim != 1:
         raise ValueError("x must be a one-dimensional array of finite values")
-    n = len(x)
-    fs = p.fs_v
-    rng = np.random.default_rng(seed)
-    x_noise, u1_noise = input_noise(n, p, rng)
-    xv = (x * fs + x_noise).tolist()                # the input in volts, noise included
-    u1_in = u1_noise.tolist()
-    cycle = integrators(p)
-    vcomp = p.vos_comp_v
-    u1, u2 = u0[0] * fs, u0[1] * fs                 # the state in volts
-    bits = np.empty(n, dtype=np.int8)
-    for k in range(n):
-        y = 1.0 if u2 >= vcomp else -1.0
-        bits[k] = 1 if y > 0 else 0
-        u1, u2 = cycle(u1, u2, xv[k], y, u1_in[k])
-    return bits
+    return run([x], [Params() if params is None else params], [seed], u0)[0]
 
 
 def track(x, y, params, u0):
@@ -213,10 +264,19 @@ def track(x, y, params, u0):
     y = np.asarray(y, dtype=float)
     if y.ndim != 1 or not np.all(np.abs(y) == 1.0):
         raise ValueError("y must be a one-dimensional array of +1 and -1")
-    cycle = integrators(params)
+    loop = Integrators([params])
     xv = float(x) * params.fs_v
     u1, u2 = np.empty(len(y) + 1), np.empty(len(y) + 1)
     u1[0], u2[0] = u0
     for k, yk in enumerate(y.tolist()):
-        u1[k + 1], u2[k + 1] = cycle(u1[k], u2[k], xv, yk)
+        a, b = loop.cycle(np.array([u1[k]]), np.array([u2[k]]), xv, yk)
+        u1[k + 1], u2[k + 1] = a[0], b[0]
     return u1, u2
+
+
+def step(params, u1, u2, x, y):
+    """One cycle of the model's integrators without noise from the state (u1, u2) in volts, with
+    the input x (FS) and the bit y (+-1): the next (u1, u2) in volts."""
+    a, b = Integrators([params]).cycle(np.array([float(u1)]), np.array([float(u2)]),
+                                      float(x) * params.fs_v, float(y))
+    return float(a[0]), float(b[0])

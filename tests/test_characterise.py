@@ -242,8 +242,19 @@ def test_int_deck_fails_when_a_line_is_gone(monkeypatch):
 
 def test_comp_deck():
     deck = ch.comp_deck("/h.spice", "/n.spice")
-    assert "$ROOT" not in deck and "measure_comp_offset.inc" in deck
+    assert "$ROOT" not in deck and ".include" not in deck.split(".include /n.spice", 1)[1]
     assert deck.count("\n.end\n") == 1 and deck.splitlines()[0].startswith("*")
+    # the search inlined, cut to 7 halvings, at reltol 1e-5; its figure line kept
+    assert "while (const.k < 7) & (const.bad = 0)" in deck and "const.k < 9" not in deck
+    assert ".options reltol=1e-5 vntol=1e-9 abstol=1e-14" in deck and "reltol=1e-6" not in deck
+    assert 'echo "vos_comp_mv = $&vos_comp_mv"' in deck
+
+
+def test_comp_deck_fails_when_its_line_is_gone(monkeypatch):
+    text = ch._bench_text
+    monkeypatch.setattr(ch, "_bench_text", lambda name: text(name).replace("const.k < 9", "const.k < 8"))
+    with pytest.raises(ch.CharError):
+        ch.comp_deck("/h.spice", "/n.spice")
 
 
 HEADER = """* ss temp=85.0 vdd=1.62

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.hiplet_model import Params, flicker, modulate  # noqa: E402
+from model.hiplet_model import Params, flicker, modulate, run  # noqa: E402
 from model.sndr import sndr_db, spectrum  # noqa: E402
 
 N = 2 ** 18
@@ -20,18 +20,47 @@ def tone(dbfs, n=N):
     return 10 ** (dbfs / 20) * np.sin(2 * np.pi * K * np.arange(n) / n)
 
 
-def sndr(p, dbfs=-6, seed=1):
-    return sndr_db(modulate(tone(dbfs), p, seed=seed))[0]
-
-
 def gain_table(a0, vos=0.0, span=1.2, step=0.05):
     """A virtual-ground error table of constant gain a0 and offset vos."""
     u = np.round(np.arange(-span, span + 1e-9, step), 9)
     return dict(e1_u=tuple(u), e1_v=tuple(vos - u / a0))
 
 
+HOT = Params(temp_k=358.15, cs1_f=0.06e-12)
+# every (parameters, amplitude, seed) whose SNDR the tests below read: run as one pass of the
+# model (hiplet_model.run), a record each, so that the tests cost one 2^18-cycle loop
+CASES = ([(Params(), -6, 1), (Params(), -40, 1), (Params(), -3, 1)]
+         + [(Params(**gain_table(a)), -6, 1) for a in (4000.0, 10.0, 30.0)]
+         + [(Params(ota1_thermal_v=50e-6), -6, k) for k in (1, 2, 3)]
+         + [(HOT, -6, k) for k in (1, 2, 3)]
+         + [(dataclasses.replace(HOT, temp_k=233.15), -6, k) for k in (1, 2)]
+         + [(Params(ota1_flicker_v=50e-6), -6, 1)]
+         + [(Params(slew_rate=40e6, tau=25e-9, t_p2=470e-9), -6, 1),
+            (Params(slew_rate=0.5e6, tau=25e-9, t_p2=470e-9), -6, 1)]
+         + [(Params(u1_range=0.3), -3, 1)])
+_SNDR = {}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _all_cases():
+    bits = run([tone(a) for _, a, _ in CASES], [p for p, _, _ in CASES], [k for _, _, k in CASES])
+    for (p, a, k), b in zip(CASES, bits):
+        _SNDR[(repr(p), a, k)] = sndr_db(b)[0]
+    yield
+    _SNDR.clear()
+
+
+def sndr(p, dbfs=-6, seed=1):
+    """SNDR (dB) of the model with parameters p on a tone of dbfs, noise seed seed: from the pass
+    of CASES, or a run of its own if it is not there."""
+    key = (repr(p), dbfs, seed)
+    if key not in _SNDR:
+        _SNDR[key] = sndr_db(modulate(tone(dbfs), p, seed=seed))[0]
+    return _SNDR[key]
+
+
 def test_ideal_peak_sqnr():
-    # the plan gives about 84.5 dB near -6 dBFS (2^17 samples, Blackman window); here 2^16 samples
+    # the plan gives about 84.5 dB near -6 dBFS (2^17 samples, Blackman window); here 2^18 samples
     # and the 4-term Blackman-Harris window: within 1.5 dB of it, and 52 dB at -40 dBFS within 3
     assert sndr(Params(), -6) == pytest.approx(84.5, abs=1.5)
     assert sndr(Params(), -40) == pytest.approx(52.0, abs=3.0)
@@ -99,7 +128,7 @@ def test_ktc_noise_sets_sndr():
 
 
 def test_colder_is_quieter():
-    hot = Params(temp_k=358.15, cs1_f=0.06e-12)
+    hot = HOT
     cold = dataclasses.replace(hot, temp_k=233.15)
     assert np.mean([sndr(cold, seed=k) for k in (1, 2)]) > np.mean([sndr(hot, seed=k) for k in (1, 2)]) + 1.0
 
@@ -141,3 +170,29 @@ def test_noise_is_seeded():
     a = modulate(tone(-6, 4096), p, seed=4)
     assert np.array_equal(a, modulate(tone(-6, 4096), p, seed=4))
     assert not np.array_equal(a, modulate(tone(-6, 4096), p, seed=5))
+
+
+def test_run_is_modulate_record_by_record():
+    # a pass of several records gives each record's bits as modulate alone does, whatever the
+    # other records' parameters
+    x = tone(-6, 3000)
+    ps = [Params(ota1_thermal_v=30e-6), Params(**gain_table(1000.0), slew_rate=5e6, tau=30e-9),
+          Params(u1_range=0.2)]
+    bits = run([x, x, x], ps, [4, 5, 6])
+    for b, p, k in zip(bits, ps, (4, 5, 6)):
+        assert np.array_equal(b, modulate(x, p, seed=k))
+
+
+def test_settling_law_known_points():
+    from model.hiplet_model import _settle
+    inf = np.inf
+    # linear: 0.1 V with knee 0.25 V and tau 25 ns over 50 ns: 0.1 (1 - e^-2)
+    assert _settle(np.array([0.1]), np.array([10e6]), np.array([0.25]), np.array([1 / 25e-9]), 50e-9)[0] == \
+        pytest.approx(0.1 * (1 - np.exp(-2.0)))
+    # slewing then linear: 0.45 V, slew 10 V/us, knee 0.25: 20 ns of slewing, 30 ns linear
+    assert _settle(np.array([-0.45]), np.array([10e6]), np.array([0.25]), np.array([1 / 25e-9]), 50e-9)[0] == \
+        pytest.approx(-(0.45 - 0.25 * np.exp(-30 / 25)))
+    # slewing all the time, and the ideal (infinite slew, no tau)
+    assert _settle(np.array([0.45]), np.array([1e6]), np.array([0.025]), np.array([1 / 25e-9]), 50e-9)[0] == \
+        pytest.approx(0.05)
+    assert _settle(np.array([0.45]), np.array([inf]), np.array([0.0]), np.array([inf]), 50e-9)[0] == 0.45

@@ -55,8 +55,12 @@ def test_bench_prints_its_figures(env, monkeypatch, capsys):
     assert f["a1"] == 0.25 and f["ota1_thermal_uv"] == pytest.approx(26.0)
     rec = json.loads((env / "model.json").read_text())
     assert rec["peak"]["sndr_db"] == pytest.approx(f["sndr_peak_db"], abs=1e-3)
-    assert len(rec["sndr_vs_amplitude"]) == len(bench.AMPLITUDES_DBFS)
-    assert sum(p["draws"] > 1 for p in rec["sndr_vs_amplitude"]) == 3
+    assert len(rec["sndr_vs_amplitude"]) == len(bench.COARSE_DBFS) + len(bench.GRID_DBFS)
+    assert sum(p["draws"] == len(bench.DRAWS) for p in rec["sndr_vs_amplitude"]) == len(bench.GRID_DBFS)
+    # the figure is the grid's best of the averaged points, not a coarse one
+    grid = [p for p in rec["sndr_vs_amplitude"] if p["set_dbfs"] in bench.GRID_DBFS]
+    assert f["sndr_peak_db"] == pytest.approx(max(p["sndr_db"] for p in grid), abs=1e-3)
+    assert set(rec["budget_db"]) >= {"ideal loop (quantisation)", "all"}
     assert len(rec["spectrum_at_peak"]["f_hz"]) == len(rec["spectrum_at_peak"]["db"])
 
 
@@ -83,3 +87,14 @@ def test_bench_fails_without_environment(env, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     assert bench.main() == 1
     assert not figures(capsys.readouterr().out)
+
+
+def test_peak_on_the_grid_end_fails(env, monkeypatch, capsys):
+    # a grid that stops below the peak: its best is its end, and the run fails without a figure
+    monkeypatch.setattr(characterise, "characterise", canned)
+    monkeypatch.setattr(bench, "GRID_DBFS", (-12.0, -11.5, -11.0))
+    monkeypatch.setattr(bench.sweep, "__defaults__", (bench.COARSE_DBFS, (-12.0, -11.5, -11.0),
+                                                      (1, 2), bench.BUDGET_DBFS))
+    assert bench.main() == 1
+    out = capsys.readouterr().out
+    assert "grid's end" in out and not figures(out)

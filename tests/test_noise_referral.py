@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import noise_post  # noqa: E402
-from model.hiplet_model import Params, modulate  # noqa: E402
+from model.hiplet_model import Params, modulate, run  # noqa: E402
 from model.sndr import powers  # noqa: E402
 
 N = 2 ** 18
@@ -77,9 +77,21 @@ def in_band_noise(bit_runs):
     return float(np.mean([g[1] for g in got]))
 
 
-def model_noise(inband_v):
-    p = Params(a1=CS / CI, ota1_thermal_v=inband_v)
-    return in_band_noise(modulate(tone(), p, seed=10 + s) for s in SEEDS)
+def model_noise(*inband_v):
+    """The model's in-band noise with each of the given in-band thermal noises (one pass)."""
+    ps = [Params(a1=CS / CI, ota1_thermal_v=v) for v in inband_v for _ in SEEDS]
+    bits = run([tone()] * len(ps), ps, [10 + s for _ in inband_v for s in SEEDS])
+    n = len(SEEDS)
+    return [in_band_noise(bits[i * n:(i + 1) * n]) for i in range(len(inband_v))]
+
+
+@pytest.fixture(scope="module")
+def model_new_and_old():
+    b2 = CI / (CI + CS + CT + CP)
+    b1 = CI / (CI + CP)
+    k = noise_post.cs_ct_over_cs({"0": (b2, 0.0, CI), "1": (b1, 0.0, CI)}, CS / CI)
+    r = CP / CS
+    return model_noise(referred(k), math.sqrt(((1 + r) ** 2 + r * r) * SIGMA ** 2 / OSR))
 
 
 @pytest.fixture(scope="module")
@@ -99,7 +111,7 @@ def test_charge_loop_is_the_ideal_loop_without_noise():
     assert np.array_equal(charge_loop(x, CS, CT, CI, CP, 0.0, 1), modulate(x, Params()))
 
 
-def test_referral_agrees_with_charge_level_loop(charge_noise):
+def test_referral_agrees_with_charge_level_loop(charge_noise, model_new_and_old):
     # the feedback factors of this integrator as the noise deck measures them: b2 with Cs, Ct
     # and Cp on the summing node, b1 with Cp alone (the gate is in Cp here)
     b2 = CI / (CI + CS + CT + CP)
@@ -107,14 +119,13 @@ def test_referral_agrees_with_charge_level_loop(charge_noise):
     ph = {"0": (b2, 0.0, CI), "1": (b1, 0.0, CI)}
     k = noise_post.cs_ct_over_cs(ph, CS / CI)
     assert k == pytest.approx((CS + CT) / CS, rel=1e-9)
-    new = model_noise(referred(k))
+    new = model_new_and_old[0]
     assert 10 * math.log10(charge_noise / new) == pytest.approx(0.0, abs=0.5)
 
 
-def test_old_referral_is_far_from_it(charge_noise):
+def test_old_referral_is_far_from_it(charge_noise, model_new_and_old):
     # the first cut's ((1 + r)^2 t2 + r^2 t1)/OSR with r = Cp/Cs: about 2.6 dB more noise here
-    r = CP / CS
-    old = model_noise(math.sqrt(((1 + r) ** 2 + r * r) * SIGMA ** 2 / OSR))
+    old = model_new_and_old[1]
     assert 10 * math.log10(old / charge_noise) >= 1.5
 
 
