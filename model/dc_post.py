@@ -14,8 +14,8 @@ After the whole-modulator run (benches/dc.sp), in its folder SIGNOFF_DIR:
    the run's netlist.
 3. The model, from the transistors' state at the release with the deck's input x = xin (FS), over
    the same cycles: cycle n of the clock (P1 from (n + 1/2) T) is the model's sample n - r, r the
-   release's cycle; the bit read in the P2 of valid's cycle m plus k is the model's sample
-   m + k - r. The transistors' transient holds no noise, so neither does this model run (kT/C
+   release's cycle; the bit read at valid + (k + 1/2) T, at the end of the P1 of valid's
+   cycle m plus k (5 ns before p1 falls at tt), is the model's sample m + k - r. The transistors' transient holds no noise, so neither does this model run (kT/C
    and OTA noise off; their seeded run is printed as info).
 
 4. model_state: at each P1 end after the release (v(xdut.p1) falling through vdd/2) the
