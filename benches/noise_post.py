@@ -34,10 +34,15 @@ the form of the first cut (with r as above); for flicker both phases' samples ar
 same, and it reduces to the OTA's own in-band flicker.
 
 A generator counts as OTA1's when its device, inside the bench's instance x1 of hiplet_int1, is a
-MOS transistor of channel length 0.5 um or more: OTA1's devices (pair, tail, sources, sinks,
-cascodes, bias diodes and their dummies) are all that long, and every switch of the integrator
-(top-plate, reference, reset and CMFB switches, the bootstrapped switches and the reset short) is
-0.15 to 0.35 um. The resistors (the kick resistors) and capacitors are left out. The lengths are
+MOS transistor of channel length 0.5 um or more, or a resistor none of whose two terminals is a
+MIM capacitor's plate. OTA1's transistors (pair, tail, sources, sinks, cascodes, bias diodes and
+their dummies) are all that long, and every switch of the integrator (top-plate, reference,
+reset and CMFB switches, the bootstrapped switches and the reset short) is 0.15 to 0.35 um. The
+integrator's resistors are all drawn alike (res_high_po, w 0.35, l 19 um), so they are told apart
+by what they join: the kick resistors join a sampling capacitor's bottom plate to its reference
+switches and are left out (their noise is the sampled kT/C of the budget); the OTA's bias and
+degeneration resistors (the sinks' source degeneration to vss, the cascode-gate lift from the ib
+pin) touch no capacitor and count. Capacitors are left out. The lengths are
 read from the netlist that the run simulated (run.sp and the files it includes from its own
 folder), so the split holds for the schematic and for the extracted layout, whose devices are
 renumbered. A generator whose device is not in that netlist, a netlist without hiplet_int1, or
@@ -108,8 +113,8 @@ def generator(name):
 
 
 def subckts(text):
-    """{subcircuit: [(instance, cell, {parameter: value})]} of the X lines of each .subckt in a
-    SPICE text (lower case, continuation lines joined)."""
+    """{subcircuit: [(instance, cell, {parameter: value}, [nodes])]} of the X lines of each
+    .subckt in a SPICE text (lower case, continuation lines joined)."""
     lines = []
     for line in text.lower().splitlines():
         if line.startswith("+") and lines:
@@ -130,17 +135,19 @@ def subckts(text):
             params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
             if not nodes:
                 raise NoiseError(f"instance line without a cell: {line!r}")
-            current.append((words[0], nodes[-1], params))
+            current.append((words[0], nodes[-1], params, nodes[:-1]))
     return cells
 
 
 def devices(cells, cell="hiplet_int1", prefix=""):
     """{path inside the instance of cell: (kind, channel length in um)} of every kit device under
-    it (kind mos, res or cap), through the project's own subcircuits."""
+    it (kind mos, res, res_ota or cap; res_ota a resistor of the OTA: no terminal on a MIM plate
+    of its own cell), through the project's own subcircuits."""
     if cell not in cells:
         raise NoiseError(f"no subcircuit {cell} in the netlist of the run")
+    plates = {n for _, child, _, nodes in cells[cell] if "cap_mim" in child for n in nodes[:2]}
     found = {}
-    for inst, child, params in cells[cell]:
+    for inst, child, params, nodes in cells[cell]:
         path = prefix + inst
         if child in cells:
             found.update(devices(cells, child, path + "."))
@@ -151,6 +158,8 @@ def devices(cells, cell="hiplet_int1", prefix=""):
             length = params.get("l")
             if kind == "mos" and (length is None or not re.fullmatch(NUMBER, length)):
                 raise NoiseError(f"transistor {path} has no numeric length (l={length})")
+            if kind == "res" and len(nodes) >= 2 and not plates & set(nodes[:2]):
+                kind = "res_ota"
             found[path] = (kind, float(length) if kind == "mos" else None)
         else:
             raise NoiseError(f"instance {path} is of a cell {child} that is neither the project's nor the kit's")
@@ -192,7 +201,7 @@ def ota_variances(values, devs):
         if path not in devs:
             raise NoiseError(f"device {device} of the noise file is not in hiplet_int1's netlist")
         dev_kind, length = devs[path]
-        if dev_kind == "mos" and length >= OTA_MIN_L:
+        if (dev_kind == "mos" and length >= OTA_MIN_L) or dev_kind == "res_ota":
             seen += 1
             if kind == "1overf":
                 flicker += rms * rms

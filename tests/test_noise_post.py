@@ -59,6 +59,8 @@ XMKp3 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 XMKn12 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
 XMT2p tp p2e sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XRBp bp brp vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRkp1 kp vss vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup1 ib rup1 vss sky130_fd_pr__res_high_po w=0.35 l=19
 XSRpo vdd vss p1 p1_b outp crpo hiplet_bootsw
 .ends hiplet_int1
 .subckt hiplet_int2 a b
@@ -237,3 +239,27 @@ def test_feedback_factors_out_of_order_fail(tmp_path):
     write(tmp_path, log=LOG.replace("beta = 0.75", "beta = 0.95"))
     r, f = run(tmp_path)
     assert r.returncode != 0 and not f
+
+
+@pytest.mark.parametrize("names", [("xrkp1", "xrup1"), ("x7", "x8")])
+def test_ota_resistors_count_and_kick_resistors_do_not(tmp_path, names):
+    # the sinks' degeneration (to vss) and the cascode-gate lift (from ib) are OTA1's noise; the
+    # kick resistor (on Cs's bottom plate) is not; the same by connection in an extracted netlist
+    # whose devices are renumbered
+    rk, ru = names
+    cells = CELLS.replace("XRkp1 ", f"{rk.upper()} ").replace("XRup1 ", f"{ru.upper()} ")
+    write(tmp_path, cells=cells, extra={f"r.x1.{rk}.r0.rn": 3e-3, f"r.x1.{ru}.r0.rn": 4e-3})
+    r, fig = run(tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    # in P2's wideband file: 5e-8 of the transistors, 9e-6 + 1.6e-5 of the two resistors
+    thermal = math.sqrt(K * K * (5e-8 + 9e-6 + 1.6e-5) / 128)
+    assert fig["ota1_thermal_est_uv"] == pytest.approx(thermal * 1e6, rel=1e-3)
+
+
+def test_resistor_split_by_connection():
+    devs = npost.devices(npost.subckts(CELLS))
+    assert devs["xrbp"] == ("res", None)                 # Cs's bottom plate: a kick resistor
+    assert devs["xrkp1"] == ("res_ota", None) and devs["xrup1"] == ("res_ota", None)
+    # the kick resistor moved off the capacitor's plate would count
+    moved = npost.devices(npost.subckts(CELLS.replace("XRBp bp brp", "XRBp bq brp")))
+    assert moved["xrbp"] == ("res_ota", None)
