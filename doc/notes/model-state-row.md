@@ -33,7 +33,9 @@ transient's reltol on the largest step 0.35 mV). A 1 % a1 error gives 1 % of a1 
 | this worktree, `--out build/sim-dc-tt2` | 0.3758 (met, at most 1.5) | 0.376 / 0.206 mV | 0.267 / 0.181 mV | 556 s | 42 s |
 | a copy with tests/faults/int1_ci1_missing_unit.patch, `make layout`, `--out build/sim-dc-tt-fault` | 0.5122 (met) | 0.512 / 0.281 mV | 0.275 / 0.185 mV | 542 s | 42 s |
 
-The post script's 42 s is its characterisation (28.9 s and 12.5 s of ngspice); model_state
+| this worktree after INT2's ratios were measured (commit e8da71e), `--out build/sim-dc-tt3` | 0.3757 (met) | 0.376 / 0.206 mV | 0.159 / 0.044 mV | 309 s | 39 s |
+
+The post script's 39 to 42 s is its characterisation (28.9 s and 12.5 s of ngspice); model_state
 itself takes under 0.01 s. **The planted fault does not fail model_state**: the post script
 characterises the run's own netlist, so the model takes the faulty Ci1 (a1 0.3333) and agrees
 with the transistors cycle by cycle. The fault is caught by model_a1 (0.25 within 1 %); the same
