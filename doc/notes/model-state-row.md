@@ -36,7 +36,7 @@ transient's reltol on the largest step 0.35 mV). A 1 % a1 error gives 1 % of a1 
 | this worktree after INT2's ratios were measured (commit e8da71e), `--out build/sim-dc-tt3` | 0.3757 (met) | 0.376 / 0.206 mV | 0.159 / 0.044 mV | 309 s | 39 s |
 
 The post script's 39 to 42 s is its characterisation (28.9 s and 12.5 s of ngspice); model_state
-itself takes under 0.01 s. **The planted fault does not fail model_state**: the post script
+itself takes under 0.1 s. **The planted fault does not fail model_state**: the post script
 characterises the run's own netlist, so the model takes the faulty Ci1 (a1 0.3333) and agrees
 with the transistors cycle by cycle. The fault is caught by model_a1 (0.25 within 1 %); the same
 faulty waveform judged with the good circuit's parameters gives 113 mV. model_state finds a
