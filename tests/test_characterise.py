@@ -133,15 +133,19 @@ def test_gain_table_wrong_sign_fails():
         ch.gain_table(up, dn)
 
 
-def step_wave(a1=0.25, slew=10e6, tau=25e-9, fsv=0.9, c_int=1.36, a0=4000.0):
-    """u1 of the step: the bottom plates move by -2 FS at T_STEP; u1 slews at slew until it is
-    slew*tau from its end (0.25 V of the 0.45 V step), then settles with tau; e = -u1/a0."""
+def step_wave(a1=0.25, slew=10e6, tau=25e-9, fsv=0.9, c_int=1.36, a0=4000.0, kick=0.0, t_kick=10e-9):
+    """u1 of the step: the bottom plates move by -2 FS at T_STEP; u1 first moves the wrong way by
+    kick (V) in t_kick, then slews at slew until it is slew*tau from its end (0.25 V of the 0.45 V
+    step with the defaults), then settles with tau; e = -u1/a0."""
     t = np.arange(0, ch.T_END + 1e-12, 0.5e-9)
     du = -a1 * (-2 * fsv) / (1 + c_int / a0)
     knee = slew * tau
-    t_s = (du - knee) / slew
+    tk = t_kick if kick > 0 else 0.0
+    t_s = tk + (du + kick - knee) / slew
     x = t - ch.T_STEP
-    u = np.where(x < 0, 0.0, np.where(x < t_s, slew * x, du - knee * np.exp(-(x - t_s) / tau)))
+    u = np.where(x < 0, 0.0,
+                 np.where(x < tk, -kick * x / max(tk, 1e-18),
+                          np.where(x < t_s, -kick + slew * (x - tk), du - knee * np.exp(-(x - t_s) / tau))))
     sel = np.where(t < ch.T_STEP, 1.8, -1.8)
     return t, u, -u / a0, sel, np.full_like(t, fsv), du, t_s
 
@@ -155,6 +159,30 @@ def test_step_known():
     t_law = t_s + 25e-9 * math.log(10e6 * 25e-9 / (0.0005 * du))
     assert f["t_settle_step"] == pytest.approx(t_law, abs=1.5e-9)
     assert f["t_kick"] == pytest.approx(0.0, abs=2e-9)
+
+
+def test_step_slew_after_a_wrong_way_kick():
+    # a kick of 0.3 V the wrong way in 10 ns (30 V/us, the steepest slope of the step) and a
+    # recovery that slews at 8 V/us: the slew rate is the recovery's, not the kick's
+    t, u, e, sel, fsv, du, t_s = step_wave(slew=8e6, kick=0.3)
+    f = ch.step_figures(t, u, e, sel, fsv, 1.36)
+    assert f["slew"] == pytest.approx(8e6, rel=0.03)
+    grid = np.arange(ch.T_STEP, ch.T_END, 0.5e-9)
+    ug = np.interp(grid, t, u)
+    assert np.max(np.abs(ug[8:] - ug[:-8])) / 4e-9 == pytest.approx(30e6, rel=0.03)
+    assert f["tau"] == pytest.approx(25e-9, rel=0.03)
+    # the law's time from the step's start, slewing the whole step from 0: what the kick cost
+    t_law = (du - 8e6 * 25e-9) / 8e6 + 25e-9 * math.log(8e6 * 25e-9 / (0.0005 * du))
+    t_true = t_s + 25e-9 * math.log(8e6 * 25e-9 / (0.0005 * du))
+    assert f["t_kick"] == pytest.approx(t_true - t_law, abs=2e-9)
+    assert f["t_kick"] > 30e-9
+
+
+@pytest.mark.parametrize("slew", [5e6, 12e6])
+def test_step_slew_follows_the_recovery(slew):
+    # a slower or faster recovery after the same kick reads as such (not a fixed figure)
+    f = ch.step_figures(*step_wave(slew=slew, tau=15e-9, kick=0.3)[:5], 1.36)
+    assert f["slew"] == pytest.approx(slew, rel=0.03)
 
 
 def test_step_slower_is_slower():
@@ -214,8 +242,19 @@ def test_int_deck_fails_when_a_line_is_gone(monkeypatch):
 
 def test_comp_deck():
     deck = ch.comp_deck("/h.spice", "/n.spice")
-    assert "$ROOT" not in deck and "measure_comp_offset.inc" in deck
+    assert "$ROOT" not in deck and ".include" not in deck.split(".include /n.spice", 1)[1]
     assert deck.count("\n.end\n") == 1 and deck.splitlines()[0].startswith("*")
+    # the search inlined, cut to 7 halvings, at reltol 1e-5; its figure line kept
+    assert "while (const.k < 7) & (const.bad = 0)" in deck and "const.k < 9" not in deck
+    assert ".options reltol=1e-5 vntol=1e-9 abstol=1e-14" in deck and "reltol=1e-6" not in deck
+    assert 'echo "vos_comp_mv = $&vos_comp_mv"' in deck
+
+
+def test_comp_deck_fails_when_its_line_is_gone(monkeypatch):
+    text = ch._bench_text
+    monkeypatch.setattr(ch, "_bench_text", lambda name: text(name).replace("const.k < 9", "const.k < 8"))
+    with pytest.raises(ch.CharError):
+        ch.comp_deck("/h.spice", "/n.spice")
 
 
 HEADER = """* ss temp=85.0 vdd=1.62
@@ -257,3 +296,65 @@ def test_gain_levels_one_side_thin_fails():
         dn[2, k] += 5e-3 * k
         dn[1, k] += 5e-3 * k
     assert ch.gain_table(up, dn)["1"]["dropped"] == 2
+
+
+# ---- INT2's capacitor ratios from its feedback factors and its part of the step
+
+# Ci2 500 fF, Cs2 + Ct2 125 + 5 fF, Cd2 62.5 fF (as the DAC's step sees it), gate 20 fF, Cp2'
+# (without the gate) 30 fF: b1 = Ci/(Ci + Cp'), b2f = Ci/(Ci + Cp' + Cs + Ct + Cd)
+CI2, CS2, CT2, CD2, CG2, CPP2 = 500e-15, 125e-15, 5e-15, 62.5e-15, 20e-15, 30e-15
+B1 = CI2 / (CI2 + CPP2)
+B2F = CI2 / (CI2 + CPP2 + CS2 + CT2 + CD2)
+INT2_LOG = (f"int2phase ph1=0 beta = {B2F:.9f} cg_ff = {CG2 * 1e15:g} ci_ff = {CI2 * 1e15:g}\n"
+            f"int2phase ph1=1 beta = {B1:.9f} cg_ff = {CG2 * 1e15:g} ci_ff = {CI2 * 1e15:g}\n")
+
+
+def int2_step(b2=CD2 / CI2, a0=3000.0, fsv=0.9):
+    """(du2, de2, dvb) of INT2's step: the DAC's bottom plates move by -2 FS."""
+    c_int = 1 / B2F + CG2 / CI2
+    du2 = b2 * 2 * fsv / (1 + c_int / a0)
+    return du2, -du2 / a0, -2 * fsv
+
+
+def test_int2_known_answer():
+    f = ch.int2_figures(ch.int2_phases(INT2_LOG), *int2_step(), 0.25)
+    assert f["b2"] == pytest.approx(0.125, rel=1e-6)
+    assert f["a2"] == 0.25 and f["ct2_over_ci2"] == pytest.approx(5 / 500, rel=1e-5)
+    assert f["cs2_f"] == pytest.approx(125e-15, rel=1e-6) and f["ci2_f"] == pytest.approx(CI2)
+    assert f["c2_int"] == pytest.approx((CI2 + CPP2 + CS2 + CT2 + CD2 + CG2) / CI2, rel=1e-6)
+    assert f["c2_hold"] == pytest.approx((CI2 + CPP2 + CG2) / CI2, rel=1e-6)
+
+
+def test_int2_larger_dac_reads_larger_b2():
+    # a DAC step 4 % larger reads as such, and leaves less for the parasitic
+    f0 = ch.int2_figures(ch.int2_phases(INT2_LOG), *int2_step(), 0.25)
+    f1 = ch.int2_figures(ch.int2_phases(INT2_LOG), *int2_step(b2=0.13), 0.25)
+    assert f1["b2"] == pytest.approx(0.13, rel=1e-6)
+    assert f1["ct2_over_ci2"] == pytest.approx(f0["ct2_over_ci2"] - 0.005, rel=1e-5)
+
+
+def test_int2_feedback_factors_that_disagree_fail():
+    # an a2 of 0.3 leaves a negative parasitic: the feedback factors and the netlist disagree
+    with pytest.raises(ch.CharError):
+        ch.int2_figures(ch.int2_phases(INT2_LOG), *int2_step(), 0.3)
+
+
+@pytest.mark.parametrize("log", [INT2_LOG.splitlines()[0],                       # P1 missing
+                                 INT2_LOG.replace("ph1=0 beta = ", "ph1=0 beta = 0.99 x"),  # garbled
+                                 INT2_LOG.replace(f"{B2F:.9f}", "0.95")])         # out of order
+def test_int2_phases_bad_fail(log):
+    with pytest.raises(ch.CharError):
+        ch.int2_phases(log)
+
+
+def test_int2_step_that_did_not_move_fails():
+    with pytest.raises(ch.CharError):
+        ch.int2_figures(ch.int2_phases(INT2_LOG), 0.0, 0.0, -1.8, 0.25)
+
+
+def test_int_deck_measures_int2():
+    deck = ch.int_deck("/h.spice", "/n.spice")
+    assert deck.count('echo "int2phase ph1=$ph') == 1
+    # INT2's injection runs after INT1's sources are back at 0 and before the noise analyses
+    assert deck.index("alter @i1tn[acmag]=0") < deck.index("alter @v2tp[acmag]=1") < deck.index("noise v(s1p,s1n)")
+    assert "v(u2p)-v(u2n) v(g2p)-v(g2n)" in deck
