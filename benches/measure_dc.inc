@@ -3,7 +3,8 @@
 * vectors v(vdd), v(valid), v(bs), i(VDD), v(xdut.u1p), v(xdut.u1n), v(xdut.u2p), v(xdut.u2n).
 * Figures:
 *   t_valid_us    time from en rising (at 1 us) to valid rising
-*   ones_density  share of ones in bs over the 192 cycles after valid, sampled in mid-P2
+*   ones_density  share of ones in bs over the 192 cycles after valid, sampled at valid +
+*                 (k + 1/2) T, 5 ns before the end of P1 at tt (valid rises just after P1 starts)
 *   i_active_ua   average vdd current over those 192 cycles
 *   u1cm_v, u2cm_v  the integrators' output common modes, averaged over those cycles
 * Every measure starts at an impossible value: a failed one keeps it and prints no figure.

@@ -3,21 +3,25 @@
 * (benches/int_ac.inc: loops closed, break-point sources at 0). ngspice has no periodic noise
 * analysis, so the sampled noise is estimated from two .noise runs, one in each phase, on the
 * differential summing node (pins sp/sn), which carries the OTA's input-referred noise within the
-* loop's bandwidth. Per the design review's sampled-noise expression, the noise that enters the
-* integrated charge, referred to the input x, is
-*     e = (1 + Cp/Cs) v(P2) - (Cp/Cs) v(P1),
-* Cp being the summing node's parasitic capacitance (OTA gate, junctions, wires) and Cs = Cs1.
+* loop's bandwidth. By charge balance on the integrator (its summing node is never reset: Cp's
+* charge returns each cycle and the P1 sample enters only as a first difference, out of band),
+* OTA1's thermal noise referred to x is the P2 sample alone scaled by (Cs + Ct)/Cs, Ct the top
+* plate's parasitic: thermal^2 = ((Cs + Ct)/Cs)^2 v2^2 / OSR, with Cs + Ct = Ci (1/b2 - 1/b1) and
+* Cs/Ci from the netlist's MIM area (the model takes Cs = a1 Ci from its step). Cp is the summing
+* node's parasitic capacitance (OTA gate, junctions, wires); it enters the flicker term.
 * Cp/Cs is measured, not assumed, at 10 kHz in each phase: with the differential voltage injection
 * at the gates, the feedback factor b = v(s)/v(out) (Ci/(Ci + Cs + Cp') in P2, Ci/(Ci + Cp') in
 * P1, Cp' without the gate) and the gate's capacitance Cg from the injection source's current;
 * with the differential current injection into the summing nodes, Ci. Then
-* Cs = Ci (1/b2 - 1/b1) and Cp = Ci (1/b1 - 1) + Cg.
+* Cs + Ct = Ci (1/b2 - 1/b1) and Cp = Ci (1/b1 - 1) + Cg.
 * Thermal (every generator but flicker, OTA devices only): the summing node's noise integrated
-* from 1 Hz to 1 GHz is sampled at the end of each phase (uncorrelated between the phases) and
-* folds flat into 0 to fs/2, so the in-band part is ((1+Cp/Cs)^2 v2^2 + (Cp/Cs)^2 v1^2)/OSR.
+* from 1 Hz to 1 GHz is sampled at the end of each phase and folds flat into 0 to fs/2; the P2
+* sample's in-band part is ((Cs + Ct)/Cs)^2 v2^2/OSR (the P1 sample's is shaped out of band).
 * Flicker (OTA devices only): in-band (20 Hz to 4 kHz) and the same in both phases, so it enters
 * as ((1+Cp/Cs) f2 - (Cp/Cs) f1)^2. The switches' and the references' noise is the sampled kT/C
-* of the plan's budget, not OTA noise, and is left out. The arithmetic is in
+* of the plan's budget, not OTA noise, and is left out (a resistor counts as OTA1's unless a
+* terminal of it is on a MIM plate: the kick resistors are out, the OTA's degeneration and bias
+* resistors in; benches/noise_post.py). The arithmetic is in
 * benches/noise_post.py, which prints ota1_thermal_est_uv and ota1_flicker_est_uv (rms, differential,
 * in-band; estimates from .noise). Default solver: KLU breaks .noise.
 * Operating point check: INT1's supply current over its bias input current within 15 % of
