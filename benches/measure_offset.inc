@@ -48,7 +48,10 @@ end
 * ---- transient: the running integrator, y = +1, -1, ... from its release
 alterparam op1=0
 reset
-tran 0.5n 18.5546875u 0 5n
+* maximum step 20 ns (5 ns until 2026-12-24): u1 is read in mid-P1, where the integrator has
+* settled, and reltol 1e-5 still bounds each point; at tt with the three samples a1, ratio_err_pct
+* and vos_int1_mv moved by at most 0.00006 %, 0.0002 and 0.2 uV (doc/notes/bench-ci-time.md)
+tran 0.5n 18.5546875u 0 20n
 let vth = 0.5 * v(vdd)[0]
 let u1 = v(u1p) - v(u1n)
 let fsv = v(refp) - v(refn)

@@ -239,3 +239,13 @@ seconds below are loaded times; the timepoint and iteration counts are not).
 (dc, dcneg, wake, sleep: about 3,500 s) spend their time at the clock edges (about 110 of the
 134 timepoints of a converting cycle lie within 40 ns of an edge) on 663 transistors, most of them
 the repeated units of the two OTAs, and their tolerances are where the rows' accuracy comes from.
+- offset, maximum step 20 ns in place of 5 ns (benches/measure_offset.inc; u1 is read in mid-P1,
+  where the integrator has settled): `signoff sim signoff/hiplet.toml offset -j 3` at tt with its
+  three samples, 506 s summed against 620 s for the same three runs with 5 ns (both loaded);
+  a1 the same to five digits, ratio_err_pct -0.138928 against -0.138983 % (sample 3),
+  vos_int1_mv 5.6750 against 5.6752 mV, vos_ota1_mv the same (an operating point). Kept.
+
+The other block benches, `signoff sim signoff/hiplet.toml clkgen startup stab noise switch comp
+comp_offset pd offset -j 3` (2026-12-24, loaded): clkgen 12 runs 333 s, switch 12 runs 280 s,
+stab 12 runs 192 s, comp 3 runs 181 s, noise 12 runs 143 s, startup 12 runs 140 s (its fault
+reruns the 12), comp_offset 8 runs 117 s, pd 6 runs 41 s; offset 3 runs 620 s before the change.
