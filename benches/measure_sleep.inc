@@ -1,10 +1,13 @@
 * The sleep bench's measurement (included at the end of benches/sleep.sp, and by the tests in
 * tests/test_sleep_measure.py on decks with known waveforms). It needs the saved vectors v(vdd),
-* v(valid), v(bs), v(xdut.rst), v(xdut.u1p), v(xdut.u1n), v(xdut.u2p), v(xdut.u2n), and the
-* sleep bench's timing: en rises at 2 us.
+* v(valid), v(bs), v(xdut.rst), v(xdut.u1p), v(xdut.u1n), v(xdut.u2p), v(xdut.u2n),
+* v(xdut.vcmo), and the sleep bench's timing: en rises at 2 us.
 * Figures: u1_rel_mv, u2_rel_mv (differential u1, u2 when rst falls through vdd/2 after en
-* rises), u_rel_mv (the larger magnitude), run_max (longest run of equal bits of bs in the 32
-* cycles after valid, sampled in mid-P2), ones32 (ones among them). A failed measure keeps its
+* rises), u_rel_mv (the larger magnitude), cm_err_mv (the worse of the two integrators'
+* |output common mode - vcmo| at valid's rise, as the wake bench defines it: the same lines,
+* benches/measure_cm.inc), run_max (longest run of equal bits of bs in the 32 cycles after
+* valid, sampled in mid-P2), ones32 (ones among them); for reading, cm1_rel_mv and cm2_rel_mv,
+* each integrator's signed output common mode - vcmo when rst falls. A failed measure keeps its
 * impossible start value, and no figure is printed from it.
 .control
 let tclk = 976.5625e-9
@@ -36,13 +39,41 @@ else
     echo "u2_rel_mv = $&u2_rel_mv"
     echo "u_rel_mv = $&u_rel_mv"
   end
+  * for reading: each integrator's common mode against vcmo at the release, signed
+  let c1d = (v(xdut.u1p) + v(xdut.u1n)) / 2 - v(xdut.vcmo)
+  let c2d = (v(xdut.u2p) + v(xdut.u2n)) / 2 - v(xdut.vcmo)
+  let c1r = -100
+  let c2r = -100
+  meas tran c1r find c1d at=$&trel
+  meas tran c2r find c2d at=$&trel
+  if (c1r < -99) | (c2r < -99)
+    echo "ERROR: the common modes could not be read at int_rst release"
+  else
+    let cm1_rel_mv = c1r * 1e3
+    let cm2_rel_mv = c2r * 1e3
+    echo "cm1_rel_mv = $&cm1_rel_mv"
+    echo "cm2_rel_mv = $&cm2_rel_mv"
+  end
 end
 * ---- the first bits after valid
 let tvalid = -1
 meas tran tvalid when v(valid)=vth rise=1 from=$&ten
 if tvalid < 0
-  echo "ERROR: valid did not rise; the bits are not measured"
+  echo "ERROR: valid did not rise; the bits and the common mode at valid are not measured"
 else
+  * the common mode at valid's rise (cm_e1v, cm_e2v, cm_vco: benches/measure_cm.inc, shared with
+  * the wake bench's measurement)
+  let tcm = tvalid
+.include measure_cm.inc
+  if (cm_e1v < 0) | (cm_e2v < 0) | (cm_vco < 0)
+    echo "ERROR: the common mode could not be read at valid"
+  else
+    let cm_err_mv = cm_e1v * 1e3
+    if cm_e2v > cm_e1v
+      let cm_err_mv = cm_e2v * 1e3
+    end
+    echo "cm_err_mv = $&cm_err_mv"
+  end
   let tlast = tvalid + (nbits - 1 + 0.75) * tclk
   if tlast > time[length(time)-1]
     echo "ERROR: the run ends before 32 cycles after valid; the bits are not measured"

@@ -6,7 +6,8 @@
 * which each wake's valid and int_rst release are sought; -1 where the run did not reach the
 * wake) and t_low (5: the instants at which bs and valid are sampled while en is low).
 * Figures (the worst of the three wakes): t_valid_us, cm_err_mv (worst |output common mode -
-* vcmo| of either integrator at valid's rise), vcmi_rel_mv (worst |vcmi - its settled value|
+* vcmo| of either integrator at valid's rise, read by benches/measure_cm.inc, which the sleep
+* bench's measurement shares), vcmi_rel_mv (worst |vcmi - its settled value|
 * when rst falls through vdd/2 at int_rst's release; settled = vcmi's average over the last 2
 * cycles of the wake's window), pd_highs (samples with bs or valid high while en is low); a line
 * for each wake with its own figures. Every measure starts at -1: a failed one keeps it, and no
@@ -15,10 +16,6 @@
 * .param values are not vectors in .control: the same number again
 let tclk = 976.5625e-9
 let vth = 0.5 * v(vdd)[0]
-let u1cm = (v(xdut.u1p) + v(xdut.u1n)) / 2
-let u2cm = (v(xdut.u2p) + v(xdut.u2n)) / 2
-let e1 = abs(u1cm - v(xdut.vcmo))
-let e2 = abs(u2cm - v(xdut.vcmo))
 * every measure starts at -1: a failed measure keeps it, and no figure is printed from it
 let bad = 0
 let tv_us = vector(3)
@@ -35,20 +32,19 @@ while k < 3
     echo "ERROR: valid did not rise in wake $&k"
     let bad = bad + 1
   else
-    let e1v = -1
-    let e2v = -1
-    let vco = -1
-    meas tran e1v find e1 at=$&tv
-    meas tran e2v find e2 at=$&tv
-    meas tran vco find v(xdut.vcmo) at=$&tv
-    if (e1v < 0) | (e2v < 0) | (vco < 0)
+    * the common mode at valid's rise: cm_e1v, cm_e2v and cm_vco (benches/measure_cm.inc, shared
+    * with the sleep bench's measurement)
+    let tcm = tv
+.include measure_cm.inc
+    let vco = cm_vco
+    if (cm_e1v < 0) | (cm_e2v < 0) | (cm_vco < 0)
       echo "ERROR: common mode not read at valid in wake $&k"
       let bad = bad + 1
     end
     let tv_us[k] = (tv - t_en[k]) * 1e6
-    let cm_mv[k] = e1v * 1e3
-    if e2v > e1v
-      let cm_mv[k] = e2v * 1e3
+    let cm_mv[k] = cm_e1v * 1e3
+    if cm_e2v > cm_e1v
+      let cm_mv[k] = cm_e2v * 1e3
     end
     let tvk = tv_us[k]
     let cmk = cm_mv[k]

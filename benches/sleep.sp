@@ -14,6 +14,11 @@ Hiplet whole modulator: wake-up after a long power-down, zero input, transistors
 * in tests/test_sleep_measure.py):
 *   u1_rel_mv, u2_rel_mv  u1 and u2 (differential) when int_rst falls (rst at vdd/2), signed
 *   u_rel_mv              the larger magnitude of the two
+*   cm_err_mv             the worse of the two integrators' |output common mode - vcmo| at
+*                         valid's rise, the wake bench's cm_err_mv (the same lines:
+*                         benches/measure_cm.inc)
+*   cm1_rel_mv, cm2_rel_mv  each integrator's output common mode - vcmo when int_rst falls,
+*                         signed, for reading
 *   run_max               longest run of equal bits of bs in the first 32 cycles after valid
 *                         (sampled in mid-P2); a second-order loop started from zero state gives 2
 *                         at x = 0, one started railed 7 or more

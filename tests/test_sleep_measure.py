@@ -1,9 +1,10 @@
 """Tests of the sleep bench's measurement (benches/measure_sleep.inc) on decks with known waveforms.
 
 en rises at 2 us (the bench's timing). rst falls once after that at a known time, where u1 and u2
-(differential) hold known values; an earlier fall of rst, before en, must not count. bs carries a
-known bit pattern, one bit a cycle from valid's rise, whose longest run of equal bits and ones
-count in the first 32 cycles are known.
+(differential) and the two common modes hold known values; an earlier fall of rst, before en,
+must not count. The integrators' common modes stand known steps away from vcmo (0.75 V) around
+valid's rise. bs carries a known bit pattern, one bit a cycle from valid's rise, whose longest run
+of equal bits and ones count in the first 32 cycles are known.
 """
 import re
 import shutil
@@ -30,31 +31,40 @@ def steps(level0, changes):
     return pwl(pts)
 
 
-def deck(t_rel=15e-6, u1=3e-3, u2=-7e-3, t_valid=19e-6, bits=None, early_fall=None, tstop=56e-6):
+def deck(t_rel=15e-6, u1=3e-3, u2=-7e-3, t_valid=19e-6, bits=None, early_fall=None, tstop=56e-6,
+         cm1=0.0, cm2=0.0, cm1_rel=0.0, cm2_rel=0.0, save_vcmo=True):
     """rst: high from 0.5 us, falls at t_rel (None: never); u1, u2: differential values held from
-    1 us before t_rel to 1 us after it (about 0.4 V elsewhere); valid rises at t_valid (None:
-    never); bits: bs levels, one a cycle from t_valid."""
+    1 us before t_rel to 1 us after it (about 0.4 V elsewhere), with the common modes at
+    0.75 V + cm1_rel, cm2_rel there; the common modes at 0.75 V + cm1, cm2 from 1 us before
+    t_valid to 1 us after it (0.75 V elsewhere; vcmo 0.75 V); valid rises at t_valid (None:
+    never); bits: bs levels, one a cycle from t_valid. save_vcmo False leaves v(xdut.vcmo) out."""
     rst = [(0.5e-6, VDD)]
     if early_fall is not None:
         rst += [(early_fall, 0.0), (early_fall + 0.2e-6, VDD)]
     if t_rel is not None:
         rst += [(t_rel, 0.0)]
     far = 0.4
-    if t_rel is not None:
-        u1c = [(t_rel - 1e-6, u1), (t_rel + 1e-6, far)]
-        u2c = [(t_rel - 1e-6, u2), (t_rel + 1e-6, far)]
-    else:
-        u1c, u2c = [], []
-    # u1p/u1n carry +-u/2 about 0.75 V
     lines_u = []
-    for name, ch in (("u1", u1c), ("u2", u2c)):
-        lines_u.append(f"V{name}p {name}p 0 {steps(0.75 + far / 2, [(t, 0.75 + v / 2) for t, v in ch])}")
-        lines_u.append(f"V{name}n {name}n 0 {steps(0.75 - far / 2, [(t, 0.75 - v / 2) for t, v in ch])}")
+    for name, ud, cv, cr in (("u1", u1, cm1, cm1_rel), ("u2", u2, cm2, cm2_rel)):
+        # (differential, common mode - 0.75 V) in each stretch
+        dif = [(0.0, far, 0.0)]
+        if t_rel is not None:
+            dif += [(t_rel - 1e-6, ud, cr), (t_rel + 1e-6, far, 0.0)]
+        if t_valid is not None:
+            dif += [(t_valid - 1e-6, far, cv), (t_valid + 1e-6, far, 0.0)]
+        dif.sort()
+        p_ch = [(t, 0.75 + c + d / 2) for t, d, c in dif[1:]]
+        n_ch = [(t, 0.75 + c - d / 2) for t, d, c in dif[1:]]
+        lines_u.append(f"V{name}p {name}p 0 {steps(0.75 + far / 2, p_ch)}")
+        lines_u.append(f"V{name}n {name}n 0 {steps(0.75 - far / 2, n_ch)}")
     valid = [] if t_valid is None else [(t_valid, VDD)]
     bs = []
     if t_valid is not None and bits is not None:
         # each bit from 20 ns after its cycle starts (y settles early in P1)
         bs = [(t_valid + k * T + 20e-9, VDD * b) for k, b in enumerate(bits)]
+    saves = "v(vdd) v(bs) v(valid) v(xdut.rst) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)"
+    if save_vcmo:
+        saves += " v(xdut.vcmo)"
     return "\n".join([
         "known waveforms for the sleep measurement",
         f"VDD vdd 0 {VDD}",
@@ -63,9 +73,10 @@ def deck(t_rel=15e-6, u1=3e-3, u2=-7e-3, t_valid=19e-6, bits=None, early_fall=No
         ".subckt fake_top",
         f"Vrst rst 0 {steps(0.0, rst)}",
         *lines_u,
+        "Vcmo vcmo 0 0.75",
         ".ends",
         "Xdut fake_top",
-        ".save v(vdd) v(bs) v(valid) v(xdut.rst) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)",
+        f".save {saves}",
         f".tran 20n {tstop:.6e} 0 20n",
         ".control",
         "run",
@@ -140,3 +151,48 @@ def test_run_too_short_prints_no_bits(tmp_path):
     r, f = run(tmp_path, deck(t_valid=30e-6, bits=BITS_A))
     assert "run_max" not in f
     assert "ERROR: the run ends before 32 cycles after valid" in r.stdout
+
+
+# The common mode at valid, as the wake bench defines it (benches/measure_cm.inc): the worse of
+# the two integrators' |common mode - vcmo| at valid's rise, whatever the sign.
+
+
+def test_cm_at_valid_within_the_row(tmp_path):
+    # 12 mV on INT1, -5 mV on INT2: 12 mV, under the 30 mV of sleep_cm_at_valid
+    r, f = run(tmp_path, deck(bits=BITS_A, cm1=12e-3, cm2=-5e-3))
+    assert float(f["cm_err_mv"]) == pytest.approx(12.0, abs=0.01), r.stdout[-2000:]
+    assert "ERROR" not in r.stdout
+
+
+def test_cm_at_valid_worse_on_the_second_integrator(tmp_path):
+    # the other order and a negative sign: 3 mV on INT1, -45 mV on INT2 gives 45 mV (over 30)
+    _, f = run(tmp_path, deck(bits=BITS_A, cm1=3e-3, cm2=-45e-3))
+    assert float(f["cm_err_mv"]) == pytest.approx(45.0, abs=0.01)
+
+
+def test_cm_at_valid_worse_on_the_first_integrator(tmp_path):
+    _, f = run(tmp_path, deck(bits=BITS_A, cm1=-33e-3, cm2=8e-3))
+    assert float(f["cm_err_mv"]) == pytest.approx(33.0, abs=0.01)
+
+
+def test_cm_at_release_for_reading(tmp_path):
+    # signed common modes at int_rst's release; the release's values do not reach cm_err_mv
+    _, f = run(tmp_path, deck(bits=BITS_A, cm1_rel=205e-3, cm2_rel=-18e-3, cm1=2e-3, cm2=1e-3))
+    assert float(f["cm1_rel_mv"]) == pytest.approx(205.0, abs=0.01)
+    assert float(f["cm2_rel_mv"]) == pytest.approx(-18.0, abs=0.01)
+    assert float(f["cm_err_mv"]) == pytest.approx(2.0, abs=0.01)
+    # the differential values at the release are unchanged by the common modes
+    assert float(f["u_rel_mv"]) == pytest.approx(7.0, abs=0.01)
+
+
+def test_missing_vcmo_prints_no_cm(tmp_path):
+    # vcmo not saved: no common-mode figure (never a zero), and an ERROR line
+    r, f = run(tmp_path, deck(bits=BITS_A, cm1=12e-3, save_vcmo=False))
+    assert "cm_err_mv" not in f and "cm1_rel_mv" not in f
+    assert "ERROR: the common mode could not be read at valid" in r.stdout
+
+
+def test_no_valid_prints_no_cm(tmp_path):
+    r, f = run(tmp_path, deck(t_valid=None, cm1=12e-3))
+    assert "cm_err_mv" not in f
+    assert "ERROR: valid did not rise" in r.stdout
