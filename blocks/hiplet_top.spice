@@ -11,6 +11,9 @@
 * input bridges' delays are 10 ps and the output bridges' edges 200 ps, so that the kit cells'
 * own delays and edges dominate.
 
+* hiplet_cmpre is a leaf of its own file, brought in here while it is not a listed cell
+.include $ROOT/blocks/hiplet_cmpre.spice
+
 .subckt hiplet_top vdd vss vinp vinn vrefp vrefn clk en bs valid
 
 * ---- clock generator: root gate clk AND en, non-overlapping phases, early phases
@@ -23,6 +26,12 @@ Xbias vdd vss en ib1 ib2 vcmi vcmo vcmfb_ref bias_ok ibc hiplet_bias
 Xint1 vdd vss vinp vinn vrefp vrefn vcmi vcmo vcmfb_ref ib1
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b u1p u1n
 + s1p s1n s1p s1n c1 c1 hiplet_int1
+
+* ---- common-mode preset of each integrator while the phases are gated (from en's rise until
+* clk_en starts the phases): each output tied to its CMFB control node, so that the common-mode
+* feedback starts from a held Cc instead of outputs at vdd (blocks/README.md, hiplet_cmpre)
+Xpre1 vdd vss en clk_en u1p u1n c1 hiplet_cmpre
+Xpre2 vdd vss en clk_en u2p u2n c2 hiplet_cmpre
 
 * ---- second integrator: input u1, output u2; loop-break pins joined
 Xint2 vdd vss u1p u1n vrefp vrefn vcmi vcmo vcmfb_ref ib2

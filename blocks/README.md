@@ -248,10 +248,40 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
   Plan budgets: INT1 18 uA (tail >= 8 uA, >= 6 at ss/-40 C; folding >= 0.6 of the tail),
   INT2 6 uA.
 
+## hiplet_cmpre
+    .subckt hiplet_cmpre vdd vss en clk_en outp outn cm
+- The common-mode preset of one integrator (hiplet_top holds one for INT1 on u1p, u1n, c1 and
+  one for INT2 on u2p, u2n, c2): while hold = en AND NOT clk_en is high, from en's rise until
+  the sequencer starts the phases, each output is tied to the integrator's CMFB control node
+  (the joined cmc/cmg pins). The OTA's common mode is then a diode on its own NMOS sinks: it
+  settles where they balance the tail and top sources, near vcmfb_ref (0.64 V at tt, 0.69 V at
+  ss), the outputs are tied together, and each Cc is held at zero volts. When clk_en rises the
+  switches open before the first phase (the clock generator's first phase is a P2 about half a
+  cycle later), and the dynamic CMFB starts from a Cc error of vcmo - vcmfb_ref (40 to 110 mV)
+  instead of outputs at vdd over a control node near 0 V (about 1.5 V of error on Cc).
+- Why: with the phases gated, a biased OTA has no common-mode loop (Cc holds whatever charge
+  power-down left), so its outputs stay at vdd; from there the refresh first needs several
+  cycles of large-signal slewing, during which each P2 recharge of Cr pulls vcmfb_ref down by up
+  to 0.3 V and vcmo up by 0.15 V (doc/notes/int-cm-wake-from-vdd.md).
+- hold = NOR(en_b, clk_en) and hold_b = NAND(en, clk_en_b), one gate each, minimum width,
+  L = 0.35 um (powered in power-down, where hold is low and both switches are off).
+- Switches: two hiplet_bootsw, input side on cm (it starts near 0 V in power-down, so the boost
+  starts near 0.9 vdd and no device sees more than vdd), output side on outp and outn. Held on
+  for under 10 us, against a droop of about 0.2 V/ms. At the opening each pair draws about
+  20 fC from cm (the boot capacitor's bottom plate is discharged while the switch gate falls):
+  INT1's common mode moves by 15 to 25 mV and INT2's (Cc 62.5 fF) by 60 to 120 mV, either sign
+  with the timestep, which the refresh removes within the reset cycles.
+- Side effect: after a long sleep the outputs fall from vdd to about 0.7 V within about 0.2 us
+  of en's rise, before vcmi's buffer runs, and through Ci take the summing nodes and vcmi below
+  ground for about 0.2 us (vcmi -0.57 V at ss, -0.66 V at tt on the sleep bench;
+  doc/notes/int-cm-wake-from-vdd.md).
+- No static current in either state; in power-down only the gates' and switches' leakage.
+
 ## hiplet_top
 Wires the leaves, the co-simulated sequencer's kit-cell outputs and the pins
 (vdd vss vinp vinn vrefp vrefn clk en, bs valid). Benches .include it; it is not a listed
-cell.
+cell. It holds a hiplet_cmpre for each integrator; that block, in its own file, is brought in by
+an .include of hiplet_top's file while it is not a listed cell.
 
 ## The logic (rtl/, SystemVerilog on sky130_fd_sc_hd)
 

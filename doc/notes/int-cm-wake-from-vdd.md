@@ -1,0 +1,93 @@
+# The common mode at valid after a long power-down (design review R15)
+
+**Seen.** The sleep bench, which starts from the state a long sleep leaves (the integrators'
+outputs at vdd, every stored charge leaked), read with the wake bench's cm_err_mv (the worse
+integrator's |output common mode - vcmo| at valid's rise): 35.4 mV at ss, 19.6 mV at tt, 14.7 mV
+at ff against the 30 mV of cm_at_valid; when int_rst falls INT1's common mode is 205.8 mV above
+vcmo at ss (135.3 mV at tt, 99.2 mV at ff) and INT2's 181.7 mV (147.0, 120.0). The wake bench
+starts from an operating point, so cm_at_valid never saw it (12.5 mV at ss there).
+
+**Cause** (read from the ss run's waveforms, with the CMFB control nodes c1, c2, vcmfb_ref, vcmo
+and vcmi saved; the tt run gives the same picture):
+- In power-down the OTAs carry no current and their outputs float to vdd, while each CMFB control
+  node (the sinks' gates) rests near 0 V: Cc holds about 1.6 V against the refresh's target of
+  vcmo - vcmfb_ref (0.04 V at ss, 0.11 V at tt).
+- en rises at 2 us and the bias is up by about 3 us, but bias_ok rises only at 7.3 us (its 2 us
+  rising-edge delay after the bias is good) and clk_en three clock edges later (10.26 us: the
+  two-flop synchroniser and clk_en's own flip-flop). For about 7 us the OTAs are biased with no
+  common-mode loop: with the phases gated nothing refreshes Cc, the sinks stay off and the outputs
+  stay at vdd.
+- The first P1 lifts c1 from 0 to 0.66 V in one charge share; from then on c1 sits within a few
+  mV of its balance (0.689 V at ss, which is also about the highest voltage that the control-side
+  NMOS refresh switches, gate at vdd, pass at ss/-40 C/1.62 V), and the outputs come down by
+  0.15 to 0.25 V a cycle.
+- Each P2 recharges Cr by up to 0.9 V from vcmo and vcmfb_ref: vcmfb_ref (a 1 uA diode) falls to
+  0.22 V and vcmo rises to 1.07 V at ss, and neither has recovered at the P2's end, so Cr is
+  charged to a wrong difference. INT1's error at the end of each P2 from clk_en at ss: 903, 746,
+  615, 465, 319, 206 mV (0.65 to 0.83 a cycle); N_CM = 6 leaves 206 mV at the release, and the
+  four cycles to valid 35 mV.
+
+**Candidates.**
+- Phases from bias_ok: run on a copy, three more cycles; 39.5 mV at the release and 11.3 mV at
+  valid at ss. Not kept: the same large-signal start (doc/notes/seq-phases-from-bias-ok.md).
+- Phases from en (the clock generator's clk_en pin on en in a copy of the ss deck, the sequencer
+  unchanged, 2026-12-24): the refresh runs through the bias start-up, seven more cycles at ss;
+  -6.5 mV at the release and 3.8 mV at valid at ss, vcmi never below 0.02 V. Not kept: the same
+  large-signal start with fewer spare cycles at ff and tt (the bias starts sooner there), so its
+  residual still hangs on the refresh ratio that a heavier CMFB gate load worsens; it would also
+  take the phases' start away from bias_ok (the sequencer, its benches and its flow).
+- N_CM counted from a common-mode-good comparison: not run. In the ss run above INT1 comes within
+  10 mV of vcmo about five cycles after today's valid, so t_valid would be about 23 us at ss
+  (25 us row), and the comparator would have to work at 0.69 V at ss/-40 C/1.62 V.
+- Outputs clamped to vcmo while gated: not run. With the control node free the OTAs would push
+  their current imbalance (0.1 to 1.5 uA each, design review R2) into vcmo's 1 uA buffer.
+
+**Fix.** hiplet_cmpre (blocks/README.md), one for each integrator in hiplet_top: from en's rise
+until clk_en rises, each output is tied to the integrator's CMFB control node by a bootstrapped
+switch. The OTA's common mode is then a diode on its own sinks: it settles at their balance (near
+vcmfb_ref), the outputs are tied together, and Cc is held at zero. When clk_en rises the switches
+open before the first phase, and the refresh starts from an error of vcmo - vcmfb_ref (40 to
+200 mV over the corners, with the switches' opening) in its linear range: no slewing, and the Cr
+recharges stay small. The sequencer, the clock generator and the integrators are unchanged.
+The opening itself moves each common mode: each pair of switches draws about 20 fC from the
+control node as it opens (inside hiplet_bootsw the boot capacitor's bottom plate is pulled to vss
+while the switch gate is still falling). Its sign and size depend on the timestep there: in two
+runs of the same ss circuit (the instances in another order in the netlist) INT2's common mode
+moved by +118 mV and by -62 mV and INT1's by +15 mV and -23 mV; the refresh removes it with the
+rest.
+
+**Runs** (2026-12-24; INT1 extracted from build/layout, the other blocks schematic; `signoff sim
+signoff/hiplet.toml sleep --corner tt|ss|ff --samples 0 -j 1` and `--corner tt --samples 3
+-j 2`; "before" is the same deck without the two hiplet_cmpre instances, plain ngspice with
+signoff's .spiceinit):
+
+| run | cm_err_mv before | after | INT1, INT2 at the release before (mV) | after | u_rel_mv after | run_max after |
+|---|---|---|---|---|---|---|
+| ss | 35.37 | 1.99 | +205.8, +181.7 | -13.2, -10.3 | 0.083 | 2 |
+| tt | 19.55 | 3.50 | +135.3, +147.0 | -11.5, -5.5 | 0.051 | 2 |
+| ff | 14.70 | 4.10 | +99.2, +120.0 | -15.2, -2.3 | 0.120 | 2 |
+| tt, 3 samples | (51.5 in sample 1, design review) | 3.60 to 5.90 | | -9.2 to -10.7 (INT1) | 0.137 to 0.208 | 2 |
+
+INT1's error at the end of each P2 from clk_en with the fix: -88, -66, -39, -26, -17, -12 mV at
+ss, -124, -79, -45, -25, -15, -10 mV at tt, -202, -112, -62, -35, -21, -13 mV at ff: 0.55 to 0.68
+a cycle, so the release sees the start error times about 0.08. The wake bench at ss (`signoff
+sim signoff/hiplet.toml wake --corner ss --samples 0 -j 1`): t_valid 17.08 us (17.97 before: the
+bias_ok edge now meets the clock one edge earlier in wake 0), cm_err 2.18 mV (12.53), vcmi_rel
+0.04 mV (13.2: the outputs no longer fall through Ci during the reset cycles), held_low 0.
+
+**Sensitivity to the CMFB gate load.** The same decks with 28 more W = 2, L = 2 um NMOS gates on
+c1 (INT1's sink gate load doubled, drains and sources on vss), plain ngspice: with the fix, INT1
+at the release -9.2 mV at ss and -8.2 mV at tt, at valid -2.3 and 0.0 mV; the refresh ratio stays
+0.55 to 0.67 a cycle in the first cycles. The residual is the start error (vcmo - vcmfb_ref plus
+the switches' opening) times about the ratio to the power N_CM - 1: with a ratio of 0.75 a cycle
+it would be about 48 mV at the release at ff and 15 mV at valid.
+
+**Left.** At a wake after a long sleep the preset pulls the outputs from vdd to about 0.7 V
+within about 0.2 us of en's rise, before vcmi's buffer runs (the bias starts about 0.15 us after
+en): through Ci the summing nodes, tied to vcmi in reset, and vcmi itself go below ground, vcmi to
+-0.57 V at ss and -0.66 V at tt (summing node -0.61 and -0.71 V) for about 0.2 us, and back to
+0.27 V by about 3 us (sleep decks, plain ngspice). The wake bench, which starts from an operating
+point, shows -0.04 V at the first wake and -0.18 V on the supply ramp. It is a reset state with
+the bias off, but it forward-biases the switches' junctions on those nodes. A preset paced to the
+2 uA that vcmi's buffer can source (about 3 us for INT1's 4.3 pC), or summing nodes not tied to
+vcmi while the outputs fall, would remove it; neither was built here.
