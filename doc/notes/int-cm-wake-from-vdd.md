@@ -4,8 +4,10 @@
 outputs at vdd, every stored charge leaked), read with the wake bench's cm_err_mv (the worse
 integrator's |output common mode - vcmo| at valid's rise): 35.4 mV at ss, 19.6 mV at tt, 14.7 mV
 at ff against the 30 mV of cm_at_valid; when int_rst falls INT1's common mode is 205.8 mV above
-vcmo at ss (135.3 mV at tt, 99.2 mV at ff) and INT2's 181.7 mV (147.0, 120.0). The wake bench
-starts from an operating point, so cm_at_valid never saw it (12.5 mV at ss there).
+vcmo at ss (135.3 mV at tt, 99.2 mV at ff) and INT2's 181.7 mV (147.0, 120.0). With mismatch
+(signoff's three samples) the same bench gives 12.7 to 20.8 mV at tt and 36.6 to 98.2 mV at ss.
+The wake bench starts from an operating point, so cm_at_valid never saw it (12.5 mV at ss
+there).
 
 **Cause** (read from the ss run's waveforms, with the CMFB control nodes c1, c2, vcmfb_ref, vcmo
 and vcmi saved; the tt run gives the same picture):
@@ -66,7 +68,8 @@ signoff's .spiceinit):
 | ss | 35.37 | 1.99 | +205.8, +181.7 | -13.2, -10.3 | 0.083 | 2 |
 | tt | 19.55 | 3.50 | +135.3, +147.0 | -11.5, -5.5 | 0.051 | 2 |
 | ff | 14.70 | 4.10 | +99.2, +120.0 | -15.2, -2.3 | 0.120 | 2 |
-| tt, 3 samples | (51.5 in sample 1, design review) | 3.60 to 5.90 | | -9.2 to -10.7 (INT1) | 0.137 to 0.208 | 2 |
+| tt, 3 samples | 12.71, 17.65, 20.81 | 3.60 to 5.90 | +109.7 to +139.3 (INT1) | -9.2 to -10.7 (INT1) | 0.137 to 0.208 | 2 |
+| ss, 3 samples (no row) | 98.19, 68.08, 36.60 | 28.52, 26.34, 3.89 | +290.8 (INT1, sample 1) | -15.1, -10.8, -19.4 (INT1) | 0.108 to 0.212 | 2 |
 
 INT1's error at the end of each P2 from clk_en with the fix: -88, -66, -39, -26, -17, -12 mV at
 ss, -124, -79, -45, -25, -15, -10 mV at tt, -202, -112, -62, -35, -21, -13 mV at ff: 0.55 to 0.68
@@ -74,6 +77,15 @@ a cycle, so the release sees the start error times about 0.08. The wake bench at
 sim signoff/hiplet.toml wake --corner ss --samples 0 -j 1`): t_valid 17.08 us (17.97 before: the
 bias_ok edge now meets the clock one edge earlier in wake 0), cm_err 2.18 mV (12.53), vcmi_rel
 0.04 mV (13.2: the outputs no longer fall through Ci during the reset cycles), held_low 0.
+
+At ss with mismatch (no row holds it: sleep_cm_at_valid_mismatch is at typical, as cm_at_valid's
+is) the wake-up is settled too (INT1 -10.8 to -19.4 mV at the release), but samples 1 and 2 read
+28.5 and 26.3 mV at valid. That is INT1's common mode in conversion, not the wake: in sample 1 its
+value at the end of P2 follows the loop's state, -8 to +45 mV from cycle to cycle over the
+36 cycles after valid (high when u1 is +0.22 V, low when it is -0.23 V; within a cycle the phase
+edges move it by up to about 95 mV), and valid's instant falls on one of the high cycles. At ss
+without mismatch the same swing is -10 to +4 mV. The common mode's dependence on u1 under
+mismatch sits in INT1's CMFB (hiplet_int1), which this change does not touch.
 
 **Sensitivity to the CMFB gate load.** The same decks with 28 more W = 2, L = 2 um NMOS gates on
 c1 (INT1's sink gate load doubled, drains and sources on vss), plain ngspice: with the fix, INT1
