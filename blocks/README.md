@@ -257,12 +257,12 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
   settles where they balance the tail and top sources, near vcmfb_ref (0.64 V at tt, 0.69 V at
   ss), the outputs are tied together, and each Cc is held at zero volts. When clk_en rises the
   switches open before the first phase (the clock generator's first phase is a P2 about half a
-  cycle later), and the dynamic CMFB starts from a Cc error of vcmo - vcmfb_ref (40 to 110 mV)
+  cycle later), and the dynamic CMFB starts from a Cc error of vcmo - vcmfb_ref (40 to 200 mV)
   instead of outputs at vdd over a control node near 0 V (about 1.5 V of error on Cc).
 - Why: with the phases gated, a biased OTA has no common-mode loop (Cc holds whatever charge
   power-down left), so its outputs stay at vdd; from there the refresh first needs several
-  cycles of large-signal slewing, during which each P2 recharge of Cr pulls vcmfb_ref down by up
-  to 0.3 V and vcmo up by 0.15 V (doc/notes/int-cm-wake-from-vdd.md).
+  cycles of large-signal slewing, during which each P2 recharge of Cr pulls vcmfb_ref down to
+  0.15 to 0.22 V and vcmo up to 0.90 to 0.95 V (doc/notes/int-cm-wake-from-vdd.md).
 - hold = NOR(en_b, clk_en) and hold_b = NAND(en, clk_en_b), one gate each, minimum width,
   L = 0.35 um (powered in power-down, where hold is low and both switches are off).
 - Switches: two hiplet_bootsw, input side on cm (it starts near 0 V in power-down, so the boost
@@ -273,7 +273,7 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
   with the timestep, which the refresh removes within the reset cycles.
 - Side effect: after a long sleep the outputs fall from vdd to about 0.7 V within about 0.2 us
   of en's rise, before vcmi's buffer runs, and through Ci take the summing nodes and vcmi below
-  ground for about 0.2 us (vcmi -0.57 V at ss, -0.66 V at tt on the sleep bench;
+  ground for 0.12 to 0.22 us (vcmi -0.57 V at ss, -0.66 V at tt, -0.61 V at ff on the sleep bench;
   doc/notes/int-cm-wake-from-vdd.md).
 - No static current in either state; in power-down only the gates' and switches' leakage.
 

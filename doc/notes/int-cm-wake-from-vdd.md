@@ -23,8 +23,9 @@ and vcmi saved; the tt run gives the same picture):
   mV of its balance (0.689 V at ss, which is also about the highest voltage that the control-side
   NMOS refresh switches, gate at vdd, pass at ss/-40 C/1.62 V), and the outputs come down by
   0.15 to 0.25 V a cycle.
-- Each P2 recharges Cr by up to 0.9 V from vcmo and vcmfb_ref: vcmfb_ref (a 1 uA diode) falls to
-  0.22 V and vcmo rises to 1.07 V at ss, and neither has recovered at the P2's end, so Cr is
+- Each P2 recharges Cr by up to 0.9 V from vcmo and vcmfb_ref: over the reset cycles vcmfb_ref
+  (a 1 uA diode, 0.69 V) falls to 0.22 V and vcmo (0.73 V) rises to 0.90 V at ss (0.15 V and
+  0.95 V at tt), and neither has recovered at the P2's end, so Cr is
   charged to a wrong difference. INT1's error at the end of each P2 from clk_en at ss: 903, 746,
   615, 465, 319, 206 mV (0.65 to 0.83 a cycle); N_CM = 6 leaves 206 mV at the release, and the
   four cycles to valid 35 mV.
@@ -50,7 +51,8 @@ switch. The OTA's common mode is then a diode on its own sinks: it settles at th
 vcmfb_ref), the outputs are tied together, and Cc is held at zero. When clk_en rises the switches
 open before the first phase, and the refresh starts from an error of vcmo - vcmfb_ref (40 to
 200 mV over the corners, with the switches' opening) in its linear range: no slewing, and the Cr
-recharges stay small. The sequencer, the clock generator and the integrators are unchanged.
+recharges stay small (vcmfb_ref no lower than 0.56 V, vcmo no higher than 0.75 V over the reset
+cycles at ss and tt). The sequencer, the clock generator and the integrators are unchanged.
 The opening itself moves each common mode: each pair of switches draws about 20 fC from the
 control node as it opens (inside hiplet_bootsw the boot capacitor's bottom plate is pulled to vss
 while the switch gate is still falling). Its sign and size depend on the timestep there: in two
@@ -90,15 +92,16 @@ mismatch sits in INT1's CMFB (hiplet_int1), which this change does not touch.
 **Sensitivity to the CMFB gate load.** The same decks with 28 more W = 2, L = 2 um NMOS gates on
 c1 (INT1's sink gate load doubled, drains and sources on vss), plain ngspice: with the fix, INT1
 at the release -9.2 mV at ss and -8.2 mV at tt, at valid -2.3 and 0.0 mV; the refresh ratio stays
-0.55 to 0.67 a cycle in the first cycles. The residual is the start error (vcmo - vcmfb_ref plus
+0.55 to 0.67 a cycle in the first cycles. Without the fix the same load gives 243.9 mV at the
+release and 40.9 mV at valid at ss (205.8 and 35.4 mV with today's load). The residual is the start error (vcmo - vcmfb_ref plus
 the switches' opening) times about the ratio to the power N_CM - 1: with a ratio of 0.75 a cycle
 it would be about 48 mV at the release at ff and 15 mV at valid.
 
 **Left.** At a wake after a long sleep the preset pulls the outputs from vdd to about 0.7 V
 within about 0.2 us of en's rise, before vcmi's buffer runs (the bias starts about 0.15 us after
 en): through Ci the summing nodes, tied to vcmi in reset, and vcmi itself go below ground, vcmi to
--0.57 V at ss and -0.66 V at tt (summing node -0.61 and -0.71 V) for about 0.2 us, and back to
-0.27 V by about 3 us (sleep decks, plain ngspice). The wake bench, which starts from an operating
+-0.57 V at ss, -0.66 V at tt and -0.61 V at ff (summing node -0.61, -0.71 and -0.69 V), below
+-0.2 V for 0.12 to 0.22 us, and back to 0.27 V by about 3 us (sleep decks, plain ngspice). The wake bench, which starts from an operating
 point, shows -0.04 V at the first wake and -0.18 V on the supply ramp. It is a reset state with
 the bias off, but it forward-biases the switches' junctions on those nodes. A preset paced to the
 2 uA that vcmi's buffer can source (about 3 us for INT1's 4.3 pC), or summing nodes not tied to
