@@ -75,10 +75,27 @@ signoff's .spiceinit):
 
 INT1's error at the end of each P2 from clk_en with the fix: -88, -66, -39, -26, -17, -12 mV at
 ss, -124, -79, -45, -25, -15, -10 mV at tt, -202, -112, -62, -35, -21, -13 mV at ff: 0.55 to 0.68
-a cycle, so the release sees the start error times about 0.08. The wake bench at ss (`signoff
-sim signoff/hiplet.toml wake --corner ss --samples 0 -j 1`): t_valid 17.08 us (17.97 before: the
-bias_ok edge now meets the clock one edge earlier in wake 0), cm_err 2.18 mV (12.53), vcmi_rel
-0.04 mV (13.2: the outputs no longer fall through Ci during the reset cycles), held_low 0.
+a cycle, so the release sees the start error times about 0.08. Under the wake bench's
+truncation-error control (the ss deck without `set xtrtol=7`, plain ngspice) the ss figures are
+cm_err_mv 1.43 mV (1.99) and -9.1, +2.7 mV at the release (-13.2, -10.3): the opening's
+injection moves with the timestep, the figure at valid hardly.
+
+The wake bench (`signoff sim signoff/hiplet.toml wake --corner ss --samples 0 -j 1`, `--corner
+ff --samples 0 -j 1`, `--corner tt --samples 3 -j 2`; "before" is CI's run of 2feace0,
+doc/notes/bench-wake-runtime.md):
+
+| run | t_valid_us before | after | cm_err_mv before | after | vcmi_rel_mv before | after | pd_highs after |
+|---|---|---|---|---|---|---|---|
+| ss | 17.974 | 17.084 | 12.529 | 2.181 | 13.2 | 0.04 | 0 |
+| tt | 16.107 | 16.107 | 17.904 | 4.712 | 19.1 | 0.93 | 0 |
+| tt, 3 samples | 16.107 | 16.107 | 8.59 to 19.08 | 4.65 to 6.95 | | 0.70 to 1.30 | 0 |
+| ff | 15.130 | 15.130 | 10.207 | 6.149 | 4.6 | 1.27 | 0 |
+
+At ss wake 0's bias_ok edge now meets the clock one edge earlier (valid at 17.00 us instead of
+17.97 us from en); vcmi at the release is now within about 1 mV of its settled value because the
+outputs no longer fall through Ci during the reset cycles. The power-down bench at ff/85 C
+(`signoff sim signoff/hiplet.toml pd --corner ff --samples 0 -j 1`): i_pd 0.281 uA, i_analog
+2.98 nA at 1.98 V (i_pd 0.281 uA before).
 
 At ss with mismatch (no row holds it: sleep_cm_at_valid_mismatch is at typical, as cm_at_valid's
 is) the wake-up is settled too (INT1 -10.8 to -19.4 mV at the release), but samples 1 and 2 read
