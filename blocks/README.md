@@ -291,6 +291,8 @@ on the third rising edge of clk_seq after the release, int_rst falls N_CM = 6 cy
 valid rises N_CM + N_VALID = 10 cycles after clk_en. Every output comes from a flip-flop and
 reaches clk_seq's rising edge plus at most 5 ns (int_rst falls before p1 rises), timed by the
 flow. Co-simulated in hiplet_top; checked by the logic bench (benches/logic/tb_seq.sv).
+clk_en also ends the common-mode preset (hiplet_cmpre): its rise opens the preset switches about
+half a cycle before the clock generator's first phase.
 
 hiplet_sinc3 (rtl/hiplet_sinc3.sv): clk bs valid, pcm[15:0] pcm_valid; a block of its own on
 the supply vdd_dec, which the SoC switches (not part of hiplet_top, outside the macro's
