@@ -110,7 +110,8 @@ mismatch sits in INT1's CMFB (hiplet_int1), which this change does not touch.
 c1 (INT1's sink gate load doubled, drains and sources on vss), plain ngspice: with the fix, INT1
 at the release -9.2 mV at ss and -8.2 mV at tt, at valid -2.3 and 0.0 mV; the refresh ratio stays
 0.55 to 0.67 a cycle in the first cycles. Without the fix the same load gives 243.9 mV at the
-release and 40.9 mV at valid at ss (205.8 and 35.4 mV with today's load). The residual is the start error (vcmo - vcmfb_ref plus
+release and 40.9 mV at valid at ss (205.8 and 35.4 mV with today's load), 170.2 and 20.9 mV at tt
+(135.3 and 19.6 mV). The residual is the start error (vcmo - vcmfb_ref plus
 the switches' opening) times about the ratio to the power N_CM - 1: with a ratio of 0.75 a cycle
 it would be about 48 mV at the release at ff and 15 mV at valid.
 
