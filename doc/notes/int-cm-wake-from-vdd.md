@@ -95,7 +95,12 @@ At ss wake 0's bias_ok edge now meets the clock one edge earlier (valid at 17.00
 17.97 us from en); vcmi at the release is now within about 1 mV of its settled value because the
 outputs no longer fall through Ci during the reset cycles. The power-down bench at ff/85 C
 (`signoff sim signoff/hiplet.toml pd --corner ff --samples 0 -j 1`): i_pd 0.281 uA, i_analog
-2.98 nA at 1.98 V (i_pd 0.281 uA before).
+2.98 nA at 1.98 V (i_pd 0.281 uA before). The dc bench at tt (`signoff sim signoff/hiplet.toml
+dc --corner tt --samples 0 -j 1`): ones_density 0.7552, model_error 0.0052, i_active 49.41 uA;
+the same deck without the two hiplet_cmpre instances (plain ngspice) gives i_active 49.38 uA and
+ones_density 0.7500, so the preset costs about 0.03 uA in conversion. Both are above the 48.6 uA
+that the README gives for CI's run of c346e98; that difference is not from this change and was
+not run down.
 
 At ss with mismatch (no row holds it: sleep_cm_at_valid_mismatch is at typical, as cm_at_valid's
 is) the wake-up is settled too (INT1 -10.8 to -19.4 mV at the release), but samples 1 and 2 read
