@@ -1,12 +1,14 @@
 * The sleep bench's measurement (included at the end of benches/sleep.sp, and by the tests in
 * tests/test_sleep_measure.py on decks with known waveforms). It needs the saved vectors v(vdd),
 * v(valid), v(bs), v(xdut.rst), v(xdut.u1p), v(xdut.u1n), v(xdut.u2p), v(xdut.u2n),
-* v(xdut.vcmo), and the sleep bench's timing: en rises at 2 us.
+* v(xdut.vcmo), v(xdut.vcmi), v(xdut.s1p), v(xdut.s1n), v(xdut.s2p), v(xdut.s2n), and the sleep
+* bench's timing: en rises at 2 us.
 * Figures: u1_rel_mv, u2_rel_mv (differential u1, u2 when rst falls through vdd/2 after en
 * rises), u_rel_mv (the larger magnitude), cm_err_mv (the worse of the two integrators'
 * |output common mode - vcmo| at valid's rise, as the wake bench defines it: the same lines,
 * benches/measure_cm.inc), run_max (longest run of equal bits of bs in the 32 cycles after
-* valid, sampled in mid-P2), ones32 (ones among them); for reading, cm1_rel_mv and cm2_rel_mv,
+* valid, sampled in mid-P2), ones32 (ones among them), v_min (the lowest voltage of vcmi and the
+* four summing nodes over the run); for reading, cm1_rel_mv and cm2_rel_mv,
 * each integrator's signed output common mode - vcmo when rst falls. A failed measure keeps its
 * impossible start value, and no figure is printed from it.
 .control
@@ -16,6 +18,56 @@ let nbits = 32
 let vth = 0.5 * v(vdd)[0]
 let u1d = v(xdut.u1p) - v(xdut.u1n)
 let u2d = v(xdut.u2p) - v(xdut.u2n)
+* ---- the lowest voltage of vcmi and the summing nodes over the whole run (a wake after a long
+* sleep must not take them below ground, where the switches' junctions on them conduct)
+let nv = 0
+let vlo = 100
+let vx = 100
+meas tran vx min v(xdut.vcmi)
+if vx < 99
+  let nv = nv + 1
+  if vx < vlo
+    let vlo = vx
+  end
+end
+let vx = 100
+meas tran vx min v(xdut.s1p)
+if vx < 99
+  let nv = nv + 1
+  if vx < vlo
+    let vlo = vx
+  end
+end
+let vx = 100
+meas tran vx min v(xdut.s1n)
+if vx < 99
+  let nv = nv + 1
+  if vx < vlo
+    let vlo = vx
+  end
+end
+let vx = 100
+meas tran vx min v(xdut.s2p)
+if vx < 99
+  let nv = nv + 1
+  if vx < vlo
+    let vlo = vx
+  end
+end
+let vx = 100
+meas tran vx min v(xdut.s2n)
+if vx < 99
+  let nv = nv + 1
+  if vx < vlo
+    let vlo = vx
+  end
+end
+if nv < 5
+  echo "ERROR: $&nv of vcmi and the four summing nodes could be read; v_min is not measured"
+else
+  let v_min = vlo
+  echo "v_min = $&v_min"
+end
 * ---- the integrators' state at int_rst release
 let trel = -1
 meas tran trel when v(xdut.rst)=vth fall=1 from=$&ten

@@ -23,6 +23,8 @@ Hiplet whole modulator: wake-up after a long power-down, zero input, transistors
 *                         (sampled in mid-P2); a second-order loop started from zero state gives 2
 *                         at x = 0, one started railed 7 or more
 *   ones32                ones in those 32 bits, for reading
+*   v_min                 the lowest voltage of vcmi and the four summing nodes (s1p, s1n, s2p,
+*                         s2n: nets of hiplet_top) over the whole run, in V
 
 .include $ROOT/blocks/hiplet_top.spice
 .param tclk=976.5625n
@@ -51,7 +53,8 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 .ic v(xdut.rst)={vdd} v(xdut.rst_b)=0
 
 .save v(bs) v(valid) v(en) v(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.rst)
-+ v(xdut.clk_en) v(xdut.bias_ok) v(xdut.vcmo)
++ v(xdut.clk_en) v(xdut.bias_ok) v(xdut.vcmo) v(xdut.vcmi) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p)
++ v(xdut.s2n) v(xdut.c1) v(xdut.c2)
 
 * the wake bench's solver settings (trapezoidal rule, bypass, KLU; max step 20 ns)
 .options method=trap bypass=1 klu

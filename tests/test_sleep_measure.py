@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 T = 976.5625e-9
 NGSPICE = shutil.which("ngspice")
 VDD = 1.8
+LOW_NETS = ("vcmi", "s1p", "s1n", "s2p", "s2n")
 
 
 def pwl(points):
@@ -32,12 +33,15 @@ def steps(level0, changes):
 
 
 def deck(t_rel=15e-6, u1=3e-3, u2=-7e-3, t_valid=19e-6, bits=None, early_fall=None, tstop=56e-6,
-         cm1=0.0, cm2=0.0, cm1_rel=0.0, cm2_rel=0.0, save_vcmo=True):
+         cm1=0.0, cm2=0.0, cm1_rel=0.0, cm2_rel=0.0, save_vcmo=True, low=None, unsaved=()):
     """rst: high from 0.5 us, falls at t_rel (None: never); u1, u2: differential values held from
     1 us before t_rel to 1 us after it (about 0.4 V elsewhere), with the common modes at
     0.75 V + cm1_rel, cm2_rel there; the common modes at 0.75 V + cm1, cm2 from 1 us before
     t_valid to 1 us after it (0.75 V elsewhere; vcmo 0.75 V); valid rises at t_valid (None:
-    never); bits: bs levels, one a cycle from t_valid. save_vcmo False leaves v(xdut.vcmo) out."""
+    never); bits: bs levels, one a cycle from t_valid. save_vcmo False leaves v(xdut.vcmo) out.
+    vcmi and the summing nodes s1p, s1n, s2p, s2n sit at 0.277 V; low maps some of them to
+    (time, level): that net steps to level for 100 ns there. unsaved: nets of those five left out
+    of the saved vectors."""
     rst = [(0.5e-6, VDD)]
     if early_fall is not None:
         rst += [(early_fall, 0.0), (early_fall + 0.2e-6, VDD)]
@@ -65,6 +69,15 @@ def deck(t_rel=15e-6, u1=3e-3, u2=-7e-3, t_valid=19e-6, bits=None, early_fall=No
     saves = "v(vdd) v(bs) v(valid) v(xdut.rst) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)"
     if save_vcmo:
         saves += " v(xdut.vcmo)"
+    lines_low = []
+    for net in LOW_NETS:
+        ch = []
+        if low and net in low:
+            t, v = low[net]
+            ch = [(t, v), (t + 100e-9, 0.277)]
+        lines_low.append(f"V{net} {net} 0 {steps(0.277, ch)}")
+        if net not in unsaved:
+            saves += f" v(xdut.{net})"
     return "\n".join([
         "known waveforms for the sleep measurement",
         f"VDD vdd 0 {VDD}",
@@ -73,6 +86,7 @@ def deck(t_rel=15e-6, u1=3e-3, u2=-7e-3, t_valid=19e-6, bits=None, early_fall=No
         ".subckt fake_top",
         f"Vrst rst 0 {steps(0.0, rst)}",
         *lines_u,
+        *lines_low,
         "Vcmo vcmo 0 0.75",
         ".ends",
         "Xdut fake_top",
@@ -196,3 +210,37 @@ def test_no_valid_prints_no_cm(tmp_path):
     r, f = run(tmp_path, deck(t_valid=None, cm1=12e-3))
     assert "cm_err_mv" not in f
     assert "ERROR: valid did not rise" in r.stdout
+
+
+# The lowest voltage of vcmi and the four summing nodes over the run (v_min, volts, signed).
+
+
+def test_v_min_on_a_summing_node(tmp_path):
+    # s1n dips to -0.35 V at 3 us, vcmi to -0.12 V at 2.5 us: -0.35 V
+    r, f = run(tmp_path, deck(bits=BITS_A, low={"s1n": (3e-6, -0.35), "vcmi": (2.5e-6, -0.12)}))
+    assert float(f["v_min"]) == pytest.approx(-0.35, abs=2e-3), r.stdout[-2000:]
+
+
+def test_v_min_in_the_other_order(tmp_path):
+    # vcmi the lower (-0.42 V), a summing node of INT2 the higher (-0.15 V)
+    _, f = run(tmp_path, deck(bits=BITS_A, low={"s2p": (2.5e-6, -0.15), "vcmi": (3e-6, -0.42)}))
+    assert float(f["v_min"]) == pytest.approx(-0.42, abs=2e-3)
+
+
+def test_v_min_on_the_last_net(tmp_path):
+    # s2n, the last net read, dips to -0.21 V late in the run, after valid
+    _, f = run(tmp_path, deck(bits=BITS_A, low={"s2n": (40e-6, -0.21), "s1p": (3e-6, -0.1)}))
+    assert float(f["v_min"]) == pytest.approx(-0.21, abs=2e-3)
+
+
+def test_v_min_above_ground_keeps_its_sign(tmp_path):
+    # every net at or above 0.12 V: the figure is positive, not a magnitude
+    _, f = run(tmp_path, deck(bits=BITS_A, low={"s1p": (3e-6, 0.12)}))
+    assert float(f["v_min"]) == pytest.approx(0.12, abs=2e-3)
+
+
+def test_v_min_missing_net_prints_no_figure(tmp_path):
+    # s2p not saved: no v_min (never a value from the four others), and an ERROR line
+    r, f = run(tmp_path, deck(bits=BITS_A, low={"s1p": (3e-6, -0.3)}, unsaved=("s2p",)))
+    assert "v_min" not in f
+    assert "v_min is not measured" in r.stdout
