@@ -14,10 +14,17 @@ Hiplet whole modulator: wake-up after a long power-down, zero input, transistors
 * in tests/test_sleep_measure.py):
 *   u1_rel_mv, u2_rel_mv  u1 and u2 (differential) when int_rst falls (rst at vdd/2), signed
 *   u_rel_mv              the larger magnitude of the two
+*   cm_err_mv             the worse of the two integrators' |output common mode - vcmo| at
+*                         valid's rise, the wake bench's cm_err_mv (the same lines:
+*                         benches/measure_cm.inc)
+*   cm1_rel_mv, cm2_rel_mv  each integrator's output common mode - vcmo when int_rst falls,
+*                         signed, for reading
 *   run_max               longest run of equal bits of bs in the first 32 cycles after valid
 *                         (sampled in mid-P2); a second-order loop started from zero state gives 2
 *                         at x = 0, one started railed 7 or more
 *   ones32                ones in those 32 bits, for reading
+*   v_min                 the lowest voltage of vcmi and the four summing nodes (s1p, s1n, s2p,
+*                         s2n: nets of hiplet_top) over the whole run, in V
 
 .include $ROOT/blocks/hiplet_top.spice
 .param tclk=976.5625n
@@ -46,7 +53,8 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 .ic v(xdut.rst)={vdd} v(xdut.rst_b)=0
 
 .save v(bs) v(valid) v(en) v(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.rst)
-+ v(xdut.clk_en) v(xdut.bias_ok) v(xdut.vcmo)
++ v(xdut.clk_en) v(xdut.bias_ok) v(xdut.vcmo) v(xdut.vcmi) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p)
++ v(xdut.s2n) v(xdut.c1) v(xdut.c2)
 
 * the wake bench's solver settings (trapezoidal rule, bypass, KLU; max step 20 ns)
 .options method=trap bypass=1 klu
