@@ -11,9 +11,6 @@
 * input bridges' delays are 10 ps and the output bridges' edges 200 ps, so that the kit cells'
 * own delays and edges dominate.
 
-* hiplet_cmpre is a leaf of its own file, brought in here while it is not a listed cell
-.include $ROOT/blocks/hiplet_cmpre.spice
-
 .subckt hiplet_top vdd vss vinp vinn vrefp vrefn clk en bs valid
 
 * ---- clock generator: root gate clk AND en, non-overlapping phases, early phases
@@ -29,9 +26,11 @@ Xint1 vdd vss vinp vinn vrefp vrefn vcmi vcmo vcmfb_ref ib1
 
 * ---- common-mode preset of each integrator while the phases are gated (from en's rise until
 * clk_en starts the phases): each output tied to its CMFB control node, so that the common-mode
-* feedback starts from a held Cc instead of outputs at vdd (blocks/README.md, hiplet_cmpre)
-Xpre1 vdd vss en clk_en u1p u1n c1 hiplet_cmpre
-Xpre2 vdd vss en clk_en u2p u2n c2 hiplet_cmpre
+* feedback starts from a held Cc instead of outputs at vdd (blocks/README.md, hiplet_cmpre); the
+* pull is paced by a copy of the bias current from vcmfb_ref (lr = 2 for INT1's Cc of 0.5 pF,
+* lr = 16, about an eighth of the copy, for INT2's 62.5 fF)
+Xpre1 vdd vss en clk_en vcmfb_ref u1p u1n c1 hiplet_cmpre lr=2
+Xpre2 vdd vss en clk_en vcmfb_ref u2p u2n c2 hiplet_cmpre lr=16
 
 * ---- second integrator: input u1, output u2; loop-break pins joined
 Xint2 vdd vss u1p u1n vrefp vrefn vcmi vcmo vcmfb_ref ib2

@@ -249,39 +249,45 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
   INT2 6 uA.
 
 ## hiplet_cmpre
-    .subckt hiplet_cmpre vdd vss en clk_en outp outn cm
-- The common-mode preset of one integrator (hiplet_top holds one for INT1 on u1p, u1n, c1 and
-  one for INT2 on u2p, u2n, c2): while hold = en AND NOT clk_en is high, from en's rise until
-  the sequencer starts the phases, each output is tied to the integrator's CMFB control node
-  (the joined cmc/cmg pins). The OTA's common mode is then a diode on its own NMOS sinks: it
+    .subckt hiplet_cmpre vdd vss en clk_en ref outp outn cm params: lr=2
+- The common-mode preset of one integrator (hiplet_top holds one for INT1 on u1p, u1n, c1 with
+  lr = 2 and one for INT2 on u2p, u2n, c2 with lr = 16; ref is vcmfb_ref in both): while
+  hold = en AND NOT clk_en is high, from en's rise until the sequencer starts the phases, each
+  output is tied to the integrator's CMFB control node (the joined cmc/cmg pins) through a
+  current-limited path. The OTA's common mode is then a diode on its own NMOS sinks: it
   settles where they balance the tail and top sources, near vcmfb_ref (0.64 V at tt, 0.69 V at
-  ss), the outputs are tied together, and each Cc is held at zero volts. When clk_en rises the
-  switches open before the first phase (the clock generator's first phase is a P2 about half a
-  cycle later), and the dynamic CMFB starts from a Cc error of vcmo - vcmfb_ref (40 to 200 mV)
-  instead of outputs at vdd over a control node near 0 V (about 1.5 V of error on Cc).
+  ss), the outputs are tied together, and each Cc is held near zero (the outputs end about
+  0.1 V below cm). When clk_en rises the path opens before the first phase (the clock
+  generator's first phase is a P2 about half a cycle later), and the dynamic CMFB starts from a
+  Cc error of about vcmo - vcmfb_ref + 0.1 V (0.15 to 0.3 V) instead of outputs at vdd over a
+  control node near 0 V (about 1.5 V of error on Cc).
 - Why: with the phases gated, a biased OTA has no common-mode loop (Cc holds whatever charge
   power-down left), so its outputs stay at vdd; from there the refresh first needs several
   cycles of large-signal slewing, during which each P2 recharge of Cr pulls vcmfb_ref down to
   0.15 to 0.22 V and vcmo up to 0.90 to 0.95 V (doc/notes/int-cm-wake-from-vdd.md).
+- The pace: a copy of the bias current (Mr, the vcmfb_ref replica unit at L = lr: 1.0 uA at
+  tt for lr = 2, about an eighth for lr = 16), gated by hold and mirrored from vdd into Md, six
+  units (W = 0.42, L = 4) of the limiter as a diode from g to cm; each output reaches cm through
+  one limiter unit (gate g) and a hiplet_bootsw. The copy is zero until the bias runs, so the
+  outputs do not move before vcmi's buffer drives, and it scales with Iu as that buffer's
+  current does. A direct tie (the first cut of this block) let the outputs fall from vdd in
+  about 0.2 us of en's rise, before the bias ran, and through Ci took vcmi and the summing nodes
+  below ground (doc/notes/cmpre-direct-tie-below-ground.md).
 - hold = NOR(en_b, clk_en) and hold_b = NAND(en, clk_en_b), one gate each, minimum width,
-  L = 0.35 um (powered in power-down, where hold is low and both switches are off).
+  L = 0.35 um (powered in power-down, where hold is low, the copy is cut, g is held at vss and
+  both switches are off).
 - Switches: two hiplet_bootsw, input side on cm (it starts near 0 V in power-down, so the boost
-  starts near 0.9 vdd and no device sees more than vdd), output side on outp and outn. Held on
-  for under 10 us, against a droop of about 0.2 V/ms. At the opening each pair draws about
-  20 fC from cm (the boot capacitor's bottom plate is discharged while the switch gate falls):
-  INT1's common mode moves by 15 to 25 mV and INT2's (Cc 62.5 fF) by 60 to 120 mV, either sign
-  with the timestep, which the refresh removes within the reset cycles.
-- Side effect: after a long sleep the outputs fall from vdd to about 0.7 V within about 0.2 us
-  of en's rise, before vcmi's buffer runs, and through Ci take the summing nodes and vcmi below
-  ground for 0.12 to 0.22 us (vcmi -0.57 V at ss, -0.66 V at tt, -0.61 V at ff on the sleep bench;
-  doc/notes/int-cm-wake-from-vdd.md).
-- No static current in either state; in power-down only the gates' and switches' leakage.
+  starts near 0.9 vdd and no device sees more than vdd), output side on the limiters. Held on
+  for under 10 us, against a droop of about 0.2 V/ms. At the opening each pair draws charge from
+  cm (the boot capacitor's bottom plate is discharged while the switch gate falls), which the
+  refresh removes within the reset cycles.
+- Current: about 2 uA at tt while hold is high (the copy and its mirror), none while the
+  phases run; in power-down only the gates' and switches' leakage.
 
 ## hiplet_top
 Wires the leaves, the co-simulated sequencer's kit-cell outputs and the pins
 (vdd vss vinp vinn vrefp vrefn clk en, bs valid). Benches .include it; it is not a listed
-cell. It holds a hiplet_cmpre for each integrator; that block, in its own file, is brought in by
-an .include of hiplet_top's file while it is not a listed cell.
+cell. It holds a hiplet_cmpre for each integrator (a listed leaf cell).
 
 ## The logic (rtl/, SystemVerilog on sky130_fd_sc_hd)
 
