@@ -259,7 +259,7 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
   ss), the outputs are tied together, and each Cc is held near zero (the outputs end about
   0.1 V below cm). When clk_en rises the path opens before the first phase (the clock
   generator's first phase is a P2 about half a cycle later), and the dynamic CMFB starts from a
-  Cc error of about vcmo - vcmfb_ref + 0.1 V (0.15 to 0.3 V) instead of outputs at vdd over a
+  Cc error of about vcmo - vcmfb_ref + 0.1 V (0.1 to 0.35 V over the corners) instead of outputs at vdd over a
   control node near 0 V (about 1.5 V of error on Cc).
 - Why: with the phases gated, a biased OTA has no common-mode loop (Cc holds whatever charge
   power-down left), so its outputs stay at vdd; from there the refresh first needs several
@@ -281,8 +281,11 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
   for under 10 us, against a droop of about 0.2 V/ms. At the opening each pair draws charge from
   cm (the boot capacitor's bottom plate is discharged while the switch gate falls), which the
   refresh removes within the reset cycles.
-- Current: about 2 uA at tt while hold is high (the copy and its mirror), none while the
-  phases run; in power-down only the gates' and switches' leakage.
+- Current: by design about 2 uA at tt while hold is high (the copy and its mirror; not
+  measured alone), none while the phases run; in power-down only the gates' and switches'
+  leakage (the pd bench at ff/85 C: i_analog 3.05 nA at 1.98 V, 2.98 nA with the direct tie).
+- Sleep bench (v_min, the lowest voltage of vcmi and the summing nodes): 0.0163 V at ss,
+  0.0165 V at tt, 0.0075 V at ff (the direct tie: -0.701 V at tt).
 
 ## hiplet_top
 Wires the leaves, the co-simulated sequencer's kit-cell outputs and the pins

@@ -19,7 +19,8 @@ bias starts after en) and can source only its 8 Iu (about 2 uA at tt) once it do
 **Fix.** The pull is paced by a copy of the bias current (blocks/README.md, hiplet_cmpre): each
 output reaches the control node through a limiter whose gate follows the control node plus the
 Vgs of a unit carrying a known share of the copy, and the copy charges the control node from
-vdd. Nothing moves before the bias runs, and then the outputs fall at the copy over Cc: in about
-1 us at tt, 1.5 us at ss. The lowest voltage of vcmi and the summing nodes over the sleep run
+vdd. Nothing moves before the bias runs; then the outputs fall at the copy over Cc, as vcmi's
+buffer starts (INT1's common mode from vdd to within 0.1 V of its end in about 0.5 us at ff, 1 us
+at tt and 2 us at ss after en's rise). The lowest voltage of vcmi and the summing nodes over the sleep run
 (the bench's v_min) is then the operating point's 0.016 V at every corner
 (doc/notes/int-cm-wake-from-vdd.md gives the runs).

@@ -120,12 +120,68 @@ release and 40.9 mV at valid at ss (205.8 and 35.4 mV with today's load), 170.2 
 the switches' opening) times about the ratio to the power N_CM - 1: with a ratio of 0.75 a cycle
 it would be about 48 mV at the release at ff and 15 mV at valid.
 
-**Left.** At a wake after a long sleep the preset pulls the outputs from vdd to about 0.7 V
-within about 0.2 us of en's rise, before vcmi's buffer runs (the bias starts about 0.15 us after
-en): through Ci the summing nodes, tied to vcmi in reset, and vcmi itself go below ground, vcmi to
--0.57 V at ss, -0.66 V at tt and -0.61 V at ff (summing node -0.61, -0.71 and -0.69 V), below
--0.2 V for 0.12 to 0.22 us, and back to 0.27 V by about 3 us (sleep decks, plain ngspice). The wake bench, which starts from an operating
-point, shows -0.04 V at the first wake and -0.18 V on the supply ramp. It is a reset state with
-the bias off, but it forward-biases the switches' junctions on those nodes. A preset paced to the
-2 uA that vcmi's buffer can source (about 3 us for INT1's 4.3 pC), or summing nodes not tied to
-vcmi while the outputs fall, would remove it; neither was built here.
+**The direct tie's excursion, and the pace.** The fix as first built (a bootstrapped switch
+alone from each output to the control node) pulled the outputs from vdd to about 0.7 V within
+about 0.2 us of en's rise, before vcmi's buffer ran, and through Ci took vcmi and the summing
+nodes below ground (doc/notes/cmpre-direct-tie-below-ground.md): on the sleep bench's own
+v_min at tt, -0.701 V (vcmi -0.629 V, s1p/s1n -0.700 V, s2p/s2n -0.632 V, below -0.2 V for
+0.17 us; plain ngspice on the signoff-generated tt deck with the first cut's hiplet_cmpre,
+2026-12-24). The runs in the tables above are that first cut. hiplet_cmpre now paces the pull
+by a copy of the bias current (blocks/README.md): each output reaches the control node through
+a limiter whose gate is the control node plus the Vgs of a diode carrying a known share of the
+copy, and the copy charges the control node from vdd. The copy is zero until the bias runs,
+so the outputs move only once vcmi's buffer drives (which at the same time lifts vcmi to
+0.35 V at ss, 0.48 V at tt and 0.60 V at ff for about 1 us), and then at the copy over Cc.
+
+Candidates weighed first (analysis only): a limiter with its gate on the hold signal (vdd) has
+a saturation current that moves by about 36 times from ss/-40 C/1.62 V to ff/85 C/1.98 V with
+its source on the control node (0.6 to 0.7 V, with body effect); a res_high_po limiter sized
+for a few microseconds over Cc would be megohms (millimetres of 0.35 um poly); and the preset
+started from bias_ok leaves two to three clock cycles before clk_en, too short for a fall
+paced to vcmi's 8 Iu (about 6 pC through Ci in all at 2 uA is 3 us) without a limiter anyway.
+A bias-derived copy gives a pace that scales with Iu as vcmi's buffer does, and holds nothing
+back before the bias.
+
+Runs of the paced preset (2026-12-24; INT1 extracted from build/layout, the other blocks
+schematic; `signoff sim signoff/hiplet.toml sleep --corner ss|tt|ff -j 1` and `--corner tt
+--samples 3 -j 1`, figures of benches/measure_sleep.inc; "direct tie" is the first cut):
+
+| run | v_min (V) direct tie | paced | cm_err_mv paced | INT1, INT2 at the release (mV) | u_rel_mv | run_max |
+|---|---|---|---|---|---|---|
+| ss | -0.61 (summing node, plain ngspice, earlier run) | 0.0163 | 2.05 | -15.9, -6.7 | 0.084 | 2 |
+| tt | -0.701 | 0.0165 | 2.60 | -16.6, -9.6 | 0.055 | 2 |
+| ff | -0.69 (summing node, plain ngspice, earlier run) | 0.0075 | 3.86 | -27.4, +2.6 | 0.129 | 2 |
+| tt, hiplet_cmpre listed as a cell | | 0.0163 | 2.58 | -24.1, -4.6 | 0.084 | 2 |
+| tt, 3 samples (listed) | | 0.0131 to 0.0149 | 4.20, 6.21, 2.62 | -12.9 to -24.5 (INT1) | 0.128 to 0.220 | 2 |
+
+The ss and tt rows ran with hiplet_cmpre brought in by hiplet_top's file, the ff and listed rows
+with it as a listed cell (the netlist's order differs; the switches' opening moves INT1's
+common mode at the release by several mV with it, the figure at valid hardly).
+
+The lowest value is the operating point's (ss, tt) or within 10 mV of it at en's rise (ff: vcmi
+0.009 V at 2.07 us): vcmi and the summing nodes never go below the power-down state. The
+preset's common mode ends about 0.1 V below the control node (0.598 V against 0.691 V at ss,
+0.522 against 0.647 V at tt, 0.463 against 0.615 V at ff, INT1): the copy that Md puts into the
+control node returns to the outputs through the limiters. The refresh therefore starts from
+vcmo - vcmfb_ref plus about 0.1 V, and INT1's common mode at the release is -16 to -27 mV
+(-11 to -15 mV with the direct tie); at valid the figure is 2.1 to 3.9 mV (2.0 to 4.1 mV).
+INT1's common mode reaches within 0.1 V of its end in about 2 us at ss, 1 us at tt and 0.5 us
+at ff after en's rise, so the path is settled at clk_en (9.28, 8.30, 7.33 us) at every corner.
+The sampling capacitors' top plates (inner nets tp, tn of INT1's extracted netlist and of
+INT2), saved in a plain ngspice run of the signoff-generated tt deck (2026-12-24; not a bench
+figure: a bench reads only hiplet_top's nets): lowest -0.072 V (INT1's tp at 2.64 us, during the
+preset) and -0.090 V (INT2's tn at 8.31 us, the first phase after clk_en), so above -0.2 V too;
+ss and ff were not run this way.
+
+The wake bench at ss (`signoff sim signoff/hiplet.toml wake --corner ss --samples 0 -j 1`):
+t_valid_us 17.084 (17.084 with the direct tie), cm_err_mv 4.36 (2.18), vcmi_rel_mv 1.82
+(0.04), pd_highs 0. The power-down bench at ff/85 C (`signoff sim signoff/hiplet.toml pd
+--corner ff --samples 0 -j 1`): i_pd 0.281 uA at 1.62 V and 1.98 V (0.281 before), i_analog
+3.05 nA at 1.98 V (2.98 nA); i_powerdown_stretch (0.2 uA) is missed by the sequencer's
+0.278 uA of leakage, as before this change. DCROW
+
+**Left.** The preset's end common mode 0.1 V below the control node could be removed by
+stopping the copy into the control node once it reaches the sinks' threshold; not built. The
+rise of vcmi at the bias start (0.35 to 0.60 V for about 1 us) was seen, not run down. The
+wake bench at tt and ff and the dc bench at the other corners were not rerun with the paced
+preset.
