@@ -152,10 +152,13 @@ schematic; `signoff sim signoff/hiplet.toml sleep --corner ss|tt|ff -j 1` and `-
 | tt | -0.701 | 0.0165 | 2.60 | -16.6, -9.6 | 0.055 | 2 |
 | ff | -0.69 (summing node, plain ngspice, earlier run) | 0.0075 | 3.86 | -27.4, +2.6 | 0.129 | 2 |
 | tt, hiplet_cmpre listed as a cell | | 0.0163 | 2.58 | -24.1, -4.6 | 0.084 | 2 |
+| ss, listed | | 0.0162 | 1.83 | -14.4, -0.6 | 0.088 | 2 |
+| ss, 3 samples (listed, no row) | | 0.0128 to 0.0146 | 12.68, 25.58, 3.06 | -13.4 to -25.5 (INT1) | 0.088 to 0.228 | 2 |
 | tt, 3 samples (listed) | | 0.0131 to 0.0149 | 4.20, 6.21, 2.62 | -12.9 to -24.5 (INT1) | 0.128 to 0.220 | 2 |
 
-The ss and tt rows ran with hiplet_cmpre brought in by hiplet_top's file, the ff and listed rows
-with it as a listed cell (the netlist's order differs; the switches' opening moves INT1's
+The first ss and tt rows ran with hiplet_cmpre brought in by hiplet_top's file, the ff and
+listed rows with it as a listed cell (`signoff sim signoff/hiplet.toml sleep --corner ss -j 1`
+ran ss and its three samples, where signoff printed sleep_v_min met at 0.0162 V) (the netlist's order differs; the switches' opening moves INT1's
 common mode at the release by several mV with it, the figure at valid hardly).
 
 The lowest value is the operating point's (ss, tt) or within 10 mV of it at en's rise (ff: vcmi
@@ -179,6 +182,10 @@ t_valid_us 17.084 (17.084 with the direct tie), cm_err_mv 4.36 (2.18), vcmi_rel_
 --corner ff --samples 0 -j 1`): i_pd 0.281 uA at 1.62 V and 1.98 V (0.281 before), i_analog
 3.05 nA at 1.98 V (2.98 nA); i_powerdown_stretch (0.2 uA) is missed by the sequencer's
 0.278 uA of leakage, as before this change. DCROW
+
+At ss with mismatch the figure at valid (12.7, 25.6, 3.1 mV; 28.5, 26.3, 3.9 mV with the direct
+tie) is again INT1's conversion-time common mode, not the wake (INT1 within 26 mV at the
+release in every sample).
 
 **Left.** The preset's end common mode 0.1 V below the control node could be removed by
 stopping the copy into the control node once it reaches the sinks' threshold; not built. The
