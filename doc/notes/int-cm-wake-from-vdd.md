@@ -178,10 +178,16 @@ ss and ff were not run this way.
 
 The wake bench at ss (`signoff sim signoff/hiplet.toml wake --corner ss --samples 0 -j 1`):
 t_valid_us 17.084 (17.084 with the direct tie), cm_err_mv 4.36 (2.18), vcmi_rel_mv 1.82
-(0.04), pd_highs 0. The power-down bench at ff/85 C (`signoff sim signoff/hiplet.toml pd
+(0.04), pd_highs 0; at ff (`--corner ff --samples 0 -j 1`) t_valid_us 15.130 (15.130),
+cm_err_mv 5.17 (6.15), vcmi_rel_mv 0.84 (1.27), pd_highs 0. The power-down bench at ff/85 C (`signoff sim signoff/hiplet.toml pd
 --corner ff --samples 0 -j 1`): i_pd 0.281 uA at 1.62 V and 1.98 V (0.281 before), i_analog
 3.05 nA at 1.98 V (2.98 nA); i_powerdown_stretch (0.2 uA) is missed by the sequencer's
-0.278 uA of leakage, as before this change. DCROW
+0.278 uA of leakage, as before this change.
+The dc bench at tt (`signoff sim signoff/hiplet.toml dc --corner tt --samples 0 -j 1`):
+i_active 48.58 uA (49.41 with the direct tie, 49.38 without the preset, both plain ngspice with
+hiplet_cmpre brought in by hiplet_top's file), ones_density 0.750, model_agreement 0.0052,
+t_valid 16.093 us. The 0.8 uA below the direct tie's run is the 48.6 uA of CI's run of c346e98
+again; it was not run down which of the listed cell's netlist or the pace moved it.
 
 At ss with mismatch the figure at valid (12.7, 25.6, 3.1 mV; 28.5, 26.3, 3.9 mV with the direct
 tie) is again INT1's conversion-time common mode, not the wake (INT1 within 26 mV at the
@@ -189,6 +195,7 @@ release in every sample).
 
 **Left.** The preset's end common mode 0.1 V below the control node could be removed by
 stopping the copy into the control node once it reaches the sinks' threshold; not built. The
-rise of vcmi at the bias start (0.35 to 0.60 V for about 1 us) was seen, not run down. The
-wake bench at tt and ff and the dc bench at the other corners were not rerun with the paced
-preset.
+rise of vcmi at the bias start (0.35 to 0.60 V for about 1 us) was seen, not run down. Not rerun
+with the paced preset: the wake bench at tt (with its samples), the dc bench at ss and ff, the
+sleep bench's v_min with the direct tie at ss and ff on the bench's own measure (the -0.61 and
+-0.69 V above are the summing nodes' lowest from earlier plain runs).
