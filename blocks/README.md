@@ -285,7 +285,9 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
   measured alone), none while the phases run; in power-down only the gates' and switches'
   leakage (the pd bench at ff/85 C: i_analog 3.05 nA at 1.98 V, 2.98 nA with the direct tie).
 - Sleep bench (v_min, the lowest voltage of vcmi and the summing nodes): 0.0163 V at ss,
-  0.0165 V at tt, 0.0075 V at ff (the direct tie: -0.701 V at tt).
+  0.0165 V at tt, 0.0075 V at ff (the direct tie: -0.701 V at tt); `signoff sim` of the sleep
+  bench, 2026-12-24, INT1 extracted, the other blocks schematic
+  (doc/notes/int-cm-wake-from-vdd.md).
 
 ## hiplet_top
 Wires the leaves, the co-simulated sequencer's kit-cell outputs and the pins
