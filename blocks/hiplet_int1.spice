@@ -4,17 +4,27 @@
 + sp sn gp gn cmc cmg
 
 * ================= OTA bias =================
-* ib diode: W/L = 1/8, its Vgs (0.78 ff .. 0.87 ss) is the NMOS cascode bias that keeps the
-* folding nodes near 0.2 V; pin stays in 0.4 .. 0.9 V
-XMI ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ib diode: W/L = 1/8 (its Vgs 0.78 ff .. 0.87 ss), fed through Rup from the ib pin; the pin,
+* Vgs + ib Rup, is the NMOS cascodes' gate
+XMI ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Rup 140 kohm (seven 20 kohm segments, the degeneration's unit): lifts the cascode gates, and with
+* them the folding nodes, by ib Rup, 0.14 V at tt, the drop across the sinks' degeneration (both are
+* ib times a res_high_po, so they track over the corners); folding nodes about 0.34 V
+XRup1 ib rup1 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup2 rup1 rup2 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup3 rup2 rup3 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup4 rup3 rup4 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup5 rup4 rup5 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup6 rup5 rup6 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup7 rup6 ibd vss sky130_fd_pr__res_high_po w=0.35 l=19
 * two ib-diode copies in series: about 0.46 ib into the PMOS reference diode
-XMM1a pb ib m1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMM1b m1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMM1a pb ibd m1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMM1b m1 ibd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * PMOS reference diode: the unit of every PMOS current source (L = 2: matching, output resistance)
 XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * two ib-diode copies in series: about 0.46 ib into the PMOS cascode bias diode
-XMM2a pbc ib m2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMM2b m2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMM2a pbc ibd m2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMM2b m2 ibd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * PMOS cascode bias diode, W/L = 1/19: about 0.3 V of drain-source voltage for the top sources
 XMPCD pbc pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -90,39 +100,51 @@ XMSn17 an pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 * PMOS cascodes: W/L = 14 (0.6 uA/um as before), Vsg 0.3 V below the bias diode's; L = 1 for gain
 XMPC1 outp pbc ap vdd sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMPC2 outn pbc an vdd sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* NMOS cascodes: W/L = 28 (0.28 uA/um), Vgs about 0.62 V: folding nodes about 0.2 V above vss
+* NMOS cascodes: W/L = 28 (0.28 uA/um), Vgs about 0.62 V: folding nodes about 0.34 V above vss
+* (gate at the ib pin, 0.14 V above the ib diode)
 XMNC1 outp ib fp vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XMNC2 outn ib fn vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 * NMOS folding sinks, CMFB-controlled: 14 units of the vcmfb_ref replica (W=2 L=2, 1 uA each)
-* per side = half the tail + one top source at balance (13 + 8 units of 0.46 ib)
-XMKp1 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp2 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp3 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp4 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp5 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp6 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp7 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp8 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp9 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp10 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp11 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp12 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp13 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp14 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn1 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn2 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn3 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn4 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn5 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn6 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn7 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn8 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn9 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn10 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn11 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn12 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn13 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn14 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* per side = half the tail + one top source at balance (13 + 17 units of 0.46 ib), their sources
+* joined on kp / kn and degenerated by Rk below
+XMKp1 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp2 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp3 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp4 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp5 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp6 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp7 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp8 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp9 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp10 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp11 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp12 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp13 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp14 fp cmg kp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn1 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn2 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn3 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn4 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn5 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn6 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn7 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn8 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn9 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn10 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn11 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn12 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn13 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn14 fn cmg kn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink degeneration Rk, 10 kohm a side (two 20 kohm segments in parallel; 0.14 V at 14 uA, tt):
+* gm Rk about 2, so the sinks' drain noise current falls to 1/(1 + gm Rk)^2 (flicker about 1/9)
+* and with Rk's own 4kT/Rk the sinks' thermal noise current to about 0.4 of the plain sinks'; the
+* gate area on cmg is unchanged, so Cc still passes 0.7 of the output common mode. The vcmfb_ref
+* replica in hiplet_bias is one unit over 140 kohm (seven segments): the same drop at the same
+* current density
+XRkp1 kp vss vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRkp2 kp vss vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRkn1 kn vss vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRkn2 kn vss vss sky130_fd_pr__res_high_po w=0.35 l=19
 * ================= dynamic switched-capacitor CMFB =================
 * Cc 0.5 pF per side (15.66 um square): also the outputs' differential load in P2 (the control
 * node is a virtual ground for differential signals), which holds the outputs against the P2
@@ -137,14 +159,17 @@ XCrn crnc crno sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * P1: Cr across Cc. Output side at mid-rail: bootstrapped switches
 XSRpo vdd vss p1 p1_b outp crpo hiplet_bootsw
 XSRno vdd vss p1 p1_b outn crno hiplet_bootsw
-* control side (0.5 .. 0.7 V): small NMOS, it only moves 0.5 pF by a few mV
-XMRpc crpc p1 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnc crnc p1 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* P2: Cr charged between vcmo (bootstrapped, mid-rail) and vcmfb_ref (small NMOS)
+* control side (cmg level: 0.65 .. 0.83 V with the sinks' degeneration, 0.83 V at ss/-40 C/1.62 V):
+* NMOS in an isolated p-well (deep n-well on vdd) tied to vcmfb_ref, so no body effect: a plain
+* NMOS there (body at vss, Vt about 0.82 V) was nearly off and the common mode at valid went to
+* 716 mV at ss. W = 1 um: Vgs - Vt about 0.1 V at ss/-40 C/1.62 V; it only moves 0.5 pF by a few mV
+XMRpc crpc p1 cmc vcmfb_ref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRnc crnc p1 cmc vcmfb_ref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* P2: Cr charged between vcmo (bootstrapped, mid-rail) and vcmfb_ref (NMOS in the same isolated p-well)
 XSRpv vdd vss p2 p2_b vcmo crpo hiplet_bootsw
 XSRnv vdd vss p2 p2_b vcmo crno hiplet_bootsw
-XMRpr crpc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnr crnc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRpr crpc p2 vcmfb_ref vcmfb_ref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRnr crnc p2 vcmfb_ref vcmfb_ref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ================= integrator =================
 * input sampling in P1 (vin 0.45 .. 1.35 V): bootstrapped

@@ -4,51 +4,91 @@
 + sp sn gp gn cmc cmg
 
 * ================= OTA bias (as hiplet_int1) =================
-* ib diode: W/L = 1/8, its Vgs is the NMOS cascode bias (folding nodes near 0.2 V)
-XMI ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ib diode: W/L = 1/8, fed through Rup from the ib pin; the pin, Vgs + ib Rup, is the NMOS
+* cascodes' gate
+XMI ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Rup 140 kohm (seven 20 kohm segments): the cascode gates, and the folding nodes with them, rise
+* by ib Rup (0.14 V at tt), the drop across the sinks' degeneration; folding nodes about 0.34 V
+XRup1 ib rup1 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup2 rup1 rup2 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup3 rup2 rup3 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup4 rup3 rup4 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup5 rup4 rup5 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup6 rup5 rup6 vss sky130_fd_pr__res_high_po w=0.35 l=19
+XRup7 rup6 ibd vss sky130_fd_pr__res_high_po w=0.35 l=19
 * two ib-diode copies in series: about 0.47 uA into the PMOS reference diode
-XMM1a pb ib m1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMM1b m1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMM1a pb ibd m1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMM1b m1 ibd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * PMOS reference diode, unit W=2 L=2 (the same unit as every PMOS current source)
 XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * two ib-diode copies in series: about 0.47 uA into the PMOS cascode bias diode
-XMM2a pbc ib m2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMM2b m2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMM2a pbc ibd m2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMM2b m2 ibd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * PMOS cascode bias diode, W/L = 1/19: about 0.3 V of drain-source voltage for the top sources
 XMPCD pbc pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ================= OTA core =================
-* tail: 4 reference units (1.9 uA); INT2 settles 0.25 u1 + 0.125 FS, far less charge than INT1
+* tail: 3 reference units (1.4 uA at tt; 4 before, cut for the macro's current margin): INT2
+* settles 0.25 u1 + 0.125 FS, far less charge than INT1 (about 72 fC a side)
 XMT1 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT3 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT4 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* input pair, n-well tied to ts; W/L = 32 near weak inversion: gm about 16 uS at 0.93 uA
+* input pair, n-well tied to ts; W/L = 32 near weak inversion: gm about 16 uS at 0.93 uA, about
+* 12 uS at the 0.70 uA a side of the 3-unit tail
 XMP1 fp gp ts ts sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 fn gn ts ts sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* top current sources: 4 reference units each (1.9 uA, equal to the tail: no starving in slew)
+* top current sources: 3 reference units each (1.4 uA, equal to the tail: no starving in slew)
 XMSp1 ap pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSp2 ap pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSp3 ap pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSp4 ap pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSn1 an pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSn2 an pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSn3 an pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSn4 an pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS cascodes: the current density of hiplet_int1's (W/L = 3.3 at 1.9 uA)
+* PMOS cascodes: W/L = 3.3, sized at hiplet_int1's current density for 1.9 uA (1.4 uA now: a little
+* less Vsg)
 XMPC1 outp pbc ap vdd sky130_fd_pr__pfet_01v8 w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18
 XMPC2 outn pbc an vdd sky130_fd_pr__pfet_01v8 w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18
-* NMOS cascodes: the current density of hiplet_int1's (W/L = 6.6 at 1.9 uA), folding nodes ~0.2 V
+* NMOS cascodes: W/L = 6.6, sized at hiplet_int1's density for 1.9 uA (1.4 uA now), folding nodes ~0.34 V
 XMNC1 outp ib fp vss sky130_fd_pr__nfet_01v8 w=6.6 l=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
 XMNC2 outn ib fn vss sky130_fd_pr__nfet_01v8 w=6.6 l=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
-* NMOS folding sinks, CMFB-controlled: 3 units of the vcmfb_ref replica (W=2 L=2) per side for
-* 0.93 + 1.86 = 2.8 uA (the CMFB makes up the 7 % with a few mV on the control node)
-XMKp1 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp2 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp3 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn1 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn2 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn3 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS folding sinks, CMFB-controlled: 2 units of the vcmfb_ref replica (W=2 L=2) per side for
+* 0.70 + 1.40 = 2.09 uA, 1.046 uA a unit against the replica's 1.0 uA; each unit degenerated as
+* the replica is, by seven segments in series, each l = 18 um instead of 19 (134 kohm against
+* 140: the same drop, 0.14 V, at 4.6 % more current), so that vcmfb_ref stays the control voltage
+* these units need (with gm Rk about 2.6 a unit, 4.6 % of current left to the CMFB would cost
+* about 9 mV of output common mode)
+XMKp1 fp cmg kp1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRKp1_1 kp1 kp1_1 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp1_2 kp1_1 kp1_2 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp1_3 kp1_2 kp1_3 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp1_4 kp1_3 kp1_4 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp1_5 kp1_4 kp1_5 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp1_6 kp1_5 kp1_6 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp1_7 kp1_6 vss vss sky130_fd_pr__res_high_po w=0.35 l=18
+XMKp2 fp cmg kp2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRKp2_1 kp2 kp2_1 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp2_2 kp2_1 kp2_2 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp2_3 kp2_2 kp2_3 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp2_4 kp2_3 kp2_4 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp2_5 kp2_4 kp2_5 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp2_6 kp2_5 kp2_6 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKp2_7 kp2_6 vss vss sky130_fd_pr__res_high_po w=0.35 l=18
+XMKn1 fn cmg kn1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRKn1_1 kn1 kn1_1 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn1_2 kn1_1 kn1_2 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn1_3 kn1_2 kn1_3 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn1_4 kn1_3 kn1_4 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn1_5 kn1_4 kn1_5 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn1_6 kn1_5 kn1_6 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn1_7 kn1_6 vss vss sky130_fd_pr__res_high_po w=0.35 l=18
+XMKn2 fn cmg kn2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRKn2_1 kn2 kn2_1 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn2_2 kn2_1 kn2_2 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn2_3 kn2_2 kn2_3 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn2_4 kn2_3 kn2_4 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn2_5 kn2_4 kn2_5 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn2_6 kn2_5 kn2_6 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XRKn2_7 kn2_6 vss vss sky130_fd_pr__res_high_po w=0.35 l=18
 
 * ================= dynamic switched-capacitor CMFB =================
 * Cc 62.5 fF per side (5.44 um square): about 0.4 of the sinks' gate capacitance, as in INT1
@@ -63,16 +103,18 @@ XCrp crpc crpo sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 XCrn crnc crno sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 Ccrpb crpo vss 9.4f
 Ccrnb crno vss 9.4f
-* P1: Cr across Cc (output side bootstrapped, control side small NMOS)
+* P1: Cr across Cc (output side bootstrapped; control side small NMOS in an isolated p-well tied
+* to vcmfb_ref, as in hiplet_int1: the degenerated sinks put cmg near 0.83 V at ss/-40 C/1.62 V,
+* where an NMOS with its body at vss is nearly off)
 XSRpo vdd vss p1 p1_b outp crpo hiplet_bootsw
 XSRno vdd vss p1 p1_b outn crno hiplet_bootsw
-XMRpc crpc p1 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnc crnc p1 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* P2: Cr between vcmo (bootstrapped) and vcmfb_ref (small NMOS)
+XMRpc crpc p1 cmc vcmfb_ref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRnc crnc p1 cmc vcmfb_ref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* P2: Cr between vcmo (bootstrapped) and vcmfb_ref (small NMOS, same p-well)
 XSRpv vdd vss p2 p2_b vcmo crpo hiplet_bootsw
 XSRnv vdd vss p2 p2_b vcmo crno hiplet_bootsw
-XMRpr crpc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnr crnc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRpr crpc p2 vcmfb_ref vcmfb_ref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRnr crnc p2 vcmfb_ref vcmfb_ref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ================= integrator input: Cs2 =================
 * u1 sampled in P1 on the bottom plates (mid-rail: bootstrapped)
