@@ -15,7 +15,7 @@ from collections import defaultdict
 import klayout.db as db
 
 # ---- device list of blocks/hiplet_int1.spice (units repeated there, fingers here) ------------
-MIRROR = {"pb": 1, "ts": 26, "ap": 17, "an": 17}   # PMOS W=2 L=2 units: diode, tail, top sources
+MIRROR = {"pb": 1, "ts": 24, "ap": 18, "an": 18}   # PMOS W=2 L=2 units: diode, tail, top sources
 MIRROR_W, MIRROR_L = 2.0, 2.0
 SINKS = {"fp": 14, "fn": 14}                        # NMOS W=2 L=2 folding sinks, gate cmg
 SINK_W, SINK_L = 2.0, 2.0
@@ -27,7 +27,7 @@ PCAS_W, PCAS_L, PCAS_FINGERS = 14.0, 1.0, 2         # PMOS cascodes
 BIAS_W, BIAS_L = 0.5, 4.0                           # ib diode and its series copies
 PCD_W, PCD_L = 0.42, 8.0                            # PMOS cascode bias diode
 PREF_W, NREF_W, REF_L = 6.0, 2.0, 0.15              # reference switches
-CMSW_W, CMSW_L = 1.0, 0.15                          # CMFB control-side switches (isolated p-well)
+CMSW_W, CMSW_L = 4.0, 0.15                          # CMFB control-side switches (low-Vt)
 T1_W, T2_W, RS_W, SW_L = 1.0, 2.0, 0.42, 0.15       # top-plate and reset switches
 CS_SIDE, CI_UNITS = 17.17, 4                        # Cs1 unit (0.6 pF); Ci1 = 4 units
 CC_SIDE, CB_SIDE = 15.66, 7.0                       # Cc = Cr, boot capacitor
@@ -544,15 +544,11 @@ def int1(layout, sw):
            ("mos", ["s2_b", "vdd", "s2_b"], ["rst", "p2"], 0.42, 0.35),
            ("mos", ["vdd", "~xrs_o2m", "s2"], ["rst_b", "p2_b"], 0.84, 0.35), ntap],
           p=True, guard=True, low_order=["ap", "outp", "vdd", "outn", "an"])
-    # CMFB control-side switches: low-Vt NMOS in an isolated p-well tied to vcmfb_ref (deep
-    # n-well, its ring on vdd), so that they conduct at the sinks' control level (0.83 V at
-    # ss/-40 C/1.62 V) with no body effect
-    t.row([("iso", "vdd"), ("tap", "vcmfb_ref", 0.42),
-           ("mos", ["crpc", "cmc", "crnc"], ["p1", "p1"], CMSW_W, CMSW_L, "lvt"),
+    # NMOS switches: CMFB control side (low-Vt: they conduct at the sinks' control level, 0.83 V
+    # at ss/-40 C/1.62 V), top plates, reset, refn; hiplet_rstsw's NAND and NOR
+    t.row([ptap, ("mos", ["crpc", "cmc", "crnc"], ["p1", "p1"], CMSW_W, CMSW_L, "lvt"),
            ("mos", ["crpc", "vcmfb_ref", "crnc"], ["p2", "p2"], CMSW_W, CMSW_L, "lvt"),
-           ("well", "vdd"), ("tap", "vdd", 0.84)], low_order=["crpc", "cmc", "vcmfb_ref", "crnc"])
-    # NMOS switches: top plates, reset, refn; hiplet_rstsw's NAND and NOR
-    t.row([ptap, ("mos", ["tp", "vcmi", "tn"], ["p1e", "p1e"], T1_W, SW_L),
+           ("mos", ["tp", "vcmi", "tn"], ["p1e", "p1e"], T1_W, SW_L),
            ("mos", ["sp", "tp"], ["p2e"], T2_W, SW_L), ("mos", ["tn", "sn"], ["p2e"], T2_W, SW_L),
            ("mos", ["sp", "vcmi", "sn"], ["rst", "rst"], RS_W, SW_L),
            ("mos", ["brp", "refn", "brn"], ["dn", "dp"], NREF_W, SW_L), ptap,
@@ -561,16 +557,20 @@ def int1(layout, sw):
            ("mos", ["s2_b", "~xrs_a2m", "vss"], ["rst", "p2"], 0.42, 0.35),
            ("mos", ["s2", "vss", "s2"], ["rst_b", "p2_b"], 0.42, 0.35), ptap,
            ("res", "bp", "brp", RB_L), ("res", "bn", "brn", RB_L), ptap], guard=True,
-          low_order=["sp", "tp", "vss", "tn", "sn"])
+          low_order=["crpc", "sp", "tp", "vss", "tn", "sn", "crnc"])
     # Cs1/Ci1 array: each row holds one Cs unit at the centre and half of each side's Ci units,
     # p and n alternating (row B mirrors row A), vss dummies at both ends of each row
     unit = {"cip": (CS_SIDE, "sp", "outp"), "cin": (CS_SIDE, "sn", "outn"), "csp": (CS_SIDE, "tp", "bp"),
             "csn": (CS_SIDE, "tn", "bn"), "d": (CS_SIDE, "vss", "vss")}
-    for first, second, cs in (("cip", "cin", "csp"), ("cin", "cip", "csn")):
+    # channels: row B's are row A's upside down, so that the summing-node track at each channel's
+    # top edge (sn in row A, sp in row B) runs beside its own side's output track of the next row
+    # (outn, outp), the same coupling on both sides
+    low, high = ["outp", "bp", "vss", "bn", "outn"], ["sp", "tp", "vss", "tn", "sn"]
+    for first, second, cs, flip in (("cip", "cin", "csp", False), ("cin", "cip", "csn", True)):
         names = [first if k % 2 == 0 else second for k in range(CI_UNITS)]
         names = ["d"] + names[:CI_UNITS // 2] + [cs] + names[CI_UNITS // 2:] + ["d"]
-        t.mim_row([unit[n] for n in names], low_order=["outp", "bp", "vss", "bn", "outn"],
-                  high_order=["sp", "tp", "vss", "tn", "sn"])
+        t.mim_row([unit[n] for n in names], low_order=low[::-1] if flip else low,
+                  high_order=high[::-1] if flip else high)
     # CMFB capacitors Cc and Cr
     t.mim_row([(CC_SIDE, "cmc", "outp"), (CC_SIDE, "cmc", "outn"), (CC_SIDE, "crpc", "crpo"),
                (CC_SIDE, "crnc", "crno")],

@@ -1,0 +1,43 @@
+# int: with degenerated sinks the CMFB's control-side switches stopped conducting at ss
+
+**Seen.** After the sinks were degenerated (int-sink-degeneration.md), the wake bench at ss,
+`signoff sim signoff/hiplet.toml wake --corner ss --samples 0 -j 1 --schematic` (2026-12-24,
+-40 C, 1.62 V): cm_at_valid 716 mV (first wake), INT1's output common mode 0.47 to 0.72 V off
+at valid, INT2's up to 0.33 V; the DC operating points were right (noise bench at ss/-40 C:
+INT1's output common mode 3.5 mV from vcmo), so only the switched loop failed.
+
+**Cause.** The control node sits at vcmfb_ref, now the replica's Vgs plus its 0.11 V of
+degeneration: 0.826 V at ss/-40 C/1.62 V (operating point of the noise deck). The control-side
+switches (crpc/crnc to cmc in P1, to vcmfb_ref in P2) were NMOS W 0.42 um with the body at vss.
+On-resistance of an NMOS W 1 um, L 0.15 um at ss/-40 C with its gate at 1.62 V and 10 mV across
+it, ad-hoc ngspice op (2026-12-24):
+
+| node level | nfet_01v8, body vss | nfet_01v8, body = source | nfet_01v8_lvt, body vss | nfet_01v8_lvt, body = source |
+|---|---|---|---|---|
+| 0.80 V | 304 kohm | 21 kohm | 32 kohm | 7.2 kohm |
+| 0.85 V | 1.44 Mohm | 53 kohm | 123 kohm | 15 kohm |
+| 0.90 V | 9.1 Mohm | 157 kohm | 604 kohm | 41 kohm |
+| 0.95 V | 71 Mohm | 553 kohm | 3.4 Mohm | 144 kohm |
+
+Cr (0.5 pF) could not be refreshed within a phase.
+
+**Fixes tried** (schematic, wake at ss, samples 0; cm_at_valid is the worst of three wakes,
+first wake / second burst / supply ramp):
+
+1. nfet_01v8 W 1 um in an isolated p-well tied to vcmfb_ref: 328 / 14 / 6 mV.
+2. nfet_01v8_lvt W 1 um, same p-well: 149 / 10 / 5 mV. A waveform run (same deck, more nodes
+   saved) showed Cr's control plate left up to 0.6 V above vcmfb_ref at the end of P2 during the
+   first wake, and vcmfb_ref lifted from 0.83 to 0.94 to 0.98 V at each P2: the refresh
+   capacitors dump their charge into vcmfb_ref, whose degenerated replica is about 210 kohm
+   (three times the plain unit's).
+3. As 2 with W 4 um (INT2 W 1 um) and vcmfb_ref's decoupling 0.5 to 2 pF: 51 / 2.9 / 3.0 mV.
+4. As 3 with 4 pF and Cr 1.5 times Cc: 71 / 2.8 / 2.7 mV; with 2 pF and Cr 2 times Cc:
+   102 / 3.2 / 3.0 mV (more refresh charge, more lift).
+5. As 3 with a weak low-Vt tie from cmc to vcmfb_ref while both phases are low (two series
+   devices on p1_b and p2_b, W 0.42 um, L 2 um): 110 / 88 / 82 mV. Not kept.
+
+In runs 1 to 5 the first wake starts with INT1's outputs low (the power-down operating point
+puts the control node near vcmfb_ref's power-down value, 1.28 V, through the p-well's
+junctions), while the design before started with them high; the loop recovers from low
+outputs more slowly (four cycles with the output common mode near -0.4 V while the control node
+came down from 1.24 to 0.82 V).
