@@ -163,7 +163,8 @@ input divided by 20 or more, stay small, and the drivers give edges of a few ns,
   balance over the same 0.14 V of degeneration, has its common-mode feedback settle at vcmo when
   its control node sits at vcmfb_ref.
 - vcmi: 0.25 to 0.3 V (OTA input common mode); vcmo: 0.75 V (output common mode). Both
-  drive switched-capacitor loads: decoupled inside the block.
+  drive switched-capacitor loads: decoupled inside the block (2 pF each; vcmfb_ref 2 pF too,
+  since its degenerated replica is about 210 kohm and the CMFB's refresh charge lands on it).
 - bias_ok: high once the bias current is within range and a replica of OTA1's input
   stage at vcmi has its full tail current; low in power-down.
 
@@ -229,8 +230,8 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
 - CMFB: dynamic switched capacitor. Cc from each output to the control node; Cr = Cc across Cc
   in P1 (the holding phase, so Cr does not load the P2 settling) and recharged between vcmo
   (bootstrapped switch) and vcmfb_ref in P2. The control-side switches are low-Vt NMOS
-  (nfet_01v8_lvt) in an isolated p-well tied to vcmfb_ref: the control node sits near 0.83 V at
-  ss/-40 C/1.62 V, where a plain NMOS, with or without body effect, barely conducts. Cc is also the outputs' differential
+  (nfet_01v8_lvt, W 4 um in INT1, 1 um in INT2, body at vss): the control node sits near 0.83 V
+  at ss/-40 C/1.62 V, where a plain NMOS barely conducts (doc/notes/int-cmfb-switch-body-effect.md). Cc is also the outputs' differential
   load in P2, which holds the outputs against the P2 kick.
 - Integrator: bottom-plate sampling with early phases. P1: the Cs bottom plates sample inp/inn
   through bootstrapped switches, the top plates sit at vcmi and open first (p1e). P2: the top
@@ -249,7 +250,7 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
   P2 (bootstrapped: no common-mode charge). u2[n+1] = u2[n] + 0.25 u1[n] - 0.125 y FS.
 - rst high: differential short across the outputs (hiplet_rstsw), summing nodes tied to vcmi;
   the CMFB keeps running from the phases.
-- Sizes of INT1's OTA: tail 26 reference units, top sources 17 units per side (0.65 of the
+- Sizes of INT1's OTA: tail 24 reference units, top sources 18 units per side (0.75 of the
   tail: the cascodes never starve while the pair slews), sinks 14 units per side; pair W = 40,
   L = 0.5 (near weak inversion). The tail's slew of the 0.55 pC per side and the linear settling
   fit in 450 ns at ss/-40 C/1.62 V with the bias's own current there (ib1 0.76 uA). INT2: tail
