@@ -41,3 +41,19 @@ puts the control node near vcmfb_ref's power-down value, 1.28 V, through the p-w
 junctions), while the design before started with them high; the loop recovers from low
 outputs more slowly (four cycles with the output common mode near -0.4 V while the control node
 came down from 1.24 to 0.82 V).
+
+**Fix kept.**
+
+6. nfet_01v8_lvt W 4 um (INT2 W 1 um) with the body at vss, vcmfb_ref's decoupling 2 pF:
+   21.6 / 3.2 / 2.7 mV (schematic, ss). The power-down state now leaves the control node low and
+   the outputs high, as before the change. On the extracted cell (24 tail and 2 x 18 top-source
+   units): 24.1 mV at ss, but 42.9 mV at tt (the CMFB converged by about 0.7 a cycle from
+   outputs at vdd, against about 0.6 before the degeneration). Cr 1.5 times Cc gave 42.8 mV at
+   tt, vcmfb_ref's decoupling 0.5 pF 42.0 mV (ad-hoc copies of the wake deck at tt, extracted).
+7. vcmfb_ref from two replica units on 8 Iu (1 uA more; about 105 kohm) and 1 pF: 25.0 mV at tt
+   (same ad-hoc run). Kept.
+
+As committed (extracted INT1, `signoff sim signoff/hiplet.toml wake --corner tt --samples 0 -j 1`
+and `--corner ss`, 2026-12-24): cm_at_valid 25.3 mV at tt (9.6 and 9.7 mV in the second burst
+and the supply ramp), 12.8 mV at ss; t_valid 16.1 and 18.1 us. Before this step: 17.9 mV at tt.
+The margin at tt, 4.7 mV, is thin; a third replica unit would cost another 1 uA.
