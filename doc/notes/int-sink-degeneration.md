@@ -31,9 +31,12 @@ area on the CMFB's control node (the failure of int-low-noise-resize.md).
   int2-current-cut.md for its unit count).
 - The CMFB's control-side switches then sit about 0.14 V higher: int-cmfb-switch-body-effect.md.
 
-**Figures after** (2026-12-24; the bench's figures leave out resistors, so Rk's share is added
-from the same run's noise files; "new referral": the P2 sample alone scaled by (Cs + Ct)/Cs,
-taken here as 1.044, the value that turns the old row's 26.5 uV into 20.0 at the worst point).
+**Figures after** (2026-12-24). The bench's figures (benches/noise_post.py) count MOS devices
+of L >= 0.5 um only, so they leave Rk out, and so does the model, which takes its OTA noise
+through the same functions; Rk's share below was summed by hand from the same run's noise files
+(generators of the four res_high_po on kp and kn), not by a project script. "New referral": the
+P2 sample alone scaled by (Cs + Ct)/Cs, taken here as 1.044, the value that turns the old row's
+26.5 uV into 20.0 at the worst point.
 Commands: `signoff sim signoff/hiplet.toml noise --corner ff --at vdd=1.98 --at temp=85 -j 1`
 and `--corner ss --at vdd=1.62 --at temp=85`, with `--schematic` for the schematic rows.
 
