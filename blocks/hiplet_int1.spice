@@ -158,18 +158,18 @@ XCrn crnc crno sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XSRpo vdd vss p1 p1_b outp crpo hiplet_bootsw
 XSRno vdd vss p1 p1_b outn crno hiplet_bootsw
 * control side (cmg level: 0.65 .. 0.83 V with the sinks' degeneration, 0.83 V at ss/-40 C/1.62 V):
-* low-Vt NMOS, W = 4 um: about 30 kohm at 0.85 V at ss/-40 C/1.62 V (a plain NMOS W = 4 um:
-* 360 kohm, nearly off, and the common mode at valid went to 716 mV at ss); the charge each moves
-* in steady state is a few mV on 0.5 pF. The body stays at vss: with the p-well on vcmfb_ref the
-* power-down state left the control node high and the first wake's common mode recovered from
-* low outputs, 51 mV off at valid (doc/notes/int-cmfb-switch-body-effect.md)
-XMRpc crpc p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRnc crnc p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* P2: Cr charged between vcmo (bootstrapped, mid-rail) and vcmfb_ref (low-Vt NMOS as above)
+* NMOS, W = 4 um, in an isolated p-well (deep n-well on vdd) tied to vcmfb_ref, so no body
+* effect: about 13 kohm at 0.85 V and 35 kohm at 0.9 V at ss/-40 C/1.62 V, against 360 kohm and
+* 2.3 Mohm with the body at vss (W = 0.42 um there left the common mode at valid 716 mV off at
+* ss); the charge each moves in steady state is a few mV on 0.5 pF. hiplet_bias pulls vcmfb_ref,
+* and so the p-well, to vss in power-down, so that the p-well cannot lift the control node there
+XMRpc crpc p1 cmc vcmfb_ref sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRnc crnc p1 cmc vcmfb_ref sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* P2: Cr charged between vcmo (bootstrapped, mid-rail) and vcmfb_ref (NMOS in the same p-well)
 XSRpv vdd vss p2 p2_b vcmo crpo hiplet_bootsw
 XSRnv vdd vss p2 p2_b vcmo crno hiplet_bootsw
-XMRpr crpc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRnr crnc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRpr crpc p2 vcmfb_ref vcmfb_ref sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRnr crnc p2 vcmfb_ref vcmfb_ref sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ================= integrator =================
 * input sampling in P1 (vin 0.45 .. 1.35 V): bootstrapped

@@ -103,18 +103,18 @@ XCrp crpc crpo sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 XCrn crnc crno sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 Ccrpb crpo vss 9.4f
 Ccrnb crno vss 9.4f
-* P1: Cr across Cc (output side bootstrapped; control side low-Vt NMOS, W = 1 um, as in
-* hiplet_int1: the degenerated sinks put cmg near 0.83 V at ss/-40 C/1.62 V, where a plain NMOS
-* is nearly off)
+* P1: Cr across Cc (output side bootstrapped; control side NMOS, W = 1 um, in an isolated p-well
+* tied to vcmfb_ref, as in hiplet_int1: the degenerated sinks put cmg near 0.83 V at
+* ss/-40 C/1.62 V, where an NMOS with its body at vss is nearly off)
 XSRpo vdd vss p1 p1_b outp crpo hiplet_bootsw
 XSRno vdd vss p1 p1_b outn crno hiplet_bootsw
-XMRpc crpc p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRnc crnc p1 cmc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* P2: Cr between vcmo (bootstrapped) and vcmfb_ref (low-Vt NMOS as above)
+XMRpc crpc p1 cmc vcmfb_ref sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRnc crnc p1 cmc vcmfb_ref sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* P2: Cr between vcmo (bootstrapped) and vcmfb_ref (NMOS in the same p-well)
 XSRpv vdd vss p2 p2_b vcmo crpo hiplet_bootsw
 XSRnv vdd vss p2 p2_b vcmo crno hiplet_bootsw
-XMRpr crpc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRnr crnc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRpr crpc p2 vcmfb_ref vcmfb_ref sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRnr crnc p2 vcmfb_ref vcmfb_ref sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ================= integrator input: Cs2 =================
 * u1 sampled in P1 on the bottom plates (mid-rail: bootstrapped)

@@ -28,7 +28,7 @@ PCAS_W, PCAS_L, PCAS_FINGERS = 14.0, 1.0, 2         # PMOS cascodes
 BIAS_W, BIAS_L = 0.5, 4.0                           # ib diode and its series copies
 PCD_W, PCD_L = 0.42, 8.0                            # PMOS cascode bias diode
 PREF_W, NREF_W, REF_L = 6.0, 2.0, 0.15              # reference switches
-CMSW_W, CMSW_L = 4.0, 0.15                          # CMFB control-side switches (low-Vt)
+CMSW_W, CMSW_L = 4.0, 0.15                          # CMFB control-side switches (isolated p-well)
 T1_W, T2_W, RS_W, SW_L = 1.0, 2.0, 0.42, 0.15       # top-plate and reset switches
 CS_SIDE, CI_UNITS = 17.17, 4                        # Cs1 unit (0.6 pF); Ci1 = 4 units
 CC_SIDE, CB_SIDE = 15.66, 7.0                       # Cc = Cr, boot capacitor
@@ -38,7 +38,7 @@ RB_W, RB_L = 0.35, 19.0                             # res_high_po between Cs1 an
 LAYERS = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), psdm=(94, 20), nsdm=(93, 44), poly=(66, 20),
               licon=(66, 44), npc=(95, 20), li=(67, 20), mcon=(67, 44), m1=(68, 20), via=(68, 44),
               m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44), m4=(71, 20), capm=(89, 44),
-              rpm=(86, 20), polyres=(66, 13), lvtn=(125, 44),
+              rpm=(86, 20), polyres=(66, 13),
               m2label=(69, 5), m3label=(70, 5), m4label=(71, 5))
 
 SD = 0.42          # source/drain strip width
@@ -192,7 +192,7 @@ class Block:
 
     def row(self, items, p=False, x0=0.0, guard=False, low_order=None, high_order=None,
             high_extra=(), risers=False):
-        """items: ("mos", strips, gates, w, l[, "lvt"]), ("tap", net, h) or ("res", net, net, l); ("well", net) opens
+        """items: ("mos", strips, gates, w, l), ("tap", net, h) or ("res", net, net, l); ("well", net) opens
         an n-well for the PMOS islands and taps after it, ("sub",) closes it; ("iso", net) opens an
         isolated p-well for the NMOS islands and taps after it: a deep n-well whose n-well ring
         (net) goes on into the ("well", net) that must follow. guard: a tap strip under
@@ -235,10 +235,7 @@ class Block:
                 well, wx, p = (it[1], x, True) if it[0] == "well" else (None, x, False)
                 continue
             if it[0] == "mos":
-                xa = x
                 x, s, g = self.island(x, y0, it[1], it[2], it[3], it[4], p)
-                if it[5:] == ("lvt",):      # low-Vt NMOS: lvtn over the island, 0.2 um beyond it
-                    self.box("lvtn", xa - 0.2, y0 - 0.2, x + 0.2, y0 + it[3] + 0.2)
                 sterms += s
                 gterms += g
             elif it[0] == "res":
@@ -547,11 +544,16 @@ def int1(layout, sw):
            ("mos", ["s2_b", "vdd", "s2_b"], ["rst", "p2"], 0.42, 0.35),
            ("mos", ["vdd", "~xrs_o2m", "s2"], ["rst_b", "p2_b"], 0.84, 0.35), ntap],
           p=True, guard=True, low_order=["ap", "outp", "vdd", "outn", "an"])
-    # NMOS switches: CMFB control side (low-Vt: they conduct at the sinks' control level, 0.83 V
-    # at ss/-40 C/1.62 V), top plates, reset, refn; hiplet_rstsw's NAND and NOR
-    t.row([ptap, ("mos", ["crpc", "cmc", "crnc"], ["p1", "p1"], CMSW_W, CMSW_L, "lvt"),
-           ("mos", ["crpc", "vcmfb_ref", "crnc"], ["p2", "p2"], CMSW_W, CMSW_L, "lvt"),
-           ("mos", ["tp", "vcmi", "tn"], ["p1e", "p1e"], T1_W, SW_L),
+    # CMFB control-side switches: NMOS in an isolated p-well tied to vcmfb_ref (deep n-well, its
+    # ring on vdd), so that they conduct at the sinks' control level (0.83 V at ss/-40 C/1.62 V)
+    # with no body effect
+    t.row([("iso", "vdd"), ("tap", "vcmfb_ref", 0.42),
+           ("mos", ["crpc", "cmc", "crnc"], ["p1", "p1"], CMSW_W, CMSW_L),
+           ("mos", ["crpc", "vcmfb_ref", "crnc"], ["p2", "p2"], CMSW_W, CMSW_L),
+           ("well", "vdd"), ("tap", "vdd", 0.84)], low_order=["crpc", "cmc", "vcmfb_ref", "crnc"],
+          high_order=["p1", "p2", "vss"])
+    # NMOS switches: top plates, reset, refn; hiplet_rstsw's NAND and NOR
+    t.row([ptap, ("mos", ["tp", "vcmi", "tn"], ["p1e", "p1e"], T1_W, SW_L),
            ("mos", ["sp", "tp"], ["p2e"], T2_W, SW_L), ("mos", ["tn", "sn"], ["p2e"], T2_W, SW_L),
            ("mos", ["sp", "vcmi", "sn"], ["rst", "rst"], RS_W, SW_L),
            ("mos", ["brp", "refn", "brn"], ["dn", "dp"], NREF_W, SW_L), ptap,
