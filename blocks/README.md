@@ -229,8 +229,9 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
   folding nodes by the same 0.14 V. With ib at zero every mirror is off.
 - CMFB: dynamic switched capacitor. Cc from each output to the control node; Cr = Cc across Cc
   in P1 (the holding phase, so Cr does not load the P2 settling) and recharged between vcmo
-  (bootstrapped switch) and vcmfb_ref in P2. The control-side switches are low-Vt NMOS
-  (nfet_01v8_lvt, W 4 um in INT1, 1 um in INT2, body at vss): the control node sits near 0.83 V
+  (bootstrapped switch) and vcmfb_ref in P2. The control-side switches are NMOS (W 4 um in
+  INT1, 1 um in INT2) in an isolated p-well tied to vcmfb_ref, which hiplet_bias holds at vss in
+  power-down: the control node sits near 0.83 V
   at ss/-40 C/1.62 V, where a plain NMOS barely conducts (doc/notes/int-cmfb-switch-body-effect.md). Cc is also the outputs' differential
   load in P2, which holds the outputs against the P2 kick.
 - Integrator: bottom-plate sampling with early phases. P1: the Cs bottom plates sample inp/inn

@@ -15,9 +15,9 @@ segments of Rup; the NMOS cascodes, the bias stacks and the ib diode; the PMOS i
 own n-well on ts (16 fingers of 5 um, drain pairs in the order ABABBABA, both sides centred
 alike, dummies at both ends); the PMOS mirror (the reference diode, 24 tail units and 16 + 16
 top-source units, drain pairs common-centroid, dummies at both ends); the PMOS cascodes, the
-cascode bias diode, the refp switches and hiplet_rstsw's static short and gates; the NMOS
-switches (the CMFB's control side as low-Vt NMOS under an lvtn layer, W = 4 um; top plates,
-reset, refn), hiplet_rstsw's NMOS and the two res_high_po (w = 0.35 um, l = 19 um) between the
+cascode bias diode, the refp switches and hiplet_rstsw's static short and gates; the CMFB's control-side switches (NMOS, W = 4 um) in an
+isolated p-well on vcmfb_ref (a deep n-well whose n-well ring is on vdd); the NMOS
+switches (top plates, reset, refn), hiplet_rstsw's NMOS and the two res_high_po (w = 0.35 um, l = 19 um) between the
 Cs1 bottom plates and their reference switches; the Cs1/Ci1 array (two rows of seven 17.17 um
 MIM units: in each row one Cs1 unit at the centre, two Ci1 units of each side alternating about
 it, a vss dummy at each end, the second row the mirror of the first, so that Ci1p and Ci1n share

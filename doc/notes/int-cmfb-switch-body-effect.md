@@ -42,18 +42,22 @@ junctions), while the design before started with them high; the loop recovers fr
 outputs more slowly (four cycles with the output common mode near -0.4 V while the control node
 came down from 1.24 to 0.82 V).
 
-**Fix kept.**
+**Further runs with the low-Vt device** (not kept: nfet_01v8_lvt is outside the
+specification's four devices, nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po):
 
 6. nfet_01v8_lvt W 4 um (INT2 W 1 um) with the body at vss, vcmfb_ref's decoupling 2 pF:
-   21.6 / 3.2 / 2.7 mV (schematic, ss). The power-down state now leaves the control node low and
-   the outputs high, as before the change. On the extracted cell (24 tail and 2 x 18 top-source
-   units): 24.1 mV at ss, but 42.9 mV at tt (the CMFB converged by about 0.7 a cycle from
-   outputs at vdd, against about 0.6 before the degeneration). Cr 1.5 times Cc gave 42.8 mV at
-   tt, vcmfb_ref's decoupling 0.5 pF 42.0 mV (ad-hoc copies of the wake deck at tt, extracted).
-7. vcmfb_ref from two replica units on 8 Iu (1 uA more; about 105 kohm) and 1 pF: 25.0 mV at tt
-   (same ad-hoc run). Kept.
+   21.6 / 3.2 / 2.7 mV (schematic, ss). The power-down state then left the control node low and
+   the outputs high, as before the change. On the extracted cell: 24.1 mV at ss, 42.9 mV at tt
+   (the CMFB converged by about 0.7 a cycle from outputs at vdd, against about 0.6 before the
+   degeneration). Cr 1.5 times Cc gave 42.8 mV at tt, vcmfb_ref's decoupling 0.5 pF 42.0 mV
+   (ad-hoc copies of the wake deck at tt, extracted).
+7. As 6 with vcmfb_ref from two replica units on 8 Iu (1 uA more; about 105 kohm) and 1 pF:
+   25.0 mV at tt (ad-hoc), 25.3 / 12.8 / 21.6 mV at tt / ss / ff with signoff sim.
 
-As committed (extracted INT1, `signoff sim signoff/hiplet.toml wake --corner tt --samples 0 -j 1`
-and `--corner ss`, 2026-12-24): cm_at_valid 25.3 mV at tt (9.6 and 9.7 mV in the second burst
-and the supply ramp), 12.8 mV at ss; t_valid 16.1 and 18.1 us. Before this step: 17.9 mV at tt.
-The margin at tt, 4.7 mV, is thin; a third replica unit would cost another 1 uA.
+**Fix kept.** nfet_01v8 W 4 um (INT2 W 1 um) in an isolated p-well tied to vcmfb_ref (the
+first fix, wider), the two replica units and 1 pF of 7, and vcmfb_ref held at vss in power-down
+by an NMOS on en_b in hiplet_bias, so that the p-wells cannot lift the control nodes there (the
+cause of the low outputs at the first wake in fixes 1 to 5). Extracted INT1, `signoff sim
+signoff/hiplet.toml wake --corner tt --samples 0 -j 1` (and ff, ss), 2026-12-24, first wake /
+second burst / supply ramp: tt 9.7 / 11.1 / 10.3 mV, ff 10.2 / 10.1 / 17.3 mV, ss: see the
+report of this step. Before this step: 17.9 mV at tt (worst).
