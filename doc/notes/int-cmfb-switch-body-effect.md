@@ -61,3 +61,10 @@ cause of the low outputs at the first wake in fixes 1 to 5). Extracted INT1, `si
 signoff/hiplet.toml wake --corner tt --samples 0 -j 1` (and ff, ss), 2026-12-24, first wake /
 second burst / supply ramp: tt 9.7 / 11.1 / 10.3 mV, ff 10.2 / 10.1 / 17.3 mV, ss: see the
 report of this step. Before this step: 17.9 mV at tt (worst).
+
+**Left.** The row int1_cm (`signoff run signoff/hiplet_int1.toml -j 1`, 2026-12-24, SIGNOFF PASS,
+extracted) reads 16.3 / 18.8 / 17.6 mV at tt / ss / ff against 2.6 mV before this step, and the
+wake bench's second burst and supply ramp sit near 10 mV at every corner where they were near
+3 mV: a steady common-mode offset of about 10 mV. The likely cause, not yet separated by a run,
+is the charge that the four W = 4 um control-side switches inject onto the control node at each
+edge (about ten times that of the W = 0.42 um switches before); W = 2 um would halve it.
