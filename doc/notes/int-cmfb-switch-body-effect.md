@@ -68,3 +68,14 @@ wake bench's second burst and supply ramp sit near 10 mV at every corner where t
 3 mV: a steady common-mode offset of about 10 mV. The likely cause, not yet separated by a run,
 is the charge that the four W = 4 um control-side switches inject onto the control node at each
 edge (about ten times that of the W = 0.42 um switches before); W = 2 um would halve it.
+
+The row cm_at_valid_mismatch is missed: `signoff sim signoff/hiplet.toml wake --corner tt
+--samples 3 -j 2` (2026-12-24, extracted INT1, the design as committed) gives 6.8 / 1.2 / 7.2 mV
+(sample 1), 37.1 / 33.3 / 37.7 mV (sample 2) and 6.9 / 9.6 / 7.4 mV (sample 3) against 30 mV
+(19.1 mV worst before this step). Sample 2 carries a steady offset in every wake, and its vcmo
+sits at 0.793 V against 0.747 V nominal. Not yet run down: with the sinks degenerated, a given
+mismatch between the sinks' needed current and the replica's moves the control node, and so the
+output common mode, about 2.5 times as far as before (gm Rk about 1.5), so the mirror copies
+that set INT1's PMOS currents (XMM1, XMM2 and the ib diode, W 0.5 um, L 4 um each) and the
+replica units are the first suspects. An ad-hoc rerun of that sample with W = 2 um control-side
+switches drew a different mismatch (vcmo 0.747 V), so it says nothing.
