@@ -23,7 +23,11 @@ the sink count move together.
 
 **Runs.** `signoff sim signoff/hiplet.toml dc --corner tt -j 1` (2026-12-24, INT1 extracted):
 with change 1 and INT1 at 24 + 2 x 18 units, i_active_ua 47.38, ones_density 0.75 (met);
-with both changes: see the README's results table of this step.
+with both changes and the second replica unit in hiplet_bias (8 Iu into vcmfb_ref, 1 uA more,
+int-cmfb-switch-body-effect.md): i_active_ua 46.31 (control-side switches low-Vt, a version not
+kept) and 46.64 (the deck's own figure with the switches in their isolated p-well; that run's
+post step stopped on the model's characterisation, see the same note), 2.0 to 2.3 uA under the
+48.6 uA before.
 
 **Bench expectations.** The stab bench checks INT2's supply over its bias input against
 0.46 x 14 = 6.44 within 15 %; with 11 units it reads 4.96 (-23 %) and prints ERROR, so the
