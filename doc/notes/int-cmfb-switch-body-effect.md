@@ -79,3 +79,11 @@ output common mode, about 2.5 times as far as before (gm Rk about 1.5), so the m
 that set INT1's PMOS currents (XMM1, XMM2 and the ib diode, W 0.5 um, L 4 um each) and the
 replica units are the first suspects. An ad-hoc rerun of that sample with W = 2 um control-side
 switches drew a different mismatch (vcmo 0.747 V), so it says nothing.
+
+The power-down pull-down on vcmfb_ref was first W 0.42 um, L 0.5 um; with it the dc bench's
+post step stopped (the model's INT1 characterisation deck found no operating point), with
+L = 4 um that deck converges (ad-hoc run of the same deck). Wake at tt with L = 4 um (`signoff
+sim signoff/hiplet.toml wake --corner tt --samples 0 -j 1`, extracted, 2026-12-24): 9.4 / 10.8 /
+9.6 mV. An ad-hoc copy of the tt wake deck with no pull-down at all gave 12.3 / 11.4 / 9.9 mV,
+so with the two replica units the pull-down is a margin, not the fix; ss and ff were run with
+the L = 0.5 um device only.
