@@ -87,3 +87,10 @@ sim signoff/hiplet.toml wake --corner tt --samples 0 -j 1`, extracted, 2026-12-2
 9.6 mV. An ad-hoc copy of the tt wake deck with no pull-down at all gave 12.3 / 11.4 / 9.9 mV,
 so with the two replica units the pull-down is a margin, not the fix; ss and ff were run with
 the L = 0.5 um device only.
+
+Open at the end of this step: `signoff sim signoff/hiplet.toml dc --corner tt -j 1` on the design
+as committed (L = 4 um pull-down, 2026-12-24) prints ones_density 0.75 and i_active_ua 46.64 in
+its own deck, but its post step stops again on the model's INT1 characterisation deck (no
+operating point: source stepping failed), so the dc rows and the model bench give no figure;
+the ad-hoc check of that deck with L = 4 um was cut short by a time limit and proved nothing.
+The last design on which the post step and the model ran is the low-Vt one (not kept).
