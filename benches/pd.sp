@@ -33,9 +33,15 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 * operating point by Newton from the power-down state of the macro's own nets (sequencer
 * outputs, bias currents and flag low) with up to 1000 iterations: at ss/85 C/1.98 V the
 * default start fails, and gmin stepping lands on a false point (sequencer outputs at
-* mid-rail, 0.18 A) whose slow relaxation was read as power-down current
+* mid-rail, 0.18 A) whose slow relaxation was read as power-down current. The common-mode
+* presets' hold low (en low) and the CMFB control nodes at 0 V likewise: with the presets in the
+* macro and no such start, at ss/85 C/1.62 V gmin stepping landed on a point with the presets'
+* logic at mid-rail and vcmfb_ref at 0.76 V, which relaxed over the whole run (0.59 uA early,
+* 0.34 uA late; doc/notes/pd-false-operating-point-preset.md)
 .nodeset v(xdut.clk_en)=0 v(xdut.rst)=0 v(xdut.rst_b)={vdd} v(valid)=0 v(xdut.bias_ok)=0
 + v(xdut.clk_seq)=0 v(xdut.ib1)=0 v(xdut.ib2)=0
++ v(xdut.xpre1.hold)=0 v(xdut.xpre1.hold_b)={vdd} v(xdut.xpre2.hold)=0 v(xdut.xpre2.hold_b)={vdd}
++ v(xdut.c1)=0 v(xdut.c2)=0
 .options bypass=1 klu itl1=1000
 .tran 5n 12u 0 20n
 
