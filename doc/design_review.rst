@@ -3,7 +3,8 @@ Hiplet design review table
 
 Each finding of the plan's design review (R1 to R9), of the review of the first cut (R10 to
 R14 and its lesser points), of the second review of the plan (C1 to C3) and of the review of the
-drawn first integrator (R15 to R20, open: to be repaired in the step after the model), with its failing
+drawn first integrator (R15 to R20) and of the review of the model, the logic and the datasheet
+(R21 to R24, L13), with its failing
 case, its severity, the fix (or the reason for none), and the test or run of this project
 that covers it, with its state. "Runs in CI" means the bench is a row of
 ``signoff run signoff/hiplet.toml`` (or ``signoff/hiplet_int1.toml``) at the corners the row
@@ -194,11 +195,18 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        output common mode 205 mV above vcmo when int_rst falls, 35.4 mV off at valid, 51.5 mV
        in sample 1), because the OTAs are biased while the phases that run the CMFB are gated
      - high
-     - open: to be repaired in the step after the model (the CMFB settled before int_rst falls:
-       phases or the CMFB refresh running from bias_ok, outputs clamped to vcmo while gated, or
-       a common-mode-good count)
-     - none yet: the sleep bench prints no cm_err_mv and no row holds it; the locked row
-       cm_at_valid is judged by the wake bench, which starts from a DC operating point
+     - a common-mode preset (blocks/hiplet_cmpre.spice, one for each integrator): from en's rise
+       until clk_en each output reaches its CMFB control node through a limiter fed by a copy of
+       the bias current, so Cc starts from about vcmo - vcmfb_ref instead of outputs at vdd and
+       nothing moves before the bias runs (doc/notes/int-cm-wake-from-vdd.md). Tried and not
+       kept: the phases from bias_ok (doc/notes/seq-phases-from-bias-ok.md); the preset as a
+       direct tie, which took vcmi and the summing nodes to -0.7 V for 0.2 us
+       (doc/notes/cmpre-direct-tie-below-ground.md). t_valid is not lengthened
+     - the sleep bench prints cm_err_mv as the wake bench defines it (the lines shared in
+       benches/measure_cm.inc, tested in tests/test_sleep_measure.py) and v_min, the lowest of
+       vcmi and the summing nodes; rows sleep_cm_at_valid (every corner),
+       sleep_cm_at_valid_mismatch (3 samples at tt) and sleep_v_min (at least -0.2 V, every
+       corner). Runs in CI: sleep cm_err_mv 1.83 to 3.86 mV over tt, ss and ff (worst ff) and 2.62 to 6.21 mV with the three samples at tt; sleep_v_min 0.0075 V (ff) against -0.2 V; the wake bench's cm_at_valid 4.02 to 5.17 mV and 3.46 to 6.05 mV with its samples, t_valid 17.08 us at ss (17.97 before: bias_ok meets the clock an edge earlier).
    * - R16
      - the Cs1/Ci1 array is not common-centroid (Cs1p in row A only, Cs1n in row B only; no
        dummy row above or below)
@@ -232,12 +240,14 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
    * - R20
      - the 78 dB row has about half a dB of margin with the measured OTA1 noise
      - high
-     - open: to be repaired in the step after the model (lower OTA1 noise without more current);
-       the model now measures the margin
-     - model bench (rows sndr_peak, sndr_peak_stretch) at the worst corner with 3 samples,
-       its noise terms from the noise characterisation it runs itself; runs in CI: 78.72 dB at
-       ff/85 C/1.62 V sample 1 in the run the README names, 0.72 dB of margin against the 2 dB the
-       review asks (open); the noise rows stay missed after three recorded attempts
+     - open. A project row sndr_peak_margin holds the model's peak SNDR to 80 dB at the locked
+       row's points, and i_active_margin the current to 47.5 uA at tt. The fourth noise attempt,
+       OTA1's sinks degenerated in res_high_po with the current moved from INT2 (13 uV thermal
+       and 13 uV flicker, about 81 dB in the model, 46.6 uA), is recorded on a branch and not
+       taken: it misses the locked cm_at_valid_mismatch (37.7 mV) and the model's
+       characterisation finds no operating point on it (doc/notes/int-ota1-degenerated-rebuild.md)
+     - model bench (rows sndr_peak, sndr_peak_margin, sndr_peak_stretch) at the worst corner with
+       3 samples; dc bench (i_active_margin); noise bench. Runs in CI: sndr_peak 78.68 dB at ff/85 C/1.98 V sample 1 (24 points 78.68 to 80.27 dB); sndr_peak_margin missed at 19 of its 24 points and i_active_margin missed (48.58 uA), both in signoff/pending; the noise rows missed (19.87 uV thermal at ff/85 C/1.98 V, 28.27 uV flicker at ss/85 C/1.62 V).
    * - L6
      - one-sided couplings onto INT1's summing nodes in the extraction (p2_b to sp 6.6 fF with
        nothing matching on sn, crpc to sn 14.7 fF, outp to sn 12.5 fF against outn to sp 6.6 fF)
@@ -270,7 +280,12 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        judged once; ``signoff run`` leaves one core over where there are more than two
      - .ci/run prints the sum: 9,318 s = 2.59 h in the CI run the README names (commit
        c346e98, 1469 s), against 13,490 s = 3.75 h in the run of 2feace0
-       (doc/notes/ci-sim-time-over-aim.md). How long a 2-core machine takes was not run.
+       (doc/notes/ci-sim-time-over-aim.md). How long a 2-core machine takes was not run. In the step
+       after the model (aim now 1.5 h at the README's speed, dcneg at tt about 350 s): dc and
+       dcneg stop one cycle past the last counted cycle, the offset bench's maximum step is 20
+       ns, the model's comparator search is shorter; the settle and gain pre-conditioning and the
+       whole-modulator tolerances were tried and not kept (doc/notes/bench-ci-time.md, third
+       step). @L9CI@
    * - L10
      - the README said the whole-modulator runs hold hiplet_bootsw extracted, but only the
        copies inside the flat extracted hiplet_int1 are; INT2 brings the schematic switch
@@ -294,3 +309,66 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - open: the routed count gives about 0.39 uA at ff/85 C/1.98 V against 0.281 uA (still
        under the 1 uA row); the pd bench was not changed (doc/notes/flow-figures.md)
      - the flow bench's run of 2026-12-24 (not a row)
+   * - R21
+     - peak SNDR is measured from 78 Hz, not 20 Hz (2^16 samples, the window's DC lobe of 4
+       bins); the same parameters at 2^18 samples read 0.4 to 0.85 dB lower
+     - high
+     - the model bench's record is 2^18 samples with the tone on bin 257 (1003.9 Hz), so the band
+       starts at 23.4 Hz; model/sndr.py refuses a record whose band cannot start within one bin
+       of 20 Hz; the model's 1/f generator is scaled to 20 Hz to 4 kHz at that length
+       (doc/notes/model-band-from-20hz.md)
+     - tests/test_sndr.py: 1/f noise of known power in 20 Hz to 4 kHz read within 10 % (0.988 of
+       it, eight records averaged), the model's own flicker generator 0.993, 2^16 and 2^17
+       samples refused. sndr_peak rerun at its 24 points in CI: 78.68 to 80.27 dB over the 24 points, worst ff/85 C/1.98 V sample 1 (78.72 dB at ff/85 C/1.62 V sample 1 before, measured from 78 Hz with the old thermal referral).
+   * - R22
+     - OTA1's thermal noise referred as for a reset integrator ((1 + r)^2 t2 + r^2 t1)/OSR; the
+       summing node is never reset, so the P1 sample enters only as a first difference
+     - medium
+     - benches/noise_post.py and the model's characterisation take the P2 sample alone, scaled
+       by (Cs + Ct)/Cs: Cs + Ct = Ci (1/b2 - 1/b1) from the feedback factors, Cs = a1 Ci from the
+       step (model) or from the netlist's MIM area (noise bench); a resistor counts as OTA1's
+       unless a terminal of it is on a MIM plate (doc/notes/model-ota-noise-referral.md)
+     - tests/test_noise_referral.py: a charge-level integrator with Cp/Cs = 0.4 inside the ideal
+       loop agrees with the referral within 0.04 dB, the old expression is 2.5 dB away. The
+       noise rows and sndr_peak rerun in CI: ota1_noise_thermal 18.51 to 19.87 uV (26.4 uV worst with the old expression), ota1_noise_flicker 22.79 to 28.27 uV (unchanged).
+   * - R23
+     - model_error cannot fail: the ones density over 192 cycles is set by the input, not the
+       loop's parameters (the planted Ci1 fault moves it by one count)
+     - medium
+     - a project row model_state on the dc run (model/dc_post.py): the model's integrator
+       equations stepped one cycle from the transistors' u1 and u2 at each P1 end with the
+       comparator's own bit, against the transistors' at the next P1 end, worst over the 192
+       counted cycles; limit 1.5 mV from what the model leaves out (switch charge 0.5 mV,
+       parameters 0.6 mV, the transient's tolerance 0.35 mV). Run from the release, as the
+       review asked, the model drifts by -36 mV (u1) and -884 mV (u2) by the last cycle, since
+       nothing holds its state to the transistors': that run is printed as info
+       (doc/notes/model-state-row.md)
+     - tests/test_dc_post.py: a canned waveform from the ideal equations (tests/cases/, with its
+       generator) passes, 1 % of a1 error fails (3.4 mV), a missing vector or a y that disagrees
+       with bs fails. The planted fault int1_ci1_missing_unit does not fail it (0.512 mV on a
+       patched copy at tt, 2026-12-24): the post script characterises the faulty netlist and the
+       model agrees with it; model_a1 catches that fault (a listed miss: no [[fault]] entry, each
+       would rerun a whole-modulator run at every corner). Runs in CI: model_state 0.385 to 1.400 mV over tt, ss and ff (worst ss) against 1.5 mV.
+   * - L13
+     - the model review's lesser points: the settling law never slews (its slew rate was the
+       wrong-way kick's 42 V/us); sndr_peak_db the best of three four-draw estimates; INT2's
+       a2, b2 and Cs2 typed in; the datasheet gives no decimator response; `make main` took 13.8
+       minutes on a loaded machine
+     - low
+     - the slew rate is the chord of the step's recovery after the kick, 10 % to 40 % of the
+       way (7.0 to 10.4 V/us; doc/notes/model-settling-slew.md); sndr_peak_db is the best of a
+       fixed grid of -6 to -1 dBFS in 0.5 dB, each point with the same six draws
+       (doc/notes/model-peak-grid.md); INT2's b2, Ci2 and its hold and integrate factors from
+       its own part of the integrators' deck, a2 from its netlist's areas
+       (doc/notes/model-int2-parameters.md); the decimator's response and the README's `make
+       main` time are open for the next step
+     - tests/test_characterise.py (a synthetic step with a known slew and a kick),
+       tests/test_model_bench.py; the model bench in CI. Not done: the decimator's response in
+       the datasheet
+   * - R24
+     - power-on cannot show a sequencer starting at random (the co-simulated flops start reset;
+       bias_ok follows the supply to about 0.7 V early in a ramp)
+     - high
+     - open: the next step's (bias_ok qualified low at low supply; the logic bench started from
+       random flop states)
+     - none yet: the logic bench drives bias_ok from unknown to 0 only

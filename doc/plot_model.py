@@ -27,14 +27,19 @@ def main(path, out_dir="doc"):
     rec = json.loads(Path(path).read_text())
     out = Path(out_dir)
     pts = rec["sndr_vs_amplitude"]
-    amp = np.array([p["dbfs"] for p in pts])
-    sndr = np.array([p["sndr_db"] for p in pts])
     peak = rec["peak"]
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
-    ax.plot(amp, sndr, "o-", ms=4)
+    # the coarse sweep (one noise draw a point) and the grid around the peak (its draws averaged)
+    for draws, style, name in ((1, "o-", "one draw"), (None, "^-", "grid, draws averaged")):
+        sel = sorted((p for p in pts if (p["draws"] == 1) == (draws == 1)), key=lambda p: p["dbfs"])
+        if sel:
+            n = sel[0]["draws"]
+            ax.plot([p["dbfs"] for p in sel], [p["sndr_db"] for p in sel], style, ms=4,
+                    label=name if draws == 1 else f"grid, {n} draws averaged")
     ax.plot([peak["dbfs"]], [peak["sndr_db"]], "rs", ms=6,
             label=f"peak {peak['sndr_db']:.1f} dB at {peak['dbfs']:.1f} dBFS")
     ax.axhline(78, color="gray", ls="--", lw=0.8, label="row sndr_peak, 78 dB")
+    ax.axhline(80, color="gray", ls=":", lw=0.8, label="row sndr_peak_margin, 80 dB")
     ax.set_xlabel("input amplitude (dBFS, FS = 0.9 V differential)")
     ax.set_ylabel("SNDR, 20 Hz to 4 kHz (dB)")
     ax.set_title(label(rec), fontsize=9)

@@ -206,6 +206,15 @@ seconds below are loaded times; the timepoint and iteration counts are not).
   `signoff sim signoff/hiplet.toml dcneg --corner tt`: ones_density 0.25521 (the same), i_active
   48.543 uA against 48.547, u1cm 0.74777 V against 0.74742 (the stop adds a breakpoint, and the
   steps after it fall elsewhere).
+- offset, maximum step 20 ns in place of 5 ns (benches/measure_offset.inc; u1 is read in mid-P1,
+  where the integrator has settled): `signoff sim signoff/hiplet.toml offset -j 3` at tt with its
+  three samples, 506 s summed against 620 s for the same three runs with 5 ns (both loaded);
+  a1 the same to five digits, ratio_err_pct -0.138928 against -0.138983 % (sample 3),
+  vos_int1_mv 5.6750 against 5.6752 mV, vos_ota1_mv the same (an operating point).
+- the model's characterisation runs the comparator's offset search with 9 transients at reltol
+  1e-5 in place of 11 at 1e-6 (doc/notes/model-peak-grid.md): 10.4 s against 14.1 s at ss 85 C
+  1.62 V, the offset 5.0 against 5.75 mV (the model takes it as the quantiser's threshold on u2,
+  where 2 mV moves nothing).
 
 **Tried and not kept.**
 - settle, the three input common modes in one transient (the first step as before, each later
@@ -239,12 +248,6 @@ seconds below are loaded times; the timepoint and iteration counts are not).
 (dc, dcneg, wake, sleep: about 3,500 s) spend their time at the clock edges (about 110 of the
 134 timepoints of a converting cycle lie within 40 ns of an edge) on 663 transistors, most of them
 the repeated units of the two OTAs, and their tolerances are where the rows' accuracy comes from.
-- offset, maximum step 20 ns in place of 5 ns (benches/measure_offset.inc; u1 is read in mid-P1,
-  where the integrator has settled): `signoff sim signoff/hiplet.toml offset -j 3` at tt with its
-  three samples, 506 s summed against 620 s for the same three runs with 5 ns (both loaded);
-  a1 the same to five digits, ratio_err_pct -0.138928 against -0.138983 % (sample 3),
-  vos_int1_mv 5.6750 against 5.6752 mV, vos_ota1_mv the same (an operating point). Kept.
-
 The other block benches, `signoff sim signoff/hiplet.toml clkgen startup stab noise switch comp
 comp_offset pd offset -j 3` (2026-12-24, loaded): clkgen 12 runs 333 s, switch 12 runs 280 s,
 stab 12 runs 192 s, comp 3 runs 181 s, noise 12 runs 143 s, startup 12 runs 140 s (its fault
