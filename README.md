@@ -10,7 +10,9 @@ The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_
 res_high_po: a fully differential folded-cascode OTA with dynamic switched-capacitor
 common-mode feedback in two bottom-plate-sampled integrators, a StrongARM comparator, a
 beta-multiplier bias with start-up, power-down and a bias-good flag, a non-overlapping clock
-generator with early phases, and a SystemVerilog wake-up sequencer co-simulated in Icarus.
+generator with early phases, a common-mode preset that holds each integrator's outputs on its
+common-mode feedback until the phases start, and a SystemVerilog wake-up sequencer
+co-simulated in Icarus.
 A Python model of the loop's errors and noise (model/), with its parameters from block
 simulations at each corner, gives the peak SNDR; a sinc3 decimator to 8 kHz PCM (rtl/, on its
 own supply) and the datasheet (`doc/datasheet.md`) come with it.
@@ -22,6 +24,7 @@ own supply) and the datasheet (`doc/datasheet.md`) come with it.
  clk --> [CLKGEN: clk AND en, clk_en gate, non-overlap P1/P2, early P1e/P2e] --> switches
  en  --> [BIAS: beta-multiplier, start-up, power-down, vcmi, vcmo, vcmfb_ref, bias_ok]
  en, bias_ok, clk_seq --> [SEQ (SystemVerilog)] --> clk_en, int_rst, valid
+ en, clk_en --> [CMPRE x2: outputs held on the CMFB control node from en until clk_en]
 ```
 
 Blocks, ports and the contracts between them: `blocks/README.md`. The plan behind them is

@@ -9,12 +9,14 @@ comes with it as synthesisable logic.
 State of this datasheet: every figure names the run that made it; figures that are not met,
 and parts that are not built, are said so in place and listed in `signoff/pending`.
 
-Every figure below, unless it names another run, comes from `.ci/run` on a fresh clone of commit c346e98, 2026-12-24
+Every figure below, unless it names another run, comes from `.ci/run` on a fresh clone of commit 902d4fa, 2026-12-24
 (`signoff run` on `signoff/hiplet.toml` and `signoff/hiplet_int1.toml`; the README's results
 table gives the same run in full). Met: every limit of the specification but the two stretch
-goals. Not met: the stretch goals (84 dB SNDR, 200 nA power-down) and two budgets of the plan for
-OTA1's noise (project rows, missed after three recorded attempts); open design-review findings
-are listed at the end.
+goals. Not met: the stretch goals (84 dB SNDR, 200 nA power-down), two budgets of the plan for
+OTA1's noise (project rows, missed after four recorded attempts) and two margin rows of the
+project (2 dB over the SNDR limit, 5 % under the current limit); open design-review findings
+are listed at the end. The peak SNDR is measured from 20 Hz with OTA1's thermal noise referred
+by charge balance (design review R21, R22); earlier datasheets measured from 78 Hz.
 
 ## Block diagram
 
@@ -73,18 +75,18 @@ loads. No trim.
 
 | parameter | condition | limit | worst | at | source |
 |---|---|---|---|---|---|
-| Peak SNDR, 20 Hz to 4 kHz | 1 kHz sine, ss and ff at both supply and temperature ends, 3 mismatch samples | >= 78 dB | 78.72 dB at -4 dBFS | ff, 85 C, 1.62 V, sample 1 | model |
-| Peak SNDR (stretch) | the same | >= 84 dB | 78.72 dB | the same | model: missed |
-| Ones density, DC +0.5 FS | 192 cycles after valid, every corner | 0.72 to 0.78 | 0.755 | tt, ss, ff alike | transistors (INT1 extracted) |
+| Peak SNDR, 20 Hz to 4 kHz | 1 kHz sine, ss and ff at both supply and temperature ends, 3 mismatch samples | >= 78 dB | 78.68 dB at -3.5 dBFS | ff, 85 C, 1.98 V, sample 1 | model |
+| Peak SNDR (stretch) | the same | >= 84 dB | 78.68 dB | the same | model: missed |
+| Ones density, DC +0.5 FS | 192 cycles after valid, every corner | 0.72 to 0.78 | 0.755 | ss and ff (tt 0.750) | transistors (INT1 extracted) |
 | Ones density, DC -0.5 FS | typical | 0.22 to 0.28 | 0.255 | tt | transistors (INT1 extracted) |
 | Model against transistors | ones density on the DC run, every corner | <= 0.02 | 0.0052 | ss, ff | model and transistors |
 | First integrator settling to 0.05 % | full-scale step, input CM 0.85 to 0.95 V, ss and ff at the ends | <= 450 ns | 361 ns | ss, -40 C, 1.62 V | extracted |
 | OTA DC gain with its integrator load | every corner and end | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted |
-| Active supply current | typical, converting | <= 50 uA | 48.6 uA (87.5 uW at 1.8 V) | tt | transistors (INT1 extracted) |
+| Active supply current | typical, converting | <= 50 uA | 48.58 uA (87.4 uW at 1.8 V) | tt | transistors (INT1 extracted) |
 | Power-down current | 85 C, clock running, every process, both supplies; with the sequencer's library leakage | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | transistors + 100 C Liberty |
 | Power-down current (stretch) | the same | <= 0.2 uA | 0.281 uA | the same | missed |
-| Wake-up: valid after en | first wake, re-wake after 2 us off, supply ramp with en high; every corner | <= 25 us | 17.97 us | ss | transistors (INT1 extracted) |
-| Integrators' common mode at valid | the same wakes; and with 3 mismatch samples at tt | within 30 mV | 17.9 mV; 19.1 mV | tt; tt sample 3 | transistors (INT1 extracted) |
+| Wake-up: valid after en | first wake, re-wake after 2 us off, supply ramp with en high; every corner | <= 25 us | 17.08 us | ss | transistors (INT1 extracted) |
+| Integrators' common mode at valid | the same wakes; and with 3 mismatch samples at tt | within 30 mV | 5.17 mV; 6.05 mV | ff; tt sample 2 | transistors (INT1 extracted) |
 | bs or valid high while en low | every corner | 0 cycles | 0 | all | transistors |
 | Phase margin, INT1 differential / CM loop | both phases, every corner and end | >= 60 / 45 deg | 86.1 / 67.0 deg | ff -40 C 1.98 V / ff -40 C 1.62 V | extracted |
 | Phase margin, INT2 differential / CM loop | the same | >= 60 / 45 deg | 84.7 / 67.9 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | schematic |
@@ -98,24 +100,31 @@ most 2633 ohm (limit 3 kohm; ss, 85 C, 1.62 V; extracted); non-overlap gap 7.01 
 (5 to 15 ns) and early phases 2.49 to 4.66 ns ahead (2 to 5 ns); comparator: 1 mV decided in
 8.2 ns at ss, offset sigma 15.9 mV over 8 seeds; OTA1 input offset within 4.06 mV and
 Cs1/Ci1 within 0.14 % of 0.25 over 3 seeds; after a long power-down, u1 and u2 within 0.23 mV
-of zero at the release; the summing nodes stay above -0.101 V in the full-scale step (limit
--0.2 V). OTA1's in-band input noise (an estimate from .noise: ngspice has no periodic noise
-analysis) is 26.4 uV thermal (ff, 85 C, 1.98 V) and 28.3 uV flicker (ss, 85 C, 1.62 V) against
-the plan's 8 and 12 uV: missed after three recorded attempts; it is what sets the SNDR margin.
+of zero at the release, the common mode at valid within 6.21 mV of vcmo (3 seeds at tt; 3.86
+mV over tt, ss and ff) and no node of the integrators below 0.0075 V on the way (the
+common-mode preset, blocks/hiplet_cmpre.spice); the summing nodes stay above -0.101 V in the
+full-scale step (limit -0.2 V); the model's integrator equations stay within 1.40 mV of the
+transistors' u1 and u2 over one cycle (the dc run, 192 cycles; limit 1.5 mV). OTA1's in-band
+input noise (an estimate from .noise: ngspice has no periodic noise analysis; thermal noise
+referred from the P2 sample by charge balance) is 19.87 uV thermal (ff, 85 C, 1.98 V) and 28.27
+uV flicker (ss, 85 C, 1.62 V) against the plan's 8 and 12 uV: missed after four recorded
+attempts; with kT/C it is what sets the SNDR margin: 78.68 dB against the 80 dB margin row.
+The active current, 48.58 uA at tt, is over the 47.5 uA margin row.
 
 ## Curves
 
 ![SNDR against amplitude](sndr_vs_amplitude.png)
 
 *SNDR in 20 Hz to 4 kHz against the input amplitude (1 kHz sine), model at the worst point of
-the row sndr_peak: ff, 85 C, 1.62 V, mismatch sample 1 (the CI run above; the three best
-amplitudes averaged over four noise draws). Peak 78.7 dB at -4 dBFS; 78.6 dB at -3 dBFS, 77.2 dB
-at -2 dBFS and 70.7 dB at -1 dBFS, where the integrators reach their output range.*
+the row sndr_peak: ff, 85 C, 1.98 V, mismatch sample 1 (the CI run above; a coarse sweep of
+one noise draw a point, then a grid of -6 to -1 dBFS in 0.5 dB steps, each point six draws
+averaged). Peak 78.7 dB at -3.5 dBFS; 78.6 dB at -3 dBFS, 76.9 dB at -2 dBFS and 71.6 dB at
+-1 dBFS, where the integrators reach their output range.*
 
 ![Output spectrum at the peak](spectrum_peak.png)
 
-*The model's output spectrum at the peak (-4 dBFS), the same run: 65,536 samples,
-Blackman-Harris window. In band: the tone, OTA1's flicker noise rising below about 100 Hz and a white
+*The model's output spectrum at the peak (-3.5 dBFS), the same run: 262,144 samples (the
+band from 23.4 Hz), Blackman-Harris window. In band: the tone, OTA1's flicker noise rising below about 100 Hz and a white
 floor of kT/C and OTA1's thermal noise; above the band, second-order shaped quantisation noise.*
 
 ![Wake-up and conversion at typical](waves_tt.png)
@@ -137,7 +146,7 @@ KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md descri
   benches' source impedance). OTA1's input common mode settles at vcmi + (reference common
   mode - input common mode), so the input common mode range is what the first integrator's
   settling was run at: 0.85, 0.90 and 0.95 V. Full scale is 0.9 V differential peak; the
-  model's SNDR peaks near -4 dBFS and falls to 70.7 dB at -1 dBFS at the worst point (the
+  model's SNDR peaks near -3.5 dBFS and falls to 71.6 dB at -1 dBFS at the worst point (the
   integrators reach their output range); larger inputs were not run.
 - References: vrefp 1.35 V and vrefn 0.45 V from low-impedance sources (the benches use
   50 ohm); they carry the DAC and sampling charge of both integrators each cycle.
@@ -153,6 +162,9 @@ KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md descri
   valid low), both integrators are shorted and bs is held low. Only leakage flows; the
   sequencer's library leakage is added to the transistors' current in the power-down figure.
 - en high: the bias starts (bias_ok rises within the bias_startup row's time); the
+  integrators' outputs are held on their common-mode feedback's control nodes through a
+  current limited to a copy of the bias current (the common-mode preset) until the phases
+  start, so that a long sleep, which leaves them at vdd, does not delay the common mode; the
   sequencer's reset, en AND bias_ok, is released through a two-flop synchroniser; clk_en runs
   the phases with the integrators in reset for 6 cycles (their common-mode feedback
   refreshing), int_rst falls, and valid rises 4 cycles later.
@@ -165,17 +177,22 @@ KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md descri
 
 Listed in `signoff/pending` as the CI run printed it:
 
-- Stretch goals missed: peak SNDR 78.72 dB against 84 dB (the ideal loop's quantisation alone
-  gives 84.7 dB; kT/C and OTA1's noise take the rest); power-down 0.281 uA against 0.2 uA (the
-  sequencer's library leakage is 0.278 uA of it; a pfet header with isolation would remove it).
-- OTA1's noise budgets (project rows): 26.4 uV thermal and 28.3 uV flicker against 8 and 12 uV,
-  missed after three recorded attempts.
+- Stretch goals missed: peak SNDR 78.68 dB against 84 dB (the ideal loop's quantisation alone
+  gives 83.3 dB at that amplitude; kT/C and OTA1's noise take the rest); power-down @IPD@ uA
+  against 0.2 uA (the sequencer's library leakage is 0.278 uA of it; a pfet header with
+  isolation would remove it).
+- Margin rows of the project: peak SNDR 78.68 dB against 80 dB (19 of the 24 points under it),
+  active current 48.58 uA against 47.5 uA. An OTA1 with degenerated sinks that reached about 81
+  dB and 46.6 uA is recorded and not taken yet (it misses the common mode at valid with mismatch;
+  doc/notes/int-ota1-degenerated-rebuild.md).
+- OTA1's noise budgets (project rows): 19.87 uV thermal and 28.27 uV flicker against 8 and
+  12 uV, missed after four recorded attempts.
 
-Open findings of the design review (doc/design_review.rst), to be repaired in the next step:
-after a long power-down the common mode at valid can miss 30 mV (R15; the locked wake bench
-starts from an operating point and meets it); the Cs1/Ci1 array is not common-centroid (R16);
-the clock generator's rows are judged on bench loads (R17); held_low samples five instants only
-(R18); vcmo dips about 60 mV at each phase edge (R19); the 78 dB row has 0.72 dB of margin where
-the review asks 2 dB (R20); the stability and noise benches' P1 runs set two gates of the
-extracted first integrator on a dangling node (L11); the power-down figure counts the
-sequencer's Yosys netlist, not its routed cells (about 0.39 uA with them; L12).
+Open findings of the design review (doc/design_review.rst), to be repaired in the next steps:
+the Cs1/Ci1 array is not common-centroid (R16); the clock generator's rows are judged on bench
+loads (R17); held_low samples five instants only (R18); vcmo dips about 60 mV at each phase edge
+(R19); the 78 dB row has 0.68 dB of margin where the review asks 2 dB (R20); power-on with the
+sequencer's flops at random is not simulated (R24); the stability and noise benches' P1 runs set
+two gates of the extracted first integrator on a dangling node (L11); the power-down figure
+counts the sequencer's Yosys netlist, not its routed cells (about 0.39 uA with them; L12); the
+decimator's response is not given here (L13).

@@ -44,3 +44,11 @@ int1_ci1_missing_unit adds one model run at tt (58.2 s wall, `signoff sim` on a 
 and `make layout`. Against the plan's 3 hours of summed single-thread time (about 2.9 h before
 the model), this puts CI at about 3.3 to 3.4 h: over, by about the model bench's share. Not
 measured here: a whole `signoff run`.
+
+**Since** (the step after the model): the model bench records 2^18 samples and runs a coarse sweep,
+a grid of eleven amplitudes with six draws each and the budget with six draws, all records
+stepped at once (model/hiplet_model.py's run); the comparator's search is shorter
+(doc/notes/model-peak-grid.md). In the fresh-clone `.ci/run` of commit eec97b5 (2026-12-24, seven
+runs at once, dcneg at tt 537 s that day) a model run took 67 to 98 s by its own count: the
+integrators' deck 33 to 64 s, the comparator's 8 to 13 s, the model 22 to 29 s.
+

@@ -1,5 +1,12 @@
 # Model runs
 
+These runs were made with the model's first measure (2^16 samples, the band from 78 Hz; OTA1's
+thermal noise with the first cut's expression; the best of three four-draw estimates). The
+model now measures from 20 Hz at 2^18 samples, refers OTA1's thermal noise by charge balance
+and takes the best of a fixed grid with the same draws at every point: its figures are the
+README's, from the CI run named there, and the worst points before and after each change are in
+doc/notes/model-sndr-worst-points.md.
+
 Runs of the model bench (command bench `model`, model/bench.py) and of the dc bench with its
 model_error (model/dc_post.py), made with `signoff sim` while the model was built, 2026-12-24.
 Netlists: hiplet_int1 extracted from the drawn layout (`make layout`), the other blocks
