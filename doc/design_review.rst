@@ -285,7 +285,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        dcneg stop one cycle past the last counted cycle, the offset bench's maximum step is 20
        ns, the model's comparator search is shorter; the settle and gain pre-conditioning and the
        whole-modulator tolerances were tried and not kept (doc/notes/bench-ci-time.md, third
-       step). @L9CI@
+       step). CI printed 10,113 s = 2.81 h on commit 902d4fa with dcneg at tt 408 s that day (346 s in the run of c346e98, 9,318 s): about 8,600 s = 2.4 h at that speed, over the 1.5 h aim (not met). How long a 2-core machine takes was not run.
    * - L10
      - the README said the whole-modulator runs hold hiplet_bootsw extracted, but only the
        copies inside the flat extracted hiplet_int1 are; INT2 brings the schematic switch

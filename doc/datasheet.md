@@ -131,9 +131,10 @@ floor of kT/C and OTA1's thermal noise; above the band, second-order shaped quan
 
 *The dc bench at tt (+0.5 FS DC input), the same CI run, hiplet_int1 extracted and the other
 blocks schematic, plotted by `python3 doc/plot_waves.py` from its modulator.raw. en rises at
-1 us, bias_ok at 4.9 us, the phases start (clk_en) at 7.3 us, int_rst falls at 13.1 us and
-valid rises at 17.1 us; both integrators' output common modes sit on vcmo (0.75 V) from about
-15 us; in the four-cycle zoom p1 and p2 do not overlap.*
+1 us, bias_ok at 4.8 us, the phases start (clk_en) at 7.3 us, int_rst falls at 13.2 us and
+valid rises at 17.1 us; the integrators' output common modes, near vdd after the power-down,
+are brought down by the common-mode preset and sit on vcmo (0.75 V) from about 10 us; in the
+four-cycle zoom p1 and p2 do not overlap.*
 
 ![The drawn first integrator](layout_int1.png)
 
@@ -178,7 +179,7 @@ KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md descri
 Listed in `signoff/pending` as the CI run printed it:
 
 - Stretch goals missed: peak SNDR 78.68 dB against 84 dB (the ideal loop's quantisation alone
-  gives 83.3 dB at that amplitude; kT/C and OTA1's noise take the rest); power-down @IPD@ uA
+  gives 83.3 dB at that amplitude; kT/C and OTA1's noise take the rest); power-down 0.281 uA
   against 0.2 uA (the sequencer's library leakage is 0.278 uA of it; a pfet header with
   isolation would remove it).
 - Margin rows of the project: peak SNDR 78.68 dB against 80 dB (19 of the 24 points under it),

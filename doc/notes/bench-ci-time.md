@@ -252,3 +252,9 @@ The other block benches, `signoff sim signoff/hiplet.toml clkgen startup stab no
 comp_offset pd offset -j 3` (2026-12-24, loaded): clkgen 12 runs 333 s, switch 12 runs 280 s,
 stab 12 runs 192 s, comp 3 runs 181 s, noise 12 runs 143 s, startup 12 runs 140 s (its fault
 reruns the 12), comp_offset 8 runs 117 s, pd 6 runs 41 s; offset 3 runs 620 s before the change.
+
+**Result.** `.ci/run` on a fresh clone of commit 902d4fa (2026-12-24, 8 cores, seven runs at
+once): exit 0 in 1683 s; summed single-thread simulation 10,113 s = 2.81 h with dcneg at tt 408 s
+that day (346 s in the run of c346e98, whose sum was 9,318 s), so about 8,600 s = 2.4 h at that
+run's speed, with the model's longer record and grid (model 2,044 s against 1,521 s) and the new
+rows included. The aim of 1.5 hours is not met; a 2-core machine was not run.
