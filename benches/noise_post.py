@@ -112,15 +112,21 @@ def generator(name):
     return ".".join(parts[1:-1]), parts[-1]
 
 
-def subckts(text):
-    """{subcircuit: [(instance, cell, {parameter: value}, [nodes])]} of the X lines of each
-    .subckt in a SPICE text (lower case, continuation lines joined)."""
+def joined_lines(text):
+    """The lines of a SPICE text in lower case, each continuation line ('+') joined to its line."""
     lines = []
     for line in text.lower().splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def subckts(text):
+    """{subcircuit: [(instance, cell, {parameter: value}, [nodes])]} of the X lines of each
+    .subckt in a SPICE text (lower case, continuation lines joined)."""
+    lines = joined_lines(text)
     cells, current = {}, None
     for line in lines:
         words = line.split()
@@ -278,12 +284,7 @@ def cs_over_ci_of_netlist(text, cell="hiplet_int1"):
     the input pin (the input switch: INT2's DAC halves on the same top plate are not Cs). The
     two sides must agree within 1 %. The ratio of areas is that of capacitance where Cs and Ci
     are drawn of the same unit (both integrators)."""
-    lines = []
-    for line in text.lower().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     ports, body, inside = None, [], False
     for line in lines:
         words = line.split()
