@@ -188,7 +188,7 @@ def comp_deck(header, netlist):
     search (benches/measure_comp_offset.inc, inlined) cut to COMP_HALVINGS halvings (2 mV in
     place of the bench's 0.5 mV) at reltol COMP_RELTOL (the bench's own note: decisions at 1e-5
     and 1e-6 are monotonic and agree within 1 mV). The model takes the offset as the quantiser's
-    threshold on u2, where 2 mV moves nothing (doc/notes/model-runtime-cut.md)."""
+    threshold on u2, where 2 mV moves nothing (doc/notes/model-peak-grid.md)."""
     text = _bench_text("comp_offset.sp")
     body = text.split("\n", 1)[1]
     search = _bench_text("measure_comp_offset.inc")

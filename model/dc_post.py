@@ -143,11 +143,8 @@ def cycle_states(w, t_valid):
 def model_state(p, xin, u1, u2, y, idx):
     """[(|du1|, |du2|)] in V for the counted cycles idx: the model's integrators (parameters p,
     input xin in FS) stepped once from the transistors' state at the P1 end before, with its y."""
-    out = []
-    for i in idx:
-        m1, m2 = step(p, u1[i - 1], u2[i - 1], xin, y[i - 1])
-        out.append((abs(m1 - u1[i]), abs(m2 - u2[i])))
-    return np.array(out)
+    m1, m2 = step(p, u1[idx - 1], u2[idx - 1], xin, y[idx - 1])
+    return np.column_stack((np.abs(m1 - u1[idx]), np.abs(m2 - u2[idx])))
 
 
 def deck_param(text, name):

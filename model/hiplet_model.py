@@ -31,7 +31,6 @@ and the circuit's departures from it, each a parameter taken from block runs (mo
 
 Params() is the ideal loop: no noise, no errors.
 """
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -275,8 +274,8 @@ def track(x, y, params, u0):
 
 
 def step(params, u1, u2, x, y):
-    """One cycle of the model's integrators without noise from the state (u1, u2) in volts, with
-    the input x (FS) and the bit y (+-1): the next (u1, u2) in volts."""
-    a, b = Integrators([params]).cycle(np.array([float(u1)]), np.array([float(u2)]),
-                                      float(x) * params.fs_v, float(y))
-    return float(a[0]), float(b[0])
+    """One cycle of the model's integrators without noise from the states (u1, u2) in volts, with
+    the input x (FS) and the bits y (+-1): the next (u1, u2) in volts. u1, u2 and y are arrays of
+    one length (each element a state of its own, all with the same parameters)."""
+    u1, u2, y = (np.asarray(v, dtype=float) for v in (u1, u2, y))
+    return Integrators([params]).cycle(u1, u2, float(x) * params.fs_v, y)
