@@ -49,7 +49,7 @@ signoff/hiplet.toml; its runs hold the extracted hiplet_int1.) The model's peak 
 from 20 Hz (2^18 samples) with OTA1's thermal noise referred by charge balance, which the runs
 before this one did not do (design review R21, R22); a run of the same sources without the pd
 bench's start fix (commit eec97b5, the same day) gave every other figure below to the digits
-printed. The commits after 902d4fa change documents and plots, and (one commit) benches/noise_post.py by a helper that joins continuation lines, written once where it was twice; the noise bench at ff/85 C/1.98 V gave 19.868 and 26.255 uV again after it (signoff sim, 2026-12-24), the same as in the CI run.
+printed. The commits after 902d4fa change documents and plots, and (one commit) benches/noise_post.py by a helper that joins continuation lines, written once where it was twice; the noise bench at ff/85 C/1.98 V gave 19.868 and 26.255 uV again after it (signoff sim, 2026-12-24), the same as in the CI run; and (7fa43ee) model/dc_post.py and model/hiplet_model.py, where model_state steps its 192 cycles in one call (the same figures to the last bit on a check at the worst point; the model's tests pass).
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
