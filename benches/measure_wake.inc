@@ -9,9 +9,12 @@
 * vcmo| of either integrator at valid's rise, read by benches/measure_cm.inc, which the sleep
 * bench's measurement shares), vcmi_rel_mv (worst |vcmi - its settled value|
 * when rst falls through vdd/2 at int_rst's release; settled = vcmi's average over the last 2
-* cycles of the wake's window), pd_highs (samples with bs or valid high while en is low); a line
-* for each wake with its own figures. Every measure starts at -1: a failed one keeps it, and no
-* figure is printed from it.
+* cycles of the wake's window), cm_conv_mv (worst |output common mode - vcmo| of either
+* integrator at the P2 ends while converting: at each rising clock edge, (m + 1/2) tclk, from
+* int_rst's release to the end of the wake's window), pd_highs (samples with bs or valid high
+* while en is low); a line for each wake with its own figures. Every measure starts at an
+* impossible value (-1, or 9 V for a signed one): a failed one keeps it, and no figure is printed
+* from it.
 .control
 * .param values are not vectors in .control: the same number again
 let tclk = 976.5625e-9
@@ -59,9 +62,15 @@ if bad = 0
   echo "cm_err_mv = $&cm_err_mv"
 end
 * vcmi at int_rst's release (rst falling through vdd/2, the first fall in the wake's window)
-* against its settled value, the average over the last 2 cycles of the same window
+* against its settled value, the average over the last 2 cycles of the same window; and from the
+* same release to the window's end, each integrator's signed output common mode - vcmo at the P2
+* ends (the rising clock edges, where the clock source rises: (m + 1/2) tclk)
 let vrel_mv = vector(3)
+let conv_mv = vector(3)
+let cs1 = (v(xdut.u1p) + v(xdut.u1n)) / 2 - v(xdut.vcmo)
+let cs2 = (v(xdut.u2p) + v(xdut.u2n)) / 2 - v(xdut.vcmo)
 let badv = 0
+let badc = 0
 let k = 0
 while k < 3
   let a = t_from[k]
@@ -72,8 +81,9 @@ while k < 3
     meas tran tr when v(xdut.rst)=vth fall=1 from=$&a to=$&b
   end
   if tr < 0
-    echo "ERROR: rst did not fall in wake $&k; vcmi at release not measured"
+    echo "ERROR: rst did not fall in wake $&k; vcmi at release and the common mode while converting not measured"
     let badv = badv + 1
+    let badc = badc + 1
   else
     let vir = -1
     let vis = -1
@@ -88,12 +98,65 @@ while k < 3
       let trk = tr * 1e6
       echo "wake $&k: int_rst released at $&trk us, vcmi $&vir V, $&vrk mV from its settled $&vis V"
     end
+    * the P2 ends after the release, up to the window's end: lowest and highest of each
+    * integrator's signed error
+    let lo1 = 9
+    let hi1 = -9
+    let lo2 = 9
+    let hi2 = -9
+    let nc = 0
+    let tcm = (ceil(tr / tclk - 0.5) + 0.5) * tclk
+    while tcm < b
+      let e1 = 9
+      let e2 = 9
+      meas tran e1 find cs1 at=$&tcm
+      meas tran e2 find cs2 at=$&tcm
+      if (e1 > 8) | (e2 > 8)
+        let badc = badc + 1
+      else
+        let nc = nc + 1
+        if e1 < lo1
+          let lo1 = e1
+        end
+        if e1 > hi1
+          let hi1 = e1
+        end
+        if e2 < lo2
+          let lo2 = e2
+        end
+        if e2 > hi2
+          let hi2 = e2
+        end
+      end
+      let tcm = tcm + tclk
+    end
+    if nc = 0
+      echo "ERROR: no P2 end read while converting in wake $&k"
+      let badc = badc + 1
+    else
+      let cvv = vector(4)
+      let cvv[0] = lo1
+      let cvv[1] = hi1
+      let cvv[2] = lo2
+      let cvv[3] = hi2
+      let conv_mv[k] = 1e3 * vecmax(abs(cvv))
+      let l1 = lo1 * 1e3
+      let h1 = hi1 * 1e3
+      let l2 = lo2 * 1e3
+      let h2 = hi2 * 1e3
+      let cvk = conv_mv[k]
+      echo "wake $&k: common mode - vcmo at $&nc P2 ends while converting: u1 $&l1 to $&h1 mV, u2 $&l2 to $&h2 mV, worst $&cvk mV"
+    end
   end
   let k = k + 1
 end
 if badv = 0
   let vcmi_rel_mv = vecmax(abs(vrel_mv))
   echo "vcmi_rel_mv = $&vcmi_rel_mv"
+end
+if badc = 0
+  let cm_conv_mv = vecmax(conv_mv)
+  echo "cm_conv_mv = $&cm_conv_mv"
 end
 * held low: bs and valid sampled at the deck's five instants t_low while en is low
 let highs = 0

@@ -19,6 +19,8 @@ Hiplet whole modulator: wake-up, second burst and supply ramp with en high, tran
 * Figures (the worst of the three wakes):
 *   t_valid_us  time from en rising (wakes 0, 1) or from the end of the ramp (wake 2) to valid rising
 *   cm_err_mv   worst |output common mode - vcmo| of either integrator at valid's rise
+*   cm_conv_mv  worst |output common mode - vcmo| of either integrator at the P2 ends while
+*               converting (from int_rst's release to the end of the wake's window)
 *   vcmi_rel_mv worst |vcmi - its settled value| at int_rst's release (rst falling through
 *               vdd/2); settled = vcmi's average over the last 2 cycles of the same wake's
 *               window (the 2 cycles before te, before tc, or before the end)
@@ -36,8 +38,12 @@ Vvh vh 0 {vdd/2}
 * ramp back
 VDD vdd 0 pwl(0 {vdd} 1 {vdd})
 Vss vss 0 0
-Vip vip_s 0 0.9
-Vin vin_s 0 0.9
+* the input converts through every wake: a DC of +0.5 FS (0.45 V differential on 0.9 V of common
+* mode, the dc bench's), so that the integrators swing while the common mode is read at valid and
+* while converting (at zero input the CMFB's refresh sees only small plate swings and hides a
+* refresh switch that no longer conducts: doc/notes/int-cmfb-refresh-switch-ss.md)
+Vip vip_s 0 1.125
+Vin vin_s 0 0.675
 Rip vip_s vinp 1k
 Rin vin_s vinn 1k
 Vrp vrp_s 0 1.35
