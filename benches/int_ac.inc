@@ -83,7 +83,8 @@ L2lc d2lc c2c 1e12
 * ---- inner nets: gates of the bootstrapped switches that are on and inside a loop or its load
 * (a boost capacitor has no DC state): in + 0.85 vdd, in the phase that turns each one on.
 * INT1: CMFB refresh, output side (P1). INT2: input sampling (P1, INT1's load), CMFB refresh,
-* output side (P1), Cs2 bottom-plate short (P2).
+* output side (P1), Cs2 bottom-plate short (P2). Both: the bootstrapped phases of the CMFB's
+* control-side switches (hiplet_bootph, its ref on vcmo), p1bt in P1 and p2bt in P2.
 Eb0 db0 0 vol='ph1*(v(u1p)+0.85*v(vdd))'
 Lb0 db0 x1.xsrpo.g 1e12
 Eb1 db1 0 vol='ph1*(v(u1n)+0.85*v(vdd))'
@@ -98,6 +99,14 @@ Eb5 db5 0 vol='ph1*(v(u2n)+0.85*v(vdd))'
 Lb5 db5 x2.xsrno.g 1e12
 Eb6 db6 0 vol='(1-ph1)*(v(x2.bp)+0.85*v(vdd))'
 Lb6 db6 x2.xssh.g 1e12
+Eb7 db7 0 vol='ph1*(v(vcmo)+0.85*v(vdd))'
+Lb7 db7 x1.p1bt 1e12
+Eb8 db8 0 vol='(1-ph1)*(v(vcmo)+0.85*v(vdd))'
+Lb8 db8 x1.p2bt 1e12
+Eb9 db9 0 vol='ph1*(v(vcmo)+0.85*v(vdd))'
+Lb9 db9 x2.p1bt 1e12
+Eb10 db10 0 vol='(1-ph1)*(v(vcmo)+0.85*v(vdd))'
+Lb10 db10 x2.p2bt 1e12
 
 * ---- break-point sources (0 V / 0 A at DC)
 V1tp g1p s1p dc 0 ac 0

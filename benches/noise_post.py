@@ -37,7 +37,8 @@ A generator counts as OTA1's when its device, inside the bench's instance x1 of 
 MOS transistor of channel length 0.5 um or more, or a resistor none of whose two terminals is a
 MIM capacitor's plate. OTA1's transistors (pair, tail, sources, sinks, cascodes, bias diodes and
 their dummies) are all that long, and every switch of the integrator (top-plate, reference,
-reset and CMFB switches, the bootstrapped switches and the reset short) is 0.15 to 0.35 um. The
+reset and CMFB switches, the bootstrapped switches, the bootstrapped phases of the CMFB switches and
+the reset short) is 0.15 to 0.35 um. The
 integrator's resistors are all drawn alike (res_high_po, w 0.35, l 19 um), so they are told apart
 by what they join: the kick resistors join a sampling capacitor's bottom plate to its reference
 switches and are left out (their noise is the sampled kT/C of the budget); the OTA's bias and

@@ -37,11 +37,17 @@ Xlval valid vss vss vdd vdd valid_l sky130_fd_sc_hd__inv_1
 * presets' hold low (en low) and the CMFB control nodes at 0 V likewise: with the presets in the
 * macro and no such start, at ss/85 C/1.62 V gmin stepping landed on a point with the presets'
 * logic at mid-rail and vcmfb_ref at 0.76 V, which relaxed over the whole run (0.59 uA early,
-* 0.34 uA late; doc/notes/pd-false-operating-point-preset.md)
+* 0.34 uA late; doc/notes/pd-false-operating-point-preset.md). The integrators' outputs at vdd
+* and vcmi, vcmo and vcmfb_ref at 0 V, as a long power-down leaves them, likewise: with the
+* bootstrapped phases in the integrators and no such start, the same corner's gmin stepping
+* landed on a point with the outputs at 0.29 V and vcmi at 0.15 V, which relaxed the same way
+* (doc/notes/pd-false-operating-point-outputs.md)
 .nodeset v(xdut.clk_en)=0 v(xdut.rst)=0 v(xdut.rst_b)={vdd} v(valid)=0 v(xdut.bias_ok)=0
 + v(xdut.clk_seq)=0 v(xdut.ib1)=0 v(xdut.ib2)=0
 + v(xdut.xpre1.hold)=0 v(xdut.xpre1.hold_b)={vdd} v(xdut.xpre2.hold)=0 v(xdut.xpre2.hold_b)={vdd}
 + v(xdut.c1)=0 v(xdut.c2)=0
++ v(xdut.u1p)={vdd} v(xdut.u1n)={vdd} v(xdut.u2p)={vdd} v(xdut.u2n)={vdd}
++ v(xdut.vcmi)=0 v(xdut.vcmo)=0 v(xdut.vcmfb_ref)=0
 .options bypass=1 klu itl1=1000
 .tran 5n 12u 0 20n
 

@@ -18,9 +18,26 @@ Hiplet switch bench: Ron against node voltage for each switch type of the macro
 *    substrate (a well junction, no device's terminals; see blocks/README.md).
 *    stress_on: over the second on phase but its edges (1.10 to 1.55 us); stress_edge: over
 *    both edges of it and the off phase before it (0.58 to 1.58 us).
+* 3. hiplet_bootph (the block itself), the bootstrapped phase of the CMFB's control-side
+*    switches, loaded by its next stage: two of those switches (nfet_01v8 W 0.42 um, L 0.15 um,
+*    bulk at vss) and the wire to them (14 fF: the drawn first integrator extracts 19.6 and
+*    26.1 fF on these nets, about 6 fF of it inside the cell). Clocked as the bootstrapped
+*    switch, in the same transients. Two copies:
+*    Xbpr, ref at 0.70 V (vcmo's lowest over the corners is 0.71 V): its first switch has its
+*      terminals at 0.80 and 0.81 V, the top of the control node's range (the NMOS sinks'
+*      balance is 0.61 to 0.69 V over the corners; the switch conducts worst at its highest
+*      source level), and Ron_ph = 10 mV / its mean current over the same 200 ns;
+*    Xbps, ref at 0.80 V (vcmo's highest is 0.79 V): both switches' terminals at 0.60 V, the
+*      lowest control level (vcmfb_ref at ff/85 C); stress as for the bootstrapped switch, the
+*      pairs of the cell's devices on its boosted nodes (out, ct) and the switches' gate to
+*      their source and drain, read on the cell's labelled inner nets ct, cb, x, gm.
+*    Ron_ph and the stress of the last transient (in = 1.4 V; the copies' own levels do not
+*    change with it).
 * Prints ron_boot_max_ohm, ron_boot_min_ohm, ron_nvcmi_ohm, ron_nrefn_ohm, ron_prefp_ohm
 * (the worst of each over its range), ioff_boot_na (the boot switch's worst off leakage),
-* stress_on_max_v, stress_on_over_vdd_mv (stress_on_max_v less vdd) and stress_edge_max_v.
+* stress_on_max_v, stress_on_over_vdd_mv (stress_on_max_v less vdd) and stress_edge_max_v;
+* ron_ph_ohm, ph_stress_on_max_v, ph_stress_on_over_vdd_mv and ph_stress_edge_max_v for the
+* bootstrapped phase.
 
 * Gear integration: trapezoidal rule leaves a step-to-step ringing in the currents read here
 .option method=gear
@@ -43,6 +60,26 @@ Cphb ph_b vss 5f
 Vbin bin 0 {vin}
 Vbout bout 0 {vout}
 Xboot vdd vss ph ph_b bin bout hiplet_bootsw
+
+* ---- bootstrapped phase, loaded by two control-side switches and their wire ----
+* pc, the other main phase: high inside ph's low time, 10 ns from ph's falling edge and 18 ns
+* before its next rise (the clock generator's gaps are 5 to 15 ns), 2 ns edges through 50 ohm
+Vpc pc_s 0 pulse({vdd*(1-phon)} {vdd} 590n 2n 2n 464.5625n 976.5625n)
+Rpc pc_s pc 50
+Cpc pc vss 5f
+Vbpr bpr 0 0.70
+Xbpr vdd vss ph ph_b pc bpr bpro hiplet_bootph
+Cbpr bpro vss 14f
+Vbr1 br1 0 0.80
+Vbr2 br2 0 0.81
+XMbr1 br1 bpro br2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbr2 br1 bpro br1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Vbps bps 0 0.80
+Xbps vdd vss ph ph_b pc bps bpso hiplet_bootph
+Cbps bpso vss 14f
+Vbs1 bs1 0 0.60
+XMbs1 bs1 bpso bs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbs2 bs1 bpso bs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- plain NMOS switch (vcmi / refn) ----
 Vna na 0 {vn}
@@ -68,6 +105,8 @@ let rbmax = 0
 let rbmin = 1e12
 let son = 0
 let sedge = 0
+let phon = 0
+let phedge = 0
 let vdds = vddc
 * ---- plain switches: operating points ----
 foreach v 0.25 0.3
@@ -145,6 +184,37 @@ foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4
     end
   end
 end
+* ---- bootstrapped phase (the last transient): Ron of Xbpr's first switch; the stress of Xbps:
+* Mgc (out-gm, out-vdd), Mct (ct-vdd, out-vdd), Mtg (ct-out, ct-x, out-x), Min and Mxb (out-cb,
+* out-ref, out-x), Cb (ct-cb), the switches (out to their source and drain)
+meas tran ibp avg i(Vbr2) from=1.35u to=1.55u
+let ron_ph_ohm = 0.01/abs(ibp)
+let const.phon = 0
+let const.phedge = 0
+let q1 = v(bpso) - v(xbps.gm)
+let q2 = v(bpso) - v(vdd)
+let q3 = v(xbps.ct) - v(vdd)
+let q4 = v(xbps.ct) - v(bpso)
+let q5 = v(xbps.ct) - v(xbps.x)
+let q6 = v(bpso) - v(xbps.x)
+let q7 = v(bpso) - v(xbps.cb)
+let q8 = v(bpso) - v(bps)
+let q9 = v(xbps.ct) - v(xbps.cb)
+let q10 = v(bpso) - v(bs1)
+foreach pr q1 q2 q3 q4 q5 q6 q7 q8 q9 q10
+  meas tran shi max $pr from=1.10u to=1.55u
+  meas tran slo min $pr from=1.10u to=1.55u
+  meas tran ehi max $pr from=0.58u to=1.58u
+  meas tran elo min $pr from=0.58u to=1.58u
+  let s = max(abs(shi), abs(slo))
+  let e = max(abs(ehi), abs(elo))
+  if s > const.phon
+    let const.phon = s
+  end
+  if e > const.phedge
+    let const.phedge = e
+  end
+end
 let ioff_boot_na = const.ioff*1e9
 echo "ron_boot_max_ohm = $&const.rbmax"
 echo "ron_boot_min_ohm = $&const.rbmin"
@@ -156,5 +226,10 @@ let over = (const.son - const.vdds)*1000
 echo "stress_on_max_v = $&const.son"
 echo "stress_on_over_vdd_mv = $&over"
 echo "stress_edge_max_v = $&const.sedge"
+let phover = (const.phon - const.vdds)*1000
+echo "ron_ph_ohm = $&ron_ph_ohm"
+echo "ph_stress_on_max_v = $&const.phon"
+echo "ph_stress_on_over_vdd_mv = $&phover"
+echo "ph_stress_edge_max_v = $&const.phedge"
 .endc
 .end

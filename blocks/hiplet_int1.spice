@@ -137,14 +137,29 @@ XCrn crnc crno sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * P1: Cr across Cc. Output side at mid-rail: bootstrapped switches
 XSRpo vdd vss p1 p1_b outp crpo hiplet_bootsw
 XSRno vdd vss p1 p1_b outn crno hiplet_bootsw
-* control side (0.5 .. 0.7 V): small NMOS, it only moves 0.5 pF by a few mV
-XMRpc crpc p1 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnc crnc p1 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* P2: Cr charged between vcmo (bootstrapped, mid-rail) and vcmfb_ref (small NMOS)
+* control side (cmc and vcmfb_ref, 0.6 .. 0.7 V): small NMOS, gates on the bootstrapped phases
+* p1bt and p2bt (below), not on p1 and p2: with its gate at vdd this switch has Vgs 0.93 V at
+* ss/-40 C/1.62 V against a threshold of 0.80 V (body effect at 0.69 V) and a mismatch sigma of
+* 56 mV, and a 2-sigma device no longer joins Cr to cmc in P1. W/L = 0.42/0.15: its channel and
+* overlap charge on the control node stay under 0.5 fC
+XMRpc crpc p1bt cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRnc crnc p1bt cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* P2: Cr charged between vcmo (bootstrapped, mid-rail) and vcmfb_ref (small NMOS on p2bt)
 XSRpv vdd vss p2 p2_b vcmo crpo hiplet_bootsw
 XSRnv vdd vss p2 p2_b vcmo crno hiplet_bootsw
-XMRpr crpc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnr crnc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRpr crpc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRnr crnc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the bootstrapped phases of those four switches: vss while the phase is low, about vcmo + 0.8 vdd
+* while it is high (2.11 V at ss/-40 C/1.62 V: Vgs 1.43 V at the control level; 2.33 V at
+* ff/85 C/1.98 V: 1.72 V over vcmfb_ref there, within vdd). Referred to vcmo, a buffered node, not
+* to the control node: each cycle they take their boot charge from vcmo, none from cmc. Driven
+* by the early phases, so that the control side of Cr opens before its output side (a
+* hiplet_bootsw on the main phase) at the end of P1 and of P2: the control plate, the side with
+* the small parasitic, freezes Cr's charge, and what the output-side switch injects as it opens
+* moves both plates together (on the main phases the control side opened about 1 ns after the
+* output side, and the common mode sat 20 to 50 mV under vcmo)
+XBP1 vdd vss p1e p1e_b p2 vcmo p1bt hiplet_bootph
+XBP2 vdd vss p2e p2e_b p1 vcmo p2bt hiplet_bootph
 
 * ================= integrator =================
 * input sampling in P1 (vin 0.45 .. 1.35 V): bootstrapped

@@ -63,16 +63,21 @@ XCrp crpc crpo sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 XCrn crnc crno sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 Ccrpb crpo vss 9.4f
 Ccrnb crno vss 9.4f
-* P1: Cr across Cc (output side bootstrapped, control side small NMOS)
+* P1: Cr across Cc (output side bootstrapped, control side small NMOS on the bootstrapped phase
+* p1bt, as in hiplet_int1: the control level is INT1's)
 XSRpo vdd vss p1 p1_b outp crpo hiplet_bootsw
 XSRno vdd vss p1 p1_b outn crno hiplet_bootsw
-XMRpc crpc p1 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnc crnc p1 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* P2: Cr between vcmo (bootstrapped) and vcmfb_ref (small NMOS)
+XMRpc crpc p1bt cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRnc crnc p1bt cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* P2: Cr between vcmo (bootstrapped) and vcmfb_ref (small NMOS on p2bt)
 XSRpv vdd vss p2 p2_b vcmo crpo hiplet_bootsw
 XSRnv vdd vss p2 p2_b vcmo crno hiplet_bootsw
-XMRpr crpc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnr crnc p2 vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRpr crpc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRnr crnc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the bootstrapped phases of those switches (about vcmo + 0.8 vdd while high), on the early
+* phases so that the control side of Cr opens first (hiplet_int1)
+XBP1 vdd vss p1e p1e_b p2 vcmo p1bt hiplet_bootph
+XBP2 vdd vss p2e p2e_b p1 vcmo p2bt hiplet_bootph
 
 * ================= integrator input: Cs2 =================
 * u1 sampled in P1 on the bottom plates (mid-rail: bootstrapped)
@@ -148,6 +153,10 @@ Cwop outp vss 5f
 Cwon outn vss 5f
 Cwcm cmc vss 2f
 Cwcg cmg vss 1f
+* the bootstrapped phases: the wire to the switches and the cell's own (the drawn first
+* integrator extracts 19.6 and 26.1 fF on these nets, about 6 fF of it inside hiplet_bootph)
+Cwb1 p1bt vss 15f
+Cwb2 p2bt vss 15f
 Cwbp bp vss 3f
 Cwbn bn vss 3f
 Cwtp tp vss 3f

@@ -372,3 +372,8 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - open: the next step's (bias_ok qualified low at low supply; the logic bench started from
        random flop states)
      - none yet: the logic bench drives bias_ok from unknown to 0 only
+   * - S1
+     - CMFB control-side refresh switches stop conducting at ss with mismatch (91 mV at valid)
+     - high
+     - bootstrapped early phases (hiplet_bootph)
+     - wake bench at ss, 3 samples (row cm_at_valid_mismatch_ss); switch bench (bootph_ron, bootph_stress)

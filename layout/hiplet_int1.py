@@ -1,7 +1,7 @@
 """hiplet_int1 layout: the first integrator and its bootstrapped switch, drawn on SKY130 layers.
 
 Run: $PYTHON_EXE layout/hiplet_int1.py build/layout/hiplet_int1.gds (`make layout`; it also
-writes hiplet_bootsw.gds beside it). Devices are rows of diffusion islands; each source/drain
+writes hiplet_bootsw.gds and hiplet_bootph.gds beside it). Devices are rows of diffusion islands; each source/drain
 strip drops a metal2 stub to a metal3 track in the channel under its row, each gate run raises
 one to the channel above; metal4 spines on the right join a net's tracks. MIM rows are routed
 the same way: a bottom plate drops a stub from a via2 tab, a top plate raises a metal4 strip.
@@ -28,7 +28,7 @@ PREF_W, NREF_W, REF_L = 6.0, 2.0, 0.15              # reference switches
 CMSW_W, CMSW_L = 0.42, 0.15                         # CMFB control-side switches
 T1_W, T2_W, RS_W, SW_L = 1.0, 2.0, 0.42, 0.15       # top-plate and reset switches
 CS_SIDE, CI_UNITS = 17.17, 4                        # Cs1 unit (0.6 pF); Ci1 = 4 units
-CC_SIDE, CB_SIDE = 15.66, 7.0                       # Cc = Cr, boot capacitor
+CC_SIDE, CB_SIDE = 15.66, 7.0                       # Cc = Cr, boot capacitor (bootsw and bootph)
 RB_W, RB_L = 0.35, 19.0                             # res_high_po between Cs1 and its reference switches
 
 # ---- SKY130 layers (GDS number, datatype) -------------------------------------------------------
@@ -290,11 +290,15 @@ class Block:
         self.low, self.high, self.free_gaps = low, high, gaps[:-1]
         return [n for n, *_ in wells]
 
-    def inst_row(self, cells, x0=0.0, gap=2.0):
+    def inst_row(self, cells, x0=0.0, gap=2.0, drops=None):
         """cells: (Block of the child, {child port: net}). Child ports are metal4 spines reaching
-        the child's bottom edge; metal4 stubs take them down to metal3 tracks."""
-        nets = list(dict.fromkeys(n for _, m in cells for n in m.values()))
+        the child's bottom edge; metal4 stubs take them down to metal3 tracks. drops: {net: y} for
+        nets whose stub goes on down, over this row's channel, to that net's track of the row below
+        (its upper channel, at height y), so that the net stays off the spines."""
+        drops = drops or {}
+        nets = list(dict.fromkeys(n for _, m in cells for n in m.values() if n not in drops))
         low = self.track_y(nets, self.y + 0.5, PITCH)
+        low.update(drops)
         yi = self.y + 0.5 + PITCH * (len(nets) - 1) + 1.0
         x, placed = x0, []
         for child, ports in cells:
@@ -420,31 +424,39 @@ def unit_islands(units, source, gate_of):
     return [diffusion(outer[:1], order[:k], inner[:1]), diffusion(inner[1:], order[k:], outer[1:2])]
 
 
-def bootsw(layout):
+def bootsw(layout, name="hiplet_bootsw"):
     """One row: the NMOS islands, Mtg and Mct in the ct well, the cascode Mgc in an isolated p-well
     (deep n-well, its ring on vdd), Mxu and Mgu in the ring's well; the boot capacitor above it.
     Wiring on g and ct divides the boost, so both stay next to the row: g on the nearest track of
     each channel, and the capacitor's plates straight down to the lower channel (cb by a metal2
-    stub between two islands, ct by a metal4 stub over the row)."""
-    b = Block(layout, "hiplet_bootsw")
+    stub between two islands, ct by a metal4 stub over the row). name "hiplet_bootph" draws the
+    bootstrapped phase: the same cell without the main switch Msw, its boosted node g being the
+    port out, its input in the port ref and Mcb's gate on the port pc (blocks/hiplet_bootph.spice)."""
+    phase = name == "hiplet_bootph"
+    g, inp = ("out", "ref") if phase else ("g", "in")
+    b = Block(layout, name)
+    switch = [] if phase else [("mos", ["out", "in"], ["g"], 1.0, 0.18)]
     b.row([("tap", "vss", 0.84),
-           ("mos", ["out", "in"], ["g"], 1.0, 0.18),
-           ("mos", ["in", "cb", "vss"], ["g", "ph_b"], 0.84, 0.15),
-           ("mos", ["cb", "x", "cb"], ["ph", "g"], 0.42, 0.35),
+           *switch,
+           ("mos", [inp, "cb", "vss"], [g, "pc" if phase else "ph_b"], 0.84, 0.15),
+           *([("mos", ["vss", "cb"], ["ph_b"], 0.42, 4.0)] if phase else []),   # bootph's keeper Mck
+           ("mos", ["cb", "x", "cb"], ["ph", g], 0.42, 0.35),
            ("mos", ["vss", "gm"], ["ph_b"], 0.42, 0.15),
            ("well", "ct"),
-           ("mos", ["g", "ct"], ["x"], 1.0, 0.35),
-           ("mos", ["ct", "vdd"], ["g"], 0.42, 0.35),
+           ("mos", [g, "ct"], ["x"], 1.0, 0.35),
+           ("mos", ["ct", "vdd"], [g], 0.42, 0.35),
            ("tap", "ct", 0.84),
            ("iso", "vdd"),
            ("tap", "gm", 0.42),
-           ("mos", ["gm", "g"], ["vdd"], 0.42, 0.15),
+           ("mos", ["gm", g], ["vdd"], 0.42, 0.15),
            ("well", "vdd"),
            ("mos", ["x", "vdd", "gm"], ["ph", "ph_b"], 0.42, 0.35),
            ("tap", "vdd", 0.84)], risers=True,
-          low_order=["out", "in", "vss", "vdd", "x", "cb", "ct", "g"], high_order=["g", "x", "ph", "ph_b", "vdd"])
+          low_order=(["ref", "vss", "vdd", "x", "cb", "ct", "out"] if phase else
+                     ["out", "in", "vss", "vdd", "x", "cb", "ct", "g"]),
+          high_order=[g, "x", "ph", "ph_b", "pc", "vdd"] if phase else [g, "x", "ph", "ph_b", "vdd"])
     cb = [t[2] for t in b.tracks["cb"]]
-    xb = min(b.free_gaps, key=lambda g: abs(g - sum(cb) / len(cb)))
+    xb = min(b.free_gaps, key=lambda x: abs(x - sum(cb) / len(cb)))
     ct = [t[2] for t in b.tracks["ct"]]
     x0 = min(max(xb - 1.0, sum(ct) / len(ct) - CB_SIDE / 2), xb - 0.6)
     y0 = max(b.high.values()) + 0.2 + 1.6
@@ -463,9 +475,10 @@ def bootsw(layout):
     b.sq("via3", xc, b.low["ct"], 0.1)
     b.tracks["ct"].append(("m3", b.low["ct"], xc, xc))
     b.y = y0 + CB_SIDE + 1.0
-    b.finish(["vdd", "vss", "ph", "ph_b", "in", "out"], bottom_ports=True, only_ports=True)
-    for net in INNER:          # inner nets that the switch bench reads, labelled on a track
-        layer, y, xa, *_ = b.tracks[net][0]
+    b.finish(["vdd", "vss", "ph", "ph_b", *(["pc"] if phase else []), inp, g if phase else "out"],
+             bottom_ports=True, only_ports=True)
+    for net in INNER if not phase else INNER[1:]:   # inner nets that the switch bench reads,
+        layer, y, xa, *_ = b.tracks[net][0]           # labelled on a track
         b.label("m3label", net, xa, y)
     return b
 
@@ -486,7 +499,7 @@ BOOTSW = [("xsrpo", "p1", "p1_b", "outp", "crpo"), ("xsrno", "p1", "p1_b", "outn
           ("xrs_xs1", "s1", "s1_b", "outp", "outn"), ("xrs_xs2", "s2", "s2_b", "outn", "outp")]
 
 
-def int1(layout, sw):
+def int1(layout, sw, ph_cell):
     """Rows from the bottom: NMOS sinks, NMOS cascodes and bias, PMOS pair, PMOS mirror, PMOS
     cascodes and refp switches, NMOS switches, the Cs1/Ci1 array, Cc/Cr/Ck, the bootstrapped
     switches. Differential partners are kept apart by vss shield tracks."""
@@ -528,9 +541,10 @@ def int1(layout, sw):
            ("mos", ["s2_b", "vdd", "s2_b"], ["rst", "p2"], 0.42, 0.35),
            ("mos", ["vdd", "~xrs_o2m", "s2"], ["rst_b", "p2_b"], 0.84, 0.35), ntap],
           p=True, guard=True, low_order=["ap", "outp", "vdd", "outn", "an"])
-    # NMOS switches: CMFB control side, top plates, reset, refn; hiplet_rstsw's NAND and NOR
-    t.row([ptap, ("mos", ["crpc", "cmc", "crnc"], ["p1", "p1"], CMSW_W, CMSW_L),
-           ("mos", ["crpc", "vcmfb_ref", "crnc"], ["p2", "p2"], CMSW_W, CMSW_L),
+    # NMOS switches: CMFB control side (gates on the bootstrapped phases p1bt, p2bt), top plates,
+    # reset, refn; hiplet_rstsw's NAND and NOR
+    t.row([ptap, ("mos", ["crpc", "cmc", "crnc"], ["p1bt", "p1bt"], CMSW_W, CMSW_L),
+           ("mos", ["crpc", "vcmfb_ref", "crnc"], ["p2bt", "p2bt"], CMSW_W, CMSW_L),
            ("mos", ["tp", "vcmi", "tn"], ["p1e", "p1e"], T1_W, SW_L),
            ("mos", ["sp", "tp"], ["p2e"], T2_W, SW_L), ("mos", ["tn", "sn"], ["p2e"], T2_W, SW_L),
            ("mos", ["sp", "vcmi", "sn"], ["rst", "rst"], RS_W, SW_L),
@@ -540,7 +554,15 @@ def int1(layout, sw):
            ("mos", ["s2_b", "~xrs_a2m", "vss"], ["rst", "p2"], 0.42, 0.35),
            ("mos", ["s2", "vss", "s2"], ["rst_b", "p2_b"], 0.42, 0.35), ptap,
            ("res", "bp", "brp", RB_L), ("res", "bn", "brn", RB_L), ptap], guard=True,
-          low_order=["sp", "tp", "vss", "tn", "sn"])
+          low_order=["sp", "tp", "vss", "tn", "sn"], high_order=["p1bt", "p2bt"])
+    # the bootstrapped phases of the CMFB's control-side switches (on the early phases), right
+    # above their row: each out stub drops straight to its gate track there (the boosted node's
+    # wire divides its boost)
+    sw_high = dict(t.high)
+    t.inst_row([(ph_cell, dict(vdd="vdd", vss="vss", ph=ph + "e", ph_b=ph + "e_b", pc=pc, ref="vcmo", out=ph + "bt"))
+                for ph, pc in (("p1", "p2"), ("p2", "p1"))], drops={n: sw_high[n] for n in ("p1bt", "p2bt")})
+    for net in ("p1bt", "p2bt"):     # labelled for benches that read the boosted phases
+        t.label("m3label", net, min(e for piece in t.tracks[net] for e in piece[2:]), sw_high[net])
     # Cs1/Ci1 array: each row holds one Cs unit at the centre and half of each side's Ci units,
     # p and n alternating (row B mirrors row A), vss dummies at both ends of each row
     unit = {"cip": (CS_SIDE, "sp", "outp"), "cin": (CS_SIDE, "sn", "outn"), "csp": (CS_SIDE, "tp", "bp"),
@@ -576,12 +598,15 @@ def int1(layout, sw):
 def main(out):
     layout = db.Layout()
     layout.dbu = 0.001
-    sw = bootsw(layout)
     folder = os.path.dirname(out) or "."
     os.makedirs(folder, exist_ok=True)
-    layout.write(os.path.join(folder, "hiplet_bootsw.gds"))
-    int1(layout, sw)
-    layout.write(out)
+    sw, ph = bootsw(layout), bootsw(layout, "hiplet_bootph")
+    top = int1(layout, sw, ph)
+    for block, path in ((sw, os.path.join(folder, "hiplet_bootsw.gds")),
+                        (ph, os.path.join(folder, "hiplet_bootph.gds")), (top, out)):
+        opt = db.SaveLayoutOptions()
+        opt.select_cell(block.cell.cell_index())     # the cell and what it holds, nothing else
+        layout.write(path, opt)
 
 
 if __name__ == "__main__":    # klayout -zz -r layout/hiplet_int1.py -rd out=OUT.gds also works

@@ -8,7 +8,8 @@ rises, `valid` flags the first good bit after a counted wake-up.
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and
 res_high_po: a fully differential folded-cascode OTA with dynamic switched-capacitor
-common-mode feedback in two bottom-plate-sampled integrators, a StrongARM comparator, a
+common-mode feedback (its control-side refresh switches on bootstrapped early phases) in two
+bottom-plate-sampled integrators, a StrongARM comparator, a
 beta-multiplier bias with start-up, power-down and a bias-good flag, a non-overlapping clock
 generator with early phases, a common-mode preset that holds each integrator's outputs on its
 common-mode feedback until the phases start, and a SystemVerilog wake-up sequencer

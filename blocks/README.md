@@ -84,6 +84,32 @@ dips ~0.25 V below vdd for about 1 ns before Mct restores it: a slight forward b
 No static current in either phase (only subthreshold leakage).
 ```
 
+## hiplet_bootph
+    .subckt hiplet_bootph vdd vss ph ph_b pc ref out
+- The bootstrapped phase of the CMFB's control-side refresh switches: out is vss while ph is low
+  and about ref + 0.85 vdd while ph is high. Each integrator holds two, on the early phases
+  (p1e, with pc = p2, drives p1bt; p2e, with pc = p1, drives p2bt) and ref on vcmo: 2.0 V at
+  ss/-40 C/1.62 V and 2.3 V at ff/85 C/1.98 V on the drawn first integrator's nets.
+- pc is the other main phase: it discharges the boot capacitor's bottom plate inside ph's low
+  time, 5 to 15 ns from ph's edges (the clock generator's gaps), so that the plate is never
+  pulled to vss while Min joins it to ref; a weak keeper on ph_b (W 0.42, L 4 um) holds the
+  plate at vss whenever ph is low, in power-down too, where both main phases are low.
+- hiplet_bootsw without its main switch: the same boot capacitor (7 x 7 um), precharge, gate
+  pull-down cascode in an isolated p-well and x node, its gate node g now the output out and
+  its input in now ref. Drawn as a cell of its own (layout/hiplet_int1.py), placed inside the
+  first integrator right above the switches it drives.
+- Why: on a gate at vdd the control-side switches (nfet_01v8 W 0.42, L 0.15 um, between Cr's
+  control plate and the control node at 0.61 to 0.69 V, or vcmfb_ref) have Vgs 0.93 V at
+  ss/-40 C/1.62 V against a threshold of 0.80 V with a mismatch sigma of 56 mV; one 2 sigma
+  high stopped conducting and the common mode sat up to 91 mV off (the wake bench with mismatch
+  at ss, doc/notes/int-cmfb-refresh-switch-ss.md). On out their Vgs is 1.3 V there. Referred to
+  vcmo, a buffered node, the boost takes its charge (about 37 fC a cycle per cell) from vcmo and
+  none from the control node.
+- While on, every device terminal pair on the boosted nodes, and the switches' gate to their
+  channel at the control level, stays within vdd (switch bench, rows bootph_stress and
+  bootph_ron); the exceptions are hiplet_bootsw's: gate to bulk of the NMOS whose gate is out,
+  and Mgc at the turn-off edge.
+
 ## hiplet_rstsw
     .subckt hiplet_rstsw vdd vss rst rst_b p1 p1_b p2 p2_b a b
 - The differential reset short across an integrator's outputs (a = outp, b = outn); both
@@ -198,8 +224,9 @@ ff/85 C/1.98 V).
 hiplet_int1 is drawn (layout/hiplet_int1.py, doc/layout.md): its file holds kit devices only;
 its wire loads and the MIM bottom-plate parasitics come from the extracted layout, so the
 netlist that LVS compares holds none, and every bench simulates the extracted netlist.
-hiplet_bootsw is drawn too (a cell of the same script) and has lost its estimated loads the
-same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors.
+hiplet_bootsw and hiplet_bootph are drawn too (cells of the same script) and have lost their
+estimated loads the same way; hiplet_int2 keeps its estimated wire loads and bottom-plate
+capacitors (its copies of those two cells are their schematics).
     .subckt hiplet_int1 vdd vss inp inn refp refn vcmi vcmo vcmfb_ref ib
     +  p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b outp outn
     +  sp sn gp gn cmc cmg
@@ -220,7 +247,12 @@ same way; hiplet_int2 keeps its estimated wire loads and bottom-plate capacitors
 - CMFB: dynamic switched capacitor. Cc from each output to the control node; Cr = Cc across Cc
   in P1 (the holding phase, so Cr does not load the P2 settling) and recharged between vcmo
   (bootstrapped switch) and vcmfb_ref (small NMOS) in P2. Cc is also the outputs' differential
-  load in P2, which holds the outputs against the P2 kick.
+  load in P2, which holds the outputs against the P2 kick. Cr's output side switches on the main
+  phases through hiplet_bootsw; its control side (to cmc in P1, to vcmfb_ref in P2) through
+  small NMOS (W 0.42, L 0.15 um) whose gates are the bootstrapped early phases p1bt and p2bt of
+  two hiplet_bootph: about 1.3 V of Vgs at the control level where vdd gave 0.93 V, and the
+  control side opens first at the end of each phase, so that Cr's charge is set on its control
+  plate, the side with the small parasitic.
 - Integrator: bottom-plate sampling with early phases. P1: the Cs bottom plates sample inp/inn
   through bootstrapped switches, the top plates sit at vcmi and open first (p1e). P2: the top
   plates go to the summing nodes (p2e), the bottom plates to refp/refn as dp/dn select. INT1:
@@ -317,9 +349,12 @@ valid bit on, pcm changing on the falling edge. Checked by benches/logic/tb_sinc
 
 - Comparator timing: hiplet_comp takes p1 (the gated analog phase) where the plan lists clk,
   so that it evaluates only while the phases run.
-- No boosted clocks: every switch at a mid-rail node, including the four CMFB refresh
-  switches at vcmo in each integrator, is an instance of hiplet_bootsw. They draw charge from
-  vcmo each cycle, so hiplet_bias buffers vcmo and vcmi (unity-gain OTAs).
+- Every switch at a mid-rail node, including the four CMFB refresh switches at vcmo in each
+  integrator, is an instance of hiplet_bootsw. They draw charge from vcmo each cycle, so
+  hiplet_bias buffers vcmo and vcmi (unity-gain OTAs). The plan's "shared boosted clock for
+  constant-level switches" is, for the CMFB's control side, a bootstrapped phase in each
+  integrator (hiplet_bootph, two per integrator, referred to vcmo), not one shared clock: the
+  integrators keep their pins.
 - hiplet_bootsw: the first cut's gate pull-down cascode and the n+ junction of the boosted gate
   node saw up to v(in) + vdd (about 2.1 V and 3.1 V) while the switch was on. The cascode now
   sits in an isolated p-well with its source held at vdd while on (see hiplet_bootsw above);

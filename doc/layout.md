@@ -2,7 +2,7 @@
 
 ![hiplet_int1 layout](layout_int1.png)
 
-*hiplet_int1 as drawn by layout/hiplet_int1.py, about 204 x 261 um; rendered from the GDS
+*hiplet_int1 as drawn by layout/hiplet_int1.py, about 204 x 290 um; rendered from the GDS
 (build/layout/hiplet_int1.gds) by `make layout-png`, with the kit's layer colours and the
 labels hidden.*
 
@@ -15,7 +15,10 @@ drain pairs common-centroid over two diffusions, the odd top-source units at the
 ends, dummies at both ends); the PMOS cascodes, the cascode bias diode, the refp switches and
 hiplet_rstsw's static short and gates; the NMOS switches (CMFB control side, top plates,
 reset, refn), hiplet_rstsw's NMOS and the two res_high_po (w = 0.35 um, l = 19 um) between
-the Cs1 bottom plates and their reference switches; the Cs1/Ci1 array (two rows of seven
+the Cs1 bottom plates and their reference switches; the two bootstrapped phases of the CMFB's
+control-side switches (hiplet_bootph, a cell of its own, about 35 x 22 um: hiplet_bootsw
+without its main switch), right above that row, each output stub dropping on metal4 straight to
+its gate track below (p1bt 19.6 fF and p2bt 26.1 fF of wiring in the extraction); the Cs1/Ci1 array (two rows of seven
 17.17 um MIM units: in each row one Cs1 unit at the centre, two Ci1 units of each side
 alternating about it, a vss dummy at each end, the second row the mirror of the first, so that
 Ci1p and Ci1n share one centroid); Cc and Cr; the eight bootstrapped switches (hiplet_bootsw,
@@ -28,7 +31,8 @@ A MIM unit's bottom plate reaches its channel through a via2 tab, its top plate 
 metal4 strip; no wire crosses another net's plate. Differential partners are kept apart by a
 vss track or spine. Every row has a tap strip under it. The ports are labelled on their
 spines (metal4); the bootstrapped switches' gates are labelled on metal2 with their flattened
-schematic names (xsrpo_g, xsrno_g, xsrpv_g, xsrnv_g, xsip_g, xsin_g, xrs_xs1_g, xrs_xs2_g).
+schematic names (xsrpo_g, xsrno_g, xsrpv_g, xsrnv_g, xsip_g, xsin_g, xrs_xs1_g, xrs_xs2_g),
+and the bootstrapped phases on metal3 as p1bt and p2bt.
 
 Checks: `make layout`, then `signoff run signoff/hiplet_int1.toml --only drc,lvs,pex`
 (or `signoff extract signoff/hiplet_int1.toml hiplet_int1` for the extracted netlist).

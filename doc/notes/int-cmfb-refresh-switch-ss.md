@@ -23,4 +23,44 @@ the outputs swinging, the plate on the high side must deliver its charge through
 1.2 V), so the refresh pulls cmc down more than up, the sinks draw less and the output common
 mode sits high. At zero input the plates move little and the asymmetry is small.
 
-**Fix.** See below (the bootstrapped phase of the control-side switches).
+**Fix.** A bootstrapped phase for the four control-side switches of each integrator:
+hiplet_bootph (hiplet_bootsw without its main switch, its boosted gate node the output), two per
+integrator, on the early phases p1e and p2e, ref on vcmo, and its boot capacitor's bottom plate
+discharged on the other main phase (and held at vss by a weak keeper while its own phase is low,
+so that it does not float in power-down). The switches' gates sit at about vcmo + 0.85 vdd while on:
+2.0 V at ss/-40 C/1.62 V (Vgs 1.3 V at the control level), 2.3 V at ff/85 C/1.98 V, where the
+switches' gate is at most 1.79 V over their channel in the whole modulator (a 24 us run of the
+wake bench's deck at ff with INT2's plates saved). The switch itself is unchanged (W 0.42, L
+0.15 um), so its channel and overlap charge on the control node stay under 0.5 fC. The cell
+takes its boot charge from vcmo (buffered), none from the control node. First integrator
+redrawn (the two cells right above the switches they drive), DRC and LVS clean.
+
+Steps on the way, each run with `signoff sim` at ss or a debug copy of one of its decks:
+- On the main phases (p1/p1_b, p2/p2_b): the common mode at valid read 35.0 to 52.6 mV at ss,
+  without mismatch too, the common mode under vcmo (INT2 by 20 to 50 mV). The cell turned its
+  switches off about 1.75 ns after p2 fell, the output side's hiplet_bootsw about 0.9 ns after,
+  so at the end of P2 the output side opened first and what its switch injected reached Cr
+  through a control side still conducting. On the early phases the control side opens 2 to 5
+  ns before the main phase's end: 2.0 to 7.7 mV at valid over the three samples and 4.96 mV
+  without mismatch (ss, 2026-12-25).
+- The gain bench's own check (INT1's common mode within 50 mV of vcmo after 17 cycles) then
+  failed at ss/-40 C/1.98 V with 50.5 mV: vcmo sagged 85 mV under its reference by the end of
+  the bench. Each cell took about 70 fC a cycle from vcmo, half of it while Mcb, on ph_b, still
+  conducted as Min joined the bottom plate to ref (a stand-alone run of the cell at ss and ff).
+  With Mcb on the other main phase, 37 fC; the gain bench reads 19.5 to 34.6 mV at ss (8.6 to
+  18.7 mV before the change: it reads the common mode against vcmo, which dips at each phase
+  start, there by 74 mV before and 115 mV now at the start of P1, its phases ideal sources).
+- A 6 x 6 um boot capacitor, for more room under vdd: the 7 x 7 um one keeps the gate within
+  1.79 V of the channel at ff/1.98 V, and gives Ron 14.3 kohm at a 0.80 V source at ss/-40 C/
+  1.62 V (switch bench); the 6 x 6 um one gave 40 kohm there. Kept 7 x 7 um.
+
+Cost: about 1.1 uA at typical (i_active 48.58 uA before, 49.66 uA after in the dc bench at tt,
+`signoff run` in the work tree on 2026-12-25: the boot capacitors' recharge, the boosted nodes and
+the phases' added load, four cells in all), still under the 50 uA row; and 28 um more height in
+the drawn first integrator (about 204 x 290 um).
+
+Not taken: the switches in an isolated p-well with their bulk on their source side (threshold
+0.68 V at ss/-40 C: about 0.25 V of overdrive, 4.5 sigma); a PMOS in parallel on the
+complementary phase and hiplet_bootsw with its input on cmc (both tried on a copy of the
+extracted first integrator in the +0.5 FS wake at ss, sample 1, before this step: 66.9 and
+97.8 mV at valid; the second takes its boot charge from the control node each cycle).
