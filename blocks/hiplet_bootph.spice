@@ -16,10 +16,8 @@ XMct ct out vdd ct sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42
 * connected cb to ref, and the cell took about 70 fC a cycle from ref instead of 37 fC (a
 * stand-alone run at ss and ff). 0.84 um for a fast discharge of ~115 fF
 XMcb cb pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* keeper: holds cb at vss whenever ph is low, also in power-down, where both main phases are low
-* and Mcb is off; L = 4 um keeps it weak (a few uA), so it takes only a few fC from ref while ph
-* rises and Min joins cb to ref
-XMck cb ph_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* (in power-down both main phases are low and Mcb is off: cb rests 30 to 60 mV above vss, where
+* the off-state leakages of Mcb, Min, Mxk and Mxb balance at 85 C)
 * ct-to-out PMOS, gate at x; n-well at ct; L = 0.35 um against its Vgs = 0 leakage from ct (vdd)
 * to out (vss) while off; W = 1 um to charge out in about 1 ns
 XMtg out x ct ct sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

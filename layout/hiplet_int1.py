@@ -439,7 +439,6 @@ def bootsw(layout, name="hiplet_bootsw"):
     b.row([("tap", "vss", 0.84),
            *switch,
            ("mos", [inp, "cb", "vss"], [g, "pc" if phase else "ph_b"], 0.84, 0.15),
-           *([("mos", ["vss", "cb"], ["ph_b"], 0.42, 4.0)] if phase else []),   # bootph's keeper Mck
            ("mos", ["cb", "x", "cb"], ["ph", g], 0.42, 0.35),
            ("mos", ["vss", "gm"], ["ph_b"], 0.42, 0.15),
            ("well", "ct"),

@@ -92,8 +92,8 @@ No static current in either phase (only subthreshold leakage).
   ss/-40 C/1.62 V and 2.3 V at ff/85 C/1.98 V on the drawn first integrator's nets.
 - pc is the other main phase: it discharges the boot capacitor's bottom plate inside ph's low
   time, 5 to 15 ns from ph's edges (the clock generator's gaps), so that the plate is never
-  pulled to vss while Min joins it to ref; a weak keeper on ph_b (W 0.42, L 4 um) holds the
-  plate at vss whenever ph is low, in power-down too, where both main phases are low.
+  pulled to vss while Min joins it to ref. In power-down, where both main phases are low, the
+  plate rests 30 to 60 mV above vss on the devices' off-state leakage (85 C).
 - hiplet_bootsw without its main switch: the same boot capacitor (7 x 7 um), precharge, gate
   pull-down cascode in an isolated p-well and x node, its gate node g now the output out and
   its input in now ref. Drawn as a cell of its own (layout/hiplet_int1.py), placed inside the

@@ -26,8 +26,7 @@ mode sits high. At zero input the plates move little and the asymmetry is small.
 **Fix.** A bootstrapped phase for the four control-side switches of each integrator:
 hiplet_bootph (hiplet_bootsw without its main switch, its boosted gate node the output), two per
 integrator, on the early phases p1e and p2e, ref on vcmo, and its boot capacitor's bottom plate
-discharged on the other main phase (and held at vss by a weak keeper while its own phase is low,
-so that it does not float in power-down). The switches' gates sit at about vcmo + 0.85 vdd while on:
+discharged on the other main phase. The switches' gates sit at about vcmo + 0.85 vdd while on:
 2.0 V at ss/-40 C/1.62 V (Vgs 1.3 V at the control level), 2.3 V at ff/85 C/1.98 V, where the
 switches' gate is at most 1.79 V over their channel in the whole modulator (a 24 us run of the
 wake bench's deck at ff with INT2's plates saved). The switch itself is unchanged (W 0.42, L
