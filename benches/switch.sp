@@ -62,8 +62,9 @@ Vbout bout 0 {vout}
 Xboot vdd vss ph ph_b bin bout hiplet_bootsw
 
 * ---- bootstrapped phase, loaded by two control-side switches and their wire ----
-* pc, the other main phase: high inside ph's low time, 10 ns from ph's falling edge and 18 ns
-* before its next rise (the clock generator's gaps are 5 to 15 ns), 2 ns edges through 50 ohm
+* pc, the other phase (its early phase in the integrators): high inside ph's low time, 10 ns
+* from ph's falling edge and 18 ns before its next rise (the clock generator's gaps are 5 to 15
+* ns, its early phases 2 to 5 ns ahead), 2 ns edges through 50 ohm
 Vpc pc_s 0 pulse({vdd*(1-phon)} {vdd} 590n 2n 2n 464.5625n 976.5625n)
 Rpc pc_s pc 50
 Cpc pc vss 5f

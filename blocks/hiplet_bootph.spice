@@ -11,8 +11,9 @@ XCb ct cb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * top-plate precharge: PMOS from vdd to ct, gate at out (on while out is low); minimum width, it
 * tops up the charge given to out in one on phase; L = 0.35 um against leakage
 XMct ct out vdd ct sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* bottom-plate discharge to vss on pc, the other main phase (high inside ph's low time, 5 to 15
-* ns from each of ph's edges), not on ph_b: on ph_b it still conducted while ph rose and Min
+* bottom-plate discharge to vss on pc, the other phase (its early phase in the integrators: high
+* inside ph's low time, 5 to 20 ns from each of ph's edges), not on ph_b: on ph_b it still
+* conducted while ph rose and Min
 * connected cb to ref, and the cell took about 70 fC a cycle from ref instead of 37 fC (a
 * stand-alone run at ss and ff). 0.84 um for a fast discharge of ~115 fF
 XMcb cb pc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

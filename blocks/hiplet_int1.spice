@@ -157,9 +157,11 @@ XMRnr crnc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * hiplet_bootsw on the main phase) at the end of P1 and of P2: the control plate, the side with
 * the small parasitic, freezes Cr's charge, and what the output-side switch injects as it opens
 * moves both plates together (on the main phases the control side opened about 1 ns after the
-* output side, and the common mode sat 20 to 50 mV under vcmo)
-XBP1 vdd vss p1e p1e_b p2 vcmo p1bt hiplet_bootph
-XBP2 vdd vss p2e p2e_b p1 vcmo p2bt hiplet_bootph
+* output side, and the common mode sat 20 to 50 mV under vcmo). Their fourth input (pc, which discharges
+* the boot capacitor's bottom plate) is the other early phase: no load of theirs lands on p1 or
+* p2, whose edges against p1_b and p2_b set the turn-off of every hiplet_bootsw
+XBP1 vdd vss p1e p1e_b p2e vcmo p1bt hiplet_bootph
+XBP2 vdd vss p2e p2e_b p1e vcmo p2bt hiplet_bootph
 
 * ================= integrator =================
 * input sampling in P1 (vin 0.45 .. 1.35 V): bootstrapped

@@ -76,8 +76,8 @@ XMRpr crpc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 XMRnr crnc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * the bootstrapped phases of those switches (about vcmo + 0.8 vdd while high), on the early
 * phases so that the control side of Cr opens first (hiplet_int1)
-XBP1 vdd vss p1e p1e_b p2 vcmo p1bt hiplet_bootph
-XBP2 vdd vss p2e p2e_b p1 vcmo p2bt hiplet_bootph
+XBP1 vdd vss p1e p1e_b p2e vcmo p1bt hiplet_bootph
+XBP2 vdd vss p2e p2e_b p1e vcmo p2bt hiplet_bootph
 
 * ================= integrator input: Cs2 =================
 * u1 sampled in P1 on the bottom plates (mid-rail: bootstrapped)

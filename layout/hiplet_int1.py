@@ -540,11 +540,10 @@ def int1(layout, sw, ph_cell):
            ("mos", ["s2_b", "vdd", "s2_b"], ["rst", "p2"], 0.42, 0.35),
            ("mos", ["vdd", "~xrs_o2m", "s2"], ["rst_b", "p2_b"], 0.84, 0.35), ntap],
           p=True, guard=True, low_order=["ap", "outp", "vdd", "outn", "an"])
-    # NMOS switches: CMFB control side (gates on the bootstrapped phases p1bt, p2bt), top plates,
-    # reset, refn; hiplet_rstsw's NAND and NOR
-    t.row([ptap, ("mos", ["crpc", "cmc", "crnc"], ["p1bt", "p1bt"], CMSW_W, CMSW_L),
-           ("mos", ["crpc", "vcmfb_ref", "crnc"], ["p2bt", "p2bt"], CMSW_W, CMSW_L),
-           ("mos", ["tp", "vcmi", "tn"], ["p1e", "p1e"], T1_W, SW_L),
+    # NMOS switches: top plates, reset, refn; hiplet_rstsw's NAND and NOR; the kick resistors; the
+    # CMFB control side (gates on the bootstrapped phases p1bt, p2bt) at the right end, under the
+    # cells that drive them and near the spines
+    t.row([ptap, ("mos", ["tp", "vcmi", "tn"], ["p1e", "p1e"], T1_W, SW_L),
            ("mos", ["sp", "tp"], ["p2e"], T2_W, SW_L), ("mos", ["tn", "sn"], ["p2e"], T2_W, SW_L),
            ("mos", ["sp", "vcmi", "sn"], ["rst", "rst"], RS_W, SW_L),
            ("mos", ["brp", "refn", "brn"], ["dn", "dp"], NREF_W, SW_L), ptap,
@@ -552,14 +551,24 @@ def int1(layout, sw, ph_cell):
            ("mos", ["s1", "vss", "s1"], ["rst_b", "p1_b"], 0.42, 0.35),
            ("mos", ["s2_b", "~xrs_a2m", "vss"], ["rst", "p2"], 0.42, 0.35),
            ("mos", ["s2", "vss", "s2"], ["rst_b", "p2_b"], 0.42, 0.35), ptap,
-           ("res", "bp", "brp", RB_L), ("res", "bn", "brn", RB_L), ptap], guard=True,
-          low_order=["sp", "tp", "vss", "tn", "sn"], high_order=["p1bt", "p2bt"])
+           ("res", "bp", "brp", RB_L), ("res", "bn", "brn", RB_L), ptap,
+           ("mos", ["crpc", "cmc", "crnc"], ["p1bt", "p1bt"], CMSW_W, CMSW_L),
+           ("mos", ["crpc", "vcmfb_ref", "crnc"], ["p2bt", "p2bt"], CMSW_W, CMSW_L), ptap], guard=True,
+          low_order=["sp", "tp", "vss", "tn", "sn"],
+          high_order=["p1", "p2", "p1e", "p2e", "rst", "dn", "dp", "rst_b", "p1_b", "p2_b", "p1bt", "p2bt"])
+    # (the gate channel keeps the order it had before the boosted phases joined it, p1bt and p2bt
+    # on top, next to the cells above: a new neighbour of p1 or p2 along the row loads it)
     # the bootstrapped phases of the CMFB's control-side switches (on the early phases), right
-    # above their row: each out stub drops straight to its gate track there (the boosted node's
-    # wire divides its boost)
+    # above their switches: each out stub drops straight to its gate track there (the boosted
+    # node's wire divides its boost), and their phase inputs reach the spines in a few tens of um
+    # (each um of track on p1 or p2 slows those phases against their complements, which widens the
+    # turn-off shoot-through of every hiplet_bootsw on them)
     sw_high = dict(t.high)
+    x_sw = min(e for piece in t.tracks["p1bt"] for e in piece[2:])
+    x0 = x_sw - ph_cell.spines["out"][0] + 0.8
+    assert x0 + 2 * ph_cell.width + 2.0 <= t.xmax, "the bootstrapped phases would widen the block"
     t.inst_row([(ph_cell, dict(vdd="vdd", vss="vss", ph=ph + "e", ph_b=ph + "e_b", pc=pc, ref="vcmo", out=ph + "bt"))
-                for ph, pc in (("p1", "p2"), ("p2", "p1"))], drops={n: sw_high[n] for n in ("p1bt", "p2bt")})
+                for ph, pc in (("p1", "p2e"), ("p2", "p1e"))], x0=x0, drops={n: sw_high[n] for n in ("p1bt", "p2bt")})
     for net in ("p1bt", "p2bt"):     # labelled for benches that read the boosted phases
         t.label("m3label", net, min(e for piece in t.tracks[net] for e in piece[2:]), sw_high[net])
     # Cs1/Ci1 array: each row holds one Cs unit at the centre and half of each side's Ci units,

@@ -88,11 +88,13 @@ No static current in either phase (only subthreshold leakage).
     .subckt hiplet_bootph vdd vss ph ph_b pc ref out
 - The bootstrapped phase of the CMFB's control-side refresh switches: out is vss while ph is low
   and about ref + 0.85 vdd while ph is high. Each integrator holds two, on the early phases
-  (p1e, with pc = p2, drives p1bt; p2e, with pc = p1, drives p2bt) and ref on vcmo: 2.0 V at
+  (p1e, with pc = p2e, drives p1bt; p2e, with pc = p1e, drives p2bt) and ref on vcmo: 2.0 V at
   ss/-40 C/1.62 V and 2.3 V at ff/85 C/1.98 V on the drawn first integrator's nets.
-- pc is the other main phase: it discharges the boot capacitor's bottom plate inside ph's low
-  time, 5 to 15 ns from ph's edges (the clock generator's gaps), so that the plate is never
-  pulled to vss while Min joins it to ref. In power-down, where both main phases are low, the
+- pc is the other phase (its early phase): it discharges the boot capacitor's bottom plate
+  inside ph's low time, 5 to 20 ns from ph's edges (the clock generator's gaps and early
+  margins), so that the plate is never pulled to vss while Min joins it to ref. The early phases
+  and not p1 or p2: a load on a main phase delays it against its complement and widens the
+  turn-off shoot-through of every hiplet_bootsw on it. In power-down, where both main phases are low, the
   plate rests 30 to 60 mV above vss on the devices' off-state leakage (85 C).
 - hiplet_bootsw without its main switch: the same boot capacitor (7 x 7 um), precharge, gate
   pull-down cascode in an isolated p-well and x node, its gate node g now the output out and

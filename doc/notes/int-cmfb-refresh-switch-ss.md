@@ -53,6 +53,21 @@ Steps on the way, each run with `signoff sim` at ss or a debug copy of one of it
   1.79 V of the channel at ff/1.98 V, and gives Ron 14.3 kohm at a 0.80 V source at ss/-40 C/
   1.62 V (switch bench); the 6 x 6 um one gave 40 kohm there. Kept 7 x 7 um.
 
+- pc on the other main phase (p2 for the P1 cell, p1 for the P2 cell) put about 40 fF of the
+  first integrator's wiring on p1 and on p2 and almost none on p1_b and p2_b; the main phases
+  then lagged their complements more, every hiplet_bootsw on them took more charge from its
+  input as it turned off (INT2's Cs2 bottom plate fell 0.56 V in the gap after P2 against 0.05
+  V before), and in the sleep bench at ff INT2's summing node fell to -0.061 V (+0.161 V before
+  the change; its row's limit -0.2 V). The channel order of the switches' row had also given
+  p1 and p2 new neighbours along it (rst_b and dp, 16 fF each). pc on the other early phase
+  (p2e, p1e), the row's old channel order kept and the two cells moved right, above their
+  switches at the row's right end: p1 184 fF and p2 125 fF of wiring (182 and 124 before the
+  change; p1e and p2e 79 and 81 fF, 38 before, which drive only NMOS gates); INT2's summing node
+  -0.010 V at ff (`signoff sim signoff/hiplet.toml sleep --corner ff --samples 0`, 2026-12-25).
+  Not traced further: at the end of P1 INT2's output common mode still dips by about 0.25 V for
+  a few ns at ff (0.09 V before the change; a copy of the sleep deck with INT2's nodes saved, at
+  45.9 us), in the gap between the phases, and is back within the first ns of P2.
+
 Cost: about 1.1 uA at typical (i_active 48.58 uA before, 49.66 uA after in the dc bench at tt,
 `signoff run` in the work tree on 2026-12-25: the boot capacitors' recharge, the boosted nodes and
 the phases' added load, four cells in all), still under the 50 uA row; and 28 um more height in
