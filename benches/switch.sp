@@ -20,8 +20,8 @@ Hiplet switch bench: Ron against node voltage for each switch type of the macro
 *    both edges of it and the off phase before it (0.58 to 1.58 us).
 * 3. hiplet_bootph (the block itself), the bootstrapped phase of the CMFB's control-side
 *    switches, loaded by its next stage: two of those switches (nfet_01v8 W 0.42 um, L 0.15 um,
-*    bulk at vss) and the wire to them (14 fF: the drawn first integrator extracts 19.6 and
-*    26.1 fF on these nets, about 6 fF of it inside the cell). Clocked as the bootstrapped
+*    bulk at vss) and the wire to them (14 fF: the drawn first integrator extracts 14.9 and
+*    19.4 fF on these nets, about 6 fF of it inside the cell). Clocked as the bootstrapped
 *    switch, in the same transients. Two copies:
 *    Xbpr, ref at 0.70 V (vcmo's lowest over the corners is 0.71 V): its first switch has its
 *      terminals at 0.80 and 0.81 V, the top of the control node's range (the NMOS sinks'

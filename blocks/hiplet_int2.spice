@@ -154,7 +154,7 @@ Cwon outn vss 5f
 Cwcm cmc vss 2f
 Cwcg cmg vss 1f
 * the bootstrapped phases: the wire to the switches and the cell's own (the drawn first
-* integrator extracts 19.6 and 26.1 fF on these nets, about 6 fF of it inside hiplet_bootph)
+* integrator extracts 14.9 and 19.4 fF on these nets, about 6 fF of it inside hiplet_bootph)
 Cwb1 p1bt vss 15f
 Cwb2 p2bt vss 15f
 Cwbp bp vss 3f

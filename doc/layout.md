@@ -2,7 +2,7 @@
 
 ![hiplet_int1 layout](layout_int1.png)
 
-*hiplet_int1 as drawn by layout/hiplet_int1.py, about 204 x 290 um; rendered from the GDS
+*hiplet_int1 as drawn by layout/hiplet_int1.py, about 204 x 293 um; rendered from the GDS
 (build/layout/hiplet_int1.gds) by `make layout-png`, with the kit's layer colours and the
 labels hidden.*
 
@@ -13,12 +13,12 @@ ts (16 fingers of 5 um, drain pairs in the order ABABBABA, both sides centred al
 both ends); the PMOS mirror (the reference diode, 26 tail units and 17 + 17 top-source units,
 drain pairs common-centroid over two diffusions, the odd top-source units at the two inner
 ends, dummies at both ends); the PMOS cascodes, the cascode bias diode, the refp switches and
-hiplet_rstsw's static short and gates; the NMOS switches (CMFB control side, top plates,
-reset, refn), hiplet_rstsw's NMOS and the two res_high_po (w = 0.35 um, l = 19 um) between
-the Cs1 bottom plates and their reference switches; the two bootstrapped phases of the CMFB's
-control-side switches (hiplet_bootph, a cell of its own, about 35 x 22 um: hiplet_bootsw
-without its main switch), right above that row, each output stub dropping on metal4 straight to
-its gate track below (p1bt 19.6 fF and p2bt 26.1 fF of wiring in the extraction); the Cs1/Ci1 array (two rows of seven
+hiplet_rstsw's static short and gates; the NMOS switches (top plates, reset, refn),
+hiplet_rstsw's NMOS, the two res_high_po (w = 0.35 um, l = 19 um) between the Cs1 bottom plates
+and their reference switches and, at the row's right end, the CMFB's control-side switches; the
+two bootstrapped phases of those switches (hiplet_bootph, a cell of its own, about 35 x 22 um:
+hiplet_bootsw without its main switch), right above them, each output stub dropping on metal4
+straight to its gate track below (p1bt 14.9 fF and p2bt 19.4 fF of wiring in the extraction); the Cs1/Ci1 array (two rows of seven
 17.17 um MIM units: in each row one Cs1 unit at the centre, two Ci1 units of each side
 alternating about it, a vss dummy at each end, the second row the mirror of the first, so that
 Ci1p and Ci1n share one centroid); Cc and Cr; the eight bootstrapped switches (hiplet_bootsw,
