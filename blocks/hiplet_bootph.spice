@@ -2,9 +2,10 @@
 .subckt hiplet_bootph vdd vss ph ph_b pc ref out
 * boot capacitor 7x7 um MIM, ~100 fF, as hiplet_bootsw's: about 4x the out node (the gates of two
 * 0.42/0.15 switches, this cell's own gates and junctions and the wire to the switches, 15 to 19 fF
-* of wiring in the drawn first integrator), so out sits near ref + 0.85 vdd while ph is high: 2.0 V at
-* ss/-40 C/1.62 V, 2.31 V at ff/85 C/1.98 V, where the switches' gate is 1.79 V at most over
-* their channel in the whole modulator (within vdd)
+* of wiring in the drawn first integrator), so out sits near ref + 0.85 vdd while ph is high: 2.07
+* to 2.12 V at ss/-40 C/1.62 V, 2.35 to 2.39 V at ff/85 C/1.98 V (2.46 V at the turn-on's
+* overshoot), where the switches' gate is 1.80 V at most over their channel in the whole
+* modulator and 1.85 V over the control level (within vdd)
 XCb ct cb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * (no bottom-plate or wire capacitors here: the cell is drawn inside hiplet_int1, and its
 * extraction supplies them)

@@ -150,8 +150,9 @@ XSRnv vdd vss p2 p2_b vcmo crno hiplet_bootsw
 XMRpr crpc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRnr crnc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * the bootstrapped phases of those four switches: vss while the phase is low, about vcmo + 0.8 vdd
-* while it is high (2.11 V at ss/-40 C/1.62 V: Vgs 1.43 V at the control level; 2.33 V at
-* ff/85 C/1.98 V: 1.72 V over vcmfb_ref there, within vdd). Referred to vcmo, a buffered node, not
+* while it is high (2.07 to 2.11 V at ss/-40 C/1.62 V: Vgs 1.38 to 1.42 V at the control
+* level; 2.35 to 2.39 V at ff/85 C/1.98 V: 1.74 to 1.78 V over vcmfb_ref there, 1.85 V at the
+* turn-on's overshoot, within vdd). Referred to vcmo, a buffered node, not
 * to the control node: each cycle they take their boot charge from vcmo, none from cmc. Driven
 * by the early phases, so that the control side of Cr opens before its output side (a
 * hiplet_bootsw on the main phase) at the end of P1 and of P2: the control plate, the side with

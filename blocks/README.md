@@ -88,8 +88,9 @@ No static current in either phase (only subthreshold leakage).
     .subckt hiplet_bootph vdd vss ph ph_b pc ref out
 - The bootstrapped phase of the CMFB's control-side refresh switches: out is vss while ph is low
   and about ref + 0.85 vdd while ph is high. Each integrator holds two, on the early phases
-  (p1e, with pc = p2e, drives p1bt; p2e, with pc = p1e, drives p2bt) and ref on vcmo: 2.0 V at
-  ss/-40 C/1.62 V and 2.3 V at ff/85 C/1.98 V on the drawn first integrator's nets.
+  (p1e, with pc = p2e, drives p1bt; p2e, with pc = p1e, drives p2bt) and ref on vcmo: 2.07 to
+  2.11 V at ss/-40 C/1.62 V and 2.35 to 2.39 V at ff/85 C/1.98 V on the drawn first
+  integrator's nets (a 24 us debug run of the wake bench's deck, 2026-12-25).
 - pc is the other phase (its early phase): it discharges the boot capacitor's bottom plate
   inside ph's low time, 5 to 20 ns from ph's edges (the clock generator's gaps and early
   margins), so that the plate is never pulled to vss while Min joins it to ref. The early phases
@@ -252,7 +253,7 @@ capacitors (its copies of those two cells are their schematics).
   load in P2, which holds the outputs against the P2 kick. Cr's output side switches on the main
   phases through hiplet_bootsw; its control side (to cmc in P1, to vcmfb_ref in P2) through
   small NMOS (W 0.42, L 0.15 um) whose gates are the bootstrapped early phases p1bt and p2bt of
-  two hiplet_bootph: about 1.3 V of Vgs at the control level where vdd gave 0.93 V, and the
+  two hiplet_bootph: about 1.4 V of Vgs at the control level where vdd gave 0.93 V, and the
   control side opens first at the end of each phase, so that Cr's charge is set on its control
   plate, the side with the small parasitic.
 - Integrator: bottom-plate sampling with early phases. P1: the Cs bottom plates sample inp/inn

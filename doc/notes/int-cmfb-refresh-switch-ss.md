@@ -26,13 +26,16 @@ mode sits high. At zero input the plates move little and the asymmetry is small.
 **Fix.** A bootstrapped phase for the four control-side switches of each integrator:
 hiplet_bootph (hiplet_bootsw without its main switch, its boosted gate node the output), two per
 integrator, on the early phases p1e and p2e, ref on vcmo, and its boot capacitor's bottom plate
-discharged on the other main phase. The switches' gates sit at about vcmo + 0.85 vdd while on:
-2.0 V at ss/-40 C/1.62 V (Vgs 1.3 V at the control level), 2.3 V at ff/85 C/1.98 V, where the
-switches' gate is at most 1.79 V over their channel in the whole modulator (a 24 us run of the
-wake bench's deck at ff with INT2's plates saved). The switch itself is unchanged (W 0.42, L
+discharged on the other phase's early phase. The switches' gates sit at about vcmo + 0.85 vdd
+while on: 2.07 to 2.12 V at ss/-40 C/1.62 V (Vgs 1.38 to 1.43 V at the control level), 2.35 to
+2.39 V at ff/85 C/1.98 V (2.46 V at the turn-on's overshoot), where the switches' gate is at
+most 1.80 V over their channel in INT2 and 1.85 V over INT1's control level (24 us runs of the
+wake bench's deck at ss and ff with the boosted nets and INT2's plates saved, on the final
+netlists, 2026-12-25). The switch itself is unchanged (W 0.42, L
 0.15 um), so its channel and overlap charge on the control node stay under 0.5 fC. The cell
 takes its boot charge from vcmo (buffered), none from the control node. First integrator
-redrawn (the two cells right above the switches they drive), DRC and LVS clean.
+redrawn (the two cells right above the switches they drive, at the right end of their row),
+DRC and LVS clean.
 
 Steps on the way, each run with `signoff sim` at ss or a debug copy of one of its decks:
 - On the main phases (p1/p1_b, p2/p2_b): the common mode at valid read 35.0 to 52.6 mV at ss,
@@ -46,9 +49,10 @@ Steps on the way, each run with `signoff sim` at ss or a debug copy of one of it
   failed at ss/-40 C/1.98 V with 50.5 mV: vcmo sagged 85 mV under its reference by the end of
   the bench. Each cell took about 70 fC a cycle from vcmo, half of it while Mcb, on ph_b, still
   conducted as Min joined the bottom plate to ref (a stand-alone run of the cell at ss and ff).
-  With Mcb on the other main phase, 37 fC; the gain bench reads 19.5 to 34.6 mV at ss (8.6 to
-  18.7 mV before the change: it reads the common mode against vcmo, which dips at each phase
-  start, there by 74 mV before and 115 mV now at the start of P1, its phases ideal sources).
+  With Mcb on the other main phase, 37 fC; the gain bench then read 19.5 to 34.6 mV at ss (8.6
+  to 18.7 mV before the change, 16.2 to 29.4 mV with pc on the early phases, below: it reads the
+  common mode against vcmo, which dips at each phase start, there by 74 mV before the change and
+  115 mV then at the start of P1, its phases ideal sources).
 - A 6 x 6 um boot capacitor, for more room under vdd: the 7 x 7 um one keeps the gate within
   1.79 V of the channel at ff/1.98 V, and gives Ron 14.3 kohm at a 0.80 V source at ss/-40 C/
   1.62 V (switch bench); the 6 x 6 um one gave 40 kohm there. Kept 7 x 7 um.
