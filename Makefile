@@ -11,7 +11,7 @@
 #   make waves     whole-modulator waveform plot at typical (doc/waves_tt.png)
 #   make crossings the shortest bench of each block at the crossings of the ranges, once,
 #                  outside CI; records doc/results/crossings.md
-#   make layout    the drawn first integrator and its bootstrapped switch (build/layout/*.gds)
+#   make layout    the drawn first integrator, its bootstrapped switch and phase (build/layout/*.gds)
 #   make layout-png  a PNG of the drawn first integrator from that GDS (doc/layout_int1.png)
 SHELL := /bin/bash
 PYTHON ?= python3

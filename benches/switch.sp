@@ -19,7 +19,7 @@ Hiplet switch bench: Ron against node voltage for each switch type of the macro
 *    stress_on: over the second on phase but its edges (1.10 to 1.55 us); stress_edge: over
 *    both edges of it and the off phase before it (0.58 to 1.58 us).
 * 3. hiplet_bootph (the block itself), the bootstrapped phase of the CMFB's control-side
-*    switches, loaded by its next stage: two of those switches (nfet_01v8 W 0.42 um, L 0.15 um,
+*    switches, loaded by its next stage: two of those switches (nfet_01v8 W 0.84 um, L 0.15 um,
 *    bulk at vss) and the wire to them (14 fF: the drawn first integrator extracts 14.9 and
 *    19.4 fF on these nets, about 6 fF of it inside the cell). Clocked as the bootstrapped
 *    switch, in the same transients. Two copies:
@@ -73,14 +73,14 @@ Xbpr vdd vss ph ph_b pc bpr bpro hiplet_bootph
 Cbpr bpro vss 14f
 Vbr1 br1 0 0.80
 Vbr2 br2 0 0.81
-XMbr1 br1 bpro br2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMbr2 br1 bpro br1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbr1 br1 bpro br2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMbr2 br1 bpro br1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Vbps bps 0 0.80
 Xbps vdd vss ph ph_b pc bps bpso hiplet_bootph
 Cbps bpso vss 14f
 Vbs1 bs1 0 0.60
-XMbs1 bs1 bpso bs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMbs2 bs1 bpso bs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbs1 bs1 bpso bs1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMbs2 bs1 bpso bs1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- plain NMOS switch (vcmi / refn) ----
 Vna na 0 {vn}

@@ -1,7 +1,7 @@
 * hiplet_bootph: bootstrapped phase for the CMFB's control-side switches; see blocks/README.md.
 .subckt hiplet_bootph vdd vss ph ph_b pc ref out
 * boot capacitor 7x7 um MIM, ~100 fF, as hiplet_bootsw's: about 4x the out node (the gates of two
-* 0.42/0.15 switches, this cell's own gates and junctions and the wire to the switches, 15 to 19 fF
+* 0.84/0.15 switches, this cell's own gates and junctions and the wire to the switches, 15 to 19 fF
 * of wiring in the drawn first integrator), so out sits near ref + 0.85 vdd while ph is high: 2.07
 * to 2.12 V at ss/-40 C/1.62 V, 2.35 to 2.39 V at ff/85 C/1.98 V (2.46 V at the turn-on's
 * overshoot), where the switches' gate is 1.80 V at most over their channel in the whole

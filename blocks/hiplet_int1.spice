@@ -139,16 +139,19 @@ XSRpo vdd vss p1 p1_b outp crpo hiplet_bootsw
 XSRno vdd vss p1 p1_b outn crno hiplet_bootsw
 * control side (cmc and vcmfb_ref, 0.6 .. 0.7 V): small NMOS, gates on the bootstrapped phases
 * p1bt and p2bt (below), not on p1 and p2: with its gate at vdd this switch has Vgs 0.93 V at
-* ss/-40 C/1.62 V against a threshold of 0.80 V (body effect at 0.69 V) and a mismatch sigma of
-* 56 mV, and a 2-sigma device no longer joins Cr to cmc in P1. W/L = 0.42/0.15: its channel and
-* overlap charge on the control node stay under 0.5 fC
-XMRpc crpc p1bt cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnc crnc p1bt cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ss/-40 C/1.62 V against a threshold of 0.95 V at W 0.42 um (body effect at 0.69 V; 100 nA x
+* W/L) with a mismatch sigma of 53 mV: weak inversion, about 0.2 Mohm, and Cr's control plate no
+* longer joined cmc in P1 on a device a sigma or two high. W 0.84 um: 0.89 V and 25 mV sigma
+* (the narrow device's threshold and mismatch both higher), Ron under 9 kohm at a 0.80 V source
+* on the bootstrapped phase at ss/-40 C/1.62 V even with the MIM's low corner; its channel and
+* overlap charge on the control node stay under 1 fC
+XMRpc crpc p1bt cmc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRnc crnc p1bt cmc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * P2: Cr charged between vcmo (bootstrapped, mid-rail) and vcmfb_ref (small NMOS on p2bt)
 XSRpv vdd vss p2 p2_b vcmo crpo hiplet_bootsw
 XSRnv vdd vss p2 p2_b vcmo crno hiplet_bootsw
-XMRpr crpc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRnr crnc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRpr crpc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRnr crnc p2bt vcmfb_ref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * the bootstrapped phases of those four switches: vss while the phase is low, about vcmo + 0.8 vdd
 * while it is high (2.07 to 2.11 V at ss/-40 C/1.62 V: Vgs 1.38 to 1.42 V at the control
 * level; 2.35 to 2.39 V at ff/85 C/1.98 V: 1.74 to 1.78 V over vcmfb_ref there, 1.85 V at the

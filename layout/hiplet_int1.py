@@ -25,7 +25,7 @@ PCAS_W, PCAS_L, PCAS_FINGERS = 14.0, 1.0, 2         # PMOS cascodes
 BIAS_W, BIAS_L = 0.5, 4.0                           # ib diode and its series copies
 PCD_W, PCD_L = 0.42, 8.0                            # PMOS cascode bias diode
 PREF_W, NREF_W, REF_L = 6.0, 2.0, 0.15              # reference switches
-CMSW_W, CMSW_L = 0.42, 0.15                         # CMFB control-side switches
+CMSW_W, CMSW_L = 0.84, 0.15                         # CMFB control-side switches
 T1_W, T2_W, RS_W, SW_L = 1.0, 2.0, 0.42, 0.15       # top-plate and reset switches
 CS_SIDE, CI_UNITS = 17.17, 4                        # Cs1 unit (0.6 pF); Ci1 = 4 units
 CC_SIDE, CB_SIDE = 15.66, 7.0                       # Cc = Cr, boot capacitor (bootsw and bootph)

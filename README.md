@@ -34,41 +34,43 @@ locked in `signoff/hiplet.limits.toml`.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 902d4fa (empty
-HOME, CI=true), 2026-12-24, exit 0 in 1683 s, which ran `signoff run` on `signoff/hiplet.toml`
-(SIGNOFF OPEN: every failing item listed in `signoff/pending`: the two project margin rows not
-yet met, the plan's two noise rows missed after four recorded attempts; the three planted faults
-caught) and on `signoff/hiplet_int1.toml` (SIGNOFF PASS: DRC zero in KLayout's deck and Magic's
-full rules, LVS match, extraction, its row int1_cm, the layout fault caught). Netlists:
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit c5248c1 (empty
+HOME, CI=true), 2026-12-25, exit 1 in 2204 s, which ran `signoff run` on `signoff/hiplet.toml`
+(SIGNOFF FAIL on one row, ota1_offset, which the commits after c5248c1 list in `signoff/pending`
+and note; every other failing item was listed there: the two project margin rows not yet met, the
+plan's two noise rows missed after four recorded attempts; the three planted faults caught) and
+on `signoff/hiplet_int1.toml` (SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules
+for hiplet_int1, hiplet_bootsw and hiplet_bootph, LVS match, extraction, its row int1_cm, the
+layout fault caught). The commits after c5248c1 change signoff/pending, documents and plots only;
+`.ci/run` on a fresh clone of the last of them is named at the end of this section. Netlists:
 hiplet_int1 extracted from the drawn layout (capacitance only), with the copies of hiplet_bootsw
-inside it; the other blocks schematic (junction areas, estimated wire loads), so INT2's switches
-are the schematic hiplet_bootsw and only the switch bench simulates the extracted hiplet_bootsw
-cell; the sequencer co-simulated in Icarus; the model with parameters from block runs at the
-same corner and sample. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); "ends"
-adds 1.62/1.98 V x -40/85 C at each. (signoff's table says "on the schematic" for every row of
-signoff/hiplet.toml; its runs hold the extracted hiplet_int1.) The model's peak SNDR is measured
-from 20 Hz (2^18 samples) with OTA1's thermal noise referred by charge balance, which the runs
-before this one did not do (design review R21, R22); a run of the same sources without the pd
-bench's start fix (commit eec97b5, the same day) gave every other figure below to the digits
-printed. The commits after 902d4fa change documents and plots, and (one commit) benches/noise_post.py by a helper that joins continuation lines, written once where it was twice; the noise bench at ff/85 C/1.98 V gave 19.868 and 26.255 uV again after it (signoff sim, 2026-12-24), the same as in the CI run; and (7fa43ee) model/dc_post.py and model/hiplet_model.py, where model_state steps its 192 cycles in one call (the same figures to the last bit on a check at the worst point; the model's tests pass).
+and hiplet_bootph inside it; the other blocks schematic (junction areas, estimated wire loads), so
+INT2's switches and bootstrapped phases are the schematic cells and only the switch bench
+simulates the extracted hiplet_bootsw and hiplet_bootph cells; the sequencer co-simulated in
+Icarus; the model with parameters from block runs at the same corner and sample. Corners: tt
+(1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C); "ends" adds 1.62/1.98 V x -40/85 C at
+each. (signoff's table says "on the schematic" for every row of signoff/hiplet.toml; its runs
+hold the extracted hiplet_int1.) The CMFB's control-side refresh switches run on bootstrapped
+early phases (hiplet_bootph) since this step, and the wake bench converts +0.5 FS DC through its
+wakes (before: zero input): doc/notes/int-cmfb-refresh-switch-ss.md.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
-| sndr_peak (model, 20 Hz to 4 kHz, 3 samples) | >= 78 dB | 78.68 dB at -3.5 dBFS | ff, 85 C, 1.98 V, sample 1 (24 points: 78.68 to 80.27) | model, INT1 extracted | met (0.68 dB margin) |
-| sndr_peak_stretch | >= 84 dB | 78.68 dB | as above | model | missed (stretch) |
-| ones_density (dc, +0.5 FS) | 0.72 to 0.78 | 0.755 (145 of 192) | ss and ff (tt 0.750) | INT1 extracted | met |
+| sndr_peak (model, 20 Hz to 4 kHz, 3 samples) | >= 78 dB | 78.82 dB at -3.5 dBFS | ff, 85 C, 1.62 V, sample 3 (24 points: 78.82 to 80.27) | model, INT1 extracted | met (0.82 dB margin) |
+| sndr_peak_stretch | >= 84 dB | 78.82 dB | as above | model | missed (stretch) |
+| ones_density (dc, +0.5 FS) | 0.72 to 0.78 | 0.755 (145 of 192) | tt and ff (ss 0.750) | INT1 extracted | met |
 | ones_negative_tt (dcneg, -0.5 FS) | 0.22 to 0.28 | 0.255 | tt | INT1 extracted | met |
-| model_agreement (dc: model against transistors) | <= 0.02 | 0.0052 (144 against 145 ones) | ss and ff (tt 0) | model and INT1 extracted | met |
-| settle_int1 (x = -FS, y = +1, input CM 0.85/0.90/0.95 V) | <= 450 ns | 361.0 ns | ss, -40 C, 1.62 V | extracted | met (20% margin) |
+| model_agreement (dc: model against transistors) | <= 0.02 | 0.0052 (one count of 192) | tt and ff (ss 0) | model and INT1 extracted | met |
+| settle_int1 (x = -FS, y = +1, input CM 0.85/0.90/0.95 V) | <= 450 ns | 365.2 ns | ss, -40 C, 1.62 V | extracted | met (19% margin) |
 | ota_gain (virtual-ground error at the end of P2) | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted | met |
-| i_active (dc) | <= 50 uA | 48.58 uA | tt | INT1 extracted | met (1.4 uA margin) |
+| i_active (dc) | <= 50 uA | 49.40 uA | tt | INT1 extracted | met (0.6 uA margin) |
 | i_powerdown (pd, + sequencer library leakage) | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | INT1 extracted + 100 C Liberty | met |
 | i_powerdown_stretch | <= 0.2 uA | 0.281 uA | ff, 85 C, 1.98 V | as above | missed (stretch) |
 | t_valid (wake) | <= 25 us | 17.08 us | ss | INT1 extracted | met |
-| cm_at_valid / cm_at_valid_mismatch (wake) | <= 30 mV | 5.17 / 6.05 mV | ff / tt sample 2 | INT1 extracted | met |
+| cm_at_valid / cm_at_valid_mismatch (wake, +0.5 FS) | <= 30 mV | 7.42 / 8.88 mV | ff / tt sample 3 | INT1 extracted | met |
 | held_low (wake) | 0 | 0 | every run | INT1 extracted | met |
-| pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 86.1 / 67.0 deg | ff -40 C 1.98 V / ff -40 C 1.62 V | extracted | met |
-| pm_dm2 / pm_cm2 | >= 60 / 45 deg | 84.7 / 67.9 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | INT2 schematic | met |
+| pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 85.7 / 68.0 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | extracted | met |
+| pm_dm2 / pm_cm2 | >= 60 / 45 deg | 84.7 / 72.7 deg | ff -40 C 1.98 V / ss -40 C 1.98 V | INT2 schematic | met |
 | bias_startup | <= 10 us | 5.37 us | ss, -40 C, 1.62 V | schematic | met |
 | logic_bench (sequencer bench, RTL and gates) | 0 failures | 0 | no corners | Icarus | met |
 | logic_reset (unknown outputs after reset) | 0 | 0 | no corners | Icarus | met |
@@ -79,30 +81,33 @@ The project's own rows, same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| sndr_peak_margin (model, the locked row's 24 points) | >= 80 dB | 78.68 dB | ff, 85 C, 1.98 V, sample 1; 19 of 24 points under 80 dB: not met (signoff/pending) |
-| i_active_margin (dc) | <= 47.5 uA | 48.58 uA | tt: not met (signoff/pending) |
-| model_state (dc: the model's equations one cycle from the transistors' state, 192 cycles) | <= 1.5 mV | 1.400 mV | ss (tt 0.385, ff 0.408) |
-| model_a1 (the model's Cs1/Ci1 from its step characterisation) | 0.2475 to 0.2525 | 0.24971 | tt |
-| sleep_cm_at_valid / _mismatch (common mode at valid after a long power-down) | <= 30 mV | 3.86 / 6.21 mV | ff / tt sample 2 |
-| sleep_v_min (lowest of vcmi and the summing nodes after a long power-down) | >= -0.2 V | 0.0075 V | ff |
-| sleep_u_release (and 3 seeds) | <= 25 mV | 0.13 / 0.22 mV | ff / tt sample 1 |
+| cm_at_valid_mismatch_ss (wake at ss, +0.5 FS, 3 samples) | <= 30 mV | 6.99 mV | ss sample 2 (3.64 to 6.99; 43.7 and 91.1 mV at samples 1 and 2 before the bootstrapped phases) |
+| sndr_peak_margin (model, the locked row's 24 points) | >= 80 dB | 78.82 dB | ff, 85 C, 1.62 V, sample 3; 18 of 24 points under 80 dB: not met (signoff/pending) |
+| i_active_margin (dc) | <= 47.5 uA | 49.40 uA | tt: not met (signoff/pending; 48.58 uA before the bootstrapped phases) |
+| model_state (dc: the model's equations one cycle from the transistors' state, 192 cycles) | <= 1.5 mV | 0.489 mV | ff (tt 0.378, ss 0.349) |
+| model_a1 (the model's Cs1/Ci1 from its step characterisation) | 0.2475 to 0.2525 | 0.24935 | tt |
+| sleep_cm_at_valid / _mismatch (common mode at valid after a long power-down) | <= 30 mV | 10.75 / 11.87 mV | ff / tt sample 1 |
+| sleep_v_min (lowest of vcmi and the summing nodes after a long power-down) | >= -0.2 V | -0.0102 V | ff (INT2's summing node in a P2 after valid) |
+| sleep_u_release (and 3 seeds) | <= 25 mV | 0.12 / 0.15 mV | ff / tt sample 3 |
 | sleep_first_bits (and 3 seeds) | <= 3 | 2 | every run |
 | bootsw_ron (switch, extracted hiplet_bootsw) | <= 3000 ohm | 2633 ohm | ss, 85 C, 1.62 V |
 | bootsw_stress (switch, extracted; largest device terminal pair on the boosted nodes while on, less vdd) | <= 0 mV | -175 mV (1.44 V) | ss, 85 C, 1.62 V |
+| bootph_ron (switch, extracted hiplet_bootph; its switch at a 0.80 V source, ref 0.70 V) | <= 20 kohm | 14.3 kohm | ss, -40 C, 1.62 V |
+| bootph_stress (switch, extracted hiplet_bootph; ref 0.80 V, channel 0.60 V, while on, less vdd) | <= 0 mV | -215 mV (1.40 V) | ss, 85 C, 1.62 V |
 | clkgen_gap_min / _max (ends) | >= 5 / <= 15 ns | 7.01 / 13.37 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
 | clkgen_early_min / _max (ends) | >= 2 / <= 5 ns | 2.49 / 4.66 ns | ff -40 C 1.98 V / ss -40 C 1.62 V |
 | clkgen_runt (ends) | 0 | 0 | every point |
 | comp_decide, comp_1mv | <= 100 ns, 1 | 8.22 ns, 1 | ss |
 | comp_offset_sigma (8 seeds) | <= 33 mV | 15.9 mV | tt |
-| ota1_offset (3 seeds) | within 4.7 mV | 4.06 mV | tt, sample 3 |
-| int1_ratio (Cs1/Ci1 against 0.25, 3 seeds) | within 1 % | -0.14 % | tt, sample 3 |
-| vsum_min (settle, summing-node minimum, ends) | >= -0.2 V | -0.101 V | ss, -40 C, 1.98 V |
+| ota1_offset (3 seeds) | within 4.7 mV | 6.01 mV | tt, sample 2: not met (signoff/pending; 2.46 mV sigma over 24 samples, doc/notes/ota1-offset-samples.md) |
+| int1_ratio (Cs1/Ci1 against 0.25, 3 seeds) | within 1 % | -0.28 % | tt, sample 1 |
+| vsum_min (settle, summing-node minimum, ends) | >= -0.2 V | -0.099 V | ss, -40 C, 1.98 V |
 | bias_ok_not_early (ends) | >= 0 V | 0.033 V | ff, 85 C, 1.62 V |
-| int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 2.65 mV | tt |
+| int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 2.68 mV | ff |
 | sinc3_bench (decimator bench, RTL and gates) | 0 failures | 0 | no corners |
 | sinc3_setup / sinc3_hold (routed decimator) | >= 0 ns | 290.16 / 0.163 ns | ss_n40C / ff_n40C |
 | sinc3_routed | 0 | 0 | |
-| ota1_noise_thermal (noise, estimate from .noise, the P2 sample scaled by (Cs + Ct)/Cs) | <= 8 uV | 19.87 uV | ff, 85 C, 1.98 V: missed after four recorded attempts (signoff/pending) |
+| ota1_noise_thermal (noise, estimate from .noise, the P2 sample scaled by (Cs + Ct)/Cs) | <= 8 uV | 19.80 uV | ff, 85 C, 1.98 V: missed after four recorded attempts (signoff/pending) |
 | ota1_noise_flicker (same) | <= 12 uV | 28.27 uV | ss, 85 C, 1.62 V: missed after four recorded attempts (signoff/pending) |
 
 Planted faults, each a patch applied by signoff to a copy and caught in that run:
@@ -111,60 +116,73 @@ no value at any of its 12 points), seq_reset_without_bias_ok (the sequencer's re
 alone; failures of the logic bench), int1_ci1_missing_unit (one Ci1 unit left out of each
 side of the drawn first integrator; the model's a1 0.333, row model_a1) and, in
 hiplet_int1.toml, int1_ci1_extra_unit (a fifth Ci1 unit; LVS). The Ci1 fault does not fail
-model_state (0.512 mV on a patched copy at tt): the dc post script characterises the faulty
-netlist and the model agrees with it (doc/notes/model-state-row.md).
+model_state (0.512 mV on a patched copy at tt, 2026-12-24, before this step): the dc post script
+characterises the faulty netlist and the model agrees with it (doc/notes/model-state-row.md).
 
-The model at the worst point (ff, 85 C, 1.98 V, mismatch sample 1; model/bench.py's run in that
-CI): a1 0.2496, OTA gain 72.3 dB (INT1) and 70.4 dB (INT2) from the virtual-ground error at 13
-output levels, INT2's b2 0.1216 from its own step, slew 10.7 V/us (the step's recovery after
-the kick) and tau 20.2 ns over 473 ns of P2 less a 47.9 ns kick, Cs1 529 fF and Cs2 109 fF
-(extracted, for kT/C at 358 K), (Cs1 + Ct)/Cs1 1.085, OTA1 noise 20.0 uV thermal and 26.6 uV
-flicker in band, offsets 1.1 mV (OTA1) and -21 mV (comparator). sndr_peak_db is the best of a
+The model at the worst point (ff, 85 C, 1.62 V, mismatch sample 3; model/bench.py's run in that
+CI): a1 0.2492, OTA gain 70.9 dB (INT1) and 69.1 dB (INT2) from the virtual-ground error at 13
+output levels, INT2's b2 0.1216 from its own step, slew 10.8 V/us (the step's recovery after
+the kick) and tau 20.8 ns over 473 ns of P2 less a 43.8 ns kick, Cs1 528 fF and Cs2 109 fF
+(extracted, for kT/C at 358 K), (Cs1 + Ct)/Cs1 1.096, OTA1 noise 19.9 uV thermal and 26.2 uV
+flicker in band, offsets 1.6 mV (OTA1) and -7 mV (comparator). sndr_peak_db is the best of a
 grid from -6 to -1 dBFS in 0.5 dB steps, each point the same six noise draws. Its budget at
--3.5 dBFS (six draws, the ideal loop with one term added): ideal loop 83.30 dB, kT/C 81.78 dB,
-OTA1 thermal 81.62 dB, OTA1 flicker 80.32 dB, finite gain, offsets, ranges and INT2's ratios
-82.84 dB, settling 83.30 dB; all 78.68 dB. OTA1's flicker, then its thermal noise and kT/C, set
+-3.5 dBFS (six draws, the ideal loop with one term added): ideal loop 83.30 dB, kT/C 81.86 dB,
+OTA1 thermal 81.56 dB, OTA1 flicker 80.43 dB, finite gain, offsets, ranges and INT2's ratios
+83.25 dB, settling 83.32 dB; all 78.82 dB. OTA1's flicker, then its thermal noise and kT/C, set
 the margin (design review R20, open; an OTA1 with degenerated sinks that reached about 81 dB is
 recorded and not taken: doc/notes/int-ota1-degenerated-rebuild.md). Curves: `doc/datasheet.md`.
 
-The dc bench's post script (model/dc_post.py, same run): model_error 0, 0.0052 and 0.0052 at
-tt, ss and ff (the model from the transistors' state at int_rst's release gives 144 ones of 192
-at each, the transistors 144, 145 and 145); model_state 0.385, 1.400 and 0.408 mV.
+The dc bench's post script (model/dc_post.py, same run): model_error 0.0052, 0 and 0.0052 at
+tt, ss and ff; model_state 0.378, 0.349 and 0.489 mV. In the fresh-clone run of 4cc25fa (the
+bootstrapped phases with a keeper since taken out) the same script refused the dc run at ss: the
+comparator stayed undecided through one counted P1 and decided after the bench had sampled bs
+(doc/notes/comp-late-decision-dc-ss.md; a finding for a later step, nothing changed for it).
 
-Printed without a row: the wake bench's vcmi_rel_mv (vcmi's distance from its settled value
-when int_rst falls, worst of three wakes), 0.70 to 2.45 mV over tt, ss, ff and the three
-samples (13.2 to 19.1 mV before the common-mode preset); the switch bench's
-stress_edge_max_v (the same pairs over the turn-on and turn-off edges, where the cascode Mgc
-carries up to v(in) + Vt for under a nanosecond while it discharges g), 1.70 to 2.14 V, worst at
-ss and tt, -40 C, 1.98 V (doc/notes/bootsw-cascode-stress.md); the flow bench's decimator
-leakage, 12.3 uA on vdd_dec at ff_100C_1v95 (worst state of each cell, an upper bound; a
-datasheet line). The routed sequencer holds 33 cells against the 23 of the Yosys netlist that
-the pd bench counts: about 0.39 uA with the routed cells in place of 0.281 uA
-(doc/notes/flow-figures.md; not changed in the pd bench).
+Printed without a row: the wake bench's cm_conv_mv (worst common-mode error at the P2 ends while
+converting, int_rst's release to the window's end), 9.5 to 17.0 mV over tt, ss, ff and the six
+samples (71.2 and 113.4 mV at ss samples 1 and 2 before the bootstrapped phases); its
+vcmi_rel_mv (vcmi's distance from its settled value when int_rst falls), 0.99 to 3.08 mV; the
+switch bench's stress_edge_max_v and ph_stress_edge_max_v (the same pairs over the turn-on and
+turn-off edges, where each cell's cascode Mgc carries up to the boosted node's level plus Vt for
+under a nanosecond while it discharges it), 1.70 to 2.14 V for both cells, worst at 1.98 V
+(doc/notes/bootsw-cascode-stress.md); the flow bench's decimator leakage, 12.3 uA on vdd_dec at
+ff_100C_1v95 (worst state of each cell, an upper bound; a datasheet line). The routed sequencer
+holds 33 cells against the 23 of the Yosys netlist that the pd bench counts: about 0.39 uA with
+the routed cells in place of 0.281 uA (doc/notes/flow-figures.md; not changed in the pd bench).
 
-Mismatch rows: the kit's mismatch draws follow the netlist's device order, so three seeds of
-OTA1's input offset land between 0.12 and 1.7 mV inside the 4.7 mV limit depending on that
-order (schematic runs of 2026-12-23; a watch item, not a row).
+Mismatch rows: the kit's mismatch draws follow the netlist's device order, so a change to a
+drawn block renumbers which chip each fixed sample is. OTA1's input offset over 24 samples at tt
+is 0.88 mV mean and 2.46 mV sigma, 2 of 24 outside the 4.7 mV of ota1_offset (`signoff sim
+signoff/hiplet.toml offset --corner tt --samples 24`, 2026-12-25; the sources before this step:
+0.15 mV, 2.76 mV, 2 of 24): the row's three samples pass about 3 times in 4 (signoff/pending).
 
-CI's time: 1683 s in all (signoff/hiplet.toml 1522 s with seven runs at once,
-hiplet_int1.toml 65 s) on 8 cores. Its summed single-thread simulation time
-(`flow/sim_time.py`, printed by CI) is 10,113 s = 2.81 h, with dcneg at tt 408 s as the day's speed
-(346 s in the run of c346e98, whose sum was 9,318 s): about 8,600 s = 2.4 h at that speed (scaled by that ratio), over the
-1.5 hours that keep a 2-core CI machine on a slow day within its 120 minutes (not met;
-doc/notes/bench-ci-time.md, third step). By bench: model 2,044 s (26 runs), settle 1,439 s, dc 1,356 s (3 runs, with the post script), wake 1,272 s, sleep 641 s, gain 562 s, dcneg 408 s, offset 396 s, clkgen 297 s, switch 281 s, startup 280 s (with its fault), flow 270 s, the rest under 210 s each. flow/sim_time.py still prints its earlier aim of 3 hours.
+CI's time: 2204 s in all (signoff/hiplet.toml 2072 s with seven runs at once,
+hiplet_int1.toml 64 s) on 8 cores. Its summed single-thread simulation time
+(`flow/sim_time.py`, printed by CI) is 14,044 s = 3.90 h, with dcneg at tt 627 s that day
+(408 s in the fresh-clone run of 902d4fa, whose sum was 10,113 s). The circuit costs part of it:
+on an otherwise idle machine the same day, dcneg at tt took 615 s on these sources (with the
+keeper since taken out) beside 502 s on those before this step, about 22 % more for the four
+bootstrapped phases' nets and their edges; and the wake bench now runs nine runs (three more, at
+ss) of a converting input, 3,158 s against 1,272 s. Against the 1.5 hours that keep a 2-core CI
+machine on a slow day within its 120 minutes: not met (doc/notes/bench-ci-time.md, third step).
+By bench: wake 3,158 s (9 runs), dc 2,124 s (3 runs, with the post script), settle 1,933 s,
+model 1,731 s (26 runs), sleep 995 s, gain 786 s, switch 689 s, dcneg 627 s, offset 524 s, clkgen
+236 s, flow 227 s, the rest under 210 s each. flow/sim_time.py still prints its earlier aim of 3
+hours.
 
 ![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
-The waveform plot: the dc bench at tt of the CI run named above (commit 902d4fa, hiplet_int1
+The waveform plot: the dc bench at tt of the CI run named above (commit c5248c1, hiplet_int1
 extracted, the other blocks schematic), plotted by `python3 doc/plot_waves.py` from that run's
 modulator.raw (`make waves` makes the same from a run of its own; not run in this step). Read on
 the plot: en at 1 us, bias_ok at 4.8 us, clk_en at 7.3 us, int_rst falling at 13.2 us, valid at
 17.1 us; the integrators' output common modes start near vdd (the operating point with en low),
 are brought down by the common-mode preset once the bias runs and sit on vcmo (0.75 V) from about
-10 us, before int_rst falls; vcmi at about 0.28 V; u1 within -0.3 to +0.6 V and u2 within -0.2 to
-+0.2 V differential; the run ends one cycle past the last counted cycle (206 us); in the
-four-cycle zoom p1 and p2 do not overlap. The two model plots in the datasheet come from the
-same run's model.json at the worst point (`python3 doc/plot_model.py RUN/model.json doc`).
+10 us, before int_rst falls, with short dips at the phase edges (vcmo's own, R19); vcmi at about
+0.28 V; u1 within -0.3 to +0.6 V and u2 within -0.2 to +0.2 V differential; the run ends one
+cycle past the last counted cycle (206 us); in the four-cycle zoom p1 and p2 do not overlap. The
+two model plots in the datasheet come from the same run's model.json at the worst point
+(`python3 doc/plot_model.py RUN/model.json doc`).
 
 The drawn first integrator: doc/layout.md (a PNG made from the GDS by `make layout-png`).
 The crossings of the ranges (slow and cold at high supply, fast and hot at low supply,
@@ -191,7 +209,7 @@ On a fresh machine, from a clone:
 Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`),
 `make logic` (the logic bench: sequencer bench, reset test and decimator bench),
 `make flow` (the sequencer and the decimator through the kit's OpenROAD flow, about 5 minutes),
-`make layout` (the drawn first integrator and its bootstrapped switch, GDS under build/),
+`make layout` (the drawn first integrator, its bootstrapped switch and phase, GDS under build/),
 `make layout-png` (doc/layout_int1.png from that GDS), `make crossings` (doc/results/crossings.md),
 `make switch` (switch bench at tt, ss and ff, recorded in `doc/results/switch.md`),
 `make waves` (the whole-modulator waveform plot, `doc/waves_tt.png`). CI is `.ci/run`.
@@ -207,5 +225,5 @@ Other targets: `make signoff` (`signoff run` on each configuration in `signoff/`
 | signoff/ | `hiplet.toml` (cells, benches, the project's rows, faults), `hiplet_int1.toml` (the drawn cells: DRC, LVS, extraction, the row int1_cm), the locked limits, `pending` |
 | tests/ | pytest tests of the measurement code; `cases/` holds inputs written here, `faults/` the planted-fault patches |
 | doc/ | `datasheet.md`, `design_review.rst` (review findings and their tests), `layout.md`, `notes/` (design failures, cause and fix), `results/`, the plots and their scripts (`plot_model.py`, `plot_waves.py`) |
-| layout/ | `hiplet_int1.py`: the klayout.db script that draws hiplet_int1 and hiplet_bootsw |
+| layout/ | `hiplet_int1.py`: the klayout.db script that draws hiplet_int1, hiplet_bootsw and hiplet_bootph |
 | model/ | the Python model (`hiplet_model.py`), its SNDR measurement (`sndr.py`), the block characterisations that give its parameters (`characterise.py`), the model bench (`bench.py`, command bench `model`) and the dc bench's post script (`dc_post.py`, model_error) |

@@ -103,9 +103,10 @@ No static current in either phase (only subthreshold leakage).
   first integrator right above the switches it drives.
 - Why: on a gate at vdd the control-side switches (nfet_01v8 W 0.42, L 0.15 um, between Cr's
   control plate and the control node at 0.61 to 0.69 V, or vcmfb_ref) have Vgs 0.93 V at
-  ss/-40 C/1.62 V against a threshold of 0.80 V with a mismatch sigma of 56 mV; one 2 sigma
-  high stopped conducting and the common mode sat up to 91 mV off (the wake bench with mismatch
-  at ss, doc/notes/int-cmfb-refresh-switch-ss.md). On out their Vgs is 1.3 V there. Referred to
+  ss/-40 C/1.62 V against a threshold of 0.95 V (W 0.42 um) with a mismatch sigma of 53 mV, in
+  weak inversion, and the common mode sat up to 91 mV off (the wake bench with mismatch at ss,
+  doc/notes/int-cmfb-refresh-switch-ss.md). On out their Vgs is about 1.4 V there, and the
+  switches are W 0.84 um (threshold 0.89 V, 25 mV sigma). Referred to
   vcmo, a buffered node, the boost takes its charge (about 37 fC a cycle per cell) from vcmo and
   none from the control node.
 - While on, every device terminal pair on the boosted nodes, and the switches' gate to their
@@ -252,7 +253,7 @@ capacitors (its copies of those two cells are their schematics).
   (bootstrapped switch) and vcmfb_ref (small NMOS) in P2. Cc is also the outputs' differential
   load in P2, which holds the outputs against the P2 kick. Cr's output side switches on the main
   phases through hiplet_bootsw; its control side (to cmc in P1, to vcmfb_ref in P2) through
-  small NMOS (W 0.42, L 0.15 um) whose gates are the bootstrapped early phases p1bt and p2bt of
+  small NMOS (W 0.84, L 0.15 um) whose gates are the bootstrapped early phases p1bt and p2bt of
   two hiplet_bootph: about 1.4 V of Vgs at the control level where vdd gave 0.93 V, and the
   control side opens first at the end of each phase, so that Cr's charge is set on its control
   plate, the side with the small parasitic.

@@ -9,13 +9,13 @@ comes with it as synthesisable logic.
 State of this datasheet: every figure names the run that made it; figures that are not met,
 and parts that are not built, are said so in place and listed in `signoff/pending`.
 
-Every figure below, unless it names another run, comes from `.ci/run` on a fresh clone of commit 902d4fa, 2026-12-24
+Every figure below, unless it names another run, comes from `.ci/run` on a fresh clone of commit c5248c1, 2026-12-25
 (`signoff run` on `signoff/hiplet.toml` and `signoff/hiplet_int1.toml`; the README's results
 table gives the same run in full). Met: every limit of the specification but the two stretch
 goals. Not met: the stretch goals (84 dB SNDR, 200 nA power-down), two budgets of the plan for
-OTA1's noise (project rows, missed after four recorded attempts) and two margin rows of the
-project (2 dB over the SNDR limit, 5 % under the current limit); open design-review findings
-are listed at the end. The peak SNDR is measured from 20 Hz with OTA1's thermal noise referred
+OTA1's noise (project rows, missed after four recorded attempts), two margin rows of the
+project (2 dB over the SNDR limit, 5 % under the current limit) and the project's bound on
+OTA1's offset at one of its three samples; open design-review findings are listed at the end. The peak SNDR is measured from 20 Hz with OTA1's thermal noise referred
 by charge balance (design review R21, R22); earlier datasheets measured from 78 Hz.
 
 ## Block diagram
@@ -75,50 +75,55 @@ loads. No trim.
 
 | parameter | condition | limit | worst | at | source |
 |---|---|---|---|---|---|
-| Peak SNDR, 20 Hz to 4 kHz | 1 kHz sine, ss and ff at both supply and temperature ends, 3 mismatch samples | >= 78 dB | 78.68 dB at -3.5 dBFS | ff, 85 C, 1.98 V, sample 1 | model |
-| Peak SNDR (stretch) | the same | >= 84 dB | 78.68 dB | the same | model: missed |
-| Ones density, DC +0.5 FS | 192 cycles after valid, every corner | 0.72 to 0.78 | 0.755 | ss and ff (tt 0.750) | transistors (INT1 extracted) |
+| Peak SNDR, 20 Hz to 4 kHz | 1 kHz sine, ss and ff at both supply and temperature ends, 3 mismatch samples | >= 78 dB | 78.82 dB at -3.5 dBFS | ff, 85 C, 1.62 V, sample 3 | model |
+| Peak SNDR (stretch) | the same | >= 84 dB | 78.82 dB | the same | model: missed |
+| Ones density, DC +0.5 FS | 192 cycles after valid, every corner | 0.72 to 0.78 | 0.755 | tt and ff (ss 0.750) | transistors (INT1 extracted) |
 | Ones density, DC -0.5 FS | typical | 0.22 to 0.28 | 0.255 | tt | transistors (INT1 extracted) |
-| Model against transistors | ones density on the DC run, every corner | <= 0.02 | 0.0052 | ss, ff | model and transistors |
-| First integrator settling to 0.05 % | full-scale step, input CM 0.85 to 0.95 V, ss and ff at the ends | <= 450 ns | 361 ns | ss, -40 C, 1.62 V | extracted |
+| Model against transistors | ones density on the DC run, every corner | <= 0.02 | 0.0052 | tt, ff | model and transistors |
+| First integrator settling to 0.05 % | full-scale step, input CM 0.85 to 0.95 V, ss and ff at the ends | <= 450 ns | 365 ns | ss, -40 C, 1.62 V | extracted |
 | OTA DC gain with its integrator load | every corner and end | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted |
-| Active supply current | typical, converting | <= 50 uA | 48.58 uA (87.4 uW at 1.8 V) | tt | transistors (INT1 extracted) |
+| Active supply current | typical, converting | <= 50 uA | 49.40 uA (88.9 uW at 1.8 V) | tt | transistors (INT1 extracted) |
 | Power-down current | 85 C, clock running, every process, both supplies; with the sequencer's library leakage | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | transistors + 100 C Liberty |
 | Power-down current (stretch) | the same | <= 0.2 uA | 0.281 uA | the same | missed |
 | Wake-up: valid after en | first wake, re-wake after 2 us off, supply ramp with en high; every corner | <= 25 us | 17.08 us | ss | transistors (INT1 extracted) |
-| Integrators' common mode at valid | the same wakes; and with 3 mismatch samples at tt | within 30 mV | 5.17 mV; 6.05 mV | ff; tt sample 2 | transistors (INT1 extracted) |
+| Integrators' common mode at valid | the same wakes, converting +0.5 FS DC; with 3 mismatch samples at tt; and at ss | within 30 mV | 7.42 mV; 8.88 mV; 6.99 mV | ff; tt sample 3; ss sample 2 | transistors (INT1 extracted) |
 | bs or valid high while en low | every corner | 0 cycles | 0 | all | transistors |
-| Phase margin, INT1 differential / CM loop | both phases, every corner and end | >= 60 / 45 deg | 86.1 / 67.0 deg | ff -40 C 1.98 V / ff -40 C 1.62 V | extracted |
-| Phase margin, INT2 differential / CM loop | the same | >= 60 / 45 deg | 84.7 / 67.9 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | schematic |
+| Phase margin, INT1 differential / CM loop | both phases, every corner and end | >= 60 / 45 deg | 85.7 / 68.0 deg | ff -40 C 1.98 V / ss -40 C 1.62 V | extracted |
+| Phase margin, INT2 differential / CM loop | the same | >= 60 / 45 deg | 84.7 / 72.7 deg | ff -40 C 1.98 V / ss -40 C 1.98 V | schematic |
 | Bias start-up to within 5 % | after en, and after a supply ramp with en high | <= 10 us | 5.37 us | ss, -40 C, 1.62 V | schematic |
 | Sequencer: self-checking bench, reset test | RTL and Yosys gate netlist | 0 failures, 0 unknown outputs | 0, 0 | | Icarus |
 | Sequencer routed: setup / hold slack | ss and ff Liberty at -40 and 100 C, 5 % derate | >= 0 ns | 2.418 / 0.159 ns | ss_n40C / ff_n40C | OpenROAD (stock flow, sky130hd) |
 | Sequencer routed: routing and antenna violations | | 0 | 0 | | OpenROAD |
 
 Figures of the project's own rows (the same run): bootstrapped switch Ron over 0.3 to 1.4 V at
-most 2633 ohm (limit 3 kohm; ss, 85 C, 1.62 V; extracted); non-overlap gap 7.01 to 13.37 ns
+most 2633 ohm (limit 3 kohm; ss, 85 C, 1.62 V; extracted); the CMFB's control-side switch on its
+bootstrapped phase at most 14.3 kohm at a 0.80 V source (limit 20 kohm; ss, -40 C, 1.62 V;
+extracted), its gate within vdd of its channel while on; non-overlap gap 7.01 to 13.37 ns
 (5 to 15 ns) and early phases 2.49 to 4.66 ns ahead (2 to 5 ns); comparator: 1 mV decided in
-8.2 ns at ss, offset sigma 15.9 mV over 8 seeds; OTA1 input offset within 4.06 mV and
-Cs1/Ci1 within 0.14 % of 0.25 over 3 seeds; after a long power-down, u1 and u2 within 0.23 mV
-of zero at the release, the common mode at valid within 6.21 mV of vcmo (3 seeds at tt; 3.86
-mV over tt, ss and ff) and no node of the integrators below 0.0075 V on the way (the
-common-mode preset, blocks/hiplet_cmpre.spice); the summing nodes stay above -0.101 V in the
-full-scale step (limit -0.2 V); the model's integrator equations stay within 1.40 mV of the
-transistors' u1 and u2 over one cycle (the dc run, 192 cycles; limit 1.5 mV). OTA1's in-band
+8.2 ns at ss, offset sigma 15.9 mV over 8 seeds; OTA1 input offset 6.01 mV at one of 3 seeds
+against the project's 4.7 mV (not met: 2.46 mV sigma over 24 seeds, 2 of them outside; the
+offset moves the ones density by vos / (2 FS)) and Cs1/Ci1 within 0.28 % of 0.25 over 3 seeds;
+after a long power-down, u1 and u2 within 0.15 mV of zero at the release, the common mode at
+valid within 11.87 mV of vcmo (3 seeds at tt; 10.75 mV over tt, ss and ff) and no node of the
+integrators below -0.010 V on the way (the common-mode preset, blocks/hiplet_cmpre.spice);
+the summing nodes stay above -0.099 V in the full-scale step (limit -0.2 V); the model's
+integrator equations stay within 0.49 mV of the transistors' u1 and u2 over one cycle (the dc
+run, 192 cycles; limit 1.5 mV). OTA1's in-band
 input noise (an estimate from .noise: ngspice has no periodic noise analysis; thermal noise
-referred from the P2 sample by charge balance) is 19.87 uV thermal (ff, 85 C, 1.98 V) and 28.27
+referred from the P2 sample by charge balance) is 19.80 uV thermal (ff, 85 C, 1.98 V) and 28.27
 uV flicker (ss, 85 C, 1.62 V) against the plan's 8 and 12 uV: missed after four recorded
-attempts; with kT/C it is what sets the SNDR margin: 78.68 dB against the 80 dB margin row.
-The active current, 48.58 uA at tt, is over the 47.5 uA margin row.
+attempts; with kT/C it is what sets the SNDR margin: 78.82 dB against the 80 dB margin row.
+The active current, 49.40 uA at tt (48.58 uA before the CMFB's bootstrapped phases), is over the
+47.5 uA margin row.
 
 ## Curves
 
 ![SNDR against amplitude](sndr_vs_amplitude.png)
 
 *SNDR in 20 Hz to 4 kHz against the input amplitude (1 kHz sine), model at the worst point of
-the row sndr_peak: ff, 85 C, 1.98 V, mismatch sample 1 (the CI run above; a coarse sweep of
+the row sndr_peak: ff, 85 C, 1.62 V, mismatch sample 3 (the CI run above; a coarse sweep of
 one noise draw a point, then a grid of -6 to -1 dBFS in 0.5 dB steps, each point six draws
-averaged). Peak 78.7 dB at -3.5 dBFS; 78.6 dB at -3 dBFS, 76.9 dB at -2 dBFS and 71.6 dB at
+averaged). Peak 78.8 dB at -3.5 dBFS; 78.7 dB at -3 dBFS, 77.0 dB at -2 dBFS and 71.6 dB at
 -1 dBFS, where the integrators reach their output range.*
 
 ![Output spectrum at the peak](spectrum_peak.png)
@@ -138,7 +143,7 @@ four-cycle zoom p1 and p2 do not overlap.*
 
 ![The drawn first integrator](layout_int1.png)
 
-*The first integrator as drawn by layout/hiplet_int1.py (about 204 x 261 um; DRC clean in
+*The first integrator as drawn by layout/hiplet_int1.py (about 204 x 293 um; DRC clean in
 KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md describes it).*
 
 ## How to drive it
@@ -154,7 +159,10 @@ KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md descri
 - Clock: 1.024 MHz, 2 ns edges, 50 % duty; P2 (clk low) must leave at least 460 ns for the
   first integrator's settling.
 - Outputs: `bs` and `valid` drive up to 50 fF (a kit inverter in the benches). Take `bs` on
-  clk's falling edge (it changes a few ns after clk rises).
+  clk's falling edge (it changes a few ns after clk rises). In one noise-free simulation the
+  comparator, its input within microvolts of zero, decided only at the end of P1, a few ns after
+  clk fell, so that bs changed after that edge (doc/notes/comp-late-decision-dc-ss.md; not
+  repaired yet).
 
 ## Power-down and wake-up
 
@@ -178,21 +186,25 @@ KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md descri
 
 Listed in `signoff/pending` as the CI run printed it:
 
-- Stretch goals missed: peak SNDR 78.68 dB against 84 dB (the ideal loop's quantisation alone
+- Stretch goals missed: peak SNDR 78.82 dB against 84 dB (the ideal loop's quantisation alone
   gives 83.3 dB at that amplitude; kT/C and OTA1's noise take the rest); power-down 0.281 uA
   against 0.2 uA (the sequencer's library leakage is 0.278 uA of it; a pfet header with
   isolation would remove it).
-- Margin rows of the project: peak SNDR 78.68 dB against 80 dB (19 of the 24 points under it),
-  active current 48.58 uA against 47.5 uA. An OTA1 with degenerated sinks that reached about 81
+- Margin rows of the project: peak SNDR 78.82 dB against 80 dB (18 of the 24 points under it),
+  active current 49.40 uA against 47.5 uA. An OTA1 with degenerated sinks that reached about 81
   dB and 46.6 uA is recorded and not taken yet (it misses the common mode at valid with mismatch;
   doc/notes/int-ota1-degenerated-rebuild.md).
-- OTA1's noise budgets (project rows): 19.87 uV thermal and 28.27 uV flicker against 8 and
+- OTA1's noise budgets (project rows): 19.80 uV thermal and 28.27 uV flicker against 8 and
   12 uV, missed after four recorded attempts.
+- OTA1's offset (project row): 6.01 mV at one of its three fixed samples against 4.7 mV; the
+  samples are a draw in the netlist's device order, and 3 samples pass about 3 times in 4 at
+  2.46 mV sigma (doc/notes/ota1-offset-samples.md).
 
 Open findings of the design review (doc/design_review.rst), to be repaired in the next steps:
 the Cs1/Ci1 array is not common-centroid (R16); the clock generator's rows are judged on bench
 loads (R17); held_low samples five instants only (R18); vcmo dips about 60 mV at each phase edge
-(R19); the 78 dB row has 0.68 dB of margin where the review asks 2 dB (R20); power-on with the
+(R19; the CMFB's bootstrapped phases now take charge from it too); the 78 dB row has 0.82 dB of
+margin where the review asks 2 dB (R20); power-on with the
 sequencer's flops at random is not simulated (R24); the stability and noise benches' P1 runs set
 two gates of the extracted first integrator on a dangling node (L11); the power-down figure
 counts the sequencer's Yosys netlist, not its routed cells (about 0.39 uA with them; L12); the

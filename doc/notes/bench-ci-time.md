@@ -258,3 +258,21 @@ once): exit 0 in 1683 s; summed single-thread simulation 10,113 s = 2.81 h with 
 that day (346 s in the run of c346e98, whose sum was 9,318 s), so about 8,600 s = 2.4 h at that
 run's speed, with the model's longer record and grid (model 2,044 s against 1,521 s) and the new
 rows included. The aim of 1.5 hours is not met; a 2-core machine was not run.
+
+## Fourth step: the CMFB's bootstrapped phases and the converting wake bench
+
+**Seen.** `.ci/run` on a fresh clone of commit c5248c1 (2026-12-25, 8 cores, seven runs at once):
+2204 s in all; summed single-thread simulation 14,044 s = 3.90 h with dcneg at tt 627 s. By
+bench: wake 3,158 s for 9 runs (1,272 s for 6 on 902d4fa), dc 2,124 s, settle 1,933 s, model
+1,731 s, sleep 995 s, gain 786 s, switch 689 s.
+
+**Cause.** The circuit and the rows, not only the day: on an otherwise idle machine the same day,
+`signoff sim signoff/hiplet.toml dcneg --corner tt` took 615 s on the sources with the four
+bootstrapped phases and 502 s on those before them, run side by side (about 22 % more; where
+inside the circuit the timepoints go was not traced: the new nets swing up to 2.4 V at every
+phase edge).
+The wake bench has three more runs (the row cm_at_valid_mismatch_ss) and converts +0.5 FS, so its
+cycles after each release carry the integrators' full swing.
+
+**Still open.** No lever was tried in this step; the aim of 1.5 hours is further away, and a
+2-core machine was not run.

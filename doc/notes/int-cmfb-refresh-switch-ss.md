@@ -13,11 +13,12 @@ the fault hid under the 30 mV there.
 
 **Cause.** At ss, 1.62 V, -40 C the control node (cmc, c1 in hiplet_top) settles at the NMOS
 sinks' balance, 0.69 V. The four control-side refresh switches (nfet_01v8 W 0.42 um, L 0.15 um,
-gate on p1 or p2 at vdd, bulk at vss) then have Vgs = 0.93 V against a threshold of 0.80 V at
-0.69 V of source-to-bulk voltage, with a mismatch sigma of 56 mV (60 copies with the kit's
-mismatch models at ss/-40 C, constant-current threshold at 100 nA x W/L). Ron at that level is
-80 kohm without mismatch and rises about threefold for each 50 mV of threshold: a device 2 sigma
-high is in weak inversion. In P1 Cr's control plate starts at vcmfb_ref + (output - vcmo); with
+gate on p1 or p2 at vdd, bulk at vss) then have Vgs = 0.93 V against a threshold of 0.95 V at
+0.69 V of source-to-bulk voltage, with a mismatch sigma of 53 mV (60 copies with the kit's
+mismatch models at ss/-40 C, constant-current threshold at 100 nA x W/L): in weak inversion even
+without mismatch. Ron at that level is about 0.2 Mohm without mismatch (80 kohm at a 0.65 V
+source, 0.26 Mohm at 0.70 V) and rises about threefold for each 50 mV of threshold, so which
+chips fail depends on mismatch. In P1 Cr's control plate starts at vcmfb_ref + (output - vcmo); with
 the outputs swinging, the plate on the high side must deliver its charge through a source at cmc
 (Vgs 0.93 V), the one on the low side pulls through a source at its own lower level (Vgs up to
 1.2 V), so the refresh pulls cmc down more than up, the sinks draw less and the output common
@@ -30,9 +31,11 @@ discharged on the other phase's early phase. The switches' gates sit at about vc
 while on: 2.07 to 2.12 V at ss/-40 C/1.62 V (Vgs 1.38 to 1.43 V at the control level), 2.35 to
 2.39 V at ff/85 C/1.98 V (2.46 V at the turn-on's overshoot), where the switches' gate is at
 most 1.80 V over their channel in INT2 and 1.85 V over INT1's control level (24 us runs of the
-wake bench's deck at ss and ff with the boosted nets and INT2's plates saved, on the final
-netlists, 2026-12-25). The switch itself is unchanged (W 0.42, L
-0.15 um), so its channel and overlap charge on the control node stay under 0.5 fC. The cell
+wake bench's deck at ss and ff with the boosted nets and INT2's plates saved, 2026-12-25, with
+the switches still at W 0.42 um; at W 0.84 the switch bench's boost is about 10 mV lower). The
+switches are W 0.84 um, L 0.15 um (threshold 0.89 V and 25 mV sigma at ss/-40 C, 0.69 V of
+source-to-bulk voltage, against 0.95 V and 53 mV at W 0.42 um), so their channel and overlap
+charge on the control node stay under 1 fC. The cell
 takes its boot charge from vcmo (buffered), none from the control node. First integrator
 redrawn (the two cells right above the switches they drive, at the right end of their row),
 DRC and LVS clean.
@@ -53,6 +56,12 @@ Steps on the way, each run with `signoff sim` at ss or a debug copy of one of it
   to 18.7 mV before the change, 16.2 to 29.4 mV with pc on the early phases, below: it reads the
   common mode against vcmo, which dips at each phase start, there by 74 mV before the change and
   115 mV then at the start of P1, its phases ideal sources).
+- The crossings (`make crossings`, 2026-12-25) missed bootph_ron at ss/-40 C/1.62 V with the
+  resistors and capacitors low: 38.3 kohm against 20 kohm, the boost 83 mV lower there (the MIM's
+  low corner against parasitics that are mostly gates and wire). The switches at W 0.84 um: 8.5
+  kohm there on a copy of that run's deck (5.7 kohm with a 7.5 um boot capacitor too, not
+  taken); at the crossing of ff with them high, bootph_stress -302 mV at W 0.84 um (-291 mV at
+  W 0.42 um).
 - A 6 x 6 um boot capacitor, for more room under vdd: the 7 x 7 um one keeps the gate within
   1.79 V of the channel at ff/1.98 V, and gives Ron 14.3 kohm at a 0.80 V source at ss/-40 C/
   1.62 V (switch bench); the 6 x 6 um one gave 40 kohm there. Kept 7 x 7 um.
@@ -77,8 +86,9 @@ Cost: about 1.1 uA at typical (i_active 48.58 uA before, 49.66 uA after in the d
 the phases' added load, four cells in all), still under the 50 uA row; and 28 um more height in
 the drawn first integrator (about 204 x 290 um).
 
-Not taken: the switches in an isolated p-well with their bulk on their source side (threshold
-0.68 V at ss/-40 C: about 0.25 V of overdrive, 4.5 sigma); a PMOS in parallel on the
+Not taken: the switches in an isolated p-well with their bulk on their source side (on a gate at
+vdd, 26 kohm at a 0.70 V source at ss/-40 C without mismatch and 0.14 Mohm at 0.80 V: still at
+the edge of weak inversion); a PMOS in parallel on the
 complementary phase and hiplet_bootsw with its input on cmc (both tried on a copy of the
 extracted first integrator in the +0.5 FS wake at ss, sample 1, before this step: 66.9 and
 97.8 mV at valid; the second takes its boot charge from the control node each cycle).
