@@ -7,10 +7,13 @@
 * pin gets its DC law through a 1e12 H inductor. The one list of inner nets (gates of the
 * bootstrapped switches that are on in a phase, inside a loop or its load) is marked below.
 .param ph1=0
-* operating point: 1e14 ohm from every node to ground (no figure moves) and the starting values
+* operating point: 1e12 ohm from every node to ground (no figure moves) and the starting values
 * below; with a low-noise resize of INT1 (longer sinks) the default start diverged at ss/-40 C/1.62 V
-* or found a second solution (doc/notes/bench-noise-op-start.md)
-.options rshunt=1e14
+* or found a second solution (doc/notes/bench-noise-op-start.md). 1e12, not 1e14: a shunt of
+* 1e-14 S is under ngspice's pivot tolerance (1e-13), and with the CMFB's bootstrapped phases the
+* operating point in P2 failed at ff/-40 C and ss/85 C/1.62 V, and the model's gain sweep came back
+* off its own loop law at one point (doc/notes/bench-int-ac-shunt-pivot.md)
+.options rshunt=1e12
 * supplies: one source for each integrator (its current is read), one for the bias
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}

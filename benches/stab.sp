@@ -28,6 +28,11 @@ set bad = 0
 * ======== p2 configuration
 alterparam ph1=0
 reset
+* preset so that a failed operating point (whose lets then fail too) reads as off, not as passed
+let rat1 = 0
+let rat2 = 0
+let cm1 = 1e3
+let cm2 = 1e3
 op
 let rat1 = -i(vdd1)/i(vib1)
 let rat2 = -i(vdd2)/i(vib2)
@@ -134,6 +139,11 @@ echo "info p2: dm1 fc $fc_d1p2 pm $pm_d1p2, cm1 fc $fc_c1p2 pm $pm_c1p2, dm2 fc 
 * ======== p1 configuration
 alterparam ph1=1
 reset
+* preset so that a failed operating point (whose lets then fail too) reads as off, not as passed
+let rat1 = 0
+let rat2 = 0
+let cm1 = 1e3
+let cm2 = 1e3
 op
 let rat1 = -i(vdd1)/i(vib1)
 let rat2 = -i(vdd2)/i(vib2)
