@@ -19,11 +19,11 @@ Not a sign-off. Schematic of hiplet_bias, sky130_fd_sc_hd__inv_1; runs in build/
 ## hiplet_bootsw, x_ss_cold_hi: `signoff sim flow/crossings.toml switch --corner x_ss_cold_hi --at vdd=1.98 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-switch x_ss_cold_hi temp=-40.0 vdd=1.98: ib=-1.0873e-05..-8.7832e-06, shi=4.5231e-10..1.7524, slo=4.5217e-10..1.7524, ehi=0.072981..2.1404, elo=-2.0085..1.6413, ibp=-2.3224e-06, ron_boot_max_ohm=1138.5, ron_boot_min_ohm=919.72, ron_nvcmi_ohm=843.64, ron_nrefn_ohm=999.87, ron_prefp_ohm=2689.4, ioff_boot_na=0.00198, stress_on_max_v=1.7524, stress_on_over_vdd_mv=-227.59, stress_edge_max_v=2.1356, ron_ph_ohm=4305.9, ph_stress_on_max_v=1.685, ph_stress_on_over_vdd_mv=-295.01, ph_stress_edge_max_v=2.1404
+switch x_ss_cold_hi temp=-40.0 vdd=1.98: ib=-1.0873e-05..-8.7832e-06, shi=4.5231e-10..1.7524, slo=4.5217e-10..1.7524, ehi=0.072981..2.141, elo=-2.0085..1.6413, ibp=-6.1384e-06, ron_boot_max_ohm=1138.5, ron_boot_min_ohm=919.72, ron_nvcmi_ohm=843.64, ron_nrefn_ohm=999.87, ron_prefp_ohm=2689.4, ioff_boot_na=0.00198, stress_on_max_v=1.7524, stress_on_over_vdd_mv=-227.59, stress_edge_max_v=2.1356, ron_ph_ohm=1629.1, ph_stress_on_max_v=1.6743, ph_stress_on_over_vdd_mv=-305.68, ph_stress_edge_max_v=2.141
 row bootsw_ron, met: 1138.54 ohm (at most 3000) at x_ss_cold_hi temp=-40.0 vdd=1.98
 row bootsw_stress, met: -227.586 mV (at most 0) at x_ss_cold_hi temp=-40.0 vdd=1.98
-row bootph_ron, met: 4305.9 ohm (at most 20000) at x_ss_cold_hi temp=-40.0 vdd=1.98
-row bootph_stress, met: -295.015 mV (at most 0) at x_ss_cold_hi temp=-40.0 vdd=1.98
+row bootph_ron, met: 1629.08 ohm (at most 20000) at x_ss_cold_hi temp=-40.0 vdd=1.98
+row bootph_stress, met: -305.683 mV (at most 0) at x_ss_cold_hi temp=-40.0 vdd=1.98
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.switch/spec
 ```
 
@@ -51,17 +51,17 @@ Not a sign-off. Schematic of hiplet_clkgen, hiplet_bias; runs in build/signoff/c
 ## hiplet_int1, x_ss_cold_hi: `signoff sim flow/crossings.toml settle --corner x_ss_cold_hi --at vdd=1.98 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-settle x_ss_cold_hi temp=-40.0 vdd=1.98: sp0=0.11487..0.1964, sn0=0.12636..0.20748, ufin=0.11437..0.11655, ustart=0.55909..0.56107, ib1=7.9033e-07..7.9037e-07, iint1=-2.3028e-05..-2.3018e-05, t_settle_ns=345.41, vsum_min_v=-0.099153, kick_mv=322.3
-row settle_int1, met on the schematic: 345.409 ns (at most 450) at x_ss_cold_hi temp=-40.0 vdd=1.98
-row vsum_min, met on the schematic: -0.0991533 V (at least -0.2) at x_ss_cold_hi temp=-40.0 vdd=1.98
+settle x_ss_cold_hi temp=-40.0 vdd=1.98: sp0=0.11458..0.19566, sn0=0.12575..0.20717, ufin=0.11437..0.11655, ustart=0.55877..0.56076, ib1=7.9036e-07..7.9037e-07, iint1=-2.3032e-05..-2.3023e-05, t_settle_ns=345.42, vsum_min_v=-0.098841, kick_mv=322.86
+row settle_int1, met on the schematic: 345.42 ns (at most 450) at x_ss_cold_hi temp=-40.0 vdd=1.98
+row vsum_min, met on the schematic: -0.0988411 V (at least -0.2) at x_ss_cold_hi temp=-40.0 vdd=1.98
 Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.settle/spec
 ```
 
 ## hiplet_int1+hiplet_int2, x_ss_cold_hi: `signoff sim flow/crossings.toml gain --corner x_ss_cold_hi --at vdd=1.98 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-gain x_ss_cold_hi temp=-40.0 vdd=1.98: mu1=-0.22338..0.45447, me1=-0.00013416..4.3245e-05, mu2=0.10288..0.27882, me2=-8.809e-05..-3.183e-05, ib1=7.9044e-07, iint1=-2.2891e-05, cmo=0.029382, a0_db=72.318, a0_int2_db=70.156, a0_hold_db=71.829, a0_int2_hold_db=69.976
-row ota_gain, met on the schematic: 72.3178 dB (at least 60) at x_ss_cold_hi temp=-40.0 vdd=1.98
+gain x_ss_cold_hi temp=-40.0 vdd=1.98: mu1=-0.22337..0.45446, me1=-0.00013458..4.311e-05, mu2=0.10257..0.27851, me2=-8.7313e-05..-3.1899e-05, ib1=7.9046e-07, iint1=-2.2895e-05, cmo=0.030179, a0_db=72.319, a0_int2_db=70.204, a0_hold_db=71.823, a0_int2_hold_db=70.067
+row ota_gain, met on the schematic: 72.3186 dB (at least 60) at x_ss_cold_hi temp=-40.0 vdd=1.98
 Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.gain/spec
 ```
 
@@ -77,11 +77,11 @@ Not a sign-off. Schematic of hiplet_bias, sky130_fd_sc_hd__inv_1; runs in build/
 ## hiplet_bootsw, x_ff_hot_lo: `signoff sim flow/crossings.toml switch --corner x_ff_hot_lo --at vdd=1.62 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-switch x_ff_hot_lo temp=85.0 vdd=1.62: ib=-6.9128e-06..-4.8089e-06, shi=1.0374e-08..1.3935, slo=1.0373e-08..1.3935, ehi=0.073696..1.7232, elo=-1.6423..1.3099, ibp=-1.43e-06, ron_boot_max_ohm=2079.5, ron_boot_min_ohm=1446.6, ron_nvcmi_ohm=1319.2, ron_nrefn_ohm=1765.8, ron_prefp_ohm=1138.4, ioff_boot_na=0.0036109, stress_on_max_v=1.3935, stress_on_over_vdd_mv=-226.49, stress_edge_max_v=1.704, ron_ph_ohm=6993.2, ph_stress_on_max_v=1.3147, ph_stress_on_over_vdd_mv=-305.34, ph_stress_edge_max_v=1.7231
+switch x_ff_hot_lo temp=85.0 vdd=1.62: ib=-6.9128e-06..-4.8089e-06, shi=1.0374e-08..1.3935, slo=1.0373e-08..1.3935, ehi=0.073696..1.7241, elo=-1.6423..1.3099, ibp=-2.7313e-06, ron_boot_max_ohm=2079.5, ron_boot_min_ohm=1446.6, ron_nvcmi_ohm=1319.2, ron_nrefn_ohm=1765.8, ron_prefp_ohm=1138.4, ioff_boot_na=0.0036109, stress_on_max_v=1.3935, stress_on_over_vdd_mv=-226.49, stress_edge_max_v=1.704, ron_ph_ohm=3661.3, ph_stress_on_max_v=1.3045, ph_stress_on_over_vdd_mv=-315.52, ph_stress_edge_max_v=1.7241
 row bootsw_ron, met: 2079.48 ohm (at most 3000) at x_ff_hot_lo temp=85.0 vdd=1.62
 row bootsw_stress, met: -226.485 mV (at most 0) at x_ff_hot_lo temp=85.0 vdd=1.62
-row bootph_ron, met: 6993.17 ohm (at most 20000) at x_ff_hot_lo temp=85.0 vdd=1.62
-row bootph_stress, met: -305.343 mV (at most 0) at x_ff_hot_lo temp=85.0 vdd=1.62
+row bootph_ron, met: 3661.32 ohm (at most 20000) at x_ff_hot_lo temp=85.0 vdd=1.62
+row bootph_stress, met: -315.522 mV (at most 0) at x_ff_hot_lo temp=85.0 vdd=1.62
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.switch/spec
 ```
 
@@ -109,17 +109,17 @@ Not a sign-off. Schematic of hiplet_clkgen, hiplet_bias; runs in build/signoff/c
 ## hiplet_int1, x_ff_hot_lo: `signoff sim flow/crossings.toml settle --corner x_ff_hot_lo --at vdd=1.62 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-settle x_ff_hot_lo temp=85.0 vdd=1.62: sp0=0.19514..0.27571, sn0=0.19979..0.28034, ufin=0.11409..0.11692, ustart=0.56171..0.56431, ib1=1.3335e-06..1.3336e-06, iint1=-3.8126e-05..-3.8097e-05, t_settle_ns=215, vsum_min_v=0.0063204, kick_mv=235.33
-row settle_int1, met on the schematic: 215.004 ns (at most 450) at x_ff_hot_lo temp=85.0 vdd=1.62
-row vsum_min, met on the schematic: 0.0063204 V (at least -0.2) at x_ff_hot_lo temp=85.0 vdd=1.62
+settle x_ff_hot_lo temp=85.0 vdd=1.62: sp0=0.19543..0.27602, sn0=0.2006..0.28113, ufin=0.11405..0.11687, ustart=0.56164..0.56427, ib1=1.3335e-06..1.3336e-06, iint1=-3.8129e-05..-3.81e-05, t_settle_ns=215.03, vsum_min_v=0.0074206, kick_mv=235.31
+row settle_int1, met on the schematic: 215.028 ns (at most 450) at x_ff_hot_lo temp=85.0 vdd=1.62
+row vsum_min, met on the schematic: 0.00742062 V (at least -0.2) at x_ff_hot_lo temp=85.0 vdd=1.62
 Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.settle/spec
 ```
 
 ## hiplet_int1+hiplet_int2, x_ff_hot_lo: `signoff sim flow/crossings.toml gain --corner x_ff_hot_lo --at vdd=1.62 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-gain x_ff_hot_lo temp=85.0 vdd=1.62: mu1=-0.22321..0.45426, me1=-0.00013906..5.8842e-05, mu2=0.073683..0.23356, me2=-8.2072e-05..-2.532e-05, ib1=1.3336e-06, iint1=-3.8059e-05, cmo=0.014753, a0_db=70.686, a0_int2_db=69.189, a0_hold_db=70.629, a0_int2_hold_db=69.072
-row ota_gain, met on the schematic: 70.6864 dB (at least 60) at x_ff_hot_lo temp=85.0 vdd=1.62
+gain x_ff_hot_lo temp=85.0 vdd=1.62: mu1=-0.22325..0.45422, me1=-0.00013904..5.8777e-05, mu2=0.072819..0.23273, me2=-8.1788e-05..-2.4871e-05, ib1=1.3337e-06, iint1=-3.8063e-05, cmo=0.015501, a0_db=70.692, a0_int2_db=69.227, a0_hold_db=70.632, a0_int2_hold_db=69.023
+row ota_gain, met on the schematic: 70.6924 dB (at least 60) at x_ff_hot_lo temp=85.0 vdd=1.62
 Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.gain/spec
 ```
 
@@ -135,11 +135,11 @@ Not a sign-off. Schematic of hiplet_bias, sky130_fd_sc_hd__inv_1; runs in build/
 ## hiplet_bootsw, x_ff_rc_high: `signoff sim flow/crossings.toml switch --corner x_ff_rc_high --at vdd=1.98 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-switch x_ff_rc_high temp=85.0 vdd=1.98: ib=-9.2576e-06..-7.9818e-06, shi=7.806e-09..1.7641, slo=7.8057e-09..1.7641, ehi=0.084104..2.11, elo=-1.9985..1.6206, ibp=-3.0391e-06, ron_boot_max_ohm=1252.8, ron_boot_min_ohm=1080.2, ron_nvcmi_ohm=939.21, ron_nrefn_ohm=1070.8, ron_prefp_ohm=1337.4, ioff_boot_na=0.0043585, stress_on_max_v=1.7641, stress_on_over_vdd_mv=-215.9, stress_edge_max_v=2.0365, ron_ph_ohm=3290.4, ph_stress_on_max_v=1.6889, ph_stress_on_over_vdd_mv=-291.11, ph_stress_edge_max_v=2.11
+switch x_ff_rc_high temp=85.0 vdd=1.98: ib=-9.2576e-06..-7.9818e-06, shi=7.8061e-09..1.7641, slo=7.8057e-09..1.7641, ehi=0.084104..2.1106, elo=-1.9985..1.6206, ibp=-6.3947e-06, ron_boot_max_ohm=1252.8, ron_boot_min_ohm=1080.2, ron_nvcmi_ohm=939.21, ron_nrefn_ohm=1070.8, ron_prefp_ohm=1337.4, ioff_boot_na=0.0043585, stress_on_max_v=1.7641, stress_on_over_vdd_mv=-215.9, stress_edge_max_v=2.0365, ron_ph_ohm=1563.8, ph_stress_on_max_v=1.6778, ph_stress_on_over_vdd_mv=-302.18, ph_stress_edge_max_v=2.1106
 row bootsw_ron, met: 1252.85 ohm (at most 3000) at x_ff_rc_high temp=85.0 vdd=1.98
 row bootsw_stress, met: -215.896 mV (at most 0) at x_ff_rc_high temp=85.0 vdd=1.98
-row bootph_ron, met: 3290.43 ohm (at most 20000) at x_ff_rc_high temp=85.0 vdd=1.98
-row bootph_stress, met: -291.106 mV (at most 0) at x_ff_rc_high temp=85.0 vdd=1.98
+row bootph_ron, met: 1563.79 ohm (at most 20000) at x_ff_rc_high temp=85.0 vdd=1.98
+row bootph_stress, met: -302.181 mV (at most 0) at x_ff_rc_high temp=85.0 vdd=1.98
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.switch/spec
 ```
 
@@ -167,17 +167,17 @@ Not a sign-off. Schematic of hiplet_clkgen, hiplet_bias; runs in build/signoff/c
 ## hiplet_int1, x_ff_rc_high: `signoff sim flow/crossings.toml settle --corner x_ff_rc_high --at vdd=1.98 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-settle x_ff_rc_high temp=85.0 vdd=1.98: sp0=0.14453..0.22622, sn0=0.15464..0.23619, ufin=0.11343..0.11561, ustart=0.55666..0.55862, ib1=1.0135e-06..1.0136e-06, iint1=-2.944e-05..-2.9429e-05, t_settle_ns=341.44, vsum_min_v=-0.052723, kick_mv=279.14
-row settle_int1, met on the schematic: 341.444 ns (at most 450) at x_ff_rc_high temp=85.0 vdd=1.98
-row vsum_min, met on the schematic: -0.0527226 V (at least -0.2) at x_ff_rc_high temp=85.0 vdd=1.98
+settle x_ff_rc_high temp=85.0 vdd=1.98: sp0=0.14587..0.22816, sn0=0.15631..0.23744, ufin=0.11336..0.11553, ustart=0.55646..0.55842, ib1=1.0135e-06..1.0136e-06, iint1=-2.9445e-05..-2.9433e-05, t_settle_ns=341.24, vsum_min_v=-0.050694, kick_mv=279.38
+row settle_int1, met on the schematic: 341.239 ns (at most 450) at x_ff_rc_high temp=85.0 vdd=1.98
+row vsum_min, met on the schematic: -0.0506937 V (at least -0.2) at x_ff_rc_high temp=85.0 vdd=1.98
 Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.settle/spec
 ```
 
 ## hiplet_int1+hiplet_int2, x_ff_rc_high: `signoff sim flow/crossings.toml gain --corner x_ff_rc_high --at vdd=1.98 --at temp=85 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-gain x_ff_rc_high temp=85.0 vdd=1.98: mu1=-0.22424..0.45349, me1=-0.00016747..5.9107e-05, mu2=0.088921..0.26473, me2=-0.00010355..-3.3796e-05, ib1=1.0137e-06, iint1=-2.9346e-05, cmo=0.024882, a0_db=69.909, a0_int2_db=68.581, a0_hold_db=69.621, a0_int2_hold_db=68.011
-row ota_gain, met on the schematic: 69.9095 dB (at least 60) at x_ff_rc_high temp=85.0 vdd=1.98
+gain x_ff_rc_high temp=85.0 vdd=1.98: mu1=-0.22431..0.45341, me1=-0.00016759..5.8988e-05, mu2=0.088124..0.26401, me2=-0.00010314..-3.3218e-05, ib1=1.0137e-06, iint1=-2.935e-05, cmo=0.025783, a0_db=69.916, a0_int2_db=68.409, a0_hold_db=69.622, a0_int2_hold_db=67.995
+row ota_gain, met on the schematic: 69.9161 dB (at least 60) at x_ff_rc_high temp=85.0 vdd=1.98
 Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.gain/spec
 ```
 
@@ -190,14 +190,14 @@ row bias_ok_not_early, met on the schematic: 0.0427174 V (at least 0) at x_ss_rc
 Not a sign-off. Schematic of hiplet_bias, sky130_fd_sc_hd__inv_1; runs in build/signoff/crossings.sim.startup/spec
 ```
 
-## hiplet_bootsw, x_ss_rc_low: `signoff sim flow/crossings.toml switch --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 1, rows missed or not measured: 1)
+## hiplet_bootsw, x_ss_rc_low: `signoff sim flow/crossings.toml switch --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-switch x_ss_rc_low temp=-40.0 vdd=1.62: ib=-7.4122e-06..-4.1096e-06, shi=7.7858e-10..1.3897, slo=7.7611e-10..1.3897, ehi=0.071684..1.7798, elo=-1.6663..1.3386, ibp=-2.6076e-07, ron_boot_max_ohm=2433.3, ron_boot_min_ohm=1349.1, ron_nvcmi_ohm=1319.2, ron_nrefn_ohm=2081, ron_prefp_ohm=1922.2, ioff_boot_na=0.00162, stress_on_max_v=1.3897, stress_on_over_vdd_mv=-230.3, stress_edge_max_v=1.7798, ron_ph_ohm=38350, ph_stress_on_max_v=1.3073, ph_stress_on_over_vdd_mv=-312.71, ph_stress_edge_max_v=1.7741
+switch x_ss_rc_low temp=-40.0 vdd=1.62: ib=-7.4122e-06..-4.1096e-06, shi=7.8379e-10..1.3897, slo=7.7612e-10..1.3897, ehi=0.071684..1.7798, elo=-1.6663..1.3386, ibp=-1.1765e-06, ron_boot_max_ohm=2433.3, ron_boot_min_ohm=1349.1, ron_nvcmi_ohm=1319.2, ron_nrefn_ohm=2081, ron_prefp_ohm=1922.2, ioff_boot_na=0.00162, stress_on_max_v=1.3897, stress_on_over_vdd_mv=-230.3, stress_edge_max_v=1.7798, ron_ph_ohm=8499.8, ph_stress_on_max_v=1.2976, ph_stress_on_over_vdd_mv=-322.39, ph_stress_edge_max_v=1.775
 row bootsw_ron, met: 2433.32 ohm (at most 3000) at x_ss_rc_low temp=-40.0 vdd=1.62
 row bootsw_stress, met: -230.303 mV (at most 0) at x_ss_rc_low temp=-40.0 vdd=1.62
-row bootph_ron, missed: 38349.8 ohm (at most 20000) at x_ss_rc_low temp=-40.0 vdd=1.62
-row bootph_stress, met: -312.712 mV (at most 0) at x_ss_rc_low temp=-40.0 vdd=1.62
+row bootph_ron, met: 8499.79 ohm (at most 20000) at x_ss_rc_low temp=-40.0 vdd=1.62
+row bootph_stress, met: -322.395 mV (at most 0) at x_ss_rc_low temp=-40.0 vdd=1.62
 Not a sign-off. Configured netlists; runs in build/signoff/crossings.sim.switch/spec
 ```
 
@@ -225,16 +225,16 @@ Not a sign-off. Schematic of hiplet_clkgen, hiplet_bias; runs in build/signoff/c
 ## hiplet_int1, x_ss_rc_low: `signoff sim flow/crossings.toml settle --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-settle x_ss_rc_low temp=-40.0 vdd=1.62: sp0=0.17658..0.25691, sn0=0.18206..0.26269, ufin=0.11451..0.11733, ustart=0.56161..0.5642, ib1=1.0316e-06..1.0317e-06, iint1=-2.9307e-05..-2.9254e-05, t_settle_ns=219.04, vsum_min_v=-0.032774, kick_mv=279.51
-row settle_int1, met on the schematic: 219.041 ns (at most 450) at x_ss_rc_low temp=-40.0 vdd=1.62
-row vsum_min, met on the schematic: -0.0327745 V (at least -0.2) at x_ss_rc_low temp=-40.0 vdd=1.62
+settle x_ss_rc_low temp=-40.0 vdd=1.62: sp0=0.1759..0.25638, sn0=0.18148..0.262, ufin=0.1145..0.11733, ustart=0.5616..0.56417, ib1=1.0316e-06..1.0317e-06, iint1=-2.931e-05..-2.9257e-05, t_settle_ns=219.2, vsum_min_v=-0.032662, kick_mv=279.7
+row settle_int1, met on the schematic: 219.204 ns (at most 450) at x_ss_rc_low temp=-40.0 vdd=1.62
+row vsum_min, met on the schematic: -0.0326616 V (at least -0.2) at x_ss_rc_low temp=-40.0 vdd=1.62
 Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.settle/spec
 ```
 
 ## hiplet_int1+hiplet_int2, x_ss_rc_low: `signoff sim flow/crossings.toml gain --corner x_ss_rc_low --at vdd=1.62 --at temp=-40 -j 2` (exit 0, rows missed or not measured: 0)
 
 ```
-gain x_ss_rc_low temp=-40.0 vdd=1.62: mu1=-0.22285..0.4547, me1=-0.00010823..4.5596e-05, mu2=0.075348..0.23496, me2=-6.652e-05..-2.1049e-05, ib1=1.0317e-06, iint1=-2.9208e-05, cmo=0.016685, a0_db=72.938, a0_int2_db=71.059, a0_hold_db=72.864, a0_int2_hold_db=70.91
-row ota_gain, met on the schematic: 72.9381 dB (at least 60) at x_ss_rc_low temp=-40.0 vdd=1.62
+gain x_ss_rc_low temp=-40.0 vdd=1.62: mu1=-0.22285..0.4547, me1=-0.00010831..4.554e-05, mu2=0.075309..0.23492, me2=-6.6569e-05..-2.1008e-05, ib1=1.0317e-06, iint1=-2.921e-05, cmo=0.017275, a0_db=72.939, a0_int2_db=71.074, a0_hold_db=72.865, a0_int2_hold_db=70.943
+row ota_gain, met on the schematic: 72.9391 dB (at least 60) at x_ss_rc_low temp=-40.0 vdd=1.62
 Not a sign-off. Schematic of hiplet_bias, hiplet_int2, hiplet_comp; runs in build/signoff/crossings.sim.gain/spec
 ```
