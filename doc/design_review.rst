@@ -299,9 +299,9 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        new dangling node and the switches' gates sit at 1.73 V instead of 2.28 V at tt (found while
        the model reused the fixture, doc/notes/bench-int-ac-inner-net-extracted.md)
      - medium
-     - open: the laws to move into each deck, or onto labelled pins, in the step after the model
-     - none yet; the stab and noise benches' P1 figures and the model's noise terms carry it
-       (effect not measured)
+     - the stab and noise decks as signoff writes them reach the flat names; the model's
+       characterisation renames its laws to them where INT1 is extracted (model/characterise.py)
+     - tests/test_characterise.py (both netlists); the model bench in CI, every point
    * - L12
      - the pd bench adds the library leakage of the Yosys netlist of the sequencer (23 cells);
        the routed sequencer holds 33 (port and clock-tree buffers)

@@ -222,9 +222,36 @@ def test_figure_once():
             ch.figure(text, "vos_comp_mv")
 
 
-def test_int_deck_changes_only_its_lines():
-    deck = ch.int_deck("/h.spice", "/n.spice")
-    assert ".include /h.spice" in deck and ".include /n.spice" in deck
+# a schematic netlist of the two integrators (instances of the cells, hierarchical inner nets)
+# and one with INT1 extracted flat (inner nets named INSTANCE_NET), as signoff writes them
+SCHEMATIC_CELLS = """.subckt hiplet_int1 vdd vss outp outn
+Xsrpo vdd vss p1 p1_b outp crpo hiplet_bootsw
+Xsrno vdd vss p1 p1_b outn crno hiplet_bootsw
+.ends
+.subckt hiplet_int2 vdd vss outp outn
+Xsrpo vdd vss p1 p1_b outp crpo hiplet_bootsw
+.ends
+"""
+EXTRACTED_CELLS = """.subckt hiplet_int1 vdd vss outp outn
+X11 xsrpo_gm p1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X12 outp xsrpo_g crpo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X13 outn XSRNO_G crno vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt hiplet_int2 vdd vss outp outn
+Xsrpo vdd vss p1 p1_b outp crpo hiplet_bootsw
+.ends
+"""
+
+
+def cells(tmp_path, text=SCHEMATIC_CELLS):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def test_int_deck_changes_only_its_lines(tmp_path):
+    deck = ch.int_deck("/h.spice", cells(tmp_path))
+    assert ".include /h.spice" in deck and ".include " + cells(tmp_path) in deck
     for line in ("E1tpw w1tp s1p usw 0 -0.5", "E1tnw w1tn s1n usw 0 0.5", "V1tp g1p w1tp dc 0 ac 0",
                  "E2tpw w2tp s2p usw 0 -0.5", "Vusw usw 0 0", "noise v(s1p,s1n) V1tp dec 20 1 1g 1"):
         assert line in deck
@@ -232,12 +259,35 @@ def test_int_deck_changes_only_its_lines():
     assert "V1tp g1p s1p" not in deck and "$ROOT" not in deck
 
 
-def test_int_deck_fails_when_a_line_is_gone(monkeypatch):
+def test_int_deck_fails_when_a_line_is_gone(monkeypatch, tmp_path):
     real = ch._bench_text
     monkeypatch.setattr(ch, "_bench_text",
                         lambda name: real(name).replace("Vdn dn 0 0", "Vdn dn 0 0.1"))
     with pytest.raises(ch.CharError):
-        ch.int_deck("/h.spice", "/n.spice")
+        ch.int_deck("/h.spice", cells(tmp_path))
+
+
+def test_int_deck_laws_reach_the_schematic_inner_nets(tmp_path):
+    deck = ch.int_deck("/h.spice", cells(tmp_path))
+    assert "Lb0 db0 x1.xsrpo.g 1e12" in deck and "Lb1 db1 x1.xsrno.g 1e12" in deck
+    assert "Lb4 db4 x2.xsrpo.g 1e12" in deck
+
+
+def test_int_deck_laws_reach_the_extracted_inner_nets(tmp_path):
+    # INT1 flat: its laws go to the flat names (any case in the netlist); INT2 keeps its own
+    deck = ch.int_deck("/h.spice", cells(tmp_path, EXTRACTED_CELLS))
+    assert "Lb0 db0 x1.xsrpo_g 1e12" in deck and "Lb1 db1 x1.xsrno_g 1e12" in deck
+    assert "x1.xsrpo.g" not in deck and "x1.xsrno.g" not in deck
+    assert "Lb4 db4 x2.xsrpo.g 1e12" in deck and "Lb2 db2 x2.xsip.g 1e12" in deck
+    # a law on a pin (no inner net) is left as it is
+    assert "Lb7 db7 x1.p1bt 1e12" in deck
+
+
+def test_int_deck_without_an_integrator_fails(tmp_path):
+    with pytest.raises(ch.CharError):
+        ch.int_deck("/h.spice", cells(tmp_path, SCHEMATIC_CELLS.split(".subckt hiplet_int2")[0]))
+    with pytest.raises(OSError):
+        ch.int_deck("/h.spice", str(tmp_path / "missing.spice"))
 
 
 def test_comp_deck():
@@ -352,8 +402,8 @@ def test_int2_step_that_did_not_move_fails():
         ch.int2_figures(ch.int2_phases(INT2_LOG), 0.0, 0.0, -1.8, 0.25)
 
 
-def test_int_deck_measures_int2():
-    deck = ch.int_deck("/h.spice", "/n.spice")
+def test_int_deck_measures_int2(tmp_path):
+    deck = ch.int_deck("/h.spice", cells(tmp_path))
     assert deck.count('echo "int2phase ph1=$ph') == 1
     # INT2's injection runs after INT1's sources are back at 0 and before the noise analyses
     assert deck.index("alter @i1tn[acmag]=0") < deck.index("alter @v2tp[acmag]=1") < deck.index("noise v(s1p,s1n)")

@@ -186,11 +186,12 @@ two model plots in the datasheet come from the same run's model.json at the wors
 
 The drawn first integrator: doc/layout.md (a PNG made from the GDS by `make layout-png`).
 The crossings of the ranges (slow and cold at high supply, fast and hot at low supply,
-passives against the transistors), run outside CI by `make crossings` on 2026-12-24 on the
-sources of commit add8890 (after the settle and gain benches' time steps changed; the
-switch, settle and gain benches among the six): every row met at the four crossings
-(doc/results/crossings.md). Against the run of 2026-12-23 on f7be8e7, settle_int1 moved by at
-most 0.6 ns, vsum_min by 0.2 mV and ota_gain by 0.015 dB.
+passives against the transistors), run outside CI by `make crossings` on 2026-12-25 on the
+sources of commit ee36a61 (the six benches, hiplet_int1 extracted): every row met at the four
+crossings (doc/results/crossings.md); bootph_ron 1.6 to 8.5 kohm, worst at ss/-40 C/1.62 V with
+the passives low, and bootph_stress -302 to -322 mV. Against the same day's run with the
+control-side switches at W 0.42 um and the 1e14 ohm shunt (which missed bootph_ron there, 38.3
+kohm), settle_int1 moved by at most 0.2 ns, vsum_min by 2.1 mV and ota_gain by 0.007 dB.
 
 ## Set-up and use
 

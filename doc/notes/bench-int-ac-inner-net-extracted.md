@@ -16,6 +16,18 @@ factor, gate and integrating capacitances and P1 noise, the stability bench's P1
 same analyses inside the model's characterisation (model/characterise.py runs the noise
 bench's .control). Not measured here how much each figure moves.
 
-**Fix** (not made here: benches/int_ac.inc is shared by the noise and stab benches): reach the
-gates by names that exist in both netlists, for example labels on the drawn cell's boosted
-gate nets, or a law on a pin; the model takes whatever the fixture gives.
+**Fix.** The noise and stab decks as signoff writes them hold benches/int_ac.inc's text with
+the extracted cell's names flattened (read in their run.sp of 2026-12-25: `Lb0 db0 x1.xsrpo_g`).
+The model's characterisation deck is written by model/characterise.py from the file itself, so
+it does the same: int_deck renames each law's x1.INST.NET to x1.INST_NET where the run's
+hiplet_int1 is one flat cell holding that net (inner_net_names; tests in
+tests/test_characterise.py), and leaves INT2's schematic names and the laws on pins as they are.
+
+**Seen again** (CI on a fresh clone of ee36a61, 2026-12-25): at ff/-40 C/1.62 V, mismatch sample
+3, the characterisation's P1 gate capacitance came out -318 fF (the noise post's range check
+stopped it), and at ff/85 C/1.98 V, sample 3, the step's transient stopped on its last timepoint
+("timestep too small", node ib2); the two output-side gates, left floating, sat at 1.41 and 1.31 V
+instead of u + 0.85 vdd, at levels set by the node shunt. With the renaming both points
+characterise (P1 gate capacitance 136.3 fF against 136.3 fF in P2; the step runs to its end),
+and so do four more points of that run (ff/-40 C/1.62 V samples 1 and 2, ff/85 C/1.62 V sample
+3, ss/-40 C/1.62 V sample 1), each run alone with signoff's .spiceinit.

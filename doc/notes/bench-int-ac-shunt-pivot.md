@@ -35,3 +35,12 @@ vdd=V`, 2026-12-25, INT1 extracted): model at ff/-40 C/1.62 V, peak SNDR 79.93 d
 the fix) and 80.03 dB in sample 2 (no value before); stab at ff/-40 C/1.62 V, pm_dm1 85.5, pm_cm1 69.6, pm_dm2
 84.7, pm_cm2 74.4 deg, and at ss/85 C/1.62 V 87.9, 69.6, 85.8, 74.3 deg; noise at ff/85 C/1.98 V,
 19.80 and 26.26 uV, as with the 1e14 shunt and a 1e-15 pivot tolerance.
+
+**CI after the fix** (`.ci/run` on a fresh clone of ee36a61, 2026-12-25, exit 1): the stab
+bench printed its margins at all 12 points (pm_dm1 85.2, pm_cm1 68.5, pm_dm2 84.6, pm_cm2 72.9
+deg at worst) and the model characterised ff/-40 C/1.62 V, sample 2; two other points of the
+model's 24 failed (ff/-40 C/1.62 V and ff/85 C/1.98 V, sample 3), from a second cause: the
+characterisation deck's DC laws on INT1's output-side CMFB gates missed the extracted cell's
+nets (doc/notes/bench-int-ac-inner-net-extracted.md, where its fix is). With 1e14 ohm the first of
+those two points characterised, with 1e12 or 1e13 ohm it did not: the floating gates' level
+followed the shunt.
