@@ -206,7 +206,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        benches/measure_cm.inc, tested in tests/test_sleep_measure.py) and v_min, the lowest of
        vcmi and the summing nodes; rows sleep_cm_at_valid (every corner),
        sleep_cm_at_valid_mismatch (3 samples at tt) and sleep_v_min (at least -0.2 V, every
-       corner). Runs in CI: sleep cm_err_mv 5.52 to 10.75 mV over tt, ss and ff (worst ff) and 10.98 to 11.87 mV with the three samples at tt; sleep_v_min -0.0102 V (ff, INT2's summing node after valid) against -0.2 V; the wake bench (converting +0.5 FS DC) cm_at_valid 4.45 to 7.42 mV, 2.98 to 8.88 mV with its samples at tt and 3.64 to 6.99 mV at ss, t_valid 17.08 us at ss.
+       corner). Runs in CI: sleep cm_err_mv 7.04 to 13.81 mV over tt, ss and ff (worst ff) and 8.74 to 13.03 mV with the three samples at tt; sleep_v_min -0.0175 V (ff) against -0.2 V; the wake bench (converting +0.5 FS DC) cm_at_valid 6.62 to 16.72 mV, 9.80 to 15.04 mV with its samples at tt and 6.48 to 10.28 mV at ss, t_valid 17.08 us at ss.
    * - R16
      - the Cs1/Ci1 array is not common-centroid (Cs1p in row A only, Cs1n in row B only; no
        dummy row above or below)
@@ -247,7 +247,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        taken: it misses the locked cm_at_valid_mismatch (37.7 mV) and the model's
        characterisation finds no operating point on it (doc/notes/int-ota1-degenerated-rebuild.md)
      - model bench (rows sndr_peak, sndr_peak_margin, sndr_peak_stretch) at the worst corner with
-       3 samples; dc bench (i_active_margin); noise bench. Runs in CI: sndr_peak 78.82 dB at ff/85 C/1.62 V sample 3 (24 points 78.82 to 80.27 dB); sndr_peak_margin missed at 18 of its 24 points and i_active_margin missed (49.40 uA; 48.58 uA before the CMFB's bootstrapped phases), both in signoff/pending; the noise rows missed (19.80 uV thermal at ff/85 C/1.98 V, 28.27 uV flicker at ss/85 C/1.62 V).
+       3 samples; dc bench (i_active_margin); noise bench. Runs in CI: sndr_peak 78.82 dB at ff/85 C/1.62 V sample 3 (24 points 78.82 to 80.26 dB); sndr_peak_margin missed at 18 of its 24 points and i_active_margin missed (49.45 uA; 48.58 uA before the CMFB's bootstrapped phases), both in signoff/pending; the noise rows missed (19.80 uV thermal at ff/85 C/1.98 V, 28.27 uV flicker at ss/85 C/1.62 V).
    * - L6
      - one-sided couplings onto INT1's summing nodes in the extraction (p2_b to sp 6.6 fF with
        nothing matching on sn, crpc to sn 14.7 fF, outp to sn 12.5 fF against outn to sp 6.6 fF)
@@ -285,7 +285,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        dcneg stop one cycle past the last counted cycle, the offset bench's maximum step is 20
        ns, the model's comparator search is shorter; the settle and gain pre-conditioning and the
        whole-modulator tolerances were tried and not kept (doc/notes/bench-ci-time.md, third
-       step). CI printed 14,044 s = 3.90 h on commit c5248c1 with dcneg at tt 627 s that day (10,113 s with dcneg 408 s on 902d4fa): the CMFB's bootstrapped phases cost about 22 % (dcneg at tt 615 s against 502 s on the sources before them, an idle machine the same day) and the wake bench's three samples at ss and converting input about 1,900 s; over the 1.5 h aim (not met). How long a 2-core machine takes was not run.
+       step). CI printed 15,828 s = 4.40 h on commit 9957a71 with dcneg at tt 697 s that day (14,044 s with dcneg 627 s on c5248c1, 10,113 s with 408 s on 902d4fa): the CMFB's bootstrapped phases cost about 22 % (dcneg at tt 615 s against 502 s on the sources before them, an idle machine the same day) and the wake bench's three samples at ss and converting input about 1,900 s; over the 1.5 h aim (not met). How long a 2-core machine takes was not run.
    * - L10
      - the README said the whole-modulator runs hold hiplet_bootsw extracted, but only the
        copies inside the flat extracted hiplet_int1 are; INT2 brings the schematic switch
@@ -319,7 +319,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        (doc/notes/model-band-from-20hz.md)
      - tests/test_sndr.py: 1/f noise of known power in 20 Hz to 4 kHz read within 10 % (0.988 of
        it, eight records averaged), the model's own flicker generator 0.993, 2^16 and 2^17
-       samples refused. sndr_peak rerun at its 24 points in CI: 78.82 to 80.27 dB over the 24 points, worst ff/85 C/1.62 V sample 3 (78.68 dB at ff/85 C/1.98 V sample 1 on 902d4fa, the first run of this measure; 78.72 dB before it, measured from 78 Hz with the old thermal referral).
+       samples refused. sndr_peak rerun at its 24 points in CI: 78.82 to 80.26 dB over the 24 points, worst ff/85 C/1.62 V sample 3 (78.68 dB at ff/85 C/1.98 V sample 1 on 902d4fa, the first run of this measure; 78.72 dB before it, measured from 78 Hz with the old thermal referral).
    * - R22
      - OTA1's thermal noise referred as for a reset integrator ((1 + r)^2 t2 + r^2 t1)/OSR; the
        summing node is never reset, so the P1 sample enters only as a first difference
@@ -348,7 +348,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        with bs fails. The planted fault int1_ci1_missing_unit does not fail it (0.512 mV on a
        patched copy at tt, 2026-12-24): the post script characterises the faulty netlist and the
        model agrees with it; model_a1 catches that fault (a listed miss: no [[fault]] entry, each
-       would rerun a whole-modulator run at every corner). Runs in CI: model_state 0.349 to 0.489 mV over tt, ss and ff (worst ff) against 1.5 mV.
+       would rerun a whole-modulator run at every corner). Runs in CI: model_state 0.357 to 0.475 mV over tt, ss and ff (worst ff) against 1.5 mV.
    * - L13
      - the model review's lesser points: the settling law never slews (its slew rate was the
        wrong-way kick's 42 V/us); sndr_peak_db the best of three four-draw estimates; INT2's

@@ -275,4 +275,8 @@ The wake bench has three more runs (the row cm_at_valid_mismatch_ss) and convert
 cycles after each release carry the integrators' full swing.
 
 **Still open.** No lever was tried in this step; the aim of 1.5 hours is further away, and a
-2-core machine was not run.
+2-core machine was not run. The last run of the step, `.ci/run` on a fresh clone of 9957a71
+(2026-12-25, 8 cores): 2496 s in all, summed 15,828 s = 4.40 h with dcneg at tt 697 s (wake
+3,314 s, settle 2,359 s, dc 2,263 s, model 1,912 s); its stab and noise benches took 202 s and
+169 s, where the project's CI run of dd2b25a, whose operating points failed at ff/-40 C, printed
+2,382 s and 383 s (doc/notes/bench-int-ac-shunt-pivot.md).

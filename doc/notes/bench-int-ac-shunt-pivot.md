@@ -1,6 +1,6 @@
 # Integrators' AC benches: a node shunt under the solver's pivot tolerance
 
-**Seen** (CI on a fresh clone of dd2b25a, 2026-12-25, exit 1): the model bench gave no value at
+**Seen** (the project's CI run of dd2b25a, 2026-12-25, exit 1 after 3147 s): the model bench gave no value at
 three of its 24 points; at ff/-40 C/1.62 V, mismatch sample 2, its characterisation deck
 (model/characterise.py on benches/int_ac.inc) stopped with "source stepping failed; Transient op
 started; op simulation(s) aborted". A rerun of that point alone (`signoff sim

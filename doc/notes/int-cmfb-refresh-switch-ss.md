@@ -86,6 +86,13 @@ Cost: about 1.1 uA at typical (i_active 48.58 uA before, 49.66 uA after in the d
 the phases' added load, four cells in all), still under the 50 uA row; and 28 um more height in
 the drawn first integrator (about 204 x 290 um).
 
+In CI (`.ci/run` on a fresh clone of 9957a71, 2026-12-25, the switches at W 0.84 um):
+cm_at_valid_mismatch_ss 6.48, 8.10 and 10.28 mV at ss samples 1 to 3 (cm_conv_mv 14.7, 12.7 and
+14.1 mV), cm_at_valid 6.62 to 16.72 mV over tt, ss and ff, cm_at_valid_mismatch 9.80 to 15.04
+mV at tt, the sleep bench's common mode 7.04 to 13.81 mV, i_active 49.45 uA at tt. Against the
+run of c5248c1 (W 0.42 um) the common mode at valid rose at ff from 7.42 to 16.72 mV and at tt
+sample 3 from 8.88 to 15.04 mV; where the wider switches' charge goes was not traced.
+
 Not taken: the switches in an isolated p-well with their bulk on their source side (on a gate at
 vdd, 26 kohm at a 0.70 V source at ss/-40 C without mismatch and 0.14 Mohm at 0.80 V: still at
 the edge of weak inversion); a PMOS in parallel on the
