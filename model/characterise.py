@@ -116,27 +116,20 @@ def _control_body(text):
     return m.group(1).strip("\n")
 
 
-def _subckt_nets(text, name):
-    """The net names (lower case) on the lines of subcircuit name in a netlist's text."""
-    m = re.search(r"^\.subckt\s+" + re.escape(name) + r"\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise CharError(f"no subcircuit {name} in the netlist")
-    nets = set()
-    for line in m.group(1).splitlines():
-        if line.startswith("*"):
-            continue
-        nets.update(w.lower() for w in line.split()[1:] if "=" not in w)
-    return nets
-
-
 def inner_net_names(body, netlist_text):
     """body with each law's inner net x1.INST.NET (INT1) and x2.INST.NET (INT2) renamed to
     xK.INST_NET where that integrator's subcircuit is one flat extracted cell holding the net
     INST_NET: signoff does the same in its own decks' text, and the characterisation deck is
     written here, so without it a law on the extracted INT1 reaches a new dangling node
     (doc/notes/bench-int-ac-inner-net-extracted.md)."""
+    try:
+        cells = noise_post.subckts(netlist_text)
+    except noise_post.NoiseError as e:
+        raise CharError(f"the run's netlist: {e}")
     for inst, cell in (("x1", "hiplet_int1"), ("x2", "hiplet_int2")):
-        nets = _subckt_nets(netlist_text, cell)
+        if cell not in cells:
+            raise CharError(f"no subcircuit {cell} in the netlist")
+        nets = {n for _, _, _, nodes in cells[cell] for n in nodes}
         def rename(m):
             flat = f"{m.group(2)}_{m.group(3)}".lower()
             return f"{inst}.{flat}" if flat in nets else m.group(0)
