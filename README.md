@@ -44,8 +44,10 @@ for hiplet_int1, hiplet_bootsw and hiplet_bootph, LVS match, extraction, its row
 layout fault caught). The commits after 9957a71 change documents, signoff/pending and plots
 only: `.ci/run` on a fresh clone of e1ebde9, which carries these documents, gave the same value
 in every row of signoff/hiplet.toml (2026-12-25, exit 0 in 2887 s, SIGNOFF OPEN and SIGNOFF
-PASS; summed simulation 18,435 s with dcneg at tt 820 s that day), and the commit after it adds
-only this sentence. Netlists:
+PASS; summed simulation 18,435 s with dcneg at tt 820 s that day). The commits after it add
+this sentence and move model/characterise.py's reading of the netlist onto the noise post's
+parser; the characterisation deck it writes is the same text (compared at ff/-40 C/1.62 V,
+sample 3, against that run's deck). Netlists:
 hiplet_int1 extracted from the drawn layout (capacitance only), with the copies of hiplet_bootsw
 and hiplet_bootph inside it; the other blocks schematic (junction areas, estimated wire loads), so
 INT2's switches and bootstrapped phases are the schematic cells and only the switch bench
