@@ -14,7 +14,7 @@
 * These are measurement apparatus of the bench, not parts of the circuit.
 * Operating point check, in each phase: each integrator's supply current over its bias input
 * current within 15 % of 0.46 x its PMOS units (INT1: 26 tail + 2 x 17 top + 2 bias branches = 62;
-* INT2: 4 + 2 x 4 + 2 = 14), and its output common mode within 30 mV of vcmo; otherwise ERROR and
+* INT2: 2 + 2 x 3 + 2 = 10), and its output common mode within 30 mV of vcmo; otherwise ERROR and
 * no figure.
 *
 * Loop gain: Tian's method at each break (a 0 V source in series, AC voltage injection, then
@@ -38,8 +38,8 @@ let rat1 = -i(vdd1)/i(vib1)
 let rat2 = -i(vdd2)/i(vib2)
 let cm1 = (0.5*(v(u1p)+v(u1n)) - v(vcmo))*1000
 let cm2 = (0.5*(v(u2p)+v(u2n)) - v(vcmo))*1000
-echo "info ph1=0: INT1 supply / bias input $&rat1 (expected 28.5), output common mode - vcmo $&cm1 mV; INT2 $&rat2 (expected 6.44), $&cm2 mV"
-if abs(rat1/28.52 - 1) > 0.15 or abs(rat2/6.44 - 1) > 0.15 or abs(cm1) > 30 or abs(cm2) > 30
+echo "info ph1=0: INT1 supply / bias input $&rat1 (expected 28.5), output common mode - vcmo $&cm1 mV; INT2 $&rat2 (expected 4.60), $&cm2 mV"
+if abs(rat1/28.52 - 1) > 0.15 or abs(rat2/4.60 - 1) > 0.15 or abs(cm1) > 30 or abs(cm2) > 30
   echo "ERROR ph1=0: an integrator's operating point is off; no phase margin is printed"
   set bad = 1
 end
@@ -149,8 +149,8 @@ let rat1 = -i(vdd1)/i(vib1)
 let rat2 = -i(vdd2)/i(vib2)
 let cm1 = (0.5*(v(u1p)+v(u1n)) - v(vcmo))*1000
 let cm2 = (0.5*(v(u2p)+v(u2n)) - v(vcmo))*1000
-echo "info ph1=1: INT1 supply / bias input $&rat1 (expected 28.5), output common mode - vcmo $&cm1 mV; INT2 $&rat2 (expected 6.44), $&cm2 mV"
-if abs(rat1/28.52 - 1) > 0.15 or abs(rat2/6.44 - 1) > 0.15 or abs(cm1) > 30 or abs(cm2) > 30
+echo "info ph1=1: INT1 supply / bias input $&rat1 (expected 28.5), output common mode - vcmo $&cm1 mV; INT2 $&rat2 (expected 4.60), $&cm2 mV"
+if abs(rat1/28.52 - 1) > 0.15 or abs(rat2/4.60 - 1) > 0.15 or abs(cm1) > 30 or abs(cm2) > 30
   echo "ERROR ph1=1: an integrator's operating point is off; no phase margin is printed"
   set bad = 1
 end

@@ -1,4 +1,4 @@
-* hiplet_int2: second integrator (INT1's OTA at about a quarter of its current, bipolar DAC); see blocks/README.md.
+* hiplet_int2: second integrator (INT1's OTA at about a sixth of its current, bipolar DAC); see blocks/README.md.
 .subckt hiplet_int2 vdd vss inp inn refp refn vcmi vcmo vcmfb_ref ib
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b outp outn
 + sp sn gp gn cmc cmg
@@ -18,40 +18,42 @@ XMM2b m2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 
 XMPCD pbc pbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ================= OTA core =================
-* tail: 4 reference units (1.9 uA); INT2 settles 0.25 u1 + 0.125 FS, far less charge than INT1
+* tail: 2 reference units (0.93 uA); INT2 settles 0.25 u1 + 0.125 FS, about 72 fC a side against
+* INT1's 0.55 pC, so its slew (the whole tail into one side: about 80 ns at tt, 0.1 us at
+* ss/-40 C) and linear settling leave most of P2, and INT2's error is first-order shaped by
+* INT1 in the band; each unit is about 0.47 uA of the macro's supply
 XMT1 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT3 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT4 ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* input pair, n-well tied to ts; W/L = 32 near weak inversion: gm about 16 uS at 0.93 uA
+* input pair, n-well tied to ts; W/L = 32 in weak inversion: gm about 8 uS at 0.47 uA
 XMP1 fp gp ts ts sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 fn gn ts ts sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* top current sources: 4 reference units each (1.9 uA, equal to the tail: no starving in slew)
+* top current sources: 3 reference units each (1.4 uA, above the tail: the cascodes keep 0.47 uA
+* while the whole tail slews into one side)
 XMSp1 ap pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSp2 ap pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSp3 ap pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSp4 ap pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSn1 an pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSn2 an pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSn3 an pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSn4 an pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS cascodes: the current density of hiplet_int1's (W/L = 3.3 at 1.9 uA)
+* PMOS cascodes W/L = 3.3 (hiplet_int1's current density at 1.9 uA; at 1.4 uA their Vsg is a
+* little lower, which only adds headroom)
 XMPC1 outp pbc ap vdd sky130_fd_pr__pfet_01v8 w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18
 XMPC2 outn pbc an vdd sky130_fd_pr__pfet_01v8 w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18
-* NMOS cascodes: the current density of hiplet_int1's (W/L = 6.6 at 1.9 uA), folding nodes ~0.2 V
+* NMOS cascodes W/L = 6.6 (hiplet_int1's density at 1.9 uA, as the PMOS ones), folding nodes ~0.2 V
 XMNC1 outp ib fp vss sky130_fd_pr__nfet_01v8 w=6.6 l=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
 XMNC2 outn ib fn vss sky130_fd_pr__nfet_01v8 w=6.6 l=1 ad=1.91 as=1.91 pd=13.78 ps=13.78
-* NMOS folding sinks, CMFB-controlled: 3 units of the vcmfb_ref replica (W=2 L=2) per side for
-* 0.93 + 1.86 = 2.8 uA (the CMFB makes up the 7 % with a few mV on the control node)
+* NMOS folding sinks, CMFB-controlled: 2 units of the vcmfb_ref replica (W=2 L=2, 1.0 uA) per
+* side for 0.47 + 1.40 = 1.86 uA, 0.93 uA a unit, the density of the first cut's 3 units at
+* 2.8 uA. The output common mode follows the control node's offset from vcmfb_ref, which this
+* density sets: at 1.05 uA a unit (tail 3 units) the common mode at valid rose by 6 to 9 mV
+* (doc/notes/macro-active-current-drawn-cells.md)
 XMKp1 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKp2 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKp3 fp cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKn1 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKn2 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn3 fn cmg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ================= dynamic switched-capacitor CMFB =================
-* Cc 62.5 fF per side (5.44 um square): about 0.4 of the sinks' gate capacitance, as in INT1
+* Cc 62.5 fF per side (5.44 um square): about 0.6 of the two sinks' gate capacitance (INT1: 0.4)
 XCcp cmc outp sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 XCcn cmc outn sky130_fd_pr__cap_mim_m3_1 w=5.44 l=5.44
 * bottom-plate parasitics of Cc (15 %)

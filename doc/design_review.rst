@@ -377,3 +377,8 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - high
      - bootstrapped early phases (hiplet_bootph)
      - wake bench at ss, 3 samples (row cm_at_valid_mismatch_ss); switch bench (bootph_ron, bootph_stress)
+   * - S2
+     - active current 50.36 uA at tt with INT2's bootstrapped cells as drawn and the sequencer's gates
+     - high
+     - INT2's OTA at 2 tail, 3 top, 2 sink units
+     - active bench (row i_active_drawn) at tt

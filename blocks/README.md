@@ -230,7 +230,9 @@ its wire loads and the MIM bottom-plate parasitics come from the extracted layou
 netlist that LVS compares holds none, and every bench simulates the extracted netlist.
 hiplet_bootsw and hiplet_bootph are drawn too (cells of the same script) and have lost their
 estimated loads the same way; hiplet_int2 keeps its estimated wire loads and bottom-plate
-capacitors (its copies of those two cells are their schematics).
+capacitors. Its copies of those two cells are their schematics in the decks that name
+hiplet_int2 (signoff takes a child's netlist from its schematic file), and their extractions in
+the active bench, which names the two cells itself (benches/active.py).
     .subckt hiplet_int1 vdd vss inp inn refp refn vcmi vcmo vcmfb_ref ib
     +  p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b dp dp_b dn dn_b rst rst_b outp outn
     +  sp sn gp gn cmc cmg
@@ -278,9 +280,14 @@ capacitors (its copies of those two cells are their schematics).
   tail: the cascodes never starve while the pair slews), sinks 14 units per side; pair W = 40,
   L = 0.5 (near weak inversion). The tail's slew of the 0.55 pC per side and the linear settling
   fit in 450 ns at ss/-40 C/1.62 V with the bias's own current there (ib1 0.76 uA). INT2: tail
-  4 units, top sources 4, sinks 3 per side, pair W = 16, L = 0.5.
+  2 units, top sources 3, sinks 2 per side (0.93 uA a sink unit, under the vcmfb_ref replica's
+  1.0 uA as in the first cut's 4, 4 and 3: the output common mode follows that density), pair
+  W = 16, L = 0.5. INT2 settles about 72 fC a side against INT1's 0.55 pC and its errors are
+  first-order shaped by INT1, so it takes the macro's current cut
+  (doc/notes/macro-active-current-drawn-cells.md).
 - Currents at tt with hiplet_bias (ib 1.04 uA): INT1 29.4 uA (tail 12.3 uA, top sources
-  8.1 uA each, bias branches 2 x 0.48 uA), INT2 6.7 uA (stab bench's operating point).
+  8.1 uA each, bias branches 2 x 0.48 uA), INT2 4.5 to 4.6 times its bias input, about 4.7 uA
+  (stab bench's operating point; 6.7 uA at the first cut's 14 units).
   Plan budgets: INT1 18 uA (tail >= 8 uA, >= 6 at ss/-40 C; folding >= 0.6 of the tail),
   INT2 6 uA.
 
@@ -368,9 +375,10 @@ valid bit on, pcm changing on the falling edge. Checked by benches/logic/tb_sinc
 - Budgets measured above the plan's (the README gives the runs): bias 5.3 to 7.7 uA against
   3 uA (three 1 uA outputs and two reference buffers), INT1 about 29 uA against 18 uA (the
   full-scale step settles within 450 ns at ss/-40 C only with about 9 uA of tail from the bias's
-  0.76 uA there, and gm of 75 uS needs more than 8 uA of tail at tt in this kit), INT2 about 6.6 uA against 6 uA, the clock
+  0.76 uA there, and gm of 75 uS needs more than 8 uA of tail at tt in this kit), INT2 about 4.7 uA against 6 uA, the clock
   generator 4.0 uA with 200 fF bench loads against 3 uA. The macro's active current stays
-  under the 50 uA row.
+  under the 50 uA row with every bootstrapped cell as drawn and the sequencer's gates counted
+  (the active bench).
 - The integrators carry their loop-break pins (summing nodes and CMFB control nodes split in
   two) on the cell itself, joined in hiplet_top, so that the AC benches break the loops on the
   drawn cell's pins.
