@@ -128,7 +128,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        length reads the extracted cell). Runs in CI on the extracted hiplet_int1: missed after
        three recorded attempts (signoff sim, 2026-12-23: worst 26.4 uV thermal, 28.3 uV
        flicker against 8 and 12 uV; doc/notes/int-noise-over-budget.md); in signoff/pending.
-       The same figures in the CI run the README names (2026-12-24). The model takes its OTA1
+       The CI run the README names: 19.80 uV thermal, 28.27 uV flicker. The model takes its OTA1
        noise terms from the same .noise method at each of its points (model/characterise.py
        runs the noise bench's analyses and benches/noise_post.py's arithmetic): 26.5 uV thermal
        and 26.9 uV flicker at its worst point, ff/85 C/1.62 V sample 1.
@@ -139,8 +139,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        characterisations (model/characterise.py) at the run's corner through the run's own
        header and netlist, and the model from the transistors' state at int_rst release
      - dc bench (row model_agreement). Runs in CI: the CI run the README names gives
-       model_error 0 at tt and 0.0052 at ss and ff (144 against 145 ones; limit 0.02); the post
-       script took 49 to 60 s beside the transient's 430 to 502 s (8 runs at once)
+       model_error 0.0052 at tt and ff and 0 at ss (one count of 192; limit 0.02)
    * - C1
      - on a slow supply ramp, valid could rise before the OTAs have headroom
      - high
@@ -206,7 +205,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        benches/measure_cm.inc, tested in tests/test_sleep_measure.py) and v_min, the lowest of
        vcmi and the summing nodes; rows sleep_cm_at_valid (every corner),
        sleep_cm_at_valid_mismatch (3 samples at tt) and sleep_v_min (at least -0.2 V, every
-       corner). Runs in CI: sleep cm_err_mv 7.04 to 13.81 mV over tt, ss and ff (worst ff) and 8.74 to 13.03 mV with the three samples at tt; sleep_v_min -0.0175 V (ff) against -0.2 V; the wake bench (converting +0.5 FS DC) cm_at_valid 6.62 to 16.72 mV, 9.80 to 15.04 mV with its samples at tt and 6.48 to 10.28 mV at ss, t_valid 17.08 us at ss.
+       corner). Runs in CI: sleep cm_err_mv 8.20 to 13.67 mV over tt, ss and ff (worst ff) and 11.17 to 13.12 mV with the three samples at tt; sleep_v_min -0.0276 V (ff) against -0.2 V; the wake bench (converting +0.5 FS DC) cm_at_valid 6.99 to 16.79 mV, 11.39 to 13.66 mV with its samples at tt and 8.56 to 9.07 mV at ss, t_valid 17.08 us at ss.
    * - R16
      - the Cs1/Ci1 array is not common-centroid (Cs1p in row A only, Cs1n in row B only; no
        dummy row above or below)
@@ -247,7 +246,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        taken: it misses the locked cm_at_valid_mismatch (37.7 mV) and the model's
        characterisation finds no operating point on it (doc/notes/int-ota1-degenerated-rebuild.md)
      - model bench (rows sndr_peak, sndr_peak_margin, sndr_peak_stretch) at the worst corner with
-       3 samples; dc bench (i_active_margin); noise bench. Runs in CI: sndr_peak 78.82 dB at ff/85 C/1.62 V sample 3 (24 points 78.82 to 80.26 dB); sndr_peak_margin missed at 18 of its 24 points and i_active_margin missed (49.45 uA; 48.58 uA before the CMFB's bootstrapped phases), both in signoff/pending; the noise rows missed (19.80 uV thermal at ff/85 C/1.98 V, 28.27 uV flicker at ss/85 C/1.62 V).
+       3 samples; dc bench (i_active_margin); noise bench. Runs in CI: sndr_peak 78.82 dB at ff/85 C/1.98 V sample 2 (24 points 78.82 to 80.25 dB); sndr_peak_margin missed at 15 of its 24 points and i_active_margin missed (47.53 uA on the dc bench; 48.48 uA on the active bench, row i_active_drawn), both in signoff/pending; the noise rows missed (19.80 uV thermal at ff/85 C/1.98 V, 28.27 uV flicker at ss/85 C/1.62 V).
    * - L6
      - one-sided couplings onto INT1's summing nodes in the extraction (p2_b to sp 6.6 fF with
        nothing matching on sn, crpc to sn 14.7 fF, outp to sn 12.5 fF against outn to sp 6.6 fF)
@@ -348,7 +347,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        with bs fails. The planted fault int1_ci1_missing_unit does not fail it (0.512 mV on a
        patched copy at tt, 2026-12-24): the post script characterises the faulty netlist and the
        model agrees with it; model_a1 catches that fault (a listed miss: no [[fault]] entry, each
-       would rerun a whole-modulator run at every corner). Runs in CI: model_state 0.357 to 0.475 mV over tt, ss and ff (worst ff) against 1.5 mV.
+       would rerun a whole-modulator run at every corner). Runs in CI: model_state 0.339 to 0.469 mV over tt, ss and ff (worst ff) against 1.5 mV.
    * - L13
      - the model review's lesser points: the settling law never slews (its slew rate was the
        wrong-way kick's 42 V/us); sndr_peak_db the best of three four-draw estimates; INT2's

@@ -280,3 +280,12 @@ cycles after each release carry the integrators' full swing.
 3,314 s, settle 2,359 s, dc 2,263 s, model 1,912 s); its stab and noise benches took 202 s and
 169 s, where the project's CI run of dd2b25a, whose operating points failed at ff/-40 C, printed
 2,382 s and 383 s (doc/notes/bench-int-ac-shunt-pivot.md).
+
+**Fifth step (the active bench, 2026-12-26).** The new active bench (row i_active_drawn) runs
+the whole macro at tt once with xtrtol 1, which the sequencer's gates on transistors need
+(benches/active.py): 2,295 s in the fresh-clone CI of ef489d9, which summed 17,429 s = 4.84 h
+(dcneg at tt 711 s) and took 4612 s on 8 cores, the bench's one run starting about 36 minutes
+in. Not met against the 1.5 h aim. A lever not tried: the sequencer's gates in a deck of their
+own, driven by the macro run's recorded clk_seq, en and bias_ok, so that the macro runs at the
+dc bench's xtrtol 7 (about 12 minutes at tt); the clock pins' load on clk_seq would then need a
+stand-in in the macro deck.

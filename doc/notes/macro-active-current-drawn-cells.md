@@ -35,7 +35,7 @@ sequencer's gate copy missed counter increments and raised valid 4 cycles after 
 co-simulated sequencer; its gates alone on an ideal clock did the same with xtrtol 7 and a 50 ns
 largest step, and ran right with either alone. The bench uses xtrtol 1 (ngspice's default with
 XSPICE devices): the copy runs within 1 ns of the co-simulation, and the run takes about 1.6
-times as long as with 7 (20 to 30 minutes at tt).
+times as long as with 7 (2,295 s at tt in the fresh-clone CI of ef489d9).
 
 **Fix.** INT2's OTA, where the current serves least: INT2 settles about 72 fC a side against
 INT1's 0.55 pC, and its errors are first-order shaped by INT1 in the band.
@@ -62,6 +62,9 @@ INT1's 0.55 pC, and its errors are first-order shaped by INT1 in the band.
    pm_cm2 73.7 to 76.1 deg (INT1's unchanged); the model's peak SNDR at its worst point (ff,
    85 C, 1.62 V, sample 3) 78.821 dB, as before. INT2's DC gain in the model's
    characterisation 67.7 to 68.6 dB.
+   `.ci/run` on a fresh clone of ef489d9 (2026-12-26, exit 0 in 4612 s, SIGNOFF OPEN with every
+   failing item in signoff/pending, hiplet_int1 SIGNOFF PASS) gave the same value in each of
+   these rows; its worst peak SNDR over the 24 points is 78.819 dB at ff, 85 C, 1.98 V, sample 2.
 
 **Bench expectations.** The stab bench checks each integrator's supply over its bias input
 against 0.46 times its PMOS units: INT2's are now 2 + 2 x 3 + 2 = 10 (4.60).
