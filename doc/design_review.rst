@@ -381,3 +381,10 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - high
      - INT2's OTA at 2 tail, 3 top, 2 sink units
      - active bench (row i_active_drawn) at tt
+   * - S3
+     - the second head of each drawn res_high_po had its licon slot on the poly's end: npc
+       enclosure 0.095 um (kit rule licon.15: 0.1 um), which the sign-off's DRC does not judge
+     - medium
+     - each slot 0.08 um inside its head's outer end (doc/notes)
+     - tests/test_layout_rules.py in ``make test``: the kit's KLayout deck with its front-end
+       rules on, licon.15 on hiplet_int1, hiplet_bootsw and hiplet_bootph, and its planted case

@@ -143,9 +143,11 @@ class Block:
         self.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y0 + w + 0.095)
         self.box("rpm", x0 - 0.2, y0 - 0.46, x1 + 0.2, y0 + w + 0.46)
         terms = []
-        for a in (x0, x1 - head):
-            self.box("licon", a + 0.08, y0 + 0.08, a + 2.08, y0 + 0.27)
-            self.box("li", a, y0, a + head + 0.08, y0 + w)
+        for a, lx in ((x0, x0 + 0.08), (x1 - head, x1 - head)):
+            # each slot 0.08 inside its head's outer end (poly enclosure, licon.8a), so the npc,
+            # 0.095 beyond the poly, encloses it by 0.175 (licon.15: 0.1)
+            self.box("licon", lx, y0 + 0.08, lx + 2.0, y0 + 0.27)
+            self.box("li", lx - 0.08, y0, lx + 2.08, y0 + w)
             for k in range(5):
                 self.sq("mcon", a + 0.3 + k * 0.36, y0 + w / 2, 0.085)
             self.box("m1", a + 0.15, y0 + w / 2 - 0.16, a + head - 0.07, y0 + w / 2 + 0.16)

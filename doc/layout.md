@@ -36,3 +36,8 @@ and the bootstrapped phases on metal3 as p1bt and p2bt.
 
 Checks: `make layout`, then `signoff run signoff/hiplet_int1.toml --only drc,lvs,pex`
 (or `signoff extract signoff/hiplet_int1.toml hiplet_int1` for the extracted netlist).
+The sign-off's DRC does not judge the kit's rule licon.15 (npc encloses each licon on poly by
+0.1 um; in the kit's KLayout deck sky130A.lydrc, whose front-end group ships switched off):
+`python3 -m pytest tests/test_layout_rules.py` (part of `make test`) runs a copy of that deck
+with the group on and fails on any licon.15 in the three cells. The res_high_po heads' slots sit
+0.08 um inside each head's outer end, enclosed by the npc by 0.175 um.
