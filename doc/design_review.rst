@@ -130,8 +130,9 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        flicker against 8 and 12 uV; doc/notes/int-noise-over-budget.md); in signoff/pending.
        The CI run the README names: 19.80 uV thermal, 28.27 uV flicker. The model takes its OTA1
        noise terms from the same .noise method at each of its points (model/characterise.py
-       runs the noise bench's analyses and benches/noise_post.py's arithmetic): 26.5 uV thermal
-       and 26.9 uV flicker at its worst point, ff/85 C/1.62 V sample 1.
+       runs the noise bench's analyses and benches/noise_post.py's arithmetic): 19.9 uV thermal
+       and 25.7 uV flicker at its worst point in the CI run the README names, ff/85 C/1.98 V
+       sample 2.
    * - R14
      - the model agreement row has no path to its parameters
      - medium
@@ -180,8 +181,8 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
      - wake bench, figure vcmi_rel_mv (tests/test_wake_measure.py). CI run on b64e007, 2026-12-23:
        24.2 mV at tt, 16.8 mV at ss (from the first wake, below the settled value); printed in CI.
        Since c346e98 the settled value is vcmi's mean 1 to 3 cycles after valid (it was 10 to
-       20 us later; vcmi still creeps by about 1 mV after valid): 19.1 mV at tt, 13.2 mV at ss in
-       the CI run the README names.
+       20 us later; vcmi still creeps by about 1 mV after valid). In the CI run the README names
+       (the wake converting +0.5 FS DC): 2.54 mV at tt, 3.59 mV at ss, 0.42 mV at ff.
    * - L5
      - the clock generator's early-phase margin at the supply and temperature ends is 0.02 to
        0.07 ns; its rows ran at the three corners only
@@ -205,7 +206,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        benches/measure_cm.inc, tested in tests/test_sleep_measure.py) and v_min, the lowest of
        vcmi and the summing nodes; rows sleep_cm_at_valid (every corner),
        sleep_cm_at_valid_mismatch (3 samples at tt) and sleep_v_min (at least -0.2 V, every
-       corner). Runs in CI: sleep cm_err_mv 8.20 to 13.67 mV over tt, ss and ff (worst ff) and 11.17 to 13.12 mV with the three samples at tt; sleep_v_min -0.0276 V (ff) against -0.2 V; the wake bench (converting +0.5 FS DC) cm_at_valid 6.99 to 16.79 mV, 11.39 to 13.66 mV with its samples at tt and 8.56 to 9.07 mV at ss, t_valid 17.08 us at ss.
+       corner). Runs in CI: sleep cm_err_mv 7.67 to 13.25 mV over tt, ss and ff (worst ff) and 10.30 to 12.88 mV with the three samples at tt; sleep_v_min -0.0247 V (ff) against -0.2 V; the wake bench (converting +0.5 FS DC) cm_at_valid 6.75 to 16.66 mV, 11.59 to 13.43 mV with its samples at tt and 8.02 to 9.15 mV at ss, t_valid 17.08 us at ss.
    * - R16
      - the Cs1/Ci1 array is not common-centroid (Cs1p in row A only, Cs1n in row B only; no
        dummy row above or below)
@@ -246,7 +247,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        taken: it misses the locked cm_at_valid_mismatch (37.7 mV) and the model's
        characterisation finds no operating point on it (doc/notes/int-ota1-degenerated-rebuild.md)
      - model bench (rows sndr_peak, sndr_peak_margin, sndr_peak_stretch) at the worst corner with
-       3 samples; dc bench (i_active_margin); noise bench. Runs in CI: sndr_peak 78.82 dB at ff/85 C/1.98 V sample 2 (24 points 78.82 to 80.25 dB); sndr_peak_margin missed at 15 of its 24 points and i_active_margin missed (47.53 uA on the dc bench; 48.48 uA on the active bench, row i_active_drawn), both in signoff/pending; the noise rows missed (19.80 uV thermal at ff/85 C/1.98 V, 28.27 uV flicker at ss/85 C/1.62 V).
+       3 samples; dc bench (i_active_margin); noise bench. Runs in CI: sndr_peak 78.86 dB at ff/85 C/1.98 V sample 2 (24 points 78.86 to 80.25 dB); sndr_peak_margin missed at 14 of its 24 points and i_active_margin missed (47.55 uA on the dc bench; 48.47 uA on the active bench, row i_active_drawn), both in signoff/pending; the noise rows missed (19.80 uV thermal at ff/85 C/1.98 V, 28.27 uV flicker at ss/85 C/1.62 V).
    * - L6
      - one-sided couplings onto INT1's summing nodes in the extraction (p2_b to sp 6.6 fF with
        nothing matching on sn, crpc to sn 14.7 fF, outp to sn 12.5 fF against outn to sp 6.6 fF)
@@ -277,14 +278,14 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        (doc/notes/bench-ci-time.md); the wake bench runs event to event, each next event 2 to
        3 cycles after the last valid (doc/notes/bench-wake-runtime.md); the switch rows are
        judged once; ``signoff run`` leaves one core over where there are more than two
-     - .ci/run prints the sum: 9,318 s = 2.59 h in the CI run the README names (commit
-       c346e98, 1469 s), against 13,490 s = 3.75 h in the run of 2feace0
+     - .ci/run prints the sum: 9,318 s = 2.59 h in the CI run of commit
+       c346e98 (1469 s), against 13,490 s = 3.75 h in the run of 2feace0
        (doc/notes/ci-sim-time-over-aim.md). How long a 2-core machine takes was not run. In the step
        after the model (aim now 1.5 h at the README's speed, dcneg at tt about 350 s): dc and
        dcneg stop one cycle past the last counted cycle, the offset bench's maximum step is 20
        ns, the model's comparator search is shorter; the settle and gain pre-conditioning and the
        whole-modulator tolerances were tried and not kept (doc/notes/bench-ci-time.md, third
-       step). CI printed 15,828 s = 4.40 h on commit 9957a71 with dcneg at tt 697 s that day (14,044 s with dcneg 627 s on c5248c1, 10,113 s with 408 s on 902d4fa): the CMFB's bootstrapped phases cost about 22 % (dcneg at tt 615 s against 502 s on the sources before them, an idle machine the same day) and the wake bench's three samples at ss and converting input about 1,900 s; over the 1.5 h aim (not met). How long a 2-core machine takes was not run.
+       step). CI printed 15,828 s = 4.40 h on commit 9957a71 with dcneg at tt 697 s that day (14,044 s with dcneg 627 s on c5248c1, 10,113 s with 408 s on 902d4fa): the CMFB's bootstrapped phases cost about 22 % (dcneg at tt 615 s against 502 s on the sources before them, an idle machine the same day) and the wake bench's three samples at ss and converting input about 1,900 s; over the 1.5 h aim (not met). The CI run the README names (commit 3e1ef2d): 18,518 s = 5.14 h, dcneg at tt 677 s, the active bench 2,765 s. How long a 2-core machine takes was not run.
    * - L10
      - the README said the whole-modulator runs hold hiplet_bootsw extracted, but only the
        copies inside the flat extracted hiplet_int1 are; INT2 brings the schematic switch
@@ -318,7 +319,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        (doc/notes/model-band-from-20hz.md)
      - tests/test_sndr.py: 1/f noise of known power in 20 Hz to 4 kHz read within 10 % (0.988 of
        it, eight records averaged), the model's own flicker generator 0.993, 2^16 and 2^17
-       samples refused. sndr_peak rerun at its 24 points in CI: 78.82 to 80.26 dB over the 24 points, worst ff/85 C/1.62 V sample 3 (78.68 dB at ff/85 C/1.98 V sample 1 on 902d4fa, the first run of this measure; 78.72 dB before it, measured from 78 Hz with the old thermal referral).
+       samples refused. sndr_peak at its 24 points in the CI run the README names: 78.86 to 80.25 dB, worst ff/85 C/1.98 V sample 2 (78.68 dB at ff/85 C/1.98 V sample 1 on 902d4fa, the first run of this measure; 78.72 dB before it, measured from 78 Hz with the old thermal referral).
    * - R22
      - OTA1's thermal noise referred as for a reset integrator ((1 + r)^2 t2 + r^2 t1)/OSR; the
        summing node is never reset, so the P1 sample enters only as a first difference
@@ -347,7 +348,7 @@ figure loses its margin or a check cannot see a failure), low (a watch item).
        with bs fails. The planted fault int1_ci1_missing_unit does not fail it (0.512 mV on a
        patched copy at tt, 2026-12-24): the post script characterises the faulty netlist and the
        model agrees with it; model_a1 catches that fault (a listed miss: no [[fault]] entry, each
-       would rerun a whole-modulator run at every corner). Runs in CI: model_state 0.339 to 0.469 mV over tt, ss and ff (worst ff) against 1.5 mV.
+       would rerun a whole-modulator run at every corner). Runs in CI: model_state 0.343 to 0.483 mV over tt, ss and ff (worst ff) against 1.5 mV.
    * - L13
      - the model review's lesser points: the settling law never slews (its slew rate was the
        wrong-way kick's 42 V/us); sndr_peak_db the best of three four-draw estimates; INT2's

@@ -34,15 +34,18 @@ locked in `signoff/hiplet.limits.toml`.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit ef489d9 (empty
-HOME, CI=true), 2026-12-26, exit 0 in 4612 s, which ran `signoff run` on `signoff/hiplet.toml`
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 3e1ef2d (empty
+HOME, CI=true), 2026-12-26, exit 0 in 5235 s, which ran the README's test command (302 tests
+passed, among them tests/test_layout_rules.py: no licon.15 on the three drawn cells in the kit's
+KLayout deck with its front-end rules on, which the sign-off's DRC does not judge, and two on
+the planted copy) and `signoff run` on `signoff/hiplet.toml`
 (SIGNOFF OPEN, 52 of 57 items: every failing item listed in `signoff/pending`: the project's
 bound on OTA1's offset at one of its three samples, the two project margin rows not yet met, the
 plan's two noise rows missed after four recorded attempts; the three planted faults caught) and
 on `signoff/hiplet_int1.toml` (SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules
 for hiplet_int1, hiplet_bootsw and hiplet_bootph, LVS match, extraction, its row int1_cm, the
-layout fault caught). The commits after ef489d9 change documents, signoff/pending and plots,
-and the active bench's time-out (60 to 90 minutes). Netlists:
+layout fault caught). The commits after 3e1ef2d change documents, signoff/pending and plots.
+Netlists:
 hiplet_int1 extracted from the drawn layout (capacitance only), with the copies of hiplet_bootsw
 and hiplet_bootph inside it; the other blocks schematic (junction areas, estimated wire loads), so
 INT2's switches and bootstrapped phases, its reset switches and the presets' switches are the
@@ -59,18 +62,18 @@ wakes (before: zero input): doc/notes/int-cmfb-refresh-switch-ss.md.
 
 | row | limit | worst | where | netlist | state |
 |---|---|---|---|---|---|
-| sndr_peak (model, 20 Hz to 4 kHz, 3 samples) | >= 78 dB | 78.82 dB at -3.5 dBFS | ff, 85 C, 1.98 V, sample 2 (24 points: 78.82 to 80.25) | model, INT1 extracted | met (0.82 dB margin) |
-| sndr_peak_stretch | >= 84 dB | 78.82 dB | as above | model | missed (stretch) |
+| sndr_peak (model, 20 Hz to 4 kHz, 3 samples) | >= 78 dB | 78.86 dB at -3.5 dBFS | ff, 85 C, 1.98 V, sample 2 (24 points: 78.86 to 80.25) | model, INT1 extracted | met (0.86 dB margin) |
+| sndr_peak_stretch | >= 84 dB | 78.86 dB | as above | model | missed (stretch) |
 | ones_density (dc, +0.5 FS) | 0.72 to 0.78 | 0.755 (145 of 192) | tt and ff (ss 0.750) | INT1 extracted | met |
 | ones_negative_tt (dcneg, -0.5 FS) | 0.22 to 0.28 | 0.255 | tt | INT1 extracted | met |
 | model_agreement (dc: model against transistors) | <= 0.02 | 0.0052 (one count of 192) | tt and ff (ss 0) | model and INT1 extracted | met |
-| settle_int1 (x = -FS, y = +1, input CM 0.85/0.90/0.95 V) | <= 450 ns | 365.4 ns | ss, -40 C, 1.62 V | extracted | met (19% margin) |
+| settle_int1 (x = -FS, y = +1, input CM 0.85/0.90/0.95 V) | <= 450 ns | 365.0 ns | ss, -40 C, 1.62 V | extracted | met (19% margin) |
 | ota_gain (virtual-ground error at the end of P2) | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted | met |
-| i_active (dc) | <= 50 uA | 47.53 uA | tt | INT1 extracted | met (2.5 uA margin; 48.48 uA on the active bench with every bootstrapped cell extracted and the sequencer's gates, row i_active_drawn) |
+| i_active (dc) | <= 50 uA | 47.55 uA | tt | INT1 extracted | met (2.45 uA margin; 48.47 uA on the active bench with every bootstrapped cell extracted and the sequencer's gates, row i_active_drawn) |
 | i_powerdown (pd, + sequencer library leakage) | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | INT1 extracted + 100 C Liberty | met |
 | i_powerdown_stretch | <= 0.2 uA | 0.281 uA | ff, 85 C, 1.98 V | as above | missed (stretch) |
 | t_valid (wake) | <= 25 us | 17.08 us | ss | INT1 extracted | met |
-| cm_at_valid / cm_at_valid_mismatch (wake, +0.5 FS) | <= 30 mV | 16.79 / 13.66 mV | ff / tt sample 3 | INT1 extracted | met |
+| cm_at_valid / cm_at_valid_mismatch (wake, +0.5 FS) | <= 30 mV | 16.66 / 13.43 mV | ff / tt sample 3 | INT1 extracted | met |
 | held_low (wake) | 0 | 0 | every run | INT1 extracted | met |
 | pm_dm1 / pm_cm1 (stab, both phases) | >= 60 / 45 deg | 85.2 / 68.5 deg | ff -40 C 1.98 V / ss -40 C 1.98 V | extracted | met |
 | pm_dm2 / pm_cm2 | >= 60 / 45 deg | 86.3 / 73.7 deg | ff -40 C 1.98 V / ss -40 C 1.98 V | INT2 schematic | met |
@@ -84,16 +87,16 @@ The project's own rows, same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| cm_at_valid_mismatch_ss (wake at ss, +0.5 FS, 3 samples) | <= 30 mV | 9.07 mV | ss sample 1 (8.56 to 9.07; 43.7 and 91.1 mV at samples 1 and 2 before the bootstrapped phases) |
-| i_active_drawn (active bench: the dc deck with every hiplet_bootsw and hiplet_bootph extracted, plus the sequencer's gates on transistors) | <= 50 uA | 48.48 uA | tt (48.392 uA from vdd, 0.085 uA from the sequencer's gates; 50.36 uA before INT2's cut) |
-| sndr_peak_margin (model, the locked row's 24 points) | >= 80 dB | 78.82 dB | ff, 85 C, 1.98 V, sample 2; 15 of 24 points under 80 dB: not met (signoff/pending) |
-| i_active_margin (dc) | <= 47.5 uA | 47.53 uA | tt: not met (signoff/pending; 49.45 uA before INT2's cut) |
-| model_state (dc: the model's equations one cycle from the transistors' state, 192 cycles) | <= 1.5 mV | 0.469 mV | ff (tt 0.387, ss 0.339) |
+| cm_at_valid_mismatch_ss (wake at ss, +0.5 FS, 3 samples) | <= 30 mV | 9.15 mV | ss sample 3 (8.02 to 9.15; 43.7 and 91.1 mV at samples 1 and 2 before the bootstrapped phases) |
+| i_active_drawn (active bench: the dc deck with every hiplet_bootsw and hiplet_bootph extracted, plus the sequencer's gates on transistors) | <= 50 uA | 48.47 uA | tt (48.382 uA from vdd, 0.084 uA from the sequencer's gates; 50.36 uA before INT2's cut) |
+| sndr_peak_margin (model, the locked row's 24 points) | >= 80 dB | 78.86 dB | ff, 85 C, 1.98 V, sample 2; 14 of 24 points under 80 dB: not met (signoff/pending) |
+| i_active_margin (dc) | <= 47.5 uA | 47.55 uA | tt: not met (signoff/pending; 49.45 uA before INT2's cut) |
+| model_state (dc: the model's equations one cycle from the transistors' state, 192 cycles) | <= 1.5 mV | 0.483 mV | ff (tt 0.402, ss 0.343) |
 | model_a1 (the model's Cs1/Ci1 from its step characterisation) | 0.2475 to 0.2525 | 0.24935 | tt |
-| sleep_cm_at_valid / _mismatch (common mode at valid after a long power-down) | <= 30 mV | 13.67 / 13.12 mV | ff / tt sample 1 |
-| sleep_v_min (lowest of vcmi and the summing nodes after a long power-down) | >= -0.2 V | -0.0276 V | ff |
-| sleep_u_release (and 3 seeds) | <= 25 mV | 0.11 / 0.14 mV | ff / tt sample 3 |
-| sleep_first_bits (and 3 seeds) | <= 3 | 2 | every run |
+| sleep_cm_at_valid / _mismatch (common mode at valid after a long power-down) | <= 30 mV | 13.25 / 12.88 mV | ff / tt sample 1 |
+| sleep_v_min (lowest of vcmi and the summing nodes after a long power-down) | >= -0.2 V | -0.0247 V | ff |
+| sleep_u_release (and 3 seeds) | <= 25 mV | 0.11 / 0.13 mV | ff / tt sample 3 |
+| sleep_first_bits (and 3 seeds) | <= 3 | 2 / 3 | every corner / tt sample 1 (2 at samples 2 and 3) |
 | bootsw_ron (switch, extracted hiplet_bootsw) | <= 3000 ohm | 2633 ohm | ss, 85 C, 1.62 V |
 | bootsw_stress (switch, extracted; largest device terminal pair on the boosted nodes while on, less vdd) | <= 0 mV | -175 mV (1.44 V) | ss, 85 C, 1.62 V |
 | bootph_ron (switch, extracted hiplet_bootph; its switch at a 0.80 V source, ref 0.70 V) | <= 20 kohm | 4.48 kohm | ss, 85 C, 1.62 V |
@@ -107,7 +110,7 @@ The project's own rows, same run:
 | int1_ratio (Cs1/Ci1 against 0.25, 3 seeds) | within 1 % | -0.28 % | tt, sample 1 |
 | vsum_min (settle, summing-node minimum, ends) | >= -0.2 V | -0.098 V | ss, -40 C, 1.98 V |
 | bias_ok_not_early (ends) | >= 0 V | 0.033 V | ff, 85 C, 1.62 V |
-| int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 3.27 mV | ff |
+| int1_cm (hiplet_int1.toml, extracted) | <= 30 mV | 4.14 mV | tt (ss 1.78, ff 4.02; the bench reads to about 2 mV, doc/notes/layout-rb-licon-npc.md) |
 | sinc3_bench (decimator bench, RTL and gates) | 0 failures | 0 | no corners |
 | sinc3_setup / sinc3_hold (routed decimator) | >= 0 ns | 290.16 / 0.163 ns | ss_n40C / ff_n40C |
 | sinc3_routed | 0 | 0 | |
@@ -131,23 +134,23 @@ the kick) and tau 19.1 ns over 473 ns of P2 less a 41.6 ns kick, Cs1 528 fF and 
 flicker in band, offsets 1.66 mV (OTA1) and 15 mV (comparator). sndr_peak_db is the best of a
 grid from -6 to -1 dBFS in 0.5 dB steps, each point the same six noise draws. Its budget at
 -3.5 dBFS (six draws, the ideal loop with one term added): ideal loop 83.30 dB, kT/C 81.98 dB,
-OTA1 thermal 81.61 dB, OTA1 flicker 80.42 dB, finite gain, offsets, ranges and INT2's ratios
-82.43 dB, settling 83.29 dB; all 78.82 dB. (At the earlier worst point, ff, 85 C, 1.62 V, sample
-3, this run gives 78.82 dB too; before INT2's cut that point read 78.82 dB and the budget's gain
-line 83.42 dB.) OTA1's flicker, then its thermal noise and kT/C, set
+OTA1 thermal 81.60 dB, OTA1 flicker 80.42 dB, finite gain, offsets, ranges and INT2's ratios
+82.43 dB, settling 83.29 dB; all 78.86 dB. (At ff, 85 C, 1.62 V, sample 3, the worst point
+before INT2's cut, this run gives 78.87 dB; before the cut that point read 78.82 dB and the
+budget's gain line 83.42 dB.) OTA1's flicker, then its thermal noise and kT/C, set
 the margin (design review R20, open; an OTA1 with degenerated sinks that reached about 81 dB is
 recorded and not taken: doc/notes/int-ota1-degenerated-rebuild.md). Curves: `doc/datasheet.md`.
 
 The dc bench's post script (model/dc_post.py, same run): model_error 0.0052, 0 and 0.0052 at
-tt, ss and ff; model_state 0.387, 0.339 and 0.469 mV. In the fresh-clone run of 4cc25fa (the
+tt, ss and ff; model_state 0.402, 0.343 and 0.483 mV. In the fresh-clone run of 4cc25fa (the
 bootstrapped phases with a keeper since taken out) the same script refused the dc run at ss: the
 comparator stayed undecided through one counted P1 and decided after the bench had sampled bs
 (doc/notes/comp-late-decision-dc-ss.md; a finding for a later step, nothing changed for it).
 
 Printed without a row: the wake bench's cm_conv_mv (worst common-mode error at the P2 ends while
-converting, int_rst's release to the window's end), 10.5 to 19.1 mV over tt, ss, ff and the six
+converting, int_rst's release to the window's end), 10.6 to 19.8 mV over tt, ss, ff and the six
 samples (71.2 and 113.4 mV at ss samples 1 and 2 before the bootstrapped phases); its
-vcmi_rel_mv (vcmi's distance from its settled value when int_rst falls), 0.56 to 3.68 mV; the
+vcmi_rel_mv (vcmi's distance from its settled value when int_rst falls), 0.42 to 3.69 mV; the
 switch bench's stress_edge_max_v and ph_stress_edge_max_v (the same pairs over the turn-on and
 turn-off edges, where each cell's cascode Mgc carries up to the boosted node's level plus Vt for
 under a nanosecond while it discharges it), 1.70 to 2.14 V (hiplet_bootsw) and 1.72 to 2.14 V
@@ -163,22 +166,22 @@ is 0.88 mV mean and 2.46 mV sigma, 2 of 24 outside the 4.7 mV of ota1_offset (`s
 signoff/hiplet.toml offset --corner tt --samples 24`, 2026-12-25; the sources before this step:
 0.15 mV, 2.76 mV, 2 of 24): the row's three samples pass about 3 times in 4 (signoff/pending).
 
-CI's time: 4612 s in all (signoff/hiplet.toml 4457 s with seven runs at once,
-hiplet_int1.toml 69 s) on 8 cores; the active bench's one run started about 36 minutes in and
-ran 38 minutes, alone (every other run done) for all but about its first 5. Its summed single-thread simulation time
-(`flow/sim_time.py`, printed by CI) is 17,429 s = 4.84 h, with dcneg at tt 711 s that day
-(697 s in the fresh-clone run of 9957a71, whose sum was 15,828 s; 408 s in that of 902d4fa,
-10,113 s). The active bench adds 2,295 s: the whole macro at tt with ngspice's finer truncation
-tolerance that the sequencer's gates on transistors need (benches/active.py). Against the 1.5
-hours that keep a 2-core CI machine on a slow day within its 120 minutes: not met
-(doc/notes/bench-ci-time.md). By bench: wake 3,459 s (9 runs), active 2,295 s (1 run), dc
-1,947 s (3 runs, with the post script), settle 1,924 s, model 1,919 s (26 runs), sleep 1,063 s,
-switch 867 s, gain 833 s, dcneg 711 s, offset 536 s, clkgen 335 s, flow 302 s, the rest under
-300 s each. flow/sim_time.py still prints its earlier aim of 3 hours.
+CI's time: 5235 s in all (signoff/hiplet.toml 5007 s with seven runs at once,
+hiplet_int1.toml 125 s) on 8 cores; the active bench's one run started about 38 minutes in and
+ran 46 minutes, alone (every other run done) for all but about its first minute. Its summed
+single-thread simulation time (`flow/sim_time.py`, printed by CI) is 18,518 s = 5.14 h, with
+dcneg at tt 677 s that day (711 s in the fresh-clone run of ef489d9, whose sum was 17,429 s;
+408 s in that of 902d4fa, 10,113 s). The active bench takes 2,765 s: the whole macro at tt with
+ngspice's finer truncation tolerance that the sequencer's gates on transistors need
+(benches/active.py). Against the 1.5 hours that keep a 2-core CI machine on a slow day within
+its 120 minutes: not met (doc/notes/bench-ci-time.md). By bench: wake 3,393 s (9 runs), active
+2,765 s (1 run), model 2,379 s (26 runs), dc 2,067 s (3 runs, with the post script), settle
+2,047 s, sleep 1,191 s, switch 834 s, gain 738 s, dcneg 677 s, offset 525 s, int1_cm 291 s, the
+rest under 300 s each. flow/sim_time.py still prints its earlier aim of 3 hours.
 
 ![Whole-modulator waveforms at tt](doc/waves_tt.png)
 
-The waveform plot: the dc bench at tt of the CI run named above (commit ef489d9, hiplet_int1
+The waveform plot: the dc bench at tt of the CI run named above (commit 3e1ef2d, hiplet_int1
 extracted, the other blocks schematic), plotted by `python3 doc/plot_waves.py` from that run's
 modulator.raw (`make waves` makes the same from a run of its own; not run in this step). Read on
 the plot: en at 1 us, bias_ok at 4.8 us, clk_en at 7.3 us, int_rst falling at 13.2 us, valid at

@@ -9,7 +9,7 @@ comes with it as synthesisable logic.
 State of this datasheet: every figure names the run that made it; figures that are not met,
 and parts that are not built, are said so in place and listed in `signoff/pending`.
 
-Every figure below, unless it names another run, comes from `.ci/run` on a fresh clone of commit ef489d9, 2026-12-26
+Every figure below, unless it names another run, comes from `.ci/run` on a fresh clone of commit 3e1ef2d, 2026-12-26
 (`signoff run` on `signoff/hiplet.toml` and `signoff/hiplet_int1.toml`; the README's results
 table gives the same run in full). Met: every limit of the specification but the two stretch
 goals. Not met: the stretch goals (84 dB SNDR, 200 nA power-down), two budgets of the plan for
@@ -75,18 +75,18 @@ loads. No trim.
 
 | parameter | condition | limit | worst | at | source |
 |---|---|---|---|---|---|
-| Peak SNDR, 20 Hz to 4 kHz | 1 kHz sine, ss and ff at both supply and temperature ends, 3 mismatch samples | >= 78 dB | 78.82 dB at -3.5 dBFS | ff, 85 C, 1.98 V, sample 2 | model |
-| Peak SNDR (stretch) | the same | >= 84 dB | 78.82 dB | the same | model: missed |
+| Peak SNDR, 20 Hz to 4 kHz | 1 kHz sine, ss and ff at both supply and temperature ends, 3 mismatch samples | >= 78 dB | 78.86 dB at -3.5 dBFS | ff, 85 C, 1.98 V, sample 2 | model |
+| Peak SNDR (stretch) | the same | >= 84 dB | 78.86 dB | the same | model: missed |
 | Ones density, DC +0.5 FS | 192 cycles after valid, every corner | 0.72 to 0.78 | 0.755 | tt and ff (ss 0.750) | transistors (INT1 extracted) |
 | Ones density, DC -0.5 FS | typical | 0.22 to 0.28 | 0.255 | tt | transistors (INT1 extracted) |
 | Model against transistors | ones density on the DC run, every corner | <= 0.02 | 0.0052 | tt, ff | model and transistors |
 | First integrator settling to 0.05 % | full-scale step, input CM 0.85 to 0.95 V, ss and ff at the ends | <= 450 ns | 365 ns | ss, -40 C, 1.62 V | extracted |
 | OTA DC gain with its integrator load | every corner and end | >= 60 dB | 70.1 dB | ff, -40 C, 1.62 V | extracted |
-| Active supply current | typical, converting | <= 50 uA | 48.48 uA (87.3 uW at 1.8 V) | tt | transistors: INT1 and every bootstrapped switch and phase extracted, the sequencer's gates counted (47.53 uA with the copies outside INT1 schematic and the sequencer co-simulated) |
+| Active supply current | typical, converting | <= 50 uA | 48.47 uA (87.2 uW at 1.8 V) | tt | transistors: INT1 and every bootstrapped switch and phase extracted, the sequencer's gates counted (47.55 uA with the copies outside INT1 schematic and the sequencer co-simulated) |
 | Power-down current | 85 C, clock running, every process, both supplies; with the sequencer's library leakage | <= 1 uA | 0.281 uA | ff, 85 C, 1.98 V | transistors + 100 C Liberty |
 | Power-down current (stretch) | the same | <= 0.2 uA | 0.281 uA | the same | missed |
 | Wake-up: valid after en | first wake, re-wake after 2 us off, supply ramp with en high; every corner | <= 25 us | 17.08 us | ss | transistors (INT1 extracted) |
-| Integrators' common mode at valid | the same wakes, converting +0.5 FS DC; with 3 mismatch samples at tt; and at ss | within 30 mV | 16.79 mV; 13.66 mV; 9.07 mV | ff; tt sample 3; ss sample 1 | transistors (INT1 extracted) |
+| Integrators' common mode at valid | the same wakes, converting +0.5 FS DC; with 3 mismatch samples at tt; and at ss | within 30 mV | 16.66 mV; 13.43 mV; 9.15 mV | ff; tt sample 3; ss sample 3 | transistors (INT1 extracted) |
 | bs or valid high while en low | every corner | 0 cycles | 0 | all | transistors |
 | Phase margin, INT1 differential / CM loop | both phases, every corner and end | >= 60 / 45 deg | 85.2 / 68.5 deg | ff -40 C 1.98 V / ss -40 C 1.98 V | extracted |
 | Phase margin, INT2 differential / CM loop | the same | >= 60 / 45 deg | 86.3 / 73.7 deg | ff -40 C 1.98 V / ss -40 C 1.98 V | schematic |
@@ -104,17 +104,17 @@ extracted), its gate within vdd of its channel while on; non-overlap gap 7.01 to
 against the project's 4.7 mV (not met: 2.46 mV sigma over 24 seeds, 2 of them outside; the
 offset moves the ones density by vos / (2 FS)) and Cs1/Ci1 within 0.28 % of 0.25 over 3 seeds;
 after a long power-down, u1 and u2 within 0.14 mV of zero at the release, the common mode at
-valid within 13.12 mV of vcmo (3 seeds at tt; 13.67 mV over tt, ss and ff) and no node of the
-integrators below -0.028 V on the way (the common-mode preset, blocks/hiplet_cmpre.spice);
+valid within 12.88 mV of vcmo (3 seeds at tt; 13.25 mV over tt, ss and ff) and no node of the
+integrators below -0.025 V on the way (the common-mode preset, blocks/hiplet_cmpre.spice);
 the summing nodes stay above -0.098 V in the full-scale step (limit -0.2 V); the model's
-integrator equations stay within 0.47 mV of the transistors' u1 and u2 over one cycle (the dc
+integrator equations stay within 0.483 mV of the transistors' u1 and u2 over one cycle (the dc
 run, 192 cycles; limit 1.5 mV). OTA1's in-band
 input noise (an estimate from .noise: ngspice has no periodic noise analysis; thermal noise
 referred from the P2 sample by charge balance) is 19.80 uV thermal (ff, 85 C, 1.98 V) and 28.27
 uV flicker (ss, 85 C, 1.62 V) against the plan's 8 and 12 uV: missed after four recorded
-attempts; with kT/C it is what sets the SNDR margin: 78.82 dB against the 80 dB margin row.
-The active current at tt, 48.48 uA with every bootstrapped cell as drawn and the sequencer's
-gates counted (active bench; 47.53 uA on the dc bench), is over the 47.5 uA margin row.
+attempts; with kT/C it is what sets the SNDR margin: 78.86 dB against the 80 dB margin row.
+The active current at tt, 48.47 uA with every bootstrapped cell as drawn and the sequencer's
+gates counted (active bench; 47.55 uA on the dc bench), is over the 47.5 uA margin row.
 
 ## Curves
 
@@ -144,7 +144,9 @@ four-cycle zoom p1 and p2 do not overlap.*
 ![The drawn first integrator](layout_int1.png)
 
 *The first integrator as drawn by layout/hiplet_int1.py (about 204 x 293 um; DRC clean in
-KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md describes it).*
+KLayout's and Magic's rules, LVS match, in the same CI run, and no licon.15 in the kit's
+KLayout deck with its front-end rules on, tests/test_layout_rules.py in that run's `make test`;
+doc/layout.md describes it).*
 
 ## How to drive it
 
@@ -186,12 +188,12 @@ KLayout's and Magic's rules, LVS match, in the same CI run; doc/layout.md descri
 
 Listed in `signoff/pending` as the CI run printed it:
 
-- Stretch goals missed: peak SNDR 78.82 dB against 84 dB (the ideal loop's quantisation alone
+- Stretch goals missed: peak SNDR 78.86 dB against 84 dB (the ideal loop's quantisation alone
   gives 83.3 dB at that amplitude; kT/C and OTA1's noise take the rest); power-down 0.281 uA
   against 0.2 uA (the sequencer's library leakage is 0.278 uA of it; a pfet header with
   isolation would remove it).
-- Margin rows of the project: peak SNDR 78.82 dB against 80 dB (15 of the 24 points under it),
-  active current 47.53 uA on the dc bench against 47.5 uA. An OTA1 with degenerated sinks that reached about 81
+- Margin rows of the project: peak SNDR 78.86 dB against 80 dB (14 of the 24 points under it),
+  active current 47.55 uA on the dc bench against 47.5 uA. An OTA1 with degenerated sinks that reached about 81
   dB and 46.6 uA is recorded and not taken yet (it misses the common mode at valid with mismatch;
   doc/notes/int-ota1-degenerated-rebuild.md).
 - OTA1's noise budgets (project rows): 19.80 uV thermal and 28.27 uV flicker against 8 and
@@ -203,7 +205,7 @@ Listed in `signoff/pending` as the CI run printed it:
 Open findings of the design review (doc/design_review.rst), to be repaired in the next steps:
 the Cs1/Ci1 array is not common-centroid (R16); the clock generator's rows are judged on bench
 loads (R17); held_low samples five instants only (R18); vcmo dips about 60 mV at each phase edge
-(R19; the CMFB's bootstrapped phases now take charge from it too); the 78 dB row has 0.82 dB of
+(R19; the CMFB's bootstrapped phases now take charge from it too); the 78 dB row has 0.86 dB of
 margin where the review asks 2 dB (R20); power-on with the
 sequencer's flops at random is not simulated (R24); the stability and noise benches' P1 runs set
 two gates of the extracted first integrator on a dangling node (L11); the power-down figure

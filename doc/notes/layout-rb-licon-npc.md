@@ -22,3 +22,13 @@ front-end group on, on the three drawn cells, and fails on any licon.15; its pla
 (tests/faults/int1_rb_slot_at_head_end.patch, the slot put back at the end) gives the two hits
 above. On 2026-12-26 the fixed GDS gave no licon.15 and no licon.8; the same deck's m3.3ab,
 licon.7 and licon.12 hits were not looked into.
+
+**int1_cm after the fix.** `.ci/run` on a fresh clone of 3e1ef2d (2026-12-26): hiplet_int1
+SIGNOFF PASS; int1_cm 4.14 mV at tt, 1.78 mV at ss, 4.02 mV at ff, where the sources before the
+fix read 1.73 mV at tt (`signoff sim signoff/hiplet_int1.toml int1_cm --corner tt`, the same
+day) and 3.27 mV at ff (the CI run of ef489d9). The extracted netlists differ in 22 wire
+capacitances, each by under 0.1 %. The int1_cm deck of the sources before the fix, at tt, run in
+ngspice with one wire capacitance changed by 10 zF (bn to brn, 74.57 aF to 74.58 aF; brn to vss,
+7.75724 fF to 7.75725 fF), read 3.45 mV and 1.57 mV: the bench's figure moves by about 2 mV
+with changes far below anything physical, so the shift is of the transient's numerics, not of
+the resistors' heads. The row's limit is 30 mV.
