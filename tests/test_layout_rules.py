@@ -3,9 +3,9 @@
 licon.15 (npc encloses each licon on poly by at least 0.1 um) is a rule of the kit's KLayout deck
 sky130A.lydrc, in its front-end group, which the deck ships switched off; the sign-off's DRC does
 not report it. Each test draws the cells with layout/hiplet_int1.py into a folder of its own,
-runs a run-time copy of that deck with the front-end group on (one thread, KLayout in batch) and
-counts the licon.15 hits in the report. The deck, KLayout or a report without the rule's
-category fails the test.
+runs a run-time copy of that deck (KLayout in batch) with the front-end group on and its
+threads(4) made threads(1), and counts the licon.15 hits in the report. The deck, KLayout or a
+report without the rule's category fails the test.
 
 Only licon.15 is counted. The same deck also reports, on hiplet_int1, m3.3ab, licon.7 and
 licon.12, and on hiplet_bootsw and hiplet_bootph one m3.3ab each; those are not looked into
@@ -24,13 +24,14 @@ RULE = "licon.15"
 
 
 def kit_deck(folder):
-    """A copy of the kit's sky130A.lydrc with its front-end group (FEOL) on."""
+    """A copy of the kit's sky130A.lydrc with its front-end group (FEOL) on, on one thread."""
     deck = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
     text = deck.read_text()
-    off = "FEOL    = false"
-    assert text.count(off) == 1, f"{deck}: the line '{off}' is not there once"
+    for old, new in (("FEOL    = false", "FEOL    = true"), ("threads(4)", "threads(1)")):
+        assert text.count(old) == 1, f"{deck}: the line '{old}' is not there once"
+        text = text.replace(old, new)
     out = Path(folder) / "sky130A_feol.lydrc"
-    out.write_text(text.replace(off, "FEOL    = true"))
+    out.write_text(text)
     return out
 
 

@@ -44,7 +44,8 @@ bound on OTA1's offset at one of its three samples, the two project margin rows 
 plan's two noise rows missed after four recorded attempts; the three planted faults caught) and
 on `signoff/hiplet_int1.toml` (SIGNOFF PASS: DRC zero in KLayout's deck and Magic's full rules
 for hiplet_int1, hiplet_bootsw and hiplet_bootph, LVS match, extraction, its row int1_cm, the
-layout fault caught). The commits after 3e1ef2d change documents, signoff/pending and plots.
+layout fault caught). The commits after 3e1ef2d change documents, signoff/pending and plots,
+and make the licon.15 test run its copy of the kit's deck on one thread (the deck asks four).
 Netlists:
 hiplet_int1 extracted from the drawn layout (capacitance only), with the copies of hiplet_bootsw
 and hiplet_bootph inside it; the other blocks schematic (junction areas, estimated wire loads), so
